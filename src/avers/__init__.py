@@ -1,0 +1,1 @@
+"""Arc, Voltage and Environment Regression Sampler."""

@@ -1,0 +1,106 @@
+import json
+import shlex
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import characterise, header, jobs, kit, liberty, spice
+
+
+class BuildError(Exception):
+    """A library that could not be built."""
+
+
+@dataclass
+class Summary:
+    path: Path
+    written: list[str]
+    failed: dict[str, str]
+    model_loads: int = 0
+    transients: int = 0
+    from_cache: int = 0
+    wall_seconds: float = 0.0
+    analysis_seconds: float = 0.0
+    simulated_wall_seconds: float = 0.0
+    worst_between: dict = field(default_factory=dict)
+
+
+def library(cells: list[str], corner: kit.Corner, source: str, out: Path, workers: int,
+            use_cache: bool = True, quiet: bool = False, command: str | None = None) -> Summary:
+    started = time.monotonic()
+    out = Path(out)
+    command = command or "avers " + " ".join(shlex.quote(word) for word in sys.argv[1:])
+    shipped = header.read(characterise.reference_corner(corner))
+    spice.ngspice_version()
+
+    loaded, plans, failed = {}, {}, {}
+    for name in cells:
+        cell, path = characterise.load_cell(name, source, out)
+        loaded[name] = cell
+        plans[name] = characterise.plan(cell, corner, path, out)
+
+    tasks = []
+    for name, (cell_jobs, _) in plans.items():
+        for job in cell_jobs:
+            tasks.append((job.name, characterise.run_job, (job, loaded[name], corner, out, use_cache)))
+    results = jobs.run_all(tasks, workers, f"ngspice at {corner.name}", quiet=quiet,
+                           cached=lambda value: value[1].cached)
+
+    summary = Summary(out / "lib" / corner.name / "avers.lib", [], failed)
+    models = []
+    for name, (cell_jobs, grids) in plans.items():
+        figures = {}
+        for job in cell_jobs:
+            value = results[job.name]
+            if isinstance(value, Exception):
+                failed[name] = f"{job.name}: {value}"
+                break
+            job_figures, result, arc_steps = value
+            figures.update(job_figures)
+            summary.transients += arc_steps
+            if result.cached:
+                summary.from_cache += 1
+            else:
+                summary.model_loads += 1
+                summary.analysis_seconds += result.analysis_seconds or 0.0
+                summary.simulated_wall_seconds += result.wall_seconds
+        if name in failed:
+            continue
+        try:
+            model = characterise.assemble(loaded[name], corner, cell_jobs, figures, grids)
+        except characterise.CharacteriseError as error:
+            failed[name] = str(error)
+            continue
+        models.append(model)
+        summary.written.append(name)
+        summary.worst_between[name] = [(timing.related_pin, timing.output, timing.worst_between)
+                                       for timing in model.timings]
+
+    if models:
+        liberty.write(summary.path, liberty.text(corner, shipped, models, command))
+        liberty.write(summary.path.with_suffix(".json"), json.dumps(report(corner, models, failed), indent=1) + "\n")
+    summary.wall_seconds = time.monotonic() - started
+    return summary
+
+
+def report(corner: kit.Corner, models, failed: dict) -> dict:
+    cells = {}
+    for model in models:
+        cell = model.cell
+        cells[model.name] = {
+            "leakage_nW": [{"when": cell.when(state), "total": total, "sources": sources}
+                           for state, total, sources in model.leakage],
+            "cell_leakage_power_nW": model.cell_leakage_power,
+            "capacitance_pF": model.capacitance,
+            "between_points": [
+                {"related_pin": timing.related_pin, "output": timing.output,
+                 "index_1": list(map(float, timing.index_1)), "index_2": list(map(float, timing.index_2)),
+                 "worst_miss": None if timing.worst_between is None else {
+                     "ratio_to_tolerance": timing.worst_between[0], "table": timing.worst_between[1],
+                     "index_1": timing.worst_between[2], "index_2": timing.worst_between[3],
+                     "table_value": timing.worst_between[4], "simulated": timing.worst_between[5]}}
+                for timing in model.timings],
+        }
+    return {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "process": corner.process,
+            "cells": cells, "left_out": failed}

@@ -1,0 +1,364 @@
+import functools
+import os
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import extract, header, kit, measure, netlist, spice, tables
+from .discover import Cell, discover
+
+INPUT_START = 10e-12          # s, before the input edge starts
+SETTLE = 20e-12               # s, after the output edge in the measured run
+COARSE_OHMS = 20e3            # drive resistance that bounds the coarse run's length
+CAPACITANCE_SLEW_INDEX = 3    # kit index_1 position used for pin capacitance
+RAIL_VOLTAGE = {"primary_power": "vdd", "backup_power": "vdd", "nwell": "vdd",
+                "primary_ground": 0.0, "pwell": 0.0}
+
+
+class CharacteriseError(Exception):
+    """A cell that cannot be characterised at a corner."""
+
+
+@dataclass
+class Timing:
+    output: str
+    related_pin: str
+    timing_type: str
+    timing_sense: str
+    index_1: np.ndarray                    # library time unit
+    index_2: np.ndarray                    # library capacitance unit
+    tables: dict[str, np.ndarray]          # cell_rise, rise_transition, cell_fall, fall_transition (library unit)
+    worst_between: tuple | None = None     # worst miss left between points, from tables.refine
+
+
+@dataclass
+class CellModel:
+    cell: Cell
+    area: float
+    timings: list[Timing]
+    capacitance: dict[str, dict[str, float]]            # pin -> {rise, fall}, library unit
+    leakage: list[tuple[dict, float, dict[str, float]]]  # (state, total, power per source), library unit
+    max_transition: dict[str, float] = field(default_factory=dict)
+    max_capacitance: dict[str, float] = field(default_factory=dict)
+    runs: dict = field(default_factory=dict)
+
+    @property
+    def name(self) -> str:
+        return self.cell.name
+
+    @property
+    def cell_leakage_power(self) -> float:
+        return float(np.mean([total for _, total, _ in self.leakage]))
+
+
+# PLAN
+
+@dataclass
+class Step:
+    kind: str                     # arc or leakage
+    number: int
+    keys: dict
+    text: str
+    waveform: str | None = None
+
+
+@dataclass
+class Job:
+    name: str
+    cell: str
+    deck: str
+    steps: list[Step]
+
+    @property
+    def waveforms(self) -> list[str]:
+        return [step.waveform for step in self.steps if step.waveform]
+
+
+def rail_voltages(cell: Cell, corner: kit.Corner) -> dict[str, float]:
+    voltages = {}
+    for rail, pg_type in cell.pg_pins.items():
+        level = RAIL_VOLTAGE[pg_type]
+        voltages[rail] = corner.vdd if level == "vdd" else level
+    return voltages
+
+
+def _pwl(points: list[tuple[float, float]]) -> str:
+    return " ".join(f"{spice.number(time)} {spice.number(value)}" for time, value in points)
+
+
+def _constant(level: float, count: int) -> list[tuple[float, float]]:
+    return [(index * 1e-12, level) for index in range(count)]
+
+
+def _ramp(edge: str, slew: float, vdd: float, hdr: header.Header) -> list[tuple[float, float]]:
+    scale = header.time_scale(hdr)
+    points = [(0.0, 0.0 if edge == "rise" else vdd)]
+    for time, fraction in hdr.driver.edge(slew):
+        level = fraction * vdd if edge == "rise" else (1 - fraction) * vdd
+        points.append((INPUT_START + time * scale, level))
+    return points
+
+
+def _source(pin: str) -> str:
+    return f"VPIN_{pin}"
+
+
+def _probes(names: dict[str, str], prefix: str) -> tuple[str, str]:
+    """Control lines that copy each value into a vector, and the echo words that print them."""
+    lets = [f"let avers_{prefix}_{key} = {expression}" for key, expression in names.items()]
+    echo = [f"{prefix}_{key}=$&avers_{prefix}_{key}" for key in names]
+    return "\n".join(lets), " ".join(echo)
+
+
+def bench(cell: Cell, corner: kit.Corner, netlist_path: Path, run_dir: Path, purpose: str,
+          loads: dict[str, float], steps: list[Step]) -> str:
+    """The deck, with the netlist named relative to its run folder so a copied build serves the same cache."""
+    rails = rail_voltages(cell, corner)
+    count = len(header.read(reference_corner(corner)).driver.voltages) + 1
+    return spice.render(
+        "bench.sp",
+        purpose=purpose,
+        cell=cell.name,
+        corner=corner.name,
+        models=kit.models(),
+        process=corner.process,
+        netlist=os.path.relpath(Path(netlist_path).resolve(), run_dir.resolve()),
+        options="",
+        temp=spice.number(corner.temp),
+        rails="\n".join(f"VRAIL_{rail} {rail} 0 {spice.number(voltage)}" for rail, voltage in rails.items()),
+        inputs="\n".join(f"{_source(pin)} {pin} 0 pwl({_pwl(_constant(0.0, count))})" for pin in cell.inputs),
+        loads="\n".join(f"CLOAD_{pin} {pin} 0 {spice.number(loads.get(pin, 0.0))}" for pin in cell.outputs),
+        ports=" ".join(cell.ports),
+        steps="\n\n".join(step.text for step in steps),
+    )
+
+
+def reference_corner(corner: kit.Corner) -> str:
+    """The shipped corner whose header and grids stand for this one."""
+    if corner.shipped:
+        return corner.name
+    for name in kit.shipped_corners():
+        if name.startswith(corner.process + "_"):
+            return "tt_025C_1v80" if corner.process == "tt" else name
+    raise CharacteriseError(f"the kit ships no {corner.process} corner whose header could be read")
+
+
+def _alters(cell: Cell, corner: kit.Corner, state: dict[str, int], hdr, switching=None) -> list[str]:
+    count = len(hdr.driver.voltages) + 1
+    lines = [f"alter VRAIL_{rail} = {spice.number(voltage)}" for rail, voltage in rail_voltages(cell, corner).items()]
+    for pin in cell.inputs:
+        if switching and pin == switching[0]:
+            points = _ramp(switching[1], switching[2], corner.vdd, hdr)
+        else:
+            points = _constant(corner.vdd * state[pin], count)
+        lines.append(f"alter @{_source(pin)}[pwl] = [ {_pwl(points)} ]")
+    return lines
+
+
+def leakage_steps(cell: Cell, corner: kit.Corner, hdr, first: int) -> list[Step]:
+    rails = rail_voltages(cell, corner)
+    steps = []
+    for offset, state in enumerate(cell.states):
+        number = first + offset
+        rail_lets, rail_echo = _probes({rail: f"mean(v({rail}))" for rail in rails}, "v")
+        sources = {rail: f"i(VRAIL_{rail})" for rail in rails}
+        sources.update({pin: f"i({_source(pin)})" for pin in cell.inputs})
+        current_lets, current_echo = _probes(sources, "i")
+        text = spice.render(
+            "leakage.sp", step=number, state=cell.when(state),
+            alters="\n".join(_alters(cell, corner, state, hdr)),
+            temp=spice.number(corner.temp), rail_probes=rail_lets, current_probes=current_lets,
+            rail_echo=rail_echo, current_echo=current_echo)
+        steps.append(Step("leakage", number, {"state": state}, text))
+    return steps
+
+
+def arc_steps(cell: Cell, corner: kit.Corner, hdr, arcs, grids, first: int) -> list[Step]:
+    rails = rail_voltages(cell, corner)
+    time_unit = header.time_scale(hdr)
+    cap_unit = header.capacitance_scale(hdr)
+    steps = []
+    number = first
+    for arc in arcs:
+        index_1, index_2 = grids[(arc.output, arc.related_pin)]
+        for side in arc.side_states:
+            for input_edge in ("rise", "fall"):
+                before = dict(side, **{arc.related_pin: 0 if input_edge == "rise" else 1})
+                after = dict(side, **{arc.related_pin: 1 if input_edge == "rise" else 0})
+                start, end = cell.evaluate(arc.output, before), cell.evaluate(arc.output, after)
+                if start == end:
+                    raise CharacteriseError(f"{cell.name}: {arc.related_pin} {input_edge} does not move "
+                                            f"{arc.output} in side state {cell.when(side)}")
+                output_edge = "rise" if end else "fall"
+                for row, slew in enumerate(tables.dense_axis(index_1)):
+                    for column, load in enumerate(tables.dense_axis(index_2)):
+                        ramp = _ramp(input_edge, slew, corner.vdd, hdr)
+                        coarse_stop = ramp[-1][0] + max(2e-9, 20 * COARSE_OHMS * load * cap_unit)
+                        rail_lets, rail_echo = _probes({rail: f"mean(v({rail}))" for rail in rails}, "v")
+                        waveform = f"step{number}.dat"
+                        alters = _alters(cell, corner, before, hdr, (arc.related_pin, input_edge, slew))
+                        alters.append(f"alter CLOAD_{arc.output} = {spice.number(load * cap_unit)}")
+                        lower = hdr.threshold(f"slew_lower_threshold_pct_{output_edge}") * corner.vdd
+                        upper = hdr.threshold(f"slew_upper_threshold_pct_{output_edge}") * corner.vdd
+                        text = spice.render(
+                            "arcs.sp", step=number, pin=arc.related_pin, input_edge=input_edge,
+                            output=arc.output, output_edge=output_edge, slew=spice.number(slew),
+                            load=spice.number(load), alters="\n".join(alters), temp=spice.number(corner.temp),
+                            coarse_step="1p", coarse_stop=spice.number(coarse_stop),
+                            coarse_max=spice.number(coarse_stop / 200),
+                            output_node=arc.output,
+                            input_node=arc.related_pin, lower_level=spice.number(lower),
+                            upper_level=spice.number(upper), settle=spice.number(SETTLE),
+                            fine_step="0.01p", waveform=waveform, source=_source(arc.related_pin),
+                            rail_probes=rail_lets, rail_echo=rail_echo)
+                        keys = {"arc": arc, "side": side, "input_edge": input_edge, "output_edge": output_edge,
+                                "row": row, "column": column, "slew": slew, "load": load}
+                        steps.append(Step("arc", number, keys, text, waveform))
+                        number += 1
+    return steps
+
+
+def plan(cell: Cell, corner: kit.Corner, netlist_path: Path, root: Path = Path("build")) -> tuple[list[Job], dict]:
+    """The cell's jobs: leakage and the arcs of the first related pin in one, one more for each other pin."""
+    hdr = header.read(reference_corner(corner))
+    shipped = header.cell(reference_corner(corner), cell.name)
+    grids = {}
+    for arc in cell.arcs:
+        grids[(arc.output, arc.related_pin)] = header.grid(shipped, arc.output, arc.related_pin)
+    related = list(dict.fromkeys(arc.related_pin for arc in cell.arcs))
+    jobs = []
+    number = 0
+    for position, pin in enumerate(related or [None]):
+        steps = leakage_steps(cell, corner, hdr, number) if position == 0 else []
+        number += len(steps)
+        pin_arcs = [arc for arc in cell.arcs if arc.related_pin == pin]
+        arc_list = arc_steps(cell, corner, hdr, pin_arcs, grids, number)
+        number += len(arc_list)
+        steps += arc_list
+        suffix = f"-{pin}" if pin else ""
+        name = f"{cell.name}-{corner.name}{suffix}"
+        deck = bench(cell, corner, netlist_path, root / "runs" / name, "characterisation", {}, steps)
+        jobs.append(Job(name, cell.name, deck, steps))
+    return jobs, grids
+
+
+# MEASUREMENT
+
+def measure_job(job: Job, cell: Cell, corner: kit.Corner, result: spice.Result) -> dict:
+    """Every step's figure, keyed by step number; raises on the first step that cannot be used."""
+    hdr = header.read(reference_corner(corner))
+    rails = rail_voltages(cell, corner)
+    by_step = {}
+    for line in result.lines:
+        try:
+            by_step[int(line["step"])] = line
+        except (KeyError, ValueError):
+            raise CharacteriseError(f"{job.name}: result line without a step number: {line}") from None
+    figures = {}
+    for step in job.steps:
+        line = by_step.get(step.number)
+        where = f"{job.name} step {step.number}"
+        if line is None or line.get("kind") != step.kind:
+            raise CharacteriseError(f"{where}: no result line")
+        try:
+            measure.check_echo(line, corner.temp, rails)
+            if step.kind == "leakage":
+                sources = dict(rails)
+                sources.update({pin: corner.vdd * step.keys["state"][pin] for pin in cell.inputs})
+                figures[step.number] = measure.source_power(line, sources)
+            else:
+                data = result.waveforms[step.waveform]
+                keys = step.keys
+                figures[step.number] = measure.edge(
+                    data[:, 0], data[:, 1], data[:, 2], data[:, 3], keys["input_edge"], keys["output_edge"],
+                    corner.vdd, hdr)
+        except (measure.MeasureError, KeyError, IndexError) as error:
+            raise CharacteriseError(f"{where} ({_describe(step)}): {error}") from None
+    return figures
+
+
+def _describe(step: Step) -> str:
+    if step.kind == "leakage":
+        return f"leakage, state {step.keys['state']}"
+    keys = step.keys
+    return (f"{keys['arc'].related_pin} {keys['input_edge']} -> {keys['arc'].output} {keys['output_edge']}, "
+            f"slew {keys['slew']:.6g}, load {keys['load']:.6g}")
+
+
+def run_job(job: Job, cell: Cell, corner: kit.Corner, root: Path, use_cache: bool):
+    check = functools.partial(measure_job, job, cell, corner)
+    result, figures = spice.run(job.deck, job.name, job.waveforms, check, root=root, use_cache=use_cache)
+    light = spice.Result([], cached=result.cached, analysis_seconds=result.analysis_seconds,
+                         wall_seconds=result.wall_seconds)
+    return figures, light, sum(1 for step in job.steps if step.kind == "arc")
+
+
+# ASSEMBLY
+
+def assemble(cell: Cell, corner: kit.Corner, jobs: list[Job], figures: dict, grids: dict) -> CellModel:
+    hdr = header.read(reference_corner(corner))
+    time_unit = header.time_scale(hdr)
+    power_unit = header.power_scale(hdr)
+    cap_unit = header.capacitance_scale(hdr)
+    steps = [step for job in jobs for step in job.steps]
+
+    leakage = []
+    for step in steps:
+        if step.kind == "leakage":
+            power = figures[step.number]
+            total = sum(power.values()) / power_unit
+            leakage.append((step.keys["state"], total, {name: value / power_unit for name, value in power.items()}))
+
+    timings = []
+    capacitance = {pin: {"rise": 0.0, "fall": 0.0} for pin in cell.inputs}
+    for arc in cell.arcs:
+        index_1, index_2 = grids[(arc.output, arc.related_pin)]
+        shape = (2 * len(index_1) - 1, 2 * len(index_2) - 1)
+        dense = {name: np.full(shape, -np.inf) for name in
+                 ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+        for step in steps:
+            if step.kind != "arc" or step.keys["arc"] is not arc:
+                continue
+            keys = step.keys
+            edge = figures[step.number]
+            delay_name = "cell_rise" if keys["output_edge"] == "rise" else "cell_fall"
+            slew_name = "rise_transition" if keys["output_edge"] == "rise" else "fall_transition"
+            position = (keys["row"], keys["column"])
+            # Worst side state and input edge for each output edge
+            dense[delay_name][position] = max(dense[delay_name][position], edge.delay / time_unit)
+            dense[slew_name][position] = max(dense[slew_name][position], edge.transition / time_unit)
+            if keys["row"] == 2 * min(CAPACITANCE_SLEW_INDEX, len(index_1) - 1) and keys["column"] == 0:
+                value = abs(edge.charge) / corner.vdd / cap_unit
+                pin = arc.related_pin
+                capacitance[pin][keys["input_edge"]] = max(capacitance[pin][keys["input_edge"]], value)
+        present = [name for name, table in dense.items() if np.all(np.isfinite(table))]
+        if not present:
+            raise CharacteriseError(f"{cell.name}: arc {arc.related_pin} -> {arc.output} has no complete table")
+        new_1, new_2, refined, worst = tables.refine(index_1, index_2, [dense[name] for name in present])
+        if worst is not None:
+            worst = (worst[0], present[worst[1]]) + worst[2:]
+        timings.append(Timing(arc.output, arc.related_pin, arc.timing_type, arc.timing_sense, new_1, new_2,
+                              dict(zip(present, refined)), worst))
+
+    for pin, values in capacitance.items():
+        if values["rise"] <= 0 or values["fall"] <= 0:
+            raise CharacteriseError(f"{cell.name}: pin {pin} has no capacitance measurement")
+
+    model = CellModel(cell, kit.cell_area(cell.name), timings, capacitance, leakage)
+    for output in cell.outputs:
+        transitions = [np.max(timing.tables[name]) for timing in timings if timing.output == output
+                       for name in ("rise_transition", "fall_transition") if name in timing.tables]
+        loads = [timing.index_2[-1] for timing in timings if timing.output == output]
+        if transitions:
+            model.max_transition[output] = float(max(transitions))
+            model.max_capacitance[output] = float(max(loads))
+    for pin in cell.inputs:
+        slews = [timing.index_1[-1] for timing in timings if timing.related_pin == pin]
+        model.max_transition[pin] = float(max(slews)) if slews else float(np.max(hdr.driver.transitions))
+    return model
+
+
+def load_cell(name: str, source: str, root: Path = Path("build")) -> tuple[Cell, Path]:
+    path = extract.netlist_path(name, source, root)
+    return discover(netlist.read_file(path, name)), path

@@ -1,0 +1,28 @@
+* AVERS ${purpose}: ${cell} at ${corner}
+.lib "${models}" ${process}
+.include "${netlist}"
+.option gmin=1e-15 ${options}
+.temp ${temp}
+
+* RAILS
+${rails}
+
+* INPUTS
+${inputs}
+
+* LOADS
+${loads}
+
+XDUT ${ports} ${cell}
+BTEMP avers_temp 0 V=temper
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=9
+${steps}
+
+rusage time
+quit
+.endc
+.end

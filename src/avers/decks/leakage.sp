@@ -1,0 +1,8 @@
+* step ${step}: leakage in state ${state}
+${alters}
+option temp=${temp}
+op
+let avers_temp_run = mean(v(avers_temp))
+${rail_probes}
+${current_probes}
+echo "AVERS kind=leakage step=${step} temp=$$&avers_temp_run ${rail_echo} ${current_echo}"

@@ -1,0 +1,230 @@
+from dataclasses import dataclass, field
+
+from sympy import Symbol, false, true
+from sympy.logic.boolalg import Boolean
+
+from . import kit, logic, netlist
+from .kit import KitError
+from .logic import LogicError
+from .netlist import Device, NetlistError, Subcircuit
+from .topology import Topology, TopologyError, analyse
+
+SLEEP_PINS = {"SLEEP": 1, "SLEEP_B": 0}    # pin -> asserted level
+
+
+class DiscoverError(Exception):
+    """A cell whose pins do not behave as their kit names say."""
+
+
+ERRORS = (KitError, NetlistError, TopologyError, LogicError, DiscoverError)
+
+
+@dataclass
+class Arc:
+    output: str
+    related_pin: str
+    timing_type: str
+    timing_sense: str
+    side_states: list[dict[str, int]]
+
+
+@dataclass
+class Cell:
+    name: str
+    ports: list[str]
+    subcircuit: Subcircuit
+    devices: list[Device]
+    pg_pins: dict[str, str]
+    related_bias_pin: dict[str, str]
+    inputs: list[str]
+    outputs: list[str]
+    related_power_pin: dict[str, str]
+    related_ground_pin: dict[str, str]
+    function: dict[str, Boolean]
+    arcs: list[Arc]
+    states: list[dict[str, int]]
+    isolation: tuple[str, str] | None
+    always_on: bool
+    topology: Topology = field(repr=False, default=None)
+
+    def liberty_function(self, output: str) -> str:
+        return logic.liberty_string(self.function[output], self.inputs)
+
+    def when(self, state: dict[str, int]) -> str:
+        return "&".join(pin if state[pin] else f"!{pin}" for pin in self.inputs if pin in state)
+
+    def power_down_function(self, output: str) -> str:
+        return f"(!{self.related_power_pin[output]}+{self.related_ground_pin[output]})"
+
+    def evaluate(self, output: str, state: dict[str, int]) -> int:
+        return logic.evaluate(self.function[output], state)
+
+    def direction(self, pin: str) -> str:
+        return "output" if pin in self.outputs else "input"
+
+
+# RELATED PINS
+
+def _bias_pins(pg_pins: dict[str, str], cell: str) -> dict[str, str]:
+    related = {}
+    for primary, well in (("primary_power", "nwell"), ("primary_ground", "pwell")):
+        rails = [port for port, kind in pg_pins.items() if kind == primary]
+        wells = [port for port, kind in pg_pins.items() if kind == well]
+        if len(wells) > 1:
+            raise DiscoverError(f"{cell}: {well} pins {', '.join(wells)} leave the {primary} bias ambiguous")
+        if rails and wells:
+            related[rails[0]] = wells[0]
+    return related
+
+
+def _related_rails(topology: Topology) -> tuple[dict[str, str], dict[str, str]]:
+    power, ground = {}, {}
+    for output in topology.outputs:
+        stage = topology.driver(output)
+        power[output] = stage.power
+        ground[output] = stage.ground
+    for pin in topology.inputs:
+        stages = [component for component in topology.components if pin in component.inputs]
+        rails = {(stage.power, stage.ground) for stage in stages}
+        if len(rails) != 1:
+            names = ", ".join(f"{up}/{down}" for up, down in sorted(rails))
+            raise DiscoverError(f"{topology.cell}: input {pin} gates stages on rails {names}, not one pair")
+        power[pin], ground[pin] = rails.pop()
+    return power, ground
+
+
+# ARCS
+
+def _arcs(function: dict[str, Boolean], inputs: list[str], outputs: list[str]) -> list[Arc]:
+    arcs = []
+    for output in outputs:
+        for pin in inputs:
+            sense = logic.timing_sense(function[output], pin, inputs)
+            if sense is None:
+                continue
+            side_states = logic.sensitising_states(function[output], pin, inputs)
+            arcs.append(Arc(output, pin, "combinational", sense, side_states))
+    return arcs
+
+
+# ISOLATION
+
+def _isolation(cell: str, function: dict[str, Boolean], inputs: list[str], outputs: list[str]):
+    sleep_pins = [pin for pin in inputs if pin in SLEEP_PINS]
+    if not sleep_pins:
+        return None
+    if len(sleep_pins) > 1:
+        raise DiscoverError(f"{cell}: more than one sleep pin ({', '.join(sleep_pins)})")
+    sleep = sleep_pins[0]
+    asserted = SLEEP_PINS[sleep]
+    others = [pin for pin in inputs if pin != sleep]
+
+    for output in outputs:
+        clamped = function[output].subs(Symbol(sleep), true if asserted else false)
+        if len(set(logic.truth_table(clamped, others))) != 1:
+            raise DiscoverError(f"{cell}: sleep pin {sleep} asserted ({asserted}) does not clamp output {output}")
+
+    passing = []
+    for pin in others:
+        if all(logic.truth_table(function[output].subs(Symbol(sleep), false if asserted else true), others)
+               == logic.truth_table(Symbol(pin), others) for output in outputs):
+            passing.append(pin)
+    if len(passing) != 1:
+        raise DiscoverError(f"{cell}: with sleep pin {sleep} deasserted no single input passes to the output")
+    return sleep, passing[0]
+
+
+# DISCOVERY
+
+def discover(subcircuit: Subcircuit) -> Cell:
+    topology = analyse(subcircuit)
+    cell = subcircuit.name
+    nodes = logic.node_functions(topology)
+    function = {output: nodes[output] for output in topology.outputs}
+    power, ground = _related_rails(topology)
+    always_on = any(topology.pg_pins[power[output]] == "backup_power" for output in topology.outputs)
+    return Cell(
+        name=cell,
+        ports=list(subcircuit.ports),
+        subcircuit=subcircuit,
+        devices=list(subcircuit.devices),
+        pg_pins={port: topology.pg_pins[port] for port in subcircuit.ports if port in topology.pg_pins},
+        related_bias_pin=_bias_pins(topology.pg_pins, cell),
+        inputs=list(topology.inputs),
+        outputs=list(topology.outputs),
+        related_power_pin=power,
+        related_ground_pin=ground,
+        function=function,
+        arcs=_arcs(function, topology.inputs, topology.outputs),
+        states=logic.vectors(topology.inputs),
+        isolation=_isolation(cell, function, topology.inputs, topology.outputs),
+        always_on=always_on,
+        topology=topology,
+    )
+
+
+def discover_kit(name: str) -> Cell:
+    kit.check_cell(name)
+    return discover(netlist.read_kit(name))
+
+
+# REPORTS
+
+def format_text(cell: Cell) -> str:
+    lines = [cell.name, ""]
+    for output in cell.outputs:
+        lines.append(f"function {output} = {cell.liberty_function(output)}")
+    lines.append("")
+
+    rows = [("pg_pin", "pg_type", "related_bias_pin")]
+    rows += [(port, kind, cell.related_bias_pin.get(port, "")) for port, kind in cell.pg_pins.items()]
+    lines += _table(rows) + [""]
+
+    rows = [("pin", "direction", "related_power_pin", "related_ground_pin")]
+    rows += [(pin, cell.direction(pin), cell.related_power_pin[pin], cell.related_ground_pin[pin])
+             for pin in cell.ports if pin not in cell.pg_pins]
+    lines += _table(rows) + [""]
+
+    rows = [("output", "related_pin", "timing_type", "timing_sense")]
+    rows += [(arc.output, arc.related_pin, arc.timing_type, arc.timing_sense) for arc in cell.arcs]
+    lines += _table(rows) + [""]
+
+    if cell.isolation:
+        lines.append(f"isolation cell, enable pin {cell.isolation[0]}, data pin {cell.isolation[1]}")
+    else:
+        lines.append("not an isolation cell")
+    lines.append(f"always_on {'true' if cell.always_on else 'false'}")
+    return "\n".join(lines) + "\n"
+
+
+def _table(rows: list[tuple[str, ...]]) -> list[str]:
+    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
+    return ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in rows]
+
+
+def to_json(cell: Cell) -> dict:
+    return {
+        "name": cell.name,
+        "ports": list(cell.ports),
+        "pg_pins": dict(cell.pg_pins),
+        "related_bias_pin": dict(cell.related_bias_pin),
+        "inputs": list(cell.inputs),
+        "outputs": list(cell.outputs),
+        "related_power_pin": dict(cell.related_power_pin),
+        "related_ground_pin": dict(cell.related_ground_pin),
+        "function": {output: cell.liberty_function(output) for output in cell.outputs},
+        "power_down_function": {output: cell.power_down_function(output) for output in cell.outputs},
+        "arcs": [
+            {"output": arc.output, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
+             "timing_sense": arc.timing_sense, "side_states": [dict(state) for state in arc.side_states]}
+            for arc in cell.arcs
+        ],
+        "states": [dict(state) for state in cell.states],
+        "isolation": None if cell.isolation is None else {"enable_pin": cell.isolation[0], "data_pin": cell.isolation[1]},
+        "always_on": cell.always_on,
+        "devices": [
+            {"name": device.name, "kind": device.kind, "vt": device.vt, "d": device.d, "g": device.g,
+             "s": device.s, "b": device.b, "w": device.w, "l": device.l}
+            for device in cell.devices
+        ],
+    }

@@ -1,0 +1,153 @@
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+LIBRARY = "sky130_fd_sc_hd"
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+
+class KitError(Exception):
+    """A kit file, cell or corner that cannot be found or read."""
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set")
+    path = Path(root) / os.environ.get("PDK", "sky130A")
+    if not path.is_dir():
+        raise KitError(f"kit folder {path} does not exist")
+    return path
+
+
+def library_root() -> Path:
+    return pdk_root() / "libs.ref" / LIBRARY
+
+
+def spice_library() -> Path:
+    return _existing(library_root() / "spice" / f"{LIBRARY}.spice")
+
+
+def layout(cell: str) -> Path:
+    return _existing(library_root() / "mag" / f"{cell}.mag")
+
+
+def lef_library() -> Path:
+    return _existing(library_root() / "lef" / f"{LIBRARY}.lef")
+
+
+def liberty(corner_name: str) -> Path:
+    return _existing(library_root() / "lib" / f"{LIBRARY}__{corner_name}.lib")
+
+
+def shipped_corners() -> list[str]:
+    pattern = re.compile(rf"^{LIBRARY}__([a-z]{{2}}_(?:n\d{{2}}|\d{{3}})C_\dv\d\d)\.lib$")
+    names = []
+    for path in sorted((library_root() / "lib").iterdir()):
+        match = pattern.match(path.name)
+        if match:
+            names.append(match.group(1))
+    return names
+
+
+def models() -> Path:
+    return _existing(pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice")
+
+
+def magic_rc() -> Path:
+    return _existing(pdk_root() / "libs.tech" / "magic" / "sky130A.magicrc")
+
+
+def _existing(path: Path) -> Path:
+    if not path.exists():
+        raise KitError(f"kit file {path} does not exist")
+    return path
+
+
+# CORNERS
+
+@dataclass(frozen=True)
+class Corner:
+    process: str
+    vdd: float
+    temp: float
+
+    @property
+    def name(self) -> str:
+        temp = round(self.temp)
+        degrees = f"n{-temp:02d}" if temp < 0 else f"{temp:03d}"
+        centivolts = round(self.vdd * 100)
+        return f"{self.process}_{degrees}C_{centivolts // 100}v{centivolts % 100:02d}"
+
+    @property
+    def shipped(self) -> bool:
+        return self.name in shipped_corners()
+
+
+def parse_at(text: str, process: str = "tt") -> Corner:
+    """Read a corner given as '1.55V,85C'."""
+    match = re.fullmatch(r"\s*([0-9.]+)\s*V\s*,\s*(-?[0-9.]+)\s*C\s*", text, re.IGNORECASE)
+    if not match:
+        raise KitError(f"corner '{text}' is not of the form 1.55V,85C")
+    if process not in PROCESSES:
+        raise KitError(f"process '{process}' is not one of {', '.join(PROCESSES)}")
+    return Corner(process, float(match.group(1)), float(match.group(2)))
+
+
+def parse_corner_name(name: str) -> Corner:
+    match = re.fullmatch(r"([a-z]{2})_(n?)(\d{2,3})C_(\d)v(\d\d)", name)
+    if not match or match.group(1) not in PROCESSES:
+        raise KitError(f"corner name '{name}' is not of the form tt_025C_1v80")
+    temp = int(match.group(3)) * (-1 if match.group(2) else 1)
+    return Corner(match.group(1), int(match.group(4)) + int(match.group(5)) / 100, temp)
+
+
+# CELLS
+
+def kit_cells() -> set[str]:
+    names = set()
+    with open(spice_library()) as handle:
+        for line in handle:
+            if line[:7].lower() == ".subckt":
+                names.add(line.split()[1])
+    return names
+
+
+def check_cell(name: str) -> str:
+    if name not in kit_cells():
+        raise KitError(f"cell '{name}' is not in the kit's {LIBRARY} netlist")
+    return name
+
+
+def read_cell_list(path: Path) -> list[str]:
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"cell list {path} does not exist")
+    known = kit_cells()
+    cells = []
+    for number, raw in enumerate(path.read_text().splitlines(), 1):
+        text = raw.split("#", 1)[0].strip()
+        if not text:
+            continue
+        if len(text.split()) != 1 or text not in known:
+            raise KitError(f"{path}:{number}: '{text}' is not a cell of the kit's {LIBRARY} netlist")
+        if text in cells:
+            raise KitError(f"{path}:{number}: cell '{text}' is listed twice")
+        cells.append(text)
+    if not cells:
+        raise KitError(f"cell list {path} names no cell")
+    return cells
+
+
+def cell_area(cell: str) -> float:
+    """Area in um2 from the kit's LEF SIZE statement."""
+    inside = False
+    with open(lef_library()) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) >= 2 and words[0] == "MACRO":
+                inside = words[1] == cell
+            elif inside and words and words[0] == "SIZE":
+                return round(float(words[1]) * float(words[3]), 6)
+    raise KitError(f"cell '{cell}' has no SIZE in {lef_library()}")

@@ -1,0 +1,89 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+from .header import Header
+
+ECHO_TEMP_TOLERANCE = 1e-3          # degrees C
+ECHO_VOLT_TOLERANCE = 1e-6          # V
+MIN_SAMPLES_ON_EDGE = 20
+
+
+class MeasureError(Exception):
+    """A waveform or result line that does not give the wanted figure."""
+
+
+@dataclass(frozen=True)
+class Edge:
+    delay: float          # s, input threshold to output threshold
+    transition: float     # s, slew thresholds over slew_derate_from_library
+    charge: float         # C, drawn from the input source over the whole run
+
+
+def crossing(time: np.ndarray, values: np.ndarray, level: float, direction: str) -> float:
+    """Time of the last crossing of level in the given direction, linearly interpolated."""
+    if direction not in ("rise", "fall"):
+        raise MeasureError(f"direction '{direction}' is neither rise nor fall")
+    above = values >= level
+    if direction == "rise":
+        hits = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        hits = np.nonzero(above[:-1] & ~above[1:])[0]
+    if len(hits) == 0:
+        raise MeasureError(f"the waveform never crosses {level:.4g} V ({direction})")
+    index = hits[-1]
+    v0, v1 = values[index], values[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+
+
+def edge(time, v_in, v_out, current, input_edge: str, output_edge: str, vdd: float, header: Header) -> Edge:
+    """Delay, transition and input charge of one transient, at the library's thresholds."""
+    input_level = header.threshold(f"input_threshold_pct_{input_edge}") * vdd
+    output_level = header.threshold(f"output_threshold_pct_{output_edge}") * vdd
+    lower = header.threshold(f"slew_lower_threshold_pct_{output_edge}") * vdd
+    upper = header.threshold(f"slew_upper_threshold_pct_{output_edge}") * vdd
+
+    t_in = crossing(time, v_in, input_level, input_edge)
+    t_out = crossing(time, v_out, output_level, output_edge)
+    t_lower = crossing(time, v_out, lower, output_edge)
+    t_upper = crossing(time, v_out, upper, output_edge)
+
+    first, last = sorted((t_lower, t_upper))
+    samples = np.count_nonzero((time >= first) & (time <= last))
+    if samples < MIN_SAMPLES_ON_EDGE:
+        raise MeasureError(f"only {samples} time points on the output edge, fewer than {MIN_SAMPLES_ON_EDGE}")
+    transition = (last - first) / header.slew_derate
+    charge = float(np.trapezoid(current, time))
+    return Edge(t_out - t_in, transition, charge)
+
+
+def check_echo(line: dict, temp: float, rails: dict[str, float]):
+    """Reject a result line whose echoed temperature or rail voltages differ from its step's keys."""
+    step = line.get("step", "?")
+    try:
+        echoed = float(line["temp"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"step {step}: no readable temperature in its result line") from None
+    if abs(echoed - temp) > ECHO_TEMP_TOLERANCE:
+        raise MeasureError(f"step {step}: ngspice ran at {echoed} C, not {temp} C")
+    for rail, voltage in rails.items():
+        try:
+            value = float(line[f"v_{rail}"])
+        except (KeyError, ValueError):
+            raise MeasureError(f"step {step}: no readable voltage of {rail} in its result line") from None
+        if abs(value - voltage) > ECHO_VOLT_TOLERANCE:
+            raise MeasureError(f"step {step}: {rail} was {value} V, not {voltage} V")
+
+
+def source_power(line: dict, sources: dict[str, float]) -> dict[str, float]:
+    """Power delivered by each source (W), from its echoed current; ngspice's current flows into the + node."""
+    power = {}
+    step = line.get("step", "?")
+    for name, voltage in sources.items():
+        try:
+            current = float(line[f"i_{name}"])
+        except (KeyError, ValueError):
+            raise MeasureError(f"step {step}: no readable current of {name} in its result line") from None
+        power[name] = -voltage * current + 0.0
+    return power

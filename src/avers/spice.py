@@ -1,0 +1,191 @@
+import functools
+import hashlib
+import io
+import os
+import re
+import shutil
+import subprocess
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+DECKS = Path(__file__).parent / "decks"
+RESULT = re.compile(r"^AVERS\s+(.*)$")
+ANALYSIS_TIME = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
+# A .lib with one word opens a section, so only .lib FILE SECTION reaches a file
+INCLUDE = re.compile(r"^[ \t]*\.(include|inc|lib(?=[ \t]+\S+[ \t]+\S))[ \t]+(\"[^\"]+\"|'[^']+'|\S+)",
+                     re.IGNORECASE | re.MULTILINE)
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
+
+
+class SpiceError(Exception):
+    """An ngspice run that failed, or whose output cannot be used."""
+
+
+@dataclass
+class Result:
+    lines: list[dict]                       # one dict per AVERS line, in order
+    waveforms: dict[str, np.ndarray] = field(default_factory=dict)
+    cached: bool = False
+    analysis_seconds: float | None = None   # ngspice's own analysis time, model load excluded
+    wall_seconds: float = 0.0
+
+
+# DECKS
+
+def template(name: str) -> Template:
+    path = DECKS / name
+    if not path.is_file():
+        raise SpiceError(f"deck template {path} does not exist")
+    return Template(path.read_text())
+
+
+def render(name: str, **fields) -> str:
+    try:
+        return template(name).substitute(**fields)
+    except KeyError as missing:
+        raise SpiceError(f"deck template {name} needs the field {missing}") from None
+
+
+def number(value: float) -> str:
+    return f"{value:.9g}"
+
+
+# CACHE KEY
+
+@functools.lru_cache(maxsize=1)
+def ngspice_version() -> str:
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not on PATH")
+    output = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
+    for line in output.splitlines():
+        if "ngspice" in line.lower():
+            return line.strip(" *")
+    raise SpiceError("ngspice -v printed no version line")
+
+
+def _reached_files(text: str, base: Path, seen: set[Path]):
+    for match in INCLUDE.finditer(text):
+        name = match.group(2).strip("\"'")
+        path = Path(name) if Path(name).is_absolute() else base / name
+        path = path.resolve()
+        if path in seen:
+            continue
+        if not path.is_file():
+            raise SpiceError(f"deck reaches {path} through .{match.group(1)}, and it does not exist")
+        seen.add(path)
+        yield path
+        yield from _reached_files(path.read_text(errors="replace"), path.parent, seen)
+
+
+def cache_key(deck: str, base: Path) -> str:
+    """SHA-256 of the deck, every file it reaches through .lib and .include, and the ngspice version."""
+    digest = hashlib.sha256()
+    digest.update(deck.encode())
+    # Contents only, so the same deck in a copied project keeps its key
+    for path in _reached_files(deck, Path(base), set()):
+        digest.update(path.read_bytes())
+    digest.update(ngspice_version().encode())
+    return digest.hexdigest()
+
+
+# RESULT LINES
+
+def parse_line(text: str) -> dict:
+    fields = {}
+    for word in text.split():
+        if "=" not in word:
+            raise SpiceError(f"result line '{text}' has '{word}' where key=value was expected")
+        key, value = word.split("=", 1)
+        fields[key] = value
+    return fields
+
+
+def _read_waveform(path: Path) -> np.ndarray:
+    lines = path.read_text().split("\n", 1)
+    columns = len(lines[0].split())
+    try:
+        values = np.array(lines[1].split(), dtype=float) if len(lines) > 1 else np.empty(0)
+    except ValueError as error:
+        raise SpiceError(f"waveform {path.name} cannot be read: {error}") from None
+    if columns == 0 or values.size % columns:
+        raise SpiceError(f"waveform {path.name} has {values.size} values under {columns} column names")
+    data = values.reshape(-1, columns)
+    if data.shape[0] < 2 or not np.all(np.isfinite(data)):
+        raise SpiceError(f"waveform {path.name} holds {data.shape[0]} rows or values that are not finite")
+    return data
+
+
+# RUN
+
+def run(deck: str, job: str, waveforms: list[str], check, root: Path = Path("build"),
+        use_cache: bool = True) -> tuple[Result, object]:
+    """Run one deck in build/runs/<job>/, or serve it from build/cache/.
+
+    check(result) measures the raw result and raises on anything it cannot use, and its value is
+    returned. A result is stored only after check has passed, and check runs again on every read.
+    """
+    root = Path(root)
+    run_dir = root / "runs" / job
+    cache_dir = root / "cache"
+    key = cache_key(deck, run_dir)
+    entry = cache_dir / f"{key}.npz"
+
+    if use_cache and entry.is_file():
+        result = _load(entry)
+        return result, check(result)
+
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not on PATH")
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    (run_dir / "deck.sp").write_text(deck)
+    (run_dir / ".spiceinit").write_text(SPICEINIT)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    started = time.monotonic()
+    completed = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_dir, capture_output=True,
+                               text=True, env=environment)
+    wall = time.monotonic() - started
+    (run_dir / "ngspice.out").write_text(completed.stdout + completed.stderr)
+    errors = [line.strip() for line in (completed.stdout + completed.stderr).splitlines()
+              if line.lstrip().lower().startswith("error")]
+    if completed.returncode != 0:
+        detail = f": {errors[0]}" if errors else ""
+        raise SpiceError(f"ngspice exited with {completed.returncode} in {run_dir}{detail}")
+
+    lines = [parse_line(match.group(1)) for match in map(RESULT.match, completed.stdout.splitlines()) if match]
+    data = {}
+    for name in waveforms:
+        path = run_dir / name
+        if not path.is_file():
+            detail = f" ({errors[0]})" if errors else ""
+            raise SpiceError(f"{run_dir}: step output {name} was not written{detail}")
+        data[name] = _read_waveform(path)
+    times = ANALYSIS_TIME.findall(completed.stdout)
+    result = Result(lines, data, analysis_seconds=float(times[-1]) if times else None, wall_seconds=wall)
+    value = check(result)
+    if use_cache:
+        _store(entry, result)
+    return result, value
+
+
+def _store(entry: Path, result: Result):
+    entry.parent.mkdir(parents=True, exist_ok=True)
+    buffer = io.BytesIO()
+    arrays = {f"wave:{name}": array for name, array in result.waveforms.items()}
+    arrays["lines"] = np.array([" ".join(f"{key}={value}" for key, value in line.items()) for line in result.lines])
+    np.savez_compressed(buffer, **arrays)
+    temporary = entry.with_suffix(".tmp")
+    temporary.write_bytes(buffer.getvalue())
+    temporary.replace(entry)
+
+
+def _load(entry: Path) -> Result:
+    with np.load(entry) as stored:
+        lines = [parse_line(str(text)) for text in stored["lines"]]
+        waveforms = {name[5:]: stored[name] for name in stored.files if name.startswith("wave:")}
+    return Result(lines, waveforms, cached=True)

@@ -1,0 +1,106 @@
+* Made-up cells for discovery tests, with the kit's port and model names
+
+.subckt series2 A B VGND VNB VPB VPWR Y
+XP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP2 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XN1 Y A mid VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2 mid B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends
+
+.subckt parallel2 A B VGND VNB VPB VPWR Y
+XP1 VPWR A mid VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP2 mid B Y VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2 Y B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends
+
+* NAND2 whose second input carries a sleep pin name
+.subckt sleepnand A SLEEP VGND VNB VPB VPWR Y
+XP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP2 Y SLEEP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XN1 Y A mid VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2 mid SLEEP VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends
+
+* Inverter with one extra port that reaches no device
+.subckt strayport A FOO VGND VNB VPB VPWR Y
+XP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends
+
+* Pull-up gated by B and pull-down by A, so Y floats for A=0 B=1
+.subckt floating A B VGND VNB VPB VPWR Y
+XP1 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends
+
+* Cross-coupled NAND2 pair (set/reset latch), Q stage first
+.subckt srlatch S_B R_B VGND VNB VPB VPWR Q QB
+XP1 Q S_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP2 Q QB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XN1 Q S_B m1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2 m1 QB VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP3 QB R_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP4 QB Q VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XN3 QB R_B m2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN4 m2 Q VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends
+
+* The same latch with the QB stage first
+.subckt srlatch_swapped S_B R_B VGND VNB VPB VPWR Q QB
+XP3 QB R_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP4 QB Q VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XN3 QB R_B m2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN4 m2 Q VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP1 Q S_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP2 Q QB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XN1 Q S_B m1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2 m1 QB VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends
+
+* Transmission gate from port A to port Y
+.subckt passgate A EN EN_B VGND VNB VPB VPWR Y
+XN1 A EN Y VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP1 A EN_B Y VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ends
+
+* NAND2 with both sleep pin names
+.subckt twosleep SLEEP SLEEP_B VGND VNB VPB VPWR Y
+XP1 Y SLEEP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP2 Y SLEEP_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XN1 Y SLEEP mid VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2 mid SLEEP_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends
+
+* Inverter pair whose PMOS bodies sit in two nwell ports
+.subckt twowells A VGND VNB VPB VPB2 VPWR Y Z
+XP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP2 Z A VPWR VPB2 sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XN2 Z A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends
+
+* Inverter pulled up from both VPWR and KAPWR
+.subckt tworails A KAPWR VGND VNB VPB VPWR Y
+XP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP2 Y A KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends
+
+* Input A gates one inverter on VPWR and one on KAPWR
+.subckt splitinput A KAPWR VGND VNB VPB VPWR Y Z
+XP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP2 Z A KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XN2 Z A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends
+
+* Pull-down as a bridge, which no series/parallel step reduces
+.subckt bridge A B C D E VGND VNB VPB VPWR Y
+XP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XN1 Y A n1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2 Y B n2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN3 n1 C n2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN4 n1 D VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN5 n2 E VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends

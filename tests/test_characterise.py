@@ -1,0 +1,104 @@
+import functools
+
+import numpy as np
+import pytest
+
+from avers import characterise, discover, header, kit, measure, spice
+
+INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
+SMALL_GRID = (np.array([0.05, 0.1]), np.array([0.005, 0.01]))
+
+
+# R1: TEMPERATURE AND SUPPLY IN ONE LOOP
+
+@pytest.fixture(scope="module")
+def loop(tmp_path_factory):
+    """One deck whose loop steps the inverter through two temperatures and two supplies."""
+    root = tmp_path_factory.mktemp("build")
+    cell, path = characterise.load_cell(INVERTER, "extracted", root)
+    hdr = header.read("tt_025C_1v80")
+    corners = [kit.Corner("tt", vdd, temp) for vdd in (1.8, 1.6) for temp in (-40.0, 125.0)]
+    grids = {("Y", "A"): SMALL_GRID}
+    groups, steps = [], []
+    for corner in corners:
+        group = characterise.arc_steps(cell, corner, hdr, cell.arcs, grids, len(steps))
+        groups.append((corner, group))
+        steps += group
+    job = characterise.Job("loop", INVERTER, characterise.bench(cell, corners[0], path, root / "runs" / "loop",
+                                                                "temperature loop", {}, steps), steps)
+    result, _ = spice.run(job.deck, job.name, job.waveforms, lambda result: None, root=root, use_cache=False)
+    figures = {}
+    for corner, group in groups:
+        part = characterise.Job("loop", INVERTER, job.deck, group)
+        figures[corner] = characterise.measure_job(part, cell, corner, result)
+    return cell, groups, figures, result
+
+
+def test_echoed_temperature_and_supply_match_each_step(loop):
+    _, groups, figures, _ = loop
+    assert all(len(figures[corner]) == len(group) for corner, group in groups)
+
+
+def test_delay_moves_with_temperature_and_supply(loop):
+    _, groups, figures, _ = loop
+    delay = {}
+    for corner, group in groups:
+        step = next(step for step in group if step.keys["row"] == 1 and step.keys["column"] == 1
+                    and step.keys["input_edge"] == "rise")
+        delay[(corner.vdd, corner.temp)] = figures[corner][step.number].delay
+    assert delay[(1.8, 125.0)] > 1.05 * delay[(1.8, -40.0)]
+    assert delay[(1.6, 125.0)] > 1.05 * delay[(1.8, 125.0)]
+
+
+def test_a_step_checked_against_another_corner_is_rejected(loop):
+    cell, groups, _, result = loop
+    corner, group = groups[0]
+    part = characterise.Job("loop", INVERTER, "", group)
+    wrong = kit.Corner("tt", corner.vdd, 25.0)
+    with pytest.raises(characterise.CharacteriseError, match="ngspice ran at -40.0 C, not 25.0 C"):
+        characterise.measure_job(part, cell, wrong, result)
+
+
+# WORST SIDE STATE
+
+@pytest.mark.parametrize("slow_side", [0, 1])
+def test_worst_side_state_is_kept_in_either_order(slow_side):
+    cell = discover.discover_kit("sky130_fd_sc_hd__xor2_1")
+    corner = kit.Corner("tt", 1.8, 25.0)
+    hdr = header.read("tt_025C_1v80")
+    grids = {("X", "A"): SMALL_GRID, ("X", "B"): SMALL_GRID}
+    steps = characterise.arc_steps(cell, corner, hdr, cell.arcs, grids, 0)
+    figures = {}
+    for step in steps:
+        side = next(iter(step.keys["side"].values()))
+        delay = 200e-12 if side == slow_side else 100e-12
+        transition = 30e-12 if side == slow_side else 50e-12
+        charge = 3e-15 if side == slow_side else 2e-15
+        figures[step.number] = measure.Edge(delay, transition, charge)
+    job = characterise.Job("xor", cell.name, "", steps)
+    model = characterise.assemble(cell, corner, [job], figures, grids)
+    for timing in model.timings:
+        assert np.all(timing.tables["cell_rise"] == pytest.approx(0.2))
+        assert np.all(timing.tables["cell_fall"] == pytest.approx(0.2))
+        assert np.all(timing.tables["rise_transition"] == pytest.approx(0.05))
+    for pin in ("A", "B"):
+        assert model.capacitance[pin]["rise"] == pytest.approx(3e-15 / 1.8 / 1e-12)
+
+
+# PLAN
+
+def test_plan_of_isobufsrc(tmp_path):
+    cell, path = characterise.load_cell("sky130_fd_sc_hd__lpflow_isobufsrc_4", "extracted", tmp_path)
+    jobs, grids = characterise.plan(cell, kit.Corner("tt", 1.8, 25.0), path, tmp_path)
+    assert [job.name.rsplit("-", 1)[1] for job in jobs] == ["A", "SLEEP"]
+    assert sum(step.kind == "leakage" for step in jobs[0].steps) == 4
+    assert sum(step.kind == "leakage" for step in jobs[1].steps) == 0
+    assert all(sum(step.kind == "arc" for step in job.steps) == 2 * 13 * 13 for job in jobs)
+    assert all(job.deck.count(".lib ") == 1 for job in jobs)
+    numbers = [step.number for job in jobs for step in job.steps]
+    assert len(numbers) == len(set(numbers))
+
+
+def test_unshipped_corner_reads_the_nominal_header():
+    assert characterise.reference_corner(kit.Corner("tt", 1.55, 85.0)) == "tt_025C_1v80"
+    assert characterise.reference_corner(kit.Corner("ss", 1.6, -40.0)) == "ss_n40C_1v60"

@@ -1,0 +1,135 @@
+import numpy as np
+import pytest
+
+from avers import header, measure
+from avers.measure import MeasureError
+
+VDD = 1.8
+
+
+@pytest.fixture(scope="module")
+def shipped():
+    return header.read("tt_025C_1v80")
+
+
+def ramp(start, stop, rising, count=201):
+    time = np.linspace(0.0, 100e-12, count)
+    level = np.clip((time - start) / (stop - start), 0.0, 1.0) * VDD
+    return time, level if rising else VDD - level
+
+
+# CROSSINGS
+
+def test_rising_crossings_at_50_20_80():
+    time, values = ramp(10e-12, 60e-12, rising=True)
+    assert measure.crossing(time, values, 0.5 * VDD, "rise") == pytest.approx(35e-12)
+    assert measure.crossing(time, values, 0.2 * VDD, "rise") == pytest.approx(20e-12)
+    assert measure.crossing(time, values, 0.8 * VDD, "rise") == pytest.approx(50e-12)
+
+
+def test_falling_crossings_at_50_20_80():
+    time, values = ramp(20e-12, 40e-12, rising=False)
+    assert measure.crossing(time, values, 0.5 * VDD, "fall") == pytest.approx(30e-12)
+    assert measure.crossing(time, values, 0.8 * VDD, "fall") == pytest.approx(24e-12)
+    assert measure.crossing(time, values, 0.2 * VDD, "fall") == pytest.approx(36e-12)
+
+
+def test_wrong_direction_never_crosses():
+    time, values = ramp(10e-12, 60e-12, rising=True)
+    with pytest.raises(MeasureError, match="never crosses"):
+        measure.crossing(time, values, 0.5 * VDD, "fall")
+
+
+def test_flat_waveform_never_crosses():
+    time = np.linspace(0.0, 1e-9, 50)
+    with pytest.raises(MeasureError, match="never crosses"):
+        measure.crossing(time, np.full(50, 0.1), 0.9, "rise")
+
+
+def test_last_crossing_is_taken_after_a_glitch():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    values = np.array([0.0, 1.8, 0.0, 0.0, 1.8, 1.8])
+    assert measure.crossing(time, values, 0.9, "rise") == pytest.approx(3.5)
+
+
+def test_garbled_direction():
+    time, values = ramp(10e-12, 60e-12, rising=True)
+    with pytest.raises(MeasureError):
+        measure.crossing(time, values, 0.9, "up")
+
+
+# EDGES
+
+def test_inverting_edge(shipped):
+    time, v_in = ramp(10e-12, 40e-12, rising=True, count=2001)
+    _, v_out = ramp(30e-12, 70e-12, rising=False, count=2001)
+    current = np.zeros_like(time)
+    result = measure.edge(time, v_in, v_out, current, "rise", "fall", VDD, shipped)
+    assert result.delay == pytest.approx(50e-12 - 25e-12)
+    assert result.transition == pytest.approx(0.6 * 40e-12)
+
+
+def test_edge_with_too_few_points_fails(shipped):
+    time = np.array([0.0, 10e-12, 20e-12, 30e-12, 40e-12])
+    v_in = np.array([0.0, 0.9, 1.8, 1.8, 1.8])
+    v_out = np.array([1.8, 1.8, 0.9, 0.0, 0.0])
+    with pytest.raises(MeasureError, match="time points"):
+        measure.edge(time, v_in, v_out, np.zeros(5), "rise", "fall", VDD, shipped)
+
+
+def test_charge_is_the_integral_of_current(shipped):
+    time, v_in = ramp(10e-12, 40e-12, rising=True, count=2001)
+    _, v_out = ramp(30e-12, 70e-12, rising=False, count=2001)
+    current = np.where((time > 10e-12) & (time < 40e-12), -1e-4, 0.0)
+    result = measure.edge(time, v_in, v_out, current, "rise", "fall", VDD, shipped)
+    assert result.charge == pytest.approx(-1e-4 * 30e-12, rel=0.01)
+
+
+# ECHO CHECK
+
+RAILS = {"VPWR": 1.8, "VGND": 0.0}
+
+
+def line(**changes):
+    fields = {"kind": "arc", "step": "4", "temp": "25", "v_VPWR": "1.8", "v_VGND": "0"}
+    fields.update(changes)
+    return fields
+
+
+def test_echo_accepts_matching_line():
+    measure.check_echo(line(), 25.0, RAILS)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"temp": "27"}, "ngspice ran at 27.0 C, not 25.0 C"),
+    ({"temp": "25.01"}, "not 25.0 C"),
+    ({"v_VPWR": "1.6"}, "VPWR was 1.6 V, not 1.8 V"),
+    ({"v_VGND": "0.00001"}, "VGND was"),
+    ({"temp": ""}, "no readable temperature"),
+    ({"v_VPWR": "nan?"}, "no readable voltage of VPWR"),
+])
+def test_echo_rejects_forged_line(changes, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.check_echo(line(**changes), 25.0, RAILS)
+
+
+def test_echo_rejects_missing_rail():
+    fields = line()
+    del fields["v_VGND"]
+    with pytest.raises(MeasureError, match="VGND"):
+        measure.check_echo(fields, 25.0, RAILS)
+
+
+# SOURCE POWER
+
+def test_source_power_signs():
+    power = measure.source_power({"i_VPWR": "-2e-12", "i_VGND": "2e-12", "i_A": "1e-15"},
+                                 {"VPWR": 1.8, "VGND": 0.0, "A": 1.8})
+    assert power["VPWR"] == pytest.approx(3.6e-12)
+    assert power["VGND"] == 0.0
+    assert power["A"] == pytest.approx(-1.8e-15)
+
+
+def test_source_power_missing_current():
+    with pytest.raises(MeasureError, match="KAPWR"):
+        measure.source_power({"i_VPWR": "-2e-12"}, {"VPWR": 1.8, "KAPWR": 1.8})
