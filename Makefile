@@ -4,7 +4,10 @@ AVERS = $(VENV)/bin/avers
 CORNER_TT = 1.8V,25C
 export TMPDIR ?= /tmp
 
-.PHONY: setup demo lib unit signoff test clean
+# Each stage prints its own time, from which the CI budget is kept
+timed = start=$$(date +%s); $(2) || exit $$?; echo "make: $(1) took $$(( $$(date +%s) - start )) s"
+
+.PHONY: setup demo lib sample unit signoff test clean
 
 setup: $(AVERS)
 
@@ -20,13 +23,17 @@ demo: setup
 	$(AVERS) lib cells.txt --at $(CORNER_TT)
 
 lib: setup
-	$(AVERS) lib cells.txt --at $(CORNER_TT)
+	@$(call timed,avers lib at tt_025C_1v80,$(AVERS) lib cells.txt --at $(CORNER_TT))
+
+# The committed sample under libs/ is this build, copied as it is
+sample: lib
+	cp build/lib/tt_025C_1v80/avers.lib libs/tt_025C_1v80/avers.lib
 
 unit: setup
-	$(VENV)/bin/python -m pytest -q
+	@$(call timed,pytest,$(VENV)/bin/python -m pytest -q)
 
 signoff:
-	signoff run signoff/avers.toml
+	@$(call timed,signoff run,signoff run signoff/avers.toml)
 
 test: unit lib signoff
 	@echo "signoff/pending:"

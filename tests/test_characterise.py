@@ -102,3 +102,17 @@ def test_plan_of_isobufsrc(tmp_path):
 def test_unshipped_corner_reads_the_nominal_header():
     assert characterise.reference_corner(kit.Corner("tt", 1.55, 85.0)) == "tt_025C_1v80"
     assert characterise.reference_corner(kit.Corner("ss", 1.6, -40.0)) == "ss_n40C_1v60"
+
+
+# EXTRACTED NETLIST
+
+@pytest.mark.parametrize("name", [INVERTER, "sky130_fd_sc_hd__lpflow_isobufsrc_4"])
+def test_discovery_on_the_extracted_netlist_equals_the_kit(name, tmp_path):
+    extracted, _ = characterise.load_cell(name, "extracted", tmp_path)
+    shipped = discover.discover_kit(name)
+    assert extracted.ports == shipped.ports and extracted.pg_pins == shipped.pg_pins
+    assert {output: extracted.liberty_function(output) for output in extracted.outputs} == \
+        {output: shipped.liberty_function(output) for output in shipped.outputs}
+    assert [(arc.output, arc.related_pin, arc.timing_sense, arc.side_states) for arc in extracted.arcs] == \
+        [(arc.output, arc.related_pin, arc.timing_sense, arc.side_states) for arc in shipped.arcs]
+    assert extracted.isolation == shipped.isolation and extracted.always_on == shipped.always_on

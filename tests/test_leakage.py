@@ -23,11 +23,13 @@ def product(tmp_path_factory):
     _, figures = spice.run(job.deck, job.name, [], check, root=root, use_cache=False)
     power_unit = header.power_scale(hdr)
     totals = {cell.when(step.keys["state"]): sum(figures[step.number].values()) / power_unit for step in steps}
-    return cell, path, totals, root
+    split = {cell.when(step.keys["state"]): {name: value / power_unit for name, value in figures[step.number].items()}
+             for step in steps}
+    return cell, path, totals, root, split
 
 
-def device_current_sum(cell, path, state: dict, root: Path) -> float:
-    """Leakage power in nW from a second .op that puts an ammeter on every device terminal tied to a rail."""
+def device_current_sum(cell, path, state: dict, root: Path) -> dict[str, float]:
+    """Leakage power in nW per rail from a second .op that puts an ammeter on every device terminal tied to a rail."""
     subcircuit = netlist.read_file(path, CELL)
     rails = characterise.rail_voltages(cell, CORNER)
     lines = [f"* device currents of {CELL}", f'.lib "{kit.models()}" tt', ".option gmin=1e-15", ".temp 25"]
@@ -42,12 +44,12 @@ def device_current_sum(cell, path, state: dict, root: Path) -> float:
             if node in rails:
                 meter = f"VAM_{device.name}_{terminal}"
                 lines.append(f"{meter} {node} {meter}_n 0")
-                meters.append((meter, rails[node]))
+                meters.append((meter, node, rails[node]))
                 node = f"{meter}_n"
             nodes.append(node)
         lines.append(f"X{device.name} {' '.join(nodes)} {device.model} w={device.w} l={device.l}")
     lines += [".control", "op"]
-    lines += [f"print i({meter})" for meter, _ in meters]
+    lines += [f"print i({meter})" for meter, _, _ in meters]
     lines += ["quit", ".endc", ".end"]
 
     folder = root / "runs" / "device-currents"
@@ -61,16 +63,24 @@ def device_current_sum(cell, path, state: dict, root: Path) -> float:
             currents[name.strip()[2:-1]] = float(value)
     assert len(currents) == len(meters), output[-2000:]
     # A positive current flows from the rail through the ammeter into the device
-    return sum(voltage * currents[meter.lower()] for meter, voltage in meters) / 1e-9
+    power = {rail: 0.0 for rail in rails}
+    for meter, rail, voltage in meters:
+        power[rail] += voltage * currents[meter.lower()] / 1e-9
+    return power
 
 
 def test_leakage_of_state_a_equals_the_sum_of_device_currents(product):
-    cell, path, totals, root = product
+    cell, path, totals, root, split = product
     by_hand = device_current_sum(cell, path, {"A": 1}, root)
-    assert totals["A"] == pytest.approx(by_hand, rel=0.01)
+    assert totals["A"] == pytest.approx(sum(by_hand.values()), rel=0.01)
+
+    # Most of this state's leakage is drawn from the nwell (VPB), and the split must say so
+    assert split["A"]["VPB"] > 0.5 * totals["A"]
+    for rail, value in by_hand.items():
+        assert split["A"][rail] == pytest.approx(value, rel=0.01, abs=0.001 * totals["A"]), rail
 
 
 def test_every_state_has_a_positive_leakage(product):
-    _, _, totals, _ = product
+    _, _, totals, _, _ = product
     assert set(totals) == {"A", "!A"}
     assert all(value > 0 for value in totals.values())

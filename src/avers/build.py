@@ -27,7 +27,7 @@ class Summary:
 
 
 def library(cells: list[str], corner: kit.Corner, source: str, out: Path, workers: int,
-            use_cache: bool = True, quiet: bool = False, command: str | None = None) -> Summary:
+            use_cache: bool = True, plain: bool = False, command: str | None = None) -> Summary:
     started = time.monotonic()
     out = Path(out)
     command = command or "avers " + " ".join(shlex.quote(word) for word in sys.argv[1:])
@@ -44,7 +44,7 @@ def library(cells: list[str], corner: kit.Corner, source: str, out: Path, worker
     for name, (cell_jobs, _) in plans.items():
         for job in cell_jobs:
             tasks.append((job.name, characterise.run_job, (job, loaded[name], corner, out, use_cache)))
-    results = jobs.run_all(tasks, workers, f"ngspice at {corner.name}", quiet=quiet,
+    results = jobs.run_all(tasks, workers, f"ngspice at {corner.name}", plain=plain,
                            cached=lambda value: value[1].cached)
 
     summary = Summary(out / "lib" / corner.name / "avers.lib", [], failed)

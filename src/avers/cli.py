@@ -67,7 +67,7 @@ def lib_command(options, cells, at, process, no_cache):
     names = kit.read_cell_list(cells)
     corner = kit.parse_at(at, process)
     summary = build.library(names, corner, options["source"], options["out"], options["workers"],
-                            use_cache=not no_cache, quiet=not sys.stderr.isatty())
+                            use_cache=not no_cache, plain=not sys.stderr.isatty())
     if summary.written:
         click.echo(f"wrote {summary.path} with {len(summary.written)} cells")
     click.echo(f"{summary.model_loads} model loads, {summary.transients} transients, {summary.from_cache} jobs "

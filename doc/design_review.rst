@@ -1,0 +1,140 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan.
+Each row below is a fault that a review showed with a concrete case, the fix now in the design,
+and the test or run that covers it. A row whose test is not built yet says so, and its part stands
+on ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R1
+     - ``option temp`` followed by ``reset`` in a control loop: ngspice 45 reloads the circuit, so every
+       step runs at 27 C with the netlist's sources, and a temperature sweep fits noise.
+     - high
+     - No ``reset`` in the decks. Each step alters its rails, inputs and load, then sets ``option temp``,
+       then runs. Every result line echoes the temperature (a B-source on ``temper``) and every rail
+       voltage, and a line that differs from its step's keys fails the step.
+     - ``tests/test_characterise.py``: one deck steps the inverter through two temperatures and two
+       supplies, the echoes match and the delay moves. ``tests/test_measure.py`` rejects forged lines.
+   * - R2
+     - Latch hold states by ``.op`` settle at Q = D, so two hold states get each other's leakage and
+       SLEEP_B to Q with D = 1 never switches.
+     - high
+     - The stored bit is written by a transient (or ``.nodeset``) and every line carries v(Q).
+     - Not built yet: the latch is pending (``brief:discover:latch``).
+   * - R3
+     - Leakage written per rail with ``related_pg_pin`` and again as a total under the same ``when``:
+       OpenSTA adds every group whose ``when`` holds, so it doubles the leakage.
+     - high
+     - One ``leakage_power`` group per state holding the total drawn from every source (rails, wells and
+       inputs). The split per rail goes to ``avers.json`` only.
+     - ``tests/test_liberty.py``: OpenSTA's leakage of a one-cell design equals ``cell_leakage_power``.
+       ``tests/test_leakage.py`` holds the total and its split to a second ``.op`` with an ammeter on
+       every device terminal, within 1%.
+   * - R4
+     - Isolation found as "an input that forces every output to a constant" marks an inverter and a
+       NAND2 as isolation cells and cannot tell SLEEP from A in the symmetric cells.
+     - high
+     - Sleep pins are found by the kit's names (SLEEP, SLEEP_B) and confirmed by function.
+     - ``tests/test_discover.py`` compares ``is_isolation_cell``, the enable and data pins and
+       ``always_on`` with the shipped Liberty for five static cells and NAND2.
+   * - R5
+     - On 2 cores the plan's budgets add to 50 min before installs and fault copies.
+     - high
+     - CI builds a fixed sample afresh. Jobs are split by related pin, one model load each. Every stage
+       prints its time.
+     - ``.ci/run`` and the ``make`` stages print their times. Only tt_025C_1v80 is built so far.
+   * - R6
+     - A log polynomial fit of clkinvkapwr_2 leakage misses by 58% at (1.40 V, 125 C), and zero or
+       negative rail currents cannot be logged.
+     - high
+     - Per-rail fits in log space on subthreshold features, linear fits for rails under 0.05 pA, the gate
+       on each state's total.
+     - Not built yet: the sweep is pending (``brief:sweep``).
+   * - R7
+     - If the kit is 1.25 times ngspice, the best AVERS value is 16% from the kit, over the 10% median.
+     - high
+     - Each corner's median is measured. A corner or cell that misses is left out and listed by name with
+       its figure. No bound is widened.
+     - ``signoff run``, check ``reference``, at tt_025C_1v80. The other corners are pending.
+   * - R8
+     - gmin changes clkinvkapwr_2 leakage from 4.53 pA to 9.93 pA, so one written value cannot meet two
+       settings.
+     - medium
+     - The decks and the specification both use ``gmin=1e-15``.
+     - ``signoff run``, check ``arcs``, leakage items at the configured gmin and at 1e-15.
+   * - R9
+     - A cache keyed on the top model file's path and size serves stale figures after a change in a file it
+       includes or in the measurement code.
+     - medium
+     - The key is the SHA-256 of the deck, the contents of every file reached through ``.lib`` and
+       ``.include``, and the ngspice version. The cache holds raw result lines and waveforms, and the
+       measurement runs again on every read.
+     - ``tests/test_spice.py``: an edited file two includes deep misses, an unreached one hits, a changed
+       threshold gives a new figure from the same entry, and a failed run is never stored.
+   * - R10
+     - The V and T swap fault changes only predictions, which no signoff item reads.
+     - medium
+     - Its fault runs the held-out gate as the project's own command on the copied build.
+     - Not built yet: the sweep and its fault are pending (``brief:sweep``, ``brief:fault:vt-swapped``).
+   * - R11
+     - Attribution of leakage by ``.op`` drain current can never equal discovery's OFF devices.
+     - medium
+     - Blocking devices are those OFF with \|Vds\| above 0.1 V, and well currents are reported apart.
+     - Not built yet: leakage groups are pending (``brief:discover:groups``).
+   * - R12
+     - Refinement at 2% with no absolute term keeps adding points where a delay crosses zero.
+     - medium
+     - A midpoint is added where it misses by more than 2% or 0.5 ps, whichever is larger, worst interval
+       first, at most three a axis.
+     - ``tests/test_tables.py``: a table that crosses zero stops at three points, and cases just either
+       side of 2% and of 0.5 ps.
+
+Second review
+-------------
+
+These cases were found by reading the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - S1
+     - Setup and hold bisection with "Q finally holds D" as its only criterion converges where the latch
+       only just captures, and D to Q there is far longer than the table says.
+     - high
+     - A trial fails on a wrong stored value or on a D to Q delay pushed out more than 10% over the
+       relaxed delay. Independent direct runs hold setup, hold and pulse width to the bound.
+     - Not built yet: the rule is written into the pending row ``brief:discover:latch``.
+   * - S2
+     - An arc reported as having no inversion in range is never run directly, so a wrong slope sign at
+       one end of the range, or two roots, goes unseen.
+     - high
+     - For "none in range", direct runs at T = 0 and 50 C at both ends and the middle of the supply range
+       must agree with the reported sign, and the fit is scanned in V for more than one root.
+     - Not built yet: the rule is written into the pending row ``brief:inversion``.
+   * - S3
+     - A cache that keeps result lines but not waveforms cannot measure delay and slew again on a read, so a
+       copied build either simulates again or serves old delays after a change to the measurement.
+     - medium
+     - Arc waveforms (input, output and input current) are kept compressed in the uncommitted
+       ``build/cache`` and measured on every read. The deck names its netlist relative to its run folder,
+       so a copied build hits the same entries.
+     - ``tests/test_spice.py``: a changed threshold gives a new figure from the same entry. The
+       ``vpwr_only_leakage`` fault rebuilds the library in a copy from its cache.

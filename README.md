@@ -1,0 +1,82 @@
+# AVERS
+
+AVERS (Arc, Voltage and Environment Regression Sampler) characterises the lpflow cells of the
+sky130_fd_sc_hd library from their transistor netlists. It reads a cell's netlist, works out its
+function, pins, rails and arcs, runs ngspice at a corner and writes NLDM Liberty that OpenSTA and
+Yosys read. Every number it writes comes from its own ngspice runs. The kit's Liberty is read only
+for its header (units, thresholds, slew derate, driver waveform) and for each cell's index grids.
+
+## Set-up
+
+Two commands do all of it on a machine that has the tools below:
+
+    make demo     # builds the venv, discovers both cells, writes build/lib/tt_025C_1v80/avers.lib
+    make test     # pytest, the library written afresh, signoff run, then the pending list
+
+`make test` is the command that CI runs (`.ci/run`, which installs `make` and `patch` first).
+
+## Tools
+
+| tool | use |
+|---|---|
+| ngspice 45 | every simulation, in batch, one thread a run |
+| Magic 8.3 | C-only extraction of the kit's layout |
+| sky130A PDK at `$PDK_ROOT` | netlists, layouts, LEF, the shipped Liberty header and the device models (`libs.tech/combined`) |
+| `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
+| OpenSTA (`sta`) | reads the written Liberty in the tests |
+| Python 3.11 | networkx, sympy, numpy, scipy, scikit-learn, liberty-parser, click, rich |
+
+Every package named in the plan is served by PyPI, liberty-parser included.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `avers discover CELL` | prints the function, pins, pg_pins with pg_type, related power and ground pins, and every arc with related_pin, timing_type and timing_sense (`--json` for JSON) |
+| `avers extract CELL` | Magic extraction of the kit's layout with coupling capacitance and no resistance, into `build/extracted/CELL.spice` with the kit's port order |
+| `avers lib cells.txt --at 1.8V,25C` | characterises the listed cells at one corner and writes `build/lib/<corner>/avers.lib` and `avers.json` |
+
+Global options: `--jobs N` (ngspice processes at once, default the cores), `--netlist extracted|kit`
+(default `extracted`), `--out DIR` (default `build`). `lib` takes `--process` (default `tt`) and
+`--no-cache`. `cells.txt` holds one full cell name a line, and `#` starts a comment.
+
+Every command exits with status 1 and one line starting `avers: error:` on a bad input, a missing
+tool or a failed simulation. Files are written under a temporary name and renamed. A cell whose runs
+fail is left out of the library, named on stderr, and the command exits with status 1.
+
+`avers leak`, `avers sweep` and `avers runtime` are not built yet. They stand on `signoff/pending`.
+
+## Method
+
+- Discovery reads the rails from the netlist (a port on PMOS sources is power, on NMOS sources
+  ground, on bodies only a well), splits the netlist into channel-connected components, reduces each
+  pull-up and pull-down by series and parallel steps and composes the output function with sympy.
+  Arcs and their side states come from the Boolean difference, timing_sense from the cofactors.
+  Sleep pins are found by the kit's names (SLEEP, SLEEP_B) and confirmed by function.
+- Each cell runs as one ngspice job for each related pin, with the models loaded once. The first job
+  also takes the leakage of every input state. Decks are templates under `src/avers/decks/`.
+- An arc step first runs a coarse transient to find the output edge, then the measured transient at a
+  time step of a sixtieth of that edge. Delay and slew are measured in numpy at the header's
+  thresholds, with the input edge taken from the header's `normalized_driver_waveform`.
+- The table of each arc is simulated on the kit's grid with every midpoint added. A midpoint is kept
+  as a table point where bilinear interpolation misses it by more than 2% or 0.5 ps, whichever is
+  larger, at most three a axis. `avers.json` gives the worst miss left between points.
+- Pin capacitance is the charge drawn from the input source over the swing, at the fourth slew of the
+  kit's grid and the smallest load, taken from the same transients.
+- Leakage of a state is the total power drawn from every source (rails, wells and inputs) at
+  `gmin=1e-15`. Liberty gets one `leakage_power` group a state. The split per rail is in `avers.json`.
+- Runs are cached in `build/cache` by a hash of the deck, every file it reaches through `.lib` and
+  `.include`, and the ngspice version. Raw result lines and waveforms are stored, and they are
+  measured again on every read.
+
+The design review and its covering tests are in `doc/design_review.rst`.
+
+## Sign-off
+
+`signoff run signoff/avers.toml` judges the written Liberty against fresh ngspice runs on its own
+Magic extraction of the kit's layout (the specification's `parasitics = "c"`). The specification is
+`signoff/avers.limits.toml`. What is not met or not built yet stands in `signoff/pending`, a row
+each, and only a run whose last line is `SIGNOFF PASS` is signed off.
+
+The project's own checks that signoff does not make are in `tests/`. The planted faults are patches
+under `tests/faults/`, listed as `[[fault]]` entries in `signoff/avers.toml`.
