@@ -86,7 +86,8 @@ First review
    * - R10
      - The V and T swap fault changes only predictions, which no signoff item reads.
      - medium
-     - Its fault runs the held-out gate as the project's own command on the copied build.
+     - The fault is to run the gate on points that the fit did not see, as the project's own command on the
+       copied build.
      - Not built yet: the sweep and its fault are pending (``brief:sweep``, ``brief:fault:vt-swapped``).
    * - R11
      - Attribution of leakage by ``.op`` drain current can never equal discovery's OFF devices.

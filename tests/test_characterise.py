@@ -1,5 +1,3 @@
-import functools
-
 import numpy as np
 import pytest
 
@@ -25,7 +23,7 @@ def loop(tmp_path_factory):
         groups.append((corner, group))
         steps += group
     job = characterise.Job("loop", INVERTER, characterise.bench(cell, corners[0], path, root / "runs" / "loop",
-                                                                "temperature loop", {}, steps), steps)
+                                                                "temperature loop", steps), steps)
     result, _ = spice.run(job.deck, job.name, job.waveforms, lambda result: None, root=root, use_cache=False)
     figures = {}
     for corner, group in groups:
@@ -89,7 +87,7 @@ def test_worst_side_state_is_kept_in_either_order(slow_side):
 
 def test_plan_of_isobufsrc(tmp_path):
     cell, path = characterise.load_cell("sky130_fd_sc_hd__lpflow_isobufsrc_4", "extracted", tmp_path)
-    jobs, grids = characterise.plan(cell, kit.Corner("tt", 1.8, 25.0), path, tmp_path)
+    jobs, _ = characterise.plan(cell, kit.Corner("tt", 1.8, 25.0), path, tmp_path)
     assert [job.name.rsplit("-", 1)[1] for job in jobs] == ["A", "SLEEP"]
     assert sum(step.kind == "leakage" for step in jobs[0].steps) == 4
     assert sum(step.kind == "leakage" for step in jobs[1].steps) == 0

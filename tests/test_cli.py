@@ -3,7 +3,6 @@ import shutil
 import stat
 from pathlib import Path
 
-import pytest
 from click.testing import CliRunner
 
 from avers import spice

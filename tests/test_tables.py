@@ -62,7 +62,7 @@ LOADS = np.array([0.0005, 0.0015, 0.0046, 0.014, 0.043, 0.13, 0.4])    # pF
 
 def test_linear_table_needs_no_point():
     table = dense_table(lambda x, y: 0.02 + 0.3 * x + 2.5 * y, AXIS, LOADS)
-    index_1, index_2, refined, worst = tables.refine(AXIS, LOADS, [table])
+    index_1, index_2, _, worst = tables.refine(AXIS, LOADS, [table])
     assert list(index_1) == list(AXIS) and list(index_2) == list(LOADS)
     assert worst[0] < 1e-6
 

@@ -41,7 +41,6 @@ class CellModel:
     leakage: list[tuple[dict, float, dict[str, float]]]  # (state, total, power per source), library unit
     max_transition: dict[str, float] = field(default_factory=dict)
     max_capacitance: dict[str, float] = field(default_factory=dict)
-    runs: dict = field(default_factory=dict)
 
     @property
     def name(self) -> str:
@@ -112,7 +111,7 @@ def _probes(names: dict[str, str], prefix: str) -> tuple[str, str]:
 
 
 def bench(cell: Cell, corner: kit.Corner, netlist_path: Path, run_dir: Path, purpose: str,
-          loads: dict[str, float], steps: list[Step]) -> str:
+          steps: list[Step]) -> str:
     """The deck, with the netlist named relative to its run folder so a copied build serves the same cache."""
     rails = rail_voltages(cell, corner)
     count = len(header.read(reference_corner(corner)).driver.voltages) + 1
@@ -128,7 +127,7 @@ def bench(cell: Cell, corner: kit.Corner, netlist_path: Path, run_dir: Path, pur
         temp=spice.number(corner.temp),
         rails="\n".join(f"VRAIL_{rail} {rail} 0 {spice.number(voltage)}" for rail, voltage in rails.items()),
         inputs="\n".join(f"{_source(pin)} {pin} 0 pwl({_pwl(_constant(0.0, count))})" for pin in cell.inputs),
-        loads="\n".join(f"CLOAD_{pin} {pin} 0 {spice.number(loads.get(pin, 0.0))}" for pin in cell.outputs),
+        loads="\n".join(f"CLOAD_{pin} {pin} 0 0" for pin in cell.outputs),
         ports=" ".join(cell.ports),
         steps="\n\n".join(step.text for step in steps),
     )
@@ -136,11 +135,15 @@ def bench(cell: Cell, corner: kit.Corner, netlist_path: Path, run_dir: Path, pur
 
 def reference_corner(corner: kit.Corner) -> str:
     """The shipped corner whose header and grids stand for this one."""
-    if corner.shipped:
+    shipped = kit.shipped_corners()
+    if corner.name in shipped:
         return corner.name
-    for name in kit.shipped_corners():
-        if name.startswith(corner.process + "_"):
-            return "tt_025C_1v80" if corner.process == "tt" else name
+    same_process = [name for name in shipped if name.startswith(corner.process + "_")]
+    nominal = f"{corner.process}_025C_1v80"
+    if nominal in same_process:
+        return nominal
+    if same_process:
+        return same_process[0]
     raise CharacteriseError(f"the kit ships no {corner.process} corner whose header could be read")
 
 
@@ -176,7 +179,6 @@ def leakage_steps(cell: Cell, corner: kit.Corner, hdr, first: int) -> list[Step]
 
 def arc_steps(cell: Cell, corner: kit.Corner, hdr, arcs, grids, first: int) -> list[Step]:
     rails = rail_voltages(cell, corner)
-    time_unit = header.time_scale(hdr)
     cap_unit = header.capacitance_scale(hdr)
     steps = []
     number = first
@@ -238,7 +240,7 @@ def plan(cell: Cell, corner: kit.Corner, netlist_path: Path, root: Path = Path("
         steps += arc_list
         suffix = f"-{pin}" if pin else ""
         name = f"{cell.name}-{corner.name}{suffix}"
-        deck = bench(cell, corner, netlist_path, root / "runs" / name, "characterisation", {}, steps)
+        deck = bench(cell, corner, netlist_path, root / "runs" / name, "characterisation", steps)
         jobs.append(Job(name, cell.name, deck, steps))
     return jobs, grids
 

@@ -26,7 +26,7 @@ Two commands do all of it on a machine that has the tools below:
 | OpenSTA (`sta`) | reads the written Liberty in the tests |
 | Python 3.11 | networkx, sympy, numpy, scipy, scikit-learn, liberty-parser, click, rich |
 
-Every package named in the plan is served by PyPI, liberty-parser included.
+Every package that AVERS depends on is served by PyPI, liberty-parser included, so none is replaced.
 
 ## Commands
 
