@@ -137,5 +137,6 @@ These cases were found by reading the plan and the specification.
      - Arc waveforms (input, output and input current) are kept compressed in the uncommitted
        ``build/cache`` and measured on every read. The deck names its netlist relative to its run folder,
        so a copied build hits the same entries.
-     - ``tests/test_spice.py``: a changed threshold gives a new figure from the same entry. The
+     - ``tests/test_spice.py``: a changed threshold gives a new figure from the same entry, and the
+       ``cached_figures`` fault (figures served from the cache unmeasured) fails it. The
        ``vpwr_only_leakage`` fault rebuilds the library in a copy from its cache.
