@@ -80,10 +80,6 @@ class Corner:
         centivolts = round(self.vdd * 100)
         return f"{self.process}_{degrees}C_{centivolts // 100}v{centivolts % 100:02d}"
 
-    @property
-    def shipped(self) -> bool:
-        return self.name in shipped_corners()
-
 
 def parse_at(text: str, process: str = "tt") -> Corner:
     """Read a corner given as '1.55V,85C'."""
