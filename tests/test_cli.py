@@ -1,3 +1,4 @@
+import json
 import os
 import shutil
 import stat
@@ -38,6 +39,19 @@ def test_discover_prints_the_function(tmp_path):
     assert result.exit_code == 0, result.output
     assert "function Y = (!A)" in result.output
     assert "KAPWR   backup_power" in result.output
+
+
+def test_discover_prints_paths_and_groups(tmp_path):
+    result = run("--out", str(tmp_path), "--netlist", "kit", "discover", CELL)
+    assert result.exit_code == 0, result.output
+    assert "state !A\n  path              off\n  KAPWR P1 N1 VGND  N1\n  minimal groups: {N1}" in result.output
+    assert result.output.rstrip().endswith("leakage groups\n  1  P1\n  2  N1")
+
+    result = run("--out", str(tmp_path), "--netlist", "kit", "discover", "--json", CELL)
+    assert result.exit_code == 0, result.output
+    data = json.loads(result.output)
+    assert data["groups"] == [["P1"], ["N1"]]
+    assert [item["groups"] for item in data["state_groups"]] == [[["N1"]], [["P1"]]]
 
 
 def test_unknown_cell(tmp_path):

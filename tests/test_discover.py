@@ -4,8 +4,8 @@ from pathlib import Path
 import pytest
 from sympy import Symbol
 
-from avers import header, logic, netlist, topology
-from avers.discover import ERRORS, discover, discover_kit, format_text, to_json
+from avers import characterise, header, logic, netlist, topology
+from avers.discover import ERRORS, DiscoverError, discover, discover_kit, format_text, minimal_groups, to_json
 from avers.kit import KitError
 from avers.logic import LogicError
 from avers.netlist import NetlistError
@@ -117,10 +117,124 @@ def test_isobufsrc_details():
     assert to_json(cell)["function"] == {"X": cell.liberty_function("X")}
 
 
+# PATHS AND LEAKAGE GROUPS
+
+def device_groups(cell, state: dict) -> set[frozenset[str]]:
+    """A state's minimal groups as sets of netlist device names."""
+    fingers = {item.name: item.devices for item in cell.transistors}
+    found = next(item for item in cell.state_groups if item.state == state)
+    return {frozenset(device for name in group for device in fingers[name]) for group in found.groups}
+
+
 def test_supply_paths():
     cell = kit_cell("sky130_fd_sc_hd__nand2_1")
     paths = topology.supply_paths(cell.topology)
-    assert sorted(paths) == [("VPWR", "VGND", ("X0", "X3", "X2")), ("VPWR", "VGND", ("X1", "X3", "X2"))]
+    assert [(path.power, path.ground, path.transistors) for path in paths] == [
+        ("VPWR", "VGND", ("P1", "N1", "N2")), ("VPWR", "VGND", ("P2", "N1", "N2"))]
+    fingers = {item.name: item.devices for item in cell.transistors}
+    assert [[fingers[name] for name in path.transistors] for path in paths] == [
+        [("X0",), ("X3",), ("X2",)], [("X1",), ("X3",), ("X2",)]]
+
+
+def test_nand2_has_three_groups():
+    cell = kit_cell("sky130_fd_sc_hd__nand2_1")
+    kinds = {item.name: (item.kind, item.gate) for item in cell.transistors}
+    assert [[kinds[name] for name in group] for group in cell.groups] == [
+        [("pmos", "A"), ("pmos", "B")], [("nmos", "A")], [("nmos", "B")]]
+    by_state = {cell.when(item.state): item.groups for item in cell.state_groups}
+    assert by_state == {"!A&!B": [("N1",), ("N2",)], "!A&B": [("N1",)], "A&!B": [("N2",)], "A&B": [("P1", "P2")]}
+
+
+def test_clkinvkapwr_2_groups_from_its_devices():
+    cell = kit_cell("sky130_fd_sc_hd__lpflow_clkinvkapwr_2")
+    assert device_groups(cell, {"A": 0}) == {frozenset({"X3", "X4"})}
+    assert device_groups(cell, {"A": 1}) == {frozenset({"X0", "X1", "X2"})}
+    assert [path.power for item in cell.state_groups for path in (entry.path for entry in item.paths)] == ["KAPWR"] * 2
+
+
+def test_isobufsrc_4_groups_from_its_devices():
+    cell = kit_cell("sky130_fd_sc_hd__lpflow_isobufsrc_4")
+    input_pmos, input_nmos = {"X13"}, {"X15"}
+    sleep_pmos, sleep_nmos = {"X2", "X3", "X6", "X7"}, {"X1", "X5", "X8", "X11"}
+    output_pmos, output_nmos = {"X0", "X4", "X10", "X14"}, {"X9", "X12", "X16", "X17"}
+    assert device_groups(cell, {"A": 0, "SLEEP": 0}) == {frozenset(output_pmos | input_nmos)}
+    assert device_groups(cell, {"A": 0, "SLEEP": 1}) == {frozenset(sleep_pmos | input_nmos),
+                                                         frozenset(output_pmos | input_nmos)}
+    assert device_groups(cell, {"A": 1, "SLEEP": 0}) == {frozenset(sleep_nmos | output_nmos | input_pmos)}
+    assert device_groups(cell, {"A": 1, "SLEEP": 1}) == {frozenset(sleep_pmos | input_pmos)}
+    assert len(cell.groups) == 4
+
+
+@pytest.fixture(scope="module")
+def extracted_build(tmp_path_factory):
+    return tmp_path_factory.mktemp("build")
+
+
+@pytest.mark.parametrize("name", KIT_CELLS)
+def test_extracted_and_kit_netlists_give_the_same_groups(name, extracted_build):
+    kit_view = kit_cell(name)
+    extracted_view, _ = characterise.load_cell(name, "extracted", extracted_build)
+    assert {item.name: (item.kind, item.gate, item.channel, len(item.devices)) for item in extracted_view.transistors} \
+        == {item.name: (item.kind, item.gate, item.channel, len(item.devices)) for item in kit_view.transistors}
+    assert [(item.state, item.groups) for item in extracted_view.state_groups] == \
+        [(item.state, item.groups) for item in kit_view.state_groups]
+    assert extracted_view.groups == kit_view.groups
+    assert {device for item in extracted_view.transistors for device in item.devices} == \
+        {device.name for device in extracted_view.devices}
+
+
+def test_path_limit_one_below_the_count_fails():
+    cell = kit_cell("sky130_fd_sc_hd__lpflow_isobufsrc_4")
+    assert len(topology.supply_paths(cell.topology, limit=3)) == 3
+    with pytest.raises(TopologyError, match="more than 2 supply-to-ground paths") as error:
+        topology.supply_paths(cell.topology, limit=2)
+    one_line(error)
+
+
+def test_all_on_path_is_a_short():
+    with pytest.raises(DiscoverError) as error:
+        madeup("hiddenshort")
+    assert "state !A&B shorts VPWR to VGND through VPWR P2 N3 VGND, every transistor ON" in one_line(error)
+
+
+@pytest.mark.parametrize("off_sets", [
+    [frozenset({"P1", "N1"}), frozenset({"N1"})],
+    [frozenset({"N1"}), frozenset({"P1", "N1"})],
+])
+def test_minimal_groups_take_the_smallest_in_either_order(off_sets):
+    assert minimal_groups(off_sets, ["P1", "N1"]) == [("N1",)]
+    assert minimal_groups(off_sets, ["N1", "P1"]) == [("N1",)]
+
+
+def test_minimal_groups_lists_every_minimum():
+    off_sets = [frozenset({"P1", "P2"}), frozenset({"P1", "P2", "N1"}), frozenset({"N1", "N2"})]
+    assert minimal_groups(off_sets, ["P1", "P2", "N1", "N2"]) == [("P1", "N1"), ("P1", "N2"), ("P2", "N1"), ("P2", "N2")]
+
+
+def test_minimal_groups_trial_limit():
+    # Two single-transistor sets need two trials of size one and one of size two
+    off_sets = [frozenset({"N1"}), frozenset({"N2"})]
+    assert minimal_groups(off_sets, ["N1", "N2"], limit=3) == [("N1", "N2")]
+    with pytest.raises(DiscoverError, match="more than 2 trials") as error:
+        minimal_groups(off_sets, ["N1", "N2"], limit=2)
+    one_line(error)
+
+
+def test_minimal_groups_of_a_path_with_nothing_off_fails():
+    with pytest.raises(DiscoverError, match="no set of OFF transistors") as error:
+        minimal_groups([frozenset({"N1"}), frozenset()], ["N1"])
+    one_line(error)
+
+
+def test_groups_in_text_and_json():
+    cell = kit_cell("sky130_fd_sc_hd__nand2_1")
+    printed = format_text(cell)
+    assert "state !A&!B" in printed and "  minimal groups: {N1}, {N2}" in printed
+    assert printed.rstrip().endswith("leakage groups\n  1  P1 P2\n  2  N1\n  3  N2")
+    data = to_json(cell)
+    assert data["groups"] == [["P1", "P2"], ["N1"], ["N2"]]
+    assert data["state_groups"][0]["paths"][0] == {"power": "VPWR", "ground": "VGND",
+                                                  "transistors": ["P1", "N1", "N2"], "off": ["N1", "N2"]}
 
 
 # UNSUPPORTED AND BROKEN INPUT

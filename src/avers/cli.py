@@ -47,7 +47,7 @@ def extract_command(options, cell):
 @click.option("--json", "as_json", is_flag=True, help="print JSON")
 @click.pass_obj
 def discover_command(options, cell, as_json):
-    """Print CELL's function, pins, rails and arcs."""
+    """Print CELL's function, pins, rails, arcs, paths and leakage groups."""
     kit.check_cell(cell)
     found, _ = characterise.load_cell(cell, options["source"], options["out"])
     if as_json:

@@ -1,3 +1,4 @@
+import itertools
 from dataclasses import dataclass, field
 
 from sympy import Symbol, false, true
@@ -7,13 +8,14 @@ from . import kit, logic, netlist
 from .kit import KitError
 from .logic import LogicError
 from .netlist import Device, NetlistError, Subcircuit
-from .topology import Topology, TopologyError, analyse
+from .topology import PATH_LIMIT, SupplyPath, Topology, TopologyError, Transistor, analyse, supply_paths
 
 SLEEP_PINS = {"SLEEP": 1, "SLEEP_B": 0}    # pin -> asserted level
+GROUP_TRIALS = 100_000                     # candidate sets tried for one state's minimal groups
 
 
 class DiscoverError(Exception):
-    """A cell whose pins do not behave as their kit names say."""
+    """A cell whose pins, paths or leakage groups cannot be worked out."""
 
 
 ERRORS = (KitError, NetlistError, TopologyError, LogicError, DiscoverError)
@@ -26,6 +28,19 @@ class Arc:
     timing_type: str
     timing_sense: str
     side_states: list[dict[str, int]]
+
+
+@dataclass
+class PathState:
+    path: SupplyPath
+    off: tuple[str, ...]            # transistors of the path that are OFF in the state
+
+
+@dataclass
+class StateGroups:
+    state: dict[str, int]
+    paths: list[PathState]
+    groups: list[tuple[str, ...]]   # every minimum set of OFF transistors that cuts all paths
 
 
 @dataclass
@@ -45,6 +60,9 @@ class Cell:
     states: list[dict[str, int]]
     isolation: tuple[str, str] | None
     always_on: bool
+    transistors: list[Transistor] = field(default_factory=list)
+    state_groups: list[StateGroups] = field(default_factory=list)
+    groups: list[tuple[str, ...]] = field(default_factory=list)     # distinct over states, numbered from 1
     topology: Topology = field(repr=False, default=None)
 
     def liberty_function(self, output: str) -> str:
@@ -134,6 +152,63 @@ def _isolation(cell: str, function: dict[str, Boolean], inputs: list[str], outpu
     return sleep, passing[0]
 
 
+# PATHS AND LEAKAGE GROUPS
+
+def _gate_levels(nodes: dict[str, Boolean], state: dict[str, int]) -> dict[str, int]:
+    levels = dict(state)
+    for node, expression in nodes.items():
+        levels[node] = logic.evaluate(expression, state)
+    return levels
+
+
+def minimal_groups(off_sets: list[frozenset[str]], order: list[str], cell: str = "", where: str = "",
+                   limit: int = GROUP_TRIALS) -> list[tuple[str, ...]]:
+    """Every minimum-size set of transistors that meets each of the OFF sets, smallest first by the given order."""
+    if not off_sets:
+        return []
+    rank = {name: index for index, name in enumerate(order)}
+    candidates = sorted(set().union(*off_sets), key=rank.__getitem__)
+    trials = 0
+    for size in range(1, len(candidates) + 1):
+        found = []
+        for chosen in itertools.combinations(candidates, size):
+            trials += 1
+            if trials > limit:
+                raise DiscoverError(f"{cell}: {where} needs more than {limit} trials to find its minimal "
+                                    "leakage groups")
+            if all(off.intersection(chosen) for off in off_sets):
+                found.append(chosen)
+        if found:
+            return found
+    raise DiscoverError(f"{cell}: {where} has no set of OFF transistors that cuts every path")
+
+
+def leakage_groups(topology: Topology, nodes: dict[str, Boolean], states: list[dict[str, int]],
+                   when, path_limit: int = PATH_LIMIT) -> tuple[list[StateGroups], list[tuple[str, ...]]]:
+    """OFF transistors on every supply-to-ground path of each state, each state's minimal groups and the cell's."""
+    paths = supply_paths(topology, path_limit)
+    by_name = {transistor.name: transistor for transistor in topology.transistors}
+    order = [transistor.name for transistor in topology.transistors]
+    per_state = []
+    for state in states:
+        levels = _gate_levels(nodes, state)
+        found = []
+        for path in paths:
+            off = tuple(name for name in path.transistors if not by_name[name].conducts(levels[by_name[name].gate]))
+            if not off:
+                route = " ".join((path.power, *path.transistors, path.ground))
+                raise DiscoverError(f"{topology.cell}: state {when(state)} shorts {path.power} to {path.ground} "
+                                    f"through {route}, every transistor ON")
+            found.append(PathState(path, off))
+        groups = minimal_groups([frozenset(item.off) for item in found], order, topology.cell, f"state {when(state)}")
+        per_state.append(StateGroups(dict(state), found, groups))
+
+    rank = {name: index for index, name in enumerate(order)}
+    distinct = {group for item in per_state for group in item.groups}
+    cell_groups = sorted(distinct, key=lambda group: [rank[name] for name in group])
+    return per_state, cell_groups
+
+
 # DISCOVERY
 
 def discover(subcircuit: Subcircuit) -> Cell:
@@ -143,7 +218,8 @@ def discover(subcircuit: Subcircuit) -> Cell:
     function = {output: nodes[output] for output in topology.outputs}
     power, ground = _related_rails(topology)
     always_on = any(topology.pg_pins[power[output]] == "backup_power" for output in topology.outputs)
-    return Cell(
+    states = logic.vectors(topology.inputs)
+    found = Cell(
         name=cell,
         ports=list(subcircuit.ports),
         subcircuit=subcircuit,
@@ -156,11 +232,14 @@ def discover(subcircuit: Subcircuit) -> Cell:
         related_ground_pin=ground,
         function=function,
         arcs=_arcs(function, topology.inputs, topology.outputs),
-        states=logic.vectors(topology.inputs),
+        states=states,
         isolation=_isolation(cell, function, topology.inputs, topology.outputs),
         always_on=always_on,
+        transistors=list(topology.transistors),
         topology=topology,
     )
+    found.state_groups, found.groups = leakage_groups(topology, nodes, states, found.when)
+    return found
 
 
 def discover_kit(name: str) -> Cell:
@@ -194,7 +273,28 @@ def format_text(cell: Cell) -> str:
     else:
         lines.append("not an isolation cell")
     lines.append(f"always_on {'true' if cell.always_on else 'false'}")
-    return "\n".join(lines) + "\n"
+    lines.append("")
+    return "\n".join(lines + _format_groups(cell)) + "\n"
+
+
+def _format_groups(cell: Cell) -> list[str]:
+    rows = [("transistor", "kind", "gate", "channel", "devices")]
+    rows += [(item.name, item.kind, item.gate, " ".join(item.channel), " ".join(item.devices))
+             for item in cell.transistors]
+    lines = _table(rows) + [""]
+
+    for item in cell.state_groups:
+        lines.append(f"state {cell.when(item.state)}")
+        rows = [("  path", "off")]
+        rows += [("  " + " ".join((entry.path.power, *entry.path.transistors, entry.path.ground)), " ".join(entry.off))
+                 for entry in item.paths]
+        lines += _table(rows)
+        lines.append("  minimal groups: " + ", ".join("{" + " ".join(group) + "}" for group in item.groups))
+        lines.append("")
+
+    lines.append("leakage groups")
+    lines += [f"  {number}  {' '.join(group)}" for number, group in enumerate(cell.groups, 1)]
+    return lines
 
 
 def _table(rows: list[tuple[str, ...]]) -> list[str]:
@@ -227,4 +327,18 @@ def to_json(cell: Cell) -> dict:
              "s": device.s, "b": device.b, "w": device.w, "l": device.l}
             for device in cell.devices
         ],
+        "transistors": [
+            {"name": item.name, "kind": item.kind, "gate": item.gate, "channel": list(item.channel),
+             "devices": list(item.devices)}
+            for item in cell.transistors
+        ],
+        "state_groups": [
+            {"state": dict(item.state), "when": cell.when(item.state),
+             "paths": [{"power": entry.path.power, "ground": entry.path.ground,
+                        "transistors": list(entry.path.transistors), "off": list(entry.off)}
+                       for entry in item.paths],
+             "groups": [list(group) for group in item.groups]}
+            for item in cell.state_groups
+        ],
+        "groups": [list(group) for group in cell.groups],
     }

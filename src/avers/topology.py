@@ -17,8 +17,30 @@ POWER_TYPES = ("primary_power", "backup_power")
 GROUND_TYPES = ("primary_ground",)
 
 
+PATH_LIMIT = 1000        # supply-to-ground paths of one cell
+
+
 class TopologyError(Exception):
     """A netlist whose rails or stages cannot be told apart as static CMOS."""
+
+
+@dataclass(frozen=True)
+class Transistor:
+    name: str                        # P1, N2, ... in a fixed order
+    kind: str
+    gate: str
+    channel: tuple[str, str]         # source/drain nets, sorted
+    devices: tuple[str, ...]         # netlist fingers
+
+    def conducts(self, gate_level: int) -> bool:
+        return bool(gate_level) == (self.kind == "nmos")
+
+
+@dataclass(frozen=True)
+class SupplyPath:
+    power: str
+    ground: str
+    transistors: tuple[str, ...]     # from the power rail to the ground rail
 
 
 @dataclass
@@ -42,6 +64,7 @@ class Topology:
     outputs: list[str]
     components: list[Component]
     devices: list[Device]
+    transistors: list[Transistor] = field(default_factory=list)
 
     @property
     def power_rails(self) -> list[str]:
@@ -257,7 +280,8 @@ def analyse(subcircuit: Subcircuit) -> Topology:
 
     for component in components:
         _reduce(component, cell, pg_pins)
-    return Topology(cell, list(subcircuit.ports), pg_pins, inputs, outputs, components, list(subcircuit.devices))
+    return Topology(cell, list(subcircuit.ports), pg_pins, inputs, outputs, components, list(subcircuit.devices),
+                    logical_transistors(subcircuit.devices, inputs))
 
 
 def stage_graph(topology: Topology) -> nx.DiGraph:
@@ -272,14 +296,39 @@ def stage_graph(topology: Topology) -> nx.DiGraph:
     return graph
 
 
+# LOGICAL TRANSISTORS
+
+def logical_transistors(devices: list[Device], inputs: list[str]) -> list[Transistor]:
+    """Parallel fingers (same kind, gate and pair of channel nets) merged, PMOS first, then by gate and channel."""
+    fingers = {}
+    for device in devices:
+        if device.d == device.s:
+            continue
+        key = (device.kind, device.g, tuple(sorted((device.d, device.s))))
+        fingers.setdefault(key, []).append(device.name)
+    rank = {pin: index for index, pin in enumerate(inputs)}
+
+    def order(key):
+        kind, gate, channel = key
+        return (kind != "pmos", rank.get(gate, len(rank)), gate, channel)
+
+    transistors = []
+    counts = {"pmos": 0, "nmos": 0}
+    for key in sorted(fingers, key=order):
+        kind, gate, channel = key
+        counts[kind] += 1
+        name = f"{'P' if kind == 'pmos' else 'N'}{counts[kind]}"
+        transistors.append(Transistor(name, kind, gate, channel, tuple(fingers[key])))
+    return transistors
+
+
 # SUPPLY-TO-GROUND PATHS
 
-def supply_paths(topology: Topology) -> list[tuple[str, str, tuple[str, ...]]]:
-    """Every simple source/drain path from a power rail to a ground rail, as device names."""
+def supply_paths(topology: Topology, limit: int = PATH_LIMIT) -> list[SupplyPath]:
+    """Every simple channel path from a power rail to a ground rail, through logical transistors."""
     graph = nx.MultiGraph()
-    for device in topology.devices:
-        if device.d != device.s:
-            graph.add_edge(device.d, device.s, key=device.name)
+    for transistor in topology.transistors:
+        graph.add_edge(*transistor.channel, key=transistor.name)
     paths = []
     for power in topology.power_rails:
         for ground in topology.ground_rails:
@@ -288,5 +337,10 @@ def supply_paths(topology: Topology) -> list[tuple[str, str, tuple[str, ...]]]:
             blocked = topology.rails - {power, ground}
             view = graph.subgraph(node for node in graph if node not in blocked)
             for path in nx.all_simple_edge_paths(view, power, ground):
-                paths.append((power, ground, tuple(key for _, _, key in path)))
-    return paths
+                if len(paths) == limit:
+                    raise TopologyError(f"{topology.cell}: more than {limit} supply-to-ground paths, "
+                                        "the limit of the path search")
+                paths.append(SupplyPath(power, ground, tuple(key for _, _, key in path)))
+    rank = {transistor.name: index for index, transistor in enumerate(topology.transistors)}
+    return sorted(paths, key=lambda path: (topology.ports.index(path.power), topology.ports.index(path.ground),
+                                           [rank[name] for name in path.transistors]))

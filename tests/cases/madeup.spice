@@ -104,3 +104,13 @@ XN3 n1 C n2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XN4 n1 D VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XN5 n2 E VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 .ends
+
+* Inverter on Y with a second branch through node m: Y stays static CMOS, but for A=0 B=1 the path
+* VPWR-XP2-m-XN2-VGND has every transistor ON
+.subckt hiddenshort A B VGND VNB VPB VPWR Y
+XP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP2 m A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XN2 m B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN3 Y A m VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends
