@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import extract, header, kit, measure, netlist, spice, tables
+from . import extract, header, kit, leakage, measure, netlist, spice, tables
 from .discover import Cell, discover
 
 INPUT_START = 10e-12          # s, before the input edge starts
@@ -48,7 +48,8 @@ class CellModel:
 
     @property
     def cell_leakage_power(self) -> float:
-        return float(np.mean([total for _, total, _ in self.leakage]))
+        probabilities = leakage.input_probabilities(self.cell.inputs)
+        return leakage.weighted([(state, total) for state, total, _ in self.leakage], probabilities)
 
 
 # PLAN

@@ -4,12 +4,12 @@ from pathlib import Path
 
 import click
 
-from . import (build, characterise, discover, extract, header, jobs, kit, liberty, logic, measure, netlist, spice,
-               tables, topology)
+from . import (build, characterise, discover, extract, header, jobs, kit, leakage, liberty, logic, measure, netlist,
+               spice, tables, topology)
 
 ERRORS = (kit.KitError, netlist.NetlistError, extract.ExtractError, spice.SpiceError, measure.MeasureError,
           tables.TableError, header.HeaderError, characterise.CharacteriseError, liberty.LibertyError,
-          build.BuildError, discover.DiscoverError, logic.LogicError, topology.TopologyError)
+          build.BuildError, discover.DiscoverError, logic.LogicError, topology.TopologyError, leakage.LeakageError)
 
 
 class Command(click.Group):

@@ -1,0 +1,191 @@
+import math
+
+import pytest
+
+import reference_tables
+from avers import leakage
+from avers.leakage import LeakageError
+
+TEXT = reference_tables.read_paper()
+PAPER_RESULTS = [189.8, 174.7, 165.2, 39.2, 13.4]     # pA, quoted in the text of section 2.3
+
+
+def as_state(bits: str) -> dict[str, int]:
+    return {"A": int(bits[0]), "B": int(bits[1])}
+
+
+def one_line(error) -> bool:
+    message = str(error.value)
+    return bool(message) and "\n" not in message
+
+
+# PAPER ARITHMETIC
+
+def test_state_table_reads():
+    columns, rows = reference_tables.read_state_table(TEXT)
+    assert columns == ["all low-Vt", "group 1", "group 2", "group 3", "all high-Vt"]
+    assert list(rows) == ["00", "01", "10", "11"]
+    assert all(len(values) == 5 for values in rows.values())
+
+
+def test_paper_weighting():
+    columns, rows = reference_tables.read_state_table(TEXT)
+    probabilities = leakage.input_probabilities(["A", "B"], {"A": 0.8, "B": 0.2})
+    results = [leakage.weighted([(as_state(bits), values[column]) for bits, values in rows.items()], probabilities)
+               for column in range(len(columns))]
+    assert results == pytest.approx(PAPER_RESULTS, abs=0.05)
+    assert results == pytest.approx(reference_tables.read_weighted_row(TEXT), abs=0.05)
+
+
+def test_weighted_row_matches_quoted_results():
+    assert reference_tables.read_weighted_row(TEXT) == PAPER_RESULTS
+
+
+def test_state_10_probability():
+    probabilities = leakage.input_probabilities(["A", "B"], {"A": 0.8, "B": 0.2})
+    assert leakage.state_probability(as_state("10"), probabilities) == pytest.approx(0.64)
+
+
+# DAMAGED TABLES
+
+def _row_index(lines: list[str], caption: str, state: str | None) -> int:
+    """Index of a state row of Table 2, or of the last line of the table block for Table 3."""
+    start = next(index for index, line in enumerate(lines) if line.startswith(caption))
+    block = []
+    for index in range(start + 1, len(lines)):
+        if lines[index].strip():
+            block.append(index)
+        elif block:
+            break
+    if state is None:
+        return block[-1]
+    return next(index for index in block if lines[index].startswith(state + "\t"))
+
+
+def _drop_caption(lines, caption, row):
+    del lines[next(index for index, line in enumerate(lines) if line.startswith(caption))]
+
+
+def _drop_row(lines, caption, row):
+    del lines[row]
+
+
+def _letters(lines, caption, row):
+    fields = lines[row].split("\t")
+    fields[2] = "abc"
+    lines[row] = "\t".join(fields)
+
+
+def _drop_number(lines, caption, row):
+    fields = lines[row].split("\t")
+    del fields[3]
+    lines[row] = "\t".join(fields)
+
+
+def _repeat_row(lines, caption, row):
+    lines.insert(row, lines[row])
+
+
+DAMAGES = [
+    (_drop_caption, "caption"),
+    (_drop_row, "no row|0 rows"),
+    (_letters, "'abc' where a number"),
+    (_drop_number, "4 values"),
+    (_repeat_row, "twice|2 rows"),
+]
+TABLES = [
+    (reference_tables.read_state_table, "Table 2.", "01"),
+    (reference_tables.read_state_table, "Table 2.", "11"),
+    (reference_tables.read_weighted_row, "Table 3.", None),
+]
+
+
+@pytest.mark.parametrize("read, caption, state", TABLES)
+@pytest.mark.parametrize("damage, reason", DAMAGES)
+def test_damaged_table(read, caption, state, damage, reason):
+    lines = TEXT.splitlines()
+    damage(lines, caption, _row_index(lines, caption, state))
+    damaged = "\n".join(lines)
+    assert damaged != TEXT
+    with pytest.raises(ValueError, match=reason) as error:
+        read(damaged)
+    assert caption.rstrip(".") in str(error.value)
+    assert one_line(error)
+
+
+# LIMITS
+
+@pytest.mark.parametrize("value", [0, 1, 0.0, 1.0])
+def test_probability_limits_pass(value):
+    assert leakage.input_probabilities(["A", "B"], {"A": value}) == {"A": float(value), "B": 0.5}
+
+
+@pytest.mark.parametrize("value", [1.0000001, -0.0000001, math.nan, math.inf, "0.5", True])
+def test_probability_out_of_range(value):
+    with pytest.raises(LeakageError, match="probability of A") as error:
+        leakage.input_probabilities(["A", "B"], {"A": value})
+    assert one_line(error)
+
+
+def test_unknown_pin():
+    with pytest.raises(LeakageError, match="C is not an input") as error:
+        leakage.input_probabilities(["A", "B"], {"C": 0.5})
+    assert one_line(error)
+
+
+def test_state_value_two():
+    probabilities = leakage.input_probabilities(["A", "B"])
+    with pytest.raises(LeakageError, match="value 2") as error:
+        leakage.state_probability({"A": 2, "B": 0}, probabilities)
+    assert one_line(error)
+
+
+def test_state_pin_without_probability():
+    probabilities = leakage.input_probabilities(["A", "B"])
+    with pytest.raises(LeakageError, match="C, which has no probability") as error:
+        leakage.state_probability({"A": 1, "C": 0}, probabilities)
+    assert one_line(error)
+
+
+@pytest.mark.parametrize("entries, reason", [
+    ([], "no states"),
+    ([("00", 1.0), ("01", 2.0), ("10", 3.0)], "missing"),
+    ([("00", 1.0), ("01", 2.0), ("10", 3.0), ("11", 4.0), ("01", 2.0)], "twice"),
+    ([("00", 1.0), ("01", 2.0), ("10", math.nan), ("11", 4.0)], "not a finite number"),
+])
+def test_weighted_rejects(entries, reason):
+    probabilities = leakage.input_probabilities(["A", "B"], {"A": 0.3, "B": 0.6})
+    with pytest.raises(LeakageError, match=reason) as error:
+        leakage.weighted([(as_state(bits), value) for bits, value in entries], probabilities)
+    assert one_line(error)
+
+
+def test_weighted_rejects_mixed_pins():
+    probabilities = leakage.input_probabilities(["A", "B"])
+    with pytest.raises(LeakageError, match="exactly the pins") as error:
+        leakage.weighted([({"A": 1}, 1.0), ({"A": 0, "B": 0}, 2.0), ({"A": 0, "B": 1}, 3.0)], probabilities)
+    assert one_line(error)
+
+
+# HAND-COMPUTED CASES
+
+VALUES = {"00": 10.0, "01": 20.0, "10": 40.0, "11": 70.0}
+
+
+def _weigh(given: dict[str, float]) -> float:
+    probabilities = leakage.input_probabilities(["A", "B"], given)
+    return leakage.weighted([(as_state(bits), value) for bits, value in VALUES.items()], probabilities)
+
+
+def test_equal_probabilities_give_mean():
+    assert _weigh({}) == pytest.approx((10.0 + 20.0 + 40.0 + 70.0) / 4)
+    assert _weigh({"A": 0.5, "B": 0.5}) == pytest.approx(35.0)
+
+
+def test_swapped_probabilities():
+    forward = _weigh({"A": 0.9, "B": 0.3})
+    swapped = _weigh({"A": 0.3, "B": 0.9})
+    assert forward == pytest.approx(0.1 * 0.7 * 10.0 + 0.1 * 0.3 * 20.0 + 0.9 * 0.7 * 40.0 + 0.9 * 0.3 * 70.0)
+    assert forward == pytest.approx(45.4)
+    assert swapped == pytest.approx(0.7 * 0.1 * 10.0 + 0.7 * 0.9 * 20.0 + 0.3 * 0.1 * 40.0 + 0.3 * 0.9 * 70.0)
+    assert swapped == pytest.approx(33.4)
