@@ -10,7 +10,7 @@ for its header (units, thresholds, slew derate, driver waveform) and for each ce
 
 Two commands do all of it on a machine that has the tools below:
 
-    make demo     # builds the venv, discovers both cells, writes build/lib/tt_025C_1v80/avers.lib
+    make demo     # builds the venv, discovers two cells, writes build/lib/tt_025C_1v80/avers.lib for cells.txt
     make test     # pytest, the library written afresh, signoff run, then the pending list
 
 `make test` is the command that CI runs (`.ci/run`, which installs `make` and `patch` first).
@@ -32,7 +32,7 @@ Every package that AVERS depends on is served by PyPI, liberty-parser included, 
 
 | command | what it does |
 |---|---|
-| `avers discover CELL` | prints the function, pins, pg_pins with pg_type, related power and ground pins, and every arc with related_pin, timing_type and timing_sense (`--json` for JSON) |
+| `avers discover CELL` | prints the function, pins, pg_pins with pg_type, related power and ground pins, every arc with related_pin, timing_type and timing_sense, then the OFF transistors on each supply-to-ground path of every input state, each state's minimal leakage groups and the cell's groups (`--json` for JSON) |
 | `avers extract CELL` | Magic extraction of the kit's layout with coupling capacitance and no resistance, into `build/extracted/CELL.spice` with the kit's port order |
 | `avers lib cells.txt --at 1.8V,25C` | characterises the listed cells at one corner and writes `build/lib/<corner>/avers.lib` and `avers.json` |
 
@@ -53,6 +53,17 @@ fail is left out of the library, named on stderr, and the command exits with sta
   pull-up and pull-down by series and parallel steps and composes the output function with sympy.
   Arcs and their side states come from the Boolean difference, timing_sense from the cofactors.
   Sleep pins are found by the kit's names (SLEEP, SLEEP_B) and confirmed by function.
+- Parallel fingers (same kind, gate net and pair of channel nets) count as one transistor, named P1, P2, ...
+  and N1, N2, ... in a fixed order (PMOS first, then by gate and channel nets), so the kit's SPICE and the
+  extracted netlist give the same names. Every simple channel path from a power rail that reaches a device
+  (VPWR or KAPWR) to a ground rail is listed, and in each input state each transistor on it is ON or OFF. A
+  path with every transistor ON is a short and an error. The search stops with an error past 1000 paths.
+- The minimal leakage groups of a state are every smallest set of OFF transistors that cuts all of the
+  state's paths, after section 2.3 of the lead paper. The cell's groups are the distinct groups over all
+  states, numbered in transistor order. nand2_1 gives three: both PMOS, the NMOS gated by A and the NMOS
+  gated by B.
+- `cell_leakage_power` is the sum over states of the state's probability times its leakage, with inputs
+  independent (section 2.1 of the lead paper). `avers lib` takes every input at a probability of 0.5.
 - Each cell runs as one ngspice job for each related pin, with the models loaded once. The first job
   also takes the leakage of every input state. Decks are templates under `src/avers/decks/`.
 - An arc step first runs a coarse transient to find the output edge, then the measured transient at a
