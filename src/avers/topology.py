@@ -15,9 +15,7 @@ KIT_PG_TYPES = {
 }
 POWER_TYPES = ("primary_power", "backup_power")
 GROUND_TYPES = ("primary_ground",)
-
-
-PATH_LIMIT = 1000        # supply-to-ground paths of one cell
+PATH_LIMIT = 1000                    # supply-to-ground paths of one cell
 
 
 class TopologyError(Exception):
