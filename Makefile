@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 # Each stage prints its own time, from which the CI budget is kept
 timed = start=$$(date +%s); $(2) || exit $$?; echo "make: $(1) took $$(( $$(date +%s) - start )) s"
 
-.PHONY: setup demo lib sample unit signoff test clean
+.PHONY: setup demo lib sample bench unit signoff test clean
 
 setup: $(AVERS)
 
@@ -28,6 +28,11 @@ lib: setup
 # The committed sample under libs/ is this build, copied as it is
 sample: lib
 	cp build/lib/tt_025C_1v80/avers.lib libs/tt_025C_1v80/avers.lib
+
+# Timing of every ngspice job, simulated afresh; a benchmark, not a gate
+bench: setup
+	$(AVERS) lib cells.txt --at $(CORNER_TT) --no-cache
+	$(VENV)/bin/python -m avers.bench build/lib/tt_025C_1v80/jobs.json
 
 unit: setup
 	@$(call timed,pytest,$(VENV)/bin/python -m pytest -q)

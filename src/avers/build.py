@@ -24,6 +24,7 @@ class Summary:
     analysis_seconds: float = 0.0
     simulated_wall_seconds: float = 0.0
     worst_between: dict = field(default_factory=dict)
+    jobs: list[dict] = field(default_factory=list)
 
 
 def library(cells: list[str], corner: kit.Corner, source: str, out: Path, workers: int,
@@ -56,9 +57,10 @@ def library(cells: list[str], corner: kit.Corner, source: str, out: Path, worker
             if isinstance(value, Exception):
                 failed[name] = f"{job.name}: {value}"
                 break
-            job_figures, result, arc_steps = value
+            job_figures, result, windows = value
             figures.update(job_figures)
-            summary.transients += arc_steps
+            summary.transients += sum(windows.values())
+            summary.jobs.append(job_record(job.name, result, windows))
             if result.cached:
                 summary.from_cache += 1
             else:
@@ -80,8 +82,16 @@ def library(cells: list[str], corner: kit.Corner, source: str, out: Path, worker
     if models:
         liberty.write(summary.path, liberty.text(corner, shipped, models, command))
         liberty.write(summary.path.with_suffix(".json"), json.dumps(report(corner, models, failed), indent=1) + "\n")
+    if summary.jobs:
+        liberty.write(summary.path.parent / "jobs.json", json.dumps(summary.jobs, indent=1) + "\n")
     summary.wall_seconds = time.monotonic() - started
     return summary
+
+
+def job_record(name: str, result, windows: dict) -> dict:
+    """One ngspice job's timing, as make bench prints it."""
+    return {"job": name, "cached": result.cached, "wall_s": result.wall_seconds, "load_s": result.load_seconds,
+            "measured_s": result.measured_seconds, "analysis_s": result.analysis_seconds, "windows": windows}
 
 
 def report(corner: kit.Corner, models, failed: dict) -> dict:

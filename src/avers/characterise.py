@@ -178,6 +178,47 @@ def leakage_steps(cell: Cell, corner: kit.Corner, hdr, first: int) -> list[Step]
     return steps
 
 
+def neighbours(row: int, column: int, slews, loads) -> list[tuple[tuple[int, int], float]] | None:
+    """Earlier grid points of the same sweep, with the weights that extrapolate their edge times to this one.
+
+    Steps run row by row (slew), then column by column (load), so a point takes its two left neighbours
+    along the load, or else its two upper neighbours along the slew, or else the plane of the three points
+    above and to its left.
+    """
+    def line(near, far, axis, at):
+        ratio = (at - axis[near]) / (axis[near] - axis[far])
+        return [(near, 1 + ratio), (far, -ratio)]
+
+    if column >= 2:
+        return [((row, near), weight) for near, weight in line(column - 1, column - 2, loads, loads[column])]
+    if row >= 2:
+        return [((near, column), weight) for near, weight in line(row - 1, row - 2, slews, slews[row])]
+    if row == 1 and column == 1:
+        return [((1, 0), 1.0), ((0, 1), 1.0), ((0, 0), -1.0)]
+    return None
+
+
+def _extrapolated(name: str, points: list[tuple[int, float]]) -> str:
+    terms = []
+    for number, weight in points:
+        sign = "-" if weight < 0 else "+"
+        terms.append(f"{sign} {spice.number(abs(weight))} * $avers_{name}_{number}")
+    return " ".join(terms).removeprefix("+ ")
+
+
+def window(fields: dict, coarse_stop: float, points: list[tuple[int, float]] | None) -> str:
+    """Control lines that find the measured run's window and run it."""
+    measured = spice.render("measured.sp", samples=measure.MIN_SAMPLES_ON_EDGE, **fields)
+    coarse = dict(fields, coarse_step="1p", coarse_stop=spice.number(coarse_stop),
+                  coarse_max=spice.number(coarse_stop / 200), measured=measured)
+    if points is None:
+        return spice.render("window_coarse.sp", window="coarse", **coarse)
+    return spice.render(
+        "window_predicted.sp", neighbours=", ".join(f"step {number}" for number, _ in points),
+        lower_time=_extrapolated("lo", points), upper_time=_extrapolated("hi", points),
+        measured=measured, fallback=spice.render("window_coarse.sp", window="fallback", **coarse), **fields)
+
+
 def arc_steps(cell: Cell, corner: kit.Corner, hdr, arcs, grids, first: int) -> list[Step]:
     rails = rail_voltages(cell, corner)
     cap_unit = header.capacitance_scale(hdr)
@@ -185,6 +226,7 @@ def arc_steps(cell: Cell, corner: kit.Corner, hdr, arcs, grids, first: int) -> l
     number = first
     for arc in arcs:
         index_1, index_2 = grids[(arc.output, arc.related_pin)]
+        slews, loads = tables.dense_axis(index_1), tables.dense_axis(index_2)
         for side in arc.side_states:
             for input_edge in ("rise", "fall"):
                 before = dict(side, **{arc.related_pin: 0 if input_edge == "rise" else 1})
@@ -194,26 +236,30 @@ def arc_steps(cell: Cell, corner: kit.Corner, hdr, arcs, grids, first: int) -> l
                     raise CharacteriseError(f"{cell.name}: {arc.related_pin} {input_edge} does not move "
                                             f"{arc.output} in side state {cell.when(side)}")
                 output_edge = "rise" if end else "fall"
-                for row, slew in enumerate(tables.dense_axis(index_1)):
-                    for column, load in enumerate(tables.dense_axis(index_2)):
+                lower = hdr.threshold(f"slew_lower_threshold_pct_{output_edge}") * corner.vdd
+                upper = hdr.threshold(f"slew_upper_threshold_pct_{output_edge}") * corner.vdd
+                sweep = {}
+                for row, slew in enumerate(slews):
+                    for column, load in enumerate(loads):
                         ramp = _ramp(input_edge, slew, corner.vdd, hdr)
                         coarse_stop = ramp[-1][0] + max(2e-9, 20 * COARSE_OHMS * load * cap_unit)
                         rail_lets, rail_echo = _probes({rail: f"mean(v({rail}))" for rail in rails}, "v")
-                        waveform = f"step{number}.dat"
                         alters = _alters(cell, corner, before, hdr, (arc.related_pin, input_edge, slew))
                         alters.append(f"alter CLOAD_{arc.output} = {spice.number(load * cap_unit)}")
-                        lower = hdr.threshold(f"slew_lower_threshold_pct_{output_edge}") * corner.vdd
-                        upper = hdr.threshold(f"slew_upper_threshold_pct_{output_edge}") * corner.vdd
+                        fields = dict(output_node=arc.output, output_edge=output_edge,
+                                      lower_level=spice.number(lower), upper_level=spice.number(upper),
+                                      settle=spice.number(SETTLE), fine_step="0.01p")
+                        points = neighbours(row, column, slews, loads)
+                        if points is not None:
+                            points = [(sweep[position], weight) for position, weight in points]
+                        sweep[(row, column)] = number
+                        waveform = f"step{number}.dat"
                         text = spice.render(
                             "arcs.sp", step=number, pin=arc.related_pin, input_edge=input_edge,
                             output=arc.output, output_edge=output_edge, slew=spice.number(slew),
                             load=spice.number(load), alters="\n".join(alters), temp=spice.number(corner.temp),
-                            coarse_step="1p", coarse_stop=spice.number(coarse_stop),
-                            coarse_max=spice.number(coarse_stop / 200),
-                            output_node=arc.output,
-                            input_node=arc.related_pin, lower_level=spice.number(lower),
-                            upper_level=spice.number(upper), settle=spice.number(SETTLE),
-                            fine_step="0.01p", waveform=waveform, source=_source(arc.related_pin),
+                            window=window(fields, coarse_stop, points), waveform=waveform,
+                            input_node=arc.related_pin, output_node=arc.output, source=_source(arc.related_pin),
                             rail_probes=rail_lets, rail_echo=rail_echo)
                         keys = {"arc": arc, "side": side, "input_edge": input_edge, "output_edge": output_edge,
                                 "row": row, "column": column, "slew": slew, "load": load}
@@ -293,8 +339,22 @@ def run_job(job: Job, cell: Cell, corner: kit.Corner, root: Path, use_cache: boo
     check = functools.partial(measure_job, job, cell, corner)
     result, figures = spice.run(job.deck, job.name, job.waveforms, check, root=root, use_cache=use_cache)
     light = spice.Result([], cached=result.cached, analysis_seconds=result.analysis_seconds,
-                         wall_seconds=result.wall_seconds)
-    return figures, light, sum(1 for step in job.steps if step.kind == "arc")
+                         wall_seconds=result.wall_seconds, load_seconds=result.load_seconds,
+                         measured_seconds=result.measured_seconds)
+    return figures, light, window_counts(job, result)
+
+
+def window_counts(job: Job, result: spice.Result) -> dict[str, int]:
+    """Arc steps by how their measured window was found: coarse run, prediction, or prediction then coarse run."""
+    arcs = {step.number for step in job.steps if step.kind == "arc"}
+    counts = {"coarse": 0, "predicted": 0, "fallback": 0}
+    for line in result.lines:
+        if line.get("kind") == "arc" and int(line["step"]) in arcs:
+            window = line.get("window", "coarse")
+            if window not in counts:
+                raise CharacteriseError(f"{job.name} step {line['step']}: unknown window '{window}'")
+            counts[window] += 1
+    return counts
 
 
 # ASSEMBLY

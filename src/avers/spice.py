@@ -15,6 +15,8 @@ import numpy as np
 DECKS = Path(__file__).parent / "decks"
 RESULT = re.compile(r"^AVERS\s+(.*)$")
 ANALYSIS_TIME = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
+LOAD_TIME = re.compile(r"^(?:Netlist loading|Subckt and Param expansion|Netlist parsing) time\s*=\s*([0-9.eE+-]+)")
+TRAN_TIME = re.compile(r"^Transient analysis time\s*=\s*([0-9.eE+-]+)")
 # A .lib with one word opens a section, so only .lib FILE SECTION reaches a file
 INCLUDE = re.compile(r"^[ \t]*\.(include|inc|lib(?=[ \t]+\S+[ \t]+\S))[ \t]+(\"[^\"]+\"|'[^']+'|\S+)",
                      re.IGNORECASE | re.MULTILINE)
@@ -32,6 +34,8 @@ class Result:
     cached: bool = False
     analysis_seconds: float | None = None   # ngspice's own analysis time, model load excluded
     wall_seconds: float = 0.0
+    load_seconds: float | None = None       # netlist and model load
+    measured_seconds: float = 0.0           # analysis time of the measured transients only
 
 
 # DECKS
@@ -167,10 +171,30 @@ def run(deck: str, job: str, waveforms: list[str], check, root: Path = Path("bui
         data[name] = _read_waveform(path)
     times = ANALYSIS_TIME.findall(completed.stdout)
     result = Result(lines, data, analysis_seconds=float(times[-1]) if times else None, wall_seconds=wall)
+    result.load_seconds, result.measured_seconds = timings(completed.stdout)
     value = check(result)
     if use_cache:
         _store(entry, result)
     return result, value
+
+
+def timings(stdout: str) -> tuple[float | None, float]:
+    """Model load, and the summed analysis time of measured transients.
+
+    ngspice's transient time only accumulates, so each step reads it just before and just after its
+    measured run; the last two readings before a result line bracket that step's measured transient.
+    """
+    load = [float(match.group(1)) for match in map(LOAD_TIME.match, stdout.splitlines()) if match]
+    measured, readings = 0.0, []
+    for text in stdout.splitlines():
+        match = TRAN_TIME.match(text)
+        if match:
+            readings.append(float(match.group(1)))
+        elif RESULT.match(text):
+            if len(readings) >= 2:
+                measured += readings[-1] - readings[-2]
+            readings = []
+    return (sum(load) if load else None), measured
 
 
 def _store(entry: Path, result: Result):

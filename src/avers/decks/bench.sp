@@ -20,6 +20,9 @@ BTEMP avers_temp 0 V=temper
 set wr_singlescale
 set wr_vecnames
 set numdgt=9
+rusage netloadtime
+rusage netpreptime
+rusage netparsetime
 ${steps}
 
 rusage time

@@ -1,0 +1,11 @@
+* Coarse run only to find the output edge, so the measured run can step at a sixtieth of it
+set avers_window = ${window}
+tran ${coarse_step} ${coarse_stop} 0 ${coarse_max}
+let avers_lo = -1
+let avers_hi = -1
+meas tran avers_lo when v(${output_node})=${lower_level} ${output_edge}=last
+meas tran avers_hi when v(${output_node})=${upper_level} ${output_edge}=last
+let avers_width = abs(avers_hi - avers_lo)
+let avers_max = avers_width / 60
+let avers_stop = (avers_hi + avers_lo + avers_width) / 2 + 4 * avers_width + ${settle}
+${measured}

@@ -1,0 +1,17 @@
+* Window extrapolated from the edge times of ${neighbours}
+set avers_window = predicted
+let avers_lo = ${lower_time}
+let avers_hi = ${upper_time}
+let avers_width = abs(avers_hi - avers_lo)
+let avers_max = avers_width / 60
+let avers_stop = (avers_hi + avers_lo + avers_width) / 2 + 4 * avers_width + ${settle}
+let avers_ok = 0
+if (avers_lo gt 0) and (avers_hi gt 0) and (avers_width gt 0)
+${measured}
+end
+
+* A prediction that leaves too few points on the edge, or too short a tail, is run again from a coarse run
+if avers_ok eq 0
+destroy all
+${fallback}
+end

@@ -1,0 +1,186 @@
+import numpy as np
+import pytest
+
+from avers import bench, characterise, header, kit, spice
+
+INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
+GRID = (np.array([0.02, 0.2, 0.6]), np.array([0.002, 0.02, 0.06]))
+# Both runs step at a sixtieth of the edge width or finer, so they agree far inside this
+SECOND_RUN_TOLERANCE = 0.005
+
+
+# NEIGHBOURS
+
+def test_load_neighbours_extrapolate_a_line_exactly():
+    slews, loads = np.array([0.1, 0.2, 0.4]), np.array([1.0, 2.0, 5.0, 11.0])
+    points = characterise.neighbours(1, 3, slews, loads)
+    assert [position for position, _ in points] == [(1, 2), (1, 1)]
+    line = {column: 3.0 + 0.5 * load for column, load in enumerate(loads)}
+    assert sum(weight * line[column] for (_, column), weight in points) == pytest.approx(line[3])
+
+
+def test_slew_neighbours_in_the_first_two_columns():
+    slews, loads = np.array([0.1, 0.3, 0.4, 1.0]), np.array([1.0, 2.0, 5.0])
+    points = characterise.neighbours(3, 1, slews, loads)
+    assert [position for position, _ in points] == [(2, 1), (1, 1)]
+    line = {row: 7.0 - 2.0 * slew for row, slew in enumerate(slews)}
+    assert sum(weight * line[row] for (row, _), weight in points) == pytest.approx(line[3])
+
+
+def test_the_first_points_of_a_sweep_have_no_prediction():
+    slews, loads = np.array([0.1, 0.2, 0.4]), np.array([1.0, 2.0, 5.0])
+    assert characterise.neighbours(0, 0, slews, loads) is None
+    assert characterise.neighbours(0, 1, slews, loads) is None
+    assert characterise.neighbours(1, 0, slews, loads) is None
+    plane = characterise.neighbours(1, 1, slews, loads)
+    assert sorted(plane) == [((0, 0), -1.0), ((0, 1), 1.0), ((1, 0), 1.0)]
+
+
+# TIMINGS FROM NGSPICE'S OUTPUT
+
+STDOUT = """Netlist loading time= 9.5
+Subckt and Param expansion time= 0.25
+Netlist parsing time= 0.25
+Transient analysis time = 0
+Transient analysis time = 0.5
+AVERS kind=arc step=2 window=coarse
+Transient analysis time = 0.75
+Transient analysis time = 1.0
+Transient analysis time = 1.25
+Transient analysis time = 2.0
+AVERS kind=arc step=3 window=fallback
+"""
+
+
+def test_timings_count_only_the_last_run_of_each_step():
+    load, measured = spice.timings(STDOUT)
+    assert load == pytest.approx(10.0)
+    assert measured == pytest.approx(0.5 + 0.75)
+
+
+def test_timings_without_load_lines_give_no_load():
+    assert spice.timings("AVERS kind=arc step=1\n")[0] is None
+
+
+def test_an_unknown_window_fails_the_job():
+    step = characteristic_step()
+    job = characterise.Job("job", INVERTER, "", [step])
+    result = spice.Result([{"kind": "arc", "step": "0", "window": "guessed"}])
+    with pytest.raises(characterise.CharacteriseError, match="unknown window 'guessed'"):
+        characterise.window_counts(job, result)
+
+
+def characteristic_step():
+    return characterise.Step("arc", 0, {}, "", "step0.dat")
+
+
+# BENCH RECORD
+
+def record(**changes):
+    entry = {"job": "job-A", "cached": False, "wall_s": 13.0, "load_s": 9.0, "measured_s": 1.0,
+             "analysis_s": 2.0, "windows": {"coarse": 3, "predicted": 20, "fallback": 1}}
+    entry.update(changes)
+    return entry
+
+
+def test_bench_prints_the_ratio_and_names_jobs_over_the_target(tmp_path):
+    path = tmp_path / "jobs.json"
+    path.write_text(spice_json([record(wall_s=13.1), record(job="job-B", wall_s=13.0)]))
+    text = bench.table(bench.read(path))
+    assert "1.31" in text and "1.30" in text
+    assert text.splitlines()[-1].endswith("target: job-A")
+
+
+@pytest.mark.parametrize("content, message", [
+    (None, "does not exist"),
+    ("{not json", "is not JSON"),
+    ("[]", "holds no job"),
+    ('[{"job": "x"}]', "without job, wall_s or windows"),
+])
+def test_a_missing_or_garbled_jobs_record_fails(tmp_path, content, message):
+    path = tmp_path / "jobs.json"
+    if content is not None:
+        path.write_text(content)
+    with pytest.raises(bench.BenchError, match=message):
+        bench.read(path)
+
+
+def test_a_cached_job_has_no_timing(tmp_path):
+    path = tmp_path / "jobs.json"
+    path.write_text(spice_json([record(cached=True)]))
+    with pytest.raises(bench.BenchError, match="from the cache"):
+        bench.read(path)
+
+
+def spice_json(records):
+    import json
+    return json.dumps(records)
+
+
+# PREDICTED, COARSE AND FALLBACK WINDOWS IN ONE DECK
+
+@pytest.fixture(scope="module")
+def windows(tmp_path_factory):
+    """The inverter's arc three times: predicted windows, coarse runs only, and two planted bad predictions."""
+    root = tmp_path_factory.mktemp("build")
+    cell, path = characterise.load_cell(INVERTER, "extracted", root)
+    corner = kit.parse_at("1.8V,25C")
+    hdr = header.read("tt_025C_1v80")
+    grids = {("Y", "A"): GRID}
+    predicted = characterise.arc_steps(cell, corner, hdr, cell.arcs, grids, 0)
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(characterise, "neighbours", lambda *arguments: None)
+        coarse = characterise.arc_steps(cell, corner, hdr, cell.arcs, grids, len(predicted))
+    planted = characterise.arc_steps(cell, corner, hdr, cell.arcs, grids, 2 * len(predicted))
+    short, wide = (next(step for step in planted if step.keys["row"] == row and step.keys["column"] == 4
+                        and step.keys["input_edge"] == "rise") for row in (1, 3))
+    short.text = plant(short.text, "1e-15", "2e-15")
+    wide.text = plant(wide.text, "1e-12", "5e-9")
+    steps = predicted + coarse + [short, wide]
+    job = characterise.Job("windows", INVERTER, characterise.bench(cell, corner, path, root / "runs" / "windows",
+                                                                   "window test", steps), steps)
+    result, figures = spice.run(job.deck, job.name, job.waveforms,
+                                lambda result: characterise.measure_job(job, cell, corner, result),
+                                root=root, use_cache=False)
+    return predicted, coarse, (short, wide), result, figures
+
+
+def plant(text: str, lower: str, upper: str) -> str:
+    """A prediction replaced by a window that is far off."""
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        if line.startswith("let avers_lo = "):
+            lines[index] = f"let avers_lo = {lower}"
+        elif line.startswith("let avers_hi = ") and "avers_hi_" in line:
+            lines[index] = f"let avers_hi = {upper}"
+    return "\n".join(lines)
+
+
+def window_of(result, step):
+    return next(line["window"] for line in result.lines if line.get("step") == str(step.number))
+
+
+def test_only_the_first_points_of_each_sweep_run_coarse(windows):
+    predicted, coarse, _, result, _ = windows
+    job = characterise.Job("windows", INVERTER, "", predicted)
+    assert characterise.window_counts(job, result) == {"coarse": 6, "predicted": 44, "fallback": 0}
+    assert {window_of(result, step) for step in coarse} == {"coarse"}
+
+
+def test_predicted_windows_match_coarse_runs(windows):
+    predicted, coarse, _, _, figures = windows
+    for first, second in zip(predicted, coarse):
+        one, two = figures[first.number], figures[second.number]
+        assert one.delay == pytest.approx(two.delay, rel=SECOND_RUN_TOLERANCE)
+        assert one.transition == pytest.approx(two.transition, rel=SECOND_RUN_TOLERANCE)
+
+
+@pytest.mark.parametrize("which", [0, 1], ids=["tail too short", "too few points on the edge"])
+def test_a_bad_prediction_falls_back_to_the_coarse_run(windows, which):
+    predicted, coarse, planted, result, figures = windows
+    step = planted[which]
+    assert window_of(result, step) == "fallback"
+    same = next(other for other in coarse if (other.keys["row"], other.keys["column"], other.keys["input_edge"])
+                == (step.keys["row"], step.keys["column"], step.keys["input_edge"]))
+    assert figures[step.number].delay == pytest.approx(figures[same.number].delay, rel=1e-9)
+    assert figures[step.number].transition == pytest.approx(figures[same.number].transition, rel=1e-9)
