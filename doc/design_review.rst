@@ -140,3 +140,68 @@ These cases were found by reading the plan and the specification.
      - ``tests/test_spice.py``: a changed threshold gives a new figure from the same entry, and the
        ``cached_figures`` fault (figures served from the cache unmeasured) fails it. The
        ``vpwr_only_leakage`` fault rebuilds the library in a copy from its cache.
+
+Review of the changes for the second round
+------------------------------------------
+
+This review read the changed parts of the plan: freed plots and predicted windows in the decks, the
+cache with waveforms, internal power, the reference corner and extrapolation flags, the leakage
+command and the inversion scan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - T1
+     - Internal power taken as supply energy less C*V^2 where the supply charges the load. For
+       clkinvkapwr_2 at 0.01 ns and 0.3955 pF this gives about 0.008 pJ rising and -0.003 pJ falling,
+       where the kit holds 0.6486 and -0.6436 pJ (C*V^2/2 is 0.6407 pJ). Arc steps kept no supply
+       current, and a window that closes at the output edge misses a fifth of C*V^2.
+     - high
+     - Internal energy is the supply energy less leakage less C*V^2/2 on every output edge, as the kit
+       defines it. Arc steps write every source current, the window stays open until the supply current
+       is back near leakage, and input-pin power gets its own window.
+     - Not built yet: internal power is pending (``brief:leak``). The planned test integrates the KAPWR
+       current of a second run by hand (within 2%) and compares the kit's entry at that point (within 10%).
+   * - T2
+     - Blocking devices taken as OFF with \|Vds\| above 0.1 V. In nand2_1 state 00 the lower NMOS of the
+       stack holds only the stack node (about 0.05 to 0.07 V), so a correct group fails the check, and
+       the same holds in every OFF stack.
+     - high
+     - On each path, every transistor that discovery calls OFF must have its gate off in the ``.op``, and
+       the OFF transistors of the path together hold at least 90% of the rail. \|Vds\| of each device is
+       reported and never bounded.
+     - Not built yet: the ``.op`` check belongs to ``avers leak``, which is pending (``brief:leak``).
+       The planned cases are nand2_1 states 00 and 11 at tt.
+   * - T3
+     - With ss_n40C_1v60 left out at 12.1%, CI would stay red because a missed kit median fails CI.
+     - none
+     - No change, because the case is wrong. A corner whose median misses writes no library and stands on
+       the pending list by name with its figure, which the specification allows. The reference check then
+       has nothing to judge at that corner, so CI can pass.
+     - ``signoff run`` in CI with the corner's row listed. The other corners are not built yet.
+   * - T4
+     - A latch hold state's ``.op`` after the writing transient takes each PWL source at its t = 0 value,
+       which is transparent, so the transparent state's leakage is written under a hold state's ``when``.
+       An ``.op`` from its own guess settles at Q = D.
+     - high
+     - The ``.op`` has a ``.nodeset`` on both storage nodes at the transient's end values and every source
+       at its hold value. Result lines echo v(Q) and the input-pin voltages, and a mismatch fails the step.
+     - Not built yet: the latch is pending (``brief:discover:latch``). The planned test holds the two hold
+       states with D = 0 to direct ``.nodeset`` runs within 1% and rejects a forged line with a wrong input
+       voltage.
+   * - T5
+     - An inversion check at V* +- 0.05 V sees a 50 C difference of about 0.7 ps on a 180 ps delay
+       (isobufsrc_4 A to X at index 4,4), while a fit inside its 5% gate can move V* by 0.13 V, and
+       different predicted time steps at 0 and 50 C add their own error.
+     - medium
+     - Direct runs with one fixed time step and window at both temperatures bracket V* by bisection. The
+       fit's V* is accepted within its held-out error on the difference over the slope, and sign checks
+       are placed where the difference is several times the run-to-run spread.
+     - Not built yet: the inversion check is pending (``brief:inversion``). The planned test is a
+       hand-made fit whose V* is off by more than its tolerance, which must fail.
