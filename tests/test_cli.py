@@ -6,7 +6,7 @@ from pathlib import Path
 
 from click.testing import CliRunner
 
-from avers import spice
+from avers import extract, spice
 from avers.cli import main
 
 CASES = Path(__file__).parent / "cases"
@@ -65,6 +65,7 @@ def test_garbled_netlist_line(tmp_path):
     extracted.mkdir()
     target = extracted / f"{CELL}.spice"
     shutil.copy(CASES / "clkinvkapwr_2_garbled.spice", target)
+    extract.write_stamp(target, extract.inputs(CELL))
     line = one_error_line(run("--out", str(tmp_path), "discover", CELL))
     assert "clkinvkapwr_2" in line and ":4:" in line
 

@@ -1,4 +1,8 @@
 import dataclasses
+import json
+import os
+import shutil
+from collections import Counter
 from pathlib import Path
 
 import pytest
@@ -8,6 +12,7 @@ from avers.extract import ExtractError
 
 CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 CASES = Path(__file__).parent / "cases"
+OLD = 86400              # s since the epoch, older than any build
 
 
 def kit_mag_listing():
@@ -27,6 +32,47 @@ def one_line(error):
     text = str(error.value)
     assert text and "\n" not in text
     return text
+
+
+def fake_magic(folder: Path, version_script: str) -> Path:
+    folder.mkdir(exist_ok=True)
+    fake = folder / "magic"
+    fake.write_text(f"#!/bin/sh\nif [ \"$1\" = --version ]; then\n{version_script}\nfi\n"
+                    "echo 'Segmentation fault'\nexit 139\n")
+    fake.chmod(0o755)
+    return folder
+
+
+def elements(text: str) -> Counter:
+    """Transistors and capacitors of a netlist without their names, capacitor nets in either order."""
+    found = Counter()
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] == "X":
+            found[tuple(words[1:])] += 1
+        elif words and words[0][0] == "C":
+            found[(frozenset(words[1:3]), netlist.parse_value(words[3]))] += 1
+    return found
+
+
+@pytest.fixture
+def extractions(monkeypatch):
+    calls = []
+    real = extract.extract
+
+    def counted(cell, *arguments, **options):
+        calls.append(cell)
+        return real(cell, *arguments, **options)
+
+    monkeypatch.setattr(extract, "extract", counted)
+    return calls
+
+
+@pytest.fixture
+def copied_build(run, tmp_path):
+    build, path, _, _ = run
+    shutil.copytree(build / "extracted", tmp_path / "extracted")
+    return tmp_path, tmp_path / "extracted" / path.name
 
 
 # EXTRACTION
@@ -55,6 +101,176 @@ def test_fresh_extraction_is_reused(run):
     assert path.stat().st_mtime_ns == made
 
 
+# REPEATABILITY
+
+def test_two_extractions_give_the_same_bytes(tmp_path):
+    cell = "sky130_fd_sc_hd__lpflow_isobufsrc_4"
+    first = extract.extract(cell, tmp_path / "first" / "extracted", tmp_path / "first" / "runs")
+    second = extract.extract(cell, tmp_path / "second" / "extracted", tmp_path / "second" / "runs")
+    assert first.read_bytes() == second.read_bytes()
+    assert extract.stamp_path(first).read_bytes() == extract.stamp_path(second).read_bytes()
+
+    # Sorting and naming keep every element of Magic's own netlist
+    raw = tmp_path / "first" / "runs" / f"extract-{cell}" / f"{cell}.spice"
+    assert elements(first.read_text()) == elements(raw.read_text())
+    assert sum(elements(first.read_text()).values()) == 18 + 33
+
+
+def test_writer_ignores_capacitor_order():
+    extracted = netlist.read_file(CASES / "lpflow_clkinvkapwr_2_wide.spice", CELL)
+    lines = extracted.text.splitlines()
+    transistors = [line for line in lines if line.startswith("X")]
+    shuffled = []
+    for number, line in enumerate(reversed([line for line in lines if line.startswith("C")])):
+        _, first, second, value = line.split()
+        shuffled.append(f"C{100 - number} {second} {first} {value}")
+    other = netlist.parse("\n".join([lines[0], *transistors, *shuffled, lines[-1]]) + "\n", CELL)
+    assert other.capacitors != extracted.capacitors
+
+    ports = netlist.read_kit(CELL).ports
+    text = extract.ordered_text(extracted, ports, "* header")
+    assert extract.ordered_text(other, ports, "* header") == text
+    assert elements(text) == elements(extracted.text)
+    written = netlist.parse(text, CELL)
+    assert written.devices == extracted.devices
+    assert [capacitor[0] for capacitor in written.capacitors] == [f"C{number}" for number in range(21)]
+    assert written.capacitors[0] == ("C0", "A", "KAPWR", pytest.approx(0.04346e-15))
+    assert written.capacitors[-1] == ("C20", "VPWR", "Y", pytest.approx(0.05344e-15))
+
+
+# STAMP
+
+def copy_layout(tmp_path, monkeypatch) -> Path:
+    original = kit.layout(CELL)
+    copy = tmp_path / "mag" / original.name
+    copy.parent.mkdir()
+    shutil.copyfile(original, copy)
+    os.utime(copy, (OLD, OLD))
+    layout = kit.layout
+    monkeypatch.setattr(kit, "layout", lambda cell: copy if cell == CELL else layout(cell))
+    return copy
+
+
+def test_unchanged_layout_is_not_extracted_again(tmp_path, monkeypatch, extractions):
+    copy_layout(tmp_path, monkeypatch)
+    path = extract.netlist_path(CELL, "extracted", tmp_path / "build")
+    made = path.stat().st_mtime_ns
+    assert extract.netlist_path(CELL, "extracted", tmp_path / "build") == path
+    assert extractions == [CELL]
+    assert path.stat().st_mtime_ns == made
+
+
+def test_edited_layout_with_an_old_date_is_extracted_again(tmp_path, monkeypatch, extractions):
+    copy = copy_layout(tmp_path, monkeypatch)
+    path = extract.netlist_path(CELL, "extracted", tmp_path / "build")
+    before = path.read_text()
+    stamp = json.loads(extract.stamp_path(path).read_text())
+
+    # Lower the top of the VGND rail, then date the layout before the netlist
+    text = copy.read_text()
+    assert text.count("rect 0 17 368 48\n") == 1
+    copy.write_text(text.replace("rect 0 17 368 48\n", "rect 0 17 368 40\n"))
+    os.utime(copy, (OLD, OLD))
+    assert copy.stat().st_mtime < path.stat().st_mtime
+
+    assert extract.netlist_path(CELL, "extracted", tmp_path / "build") == path
+    assert extractions == [CELL, CELL]
+    assert json.loads(extract.stamp_path(path).read_text())["inputs"][str(copy)] != stamp["inputs"][str(copy)]
+    after = path.read_text()
+    assert after != before
+    assert elements(after).keys() - elements(before).keys()
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "empty", "list", "other layout", "netlist edited"])
+def test_damaged_stamp_leads_to_extraction(copied_build, extractions, damage):
+    build, path = copied_build
+    stamp = extract.stamp_path(path)
+    good = path.read_bytes()
+    if damage == "missing":
+        stamp.unlink()
+    elif damage == "garbled":
+        stamp.write_bytes(b"\xff\x00{\"inputs\": ")
+    elif damage == "empty":
+        stamp.write_text("")
+    elif damage == "list":
+        stamp.write_text("[]\n")
+    elif damage == "other layout":
+        recorded = json.loads(stamp.read_text())
+        recorded["inputs"][str(kit.layout(CELL))] = "0" * 64
+        stamp.write_text(json.dumps(recorded))
+    else:
+        path.write_text(path.read_text().replace(" 0.0", " 0.1", 1))
+
+    assert extract.netlist_path(CELL, "extracted", build) == path
+    assert extractions == [CELL]
+    assert path.read_bytes() == good
+    assert extract.fresh(path, CELL)
+
+
+def test_layout_files_follow_use_lines():
+    files = extract.layout_files("sky130_fd_sc_hd__macro_sparecell")
+    folder = kit.layout("sky130_fd_sc_hd__macro_sparecell").parent
+    assert files[0] == folder / "sky130_fd_sc_hd__macro_sparecell.mag"
+    assert sorted(path.name for path in files[1:]) == [
+        f"sky130_fd_sc_hd__{name}.mag" for name in ("conb_1", "inv_2", "nand2_2", "nor2_2")]
+    assert all(path.parent == folder for path in files)
+
+
+def test_use_of_a_missing_layout(monkeypatch):
+    monkeypatch.setattr(kit, "layout", lambda cell: CASES / "uses_nocell.mag")
+    with pytest.raises(ExtractError) as error:
+        extract.layout_files(CELL)
+    assert "uses nocell" in one_line(error)
+
+
+def test_magic_version_is_read_once(tmp_path, monkeypatch):
+    count = tmp_path / "count"
+    folder = fake_magic(tmp_path / "bin", f"echo run >> {count}\necho 8.3.629\nexit 0")
+    magic = str(folder / "magic")
+    assert extract.magic_version(magic) == "8.3.629"
+    assert extract.magic_version(magic) == "8.3.629"
+    assert count.read_text() == "run\n"
+    assert extract.magic_version(shutil.which("magic")).count(".") == 2
+
+
+def test_magic_version_past_its_timeout(tmp_path, monkeypatch):
+    monkeypatch.setattr(extract, "VERSION_TIMEOUT", 0.5)
+    folder = fake_magic(tmp_path / "bin", "exec sleep 5")
+    with pytest.raises(ExtractError) as error:
+        extract.magic_version(str(folder / "magic"))
+    assert one_line(error) == "magic --version did not finish within 0.5 s"
+
+
+@pytest.mark.parametrize("version_script", ["echo 8.3.629\nexit 1", "echo 'Magic 8.3'\nexit 0", "exit 0"])
+def test_unreadable_magic_version_serves_nothing(copied_build, monkeypatch, version_script):
+    build, path = copied_build
+    monkeypatch.setenv("PATH", str(fake_magic(build / "bin", version_script)))
+    with pytest.raises(ExtractError) as error:
+        extract.netlist_path(CELL, "extracted", build)
+    assert "magic --version" in one_line(error)
+
+
+def test_magic_missing_serves_nothing(copied_build, monkeypatch):
+    build, path = copied_build
+    empty = build / "bin"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    with pytest.raises(ExtractError) as error:
+        extract.netlist_path(CELL, "extracted", build)
+    assert one_line(error) == "magic is not on PATH"
+
+
+def test_other_technology_loaded(tmp_path, monkeypatch):
+    rc = tmp_path / "other.magicrc"
+    for suffix in (".magicrc", ".tech", ".tcl"):
+        rc.with_suffix(suffix).write_text("")
+    monkeypatch.setattr(extract, "technology_files", lambda magic_rc: [rc.with_suffix(".tech"), rc.with_suffix(".tcl")])
+    with pytest.raises(ExtractError) as error:
+        extract.extract(CELL, tmp_path / "extracted", tmp_path / "runs")
+    assert "sky130A.tech" in one_line(error) and str(rc.with_suffix(".tech")) in one_line(error)
+    assert not (tmp_path / "extracted").exists()
+
+
 # INPUTS AND TOOLS
 
 def test_unknown_cell(tmp_path):
@@ -75,12 +291,7 @@ def test_magic_missing(tmp_path, monkeypatch):
 
 
 def test_magic_crash(tmp_path, monkeypatch):
-    tools = tmp_path / "bin"
-    tools.mkdir()
-    fake = tools / "magic"
-    fake.write_text("#!/bin/sh\necho 'Segmentation fault'\nexit 139\n")
-    fake.chmod(0o755)
-    monkeypatch.setenv("PATH", str(tools))
+    monkeypatch.setenv("PATH", str(fake_magic(tmp_path / "bin", "echo 8.3.629\nexit 0")))
     with pytest.raises(ExtractError) as error:
         extract.extract(CELL, tmp_path / "extracted", tmp_path / "runs")
     assert "exited with code 139" in one_line(error)
@@ -121,6 +332,15 @@ def test_kit_netlist(tmp_path):
     text = path.read_text()
     assert sum(line.lower().startswith(".subckt") for line in text.splitlines()) == 1
     assert netlist.parse(text, CELL).devices == netlist.read_kit(CELL).devices
+
+
+def test_edited_kit_netlist_is_written_again(tmp_path):
+    path = extract.netlist_path(CELL, "kit", tmp_path)
+    good = path.read_text()
+    path.write_text(good.replace("w=", "w=2", 1))
+    os.utime(path, (OLD, OLD))
+    assert extract.netlist_path(CELL, "kit", tmp_path) == path
+    assert path.read_text() == good
 
 
 def test_unknown_source(tmp_path):

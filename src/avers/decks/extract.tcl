@@ -3,6 +3,9 @@ if {[catch {
     crashbackups stop
     drc off
 
+    # TECHNOLOGY IN USE
+    puts "avers-extract tech [tech filename]"
+
     # KEEP OUTPUT OUT OF THE KIT
     # Magic writes the .ext next to the .mag it loaded unless an extract path is set.
     # ext2spice reads the .ext from the current folder only, so the script moves there too.
