@@ -15,6 +15,10 @@ Two commands do all of it on a machine that has the tools below:
 
 `make test` is the command that CI runs (`.ci/run`, which installs `make` and `patch` first).
 
+`make bench` writes the sample again with `--no-cache` and prints each ngspice job's wall time, model
+load, the analysis time of its measured transients, how its windows were found and the ratio of wall
+time to load plus measured time. It is a benchmark and gates nothing.
+
 ## Tools
 
 | tool | use |
@@ -66,8 +70,12 @@ fail is left out of the library, named on stderr, and the command exits with sta
   independent (section 2.1 of the lead paper). `avers lib` takes every input at a probability of 0.5.
 - Each cell runs as one ngspice job for each related pin, with the models loaded once. The first job
   also takes the leakage of every input state. Decks are templates under `src/avers/decks/`.
-- An arc step first runs a coarse transient to find the output edge, then the measured transient at a
-  time step of a sixtieth of that edge. Delay and slew are measured in numpy at the header's
+- The measured transient of an arc step runs at a time step of a sixtieth of the output edge. The
+  edge's times are extrapolated from two earlier points of the same slew row or load column (the first
+  three points of each sweep run a coarse transient to find them). Where the measured run leaves fewer
+  than 20 points on the edge, or a tail shorter than twice the edge, the step falls back to a coarse
+  transient and runs again, and the fallback is counted. Every step ends with `destroy all`, because
+  ngspice slows with every plot it holds. Delay and slew are measured in numpy at the header's
   thresholds, with the input edge taken from the header's `normalized_driver_waveform`.
 - The table of each arc is simulated on the kit's grid with every midpoint added. A midpoint is kept
   as a table point where bilinear interpolation misses it by more than 2% or 0.5 ps, whichever is
@@ -76,6 +84,10 @@ fail is left out of the library, named on stderr, and the command exits with sta
   kit's grid and the smallest load, taken from the same transients.
 - Leakage of a state is the total power drawn from every source (rails, wells and inputs) at
   `gmin=1e-15`. Liberty gets one `leakage_power` group a state. The split per rail is in `avers.json`.
+- An extracted netlist is written with its capacitors sorted by net pair and value, so two extractions
+  give the same bytes. Beside it, `CELL.stamp.json` holds Magic's version and the SHA-256 of every
+  layout file, the extraction script, Magic's technology files and the kit's netlist. A netlist whose
+  stamp is missing, damaged or different is extracted again, whatever the file dates say.
 - Runs are cached in `build/cache` by a hash of the deck, every file it reaches through `.lib` and
   `.include`, and the ngspice version. Raw result lines and waveforms are stored, and they are
   measured again on every read.
