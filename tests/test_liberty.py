@@ -1,4 +1,5 @@
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -6,6 +7,7 @@ from liberty.parser import parse_liberty
 
 from avers import characterise, discover, header, kit, liberty
 
+CASES = Path(__file__).parent / "cases"
 CORNER = kit.Corner("tt", 1.8, 25.0)
 ISOBUF = "sky130_fd_sc_hd__lpflow_isobufsrc_4"
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
@@ -91,3 +93,71 @@ def test_opensta_leakage_of_one_cell_equals_cell_leakage_power(written, tmp_path
 def test_no_cell_to_write():
     with pytest.raises(liberty.LibertyError):
         liberty.text(CORNER, header.read("tt_025C_1v80"), [], "avers lib test")
+
+
+# PRECISION
+
+def _driver_waveform(text):
+    return parse_liberty(text).get_groups("normalized_driver_waveform")[0]
+
+
+def test_copied_driver_waveform_keeps_every_digit_of_the_kit():
+    # The ss_n40C_1v60 header has 1.7747680000 and 1.7747683000 side by side in index_1
+    shipped = header.read("ss_n40C_1v60")
+    assert {1.774768, 1.7747683} <= set(shipped.driver.transitions)
+    written = liberty.text(kit.Corner("ss", 1.6, -40.0), shipped, [made_up_model(INVERTER)], "avers lib test")
+    waveform = _driver_waveform(written)
+    index_1 = np.ravel(waveform.get_array("index_1"))
+    assert np.array_equal(index_1, shipped.driver.transitions)
+    assert np.all(np.diff(index_1) > 0)
+    assert np.array_equal(np.ravel(waveform.get_array("index_2")), shipped.driver.voltages)
+    assert np.array_equal(np.asarray(waveform.get_array("values")), shipped.driver.times)
+
+
+def test_opensta_reads_the_ss_header_without_warning(tmp_path):
+    path = tmp_path / "avers.lib"
+    liberty.write(path, liberty.text(kit.Corner("ss", 1.6, -40.0), header.read("ss_n40C_1v60"),
+                                     [made_up_model(INVERTER)], "avers lib test"))
+    (tmp_path / "read.tcl").write_text(f"read_liberty {path}\nexit\n")
+    run = subprocess.run(["sta", "-no_init", "-exit", "read.tcl"], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert "Warning" not in run.stdout + run.stderr
+
+
+@pytest.mark.parametrize("index_name", ["index_1", "index_2"])
+@pytest.mark.parametrize("close", [(1.774768, 1.7747683), (1.77476800001, 1.77476800002)])
+def test_close_index_points_stay_apart(index_name, close):
+    """Points that differ in the 8th digit, then past INDEX_DIGITS, on either table axis."""
+    model = made_up_model(INVERTER)
+    timing = model.timings[0]
+    axis = np.array([0.01, close[0], close[1], 5.0])
+    setattr(timing, index_name, axis)
+    shape = (len(timing.index_1), len(timing.index_2))
+    timing.tables = {name: np.resize(table, shape) for name, table in timing.tables.items()}
+    written = parse_liberty(liberty.text(CORNER, header.read("tt_025C_1v80"), [model], "avers lib test"))
+    table = written.get_group("cell", INVERTER).get_group("pin", "Y").get_groups("timing")[0].get_group("cell_rise")
+    assert np.array_equal(np.ravel(table.get_array(index_name)), axis)
+
+
+def test_computed_index_keeps_a_short_text():
+    assert liberty._index([0.0230506, (0.0230506 + 0.0531329) / 2, 0.0531329]) == "0.0230506, 0.03809175, 0.0531329"
+
+
+@pytest.mark.parametrize("axis", [[0.01, 0.5, 0.5, 1.5], [0.01, 0.6, 0.5, 1.5]])
+def test_index_that_is_not_increasing_is_refused(axis):
+    with pytest.raises(liberty.LibertyError, match="is not strictly increasing"):
+        liberty._index(axis)
+
+
+def test_header_with_a_driver_index_out_of_order_is_refused(monkeypatch):
+    monkeypatch.setattr(header, "_text", lambda corner: (CASES / "driver_not_increasing.lib").read_text())
+    header.library.cache_clear()
+    header._index.cache_clear()
+    header.read.cache_clear()
+    try:
+        with pytest.raises(header.HeaderError, match="driver waveform's index_1 is not strictly increasing"):
+            header.read("nokit")
+    finally:
+        header.library.cache_clear()
+        header._index.cache_clear()
+        header.read.cache_clear()

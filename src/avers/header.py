@@ -133,6 +133,9 @@ def read(corner: str = "tt_025C_1v80") -> Header:
     )
     if driver.times.shape != (len(driver.transitions), len(driver.voltages)):
         raise HeaderError("the shipped driver waveform's values do not match its indices")
+    for name, axis in (("index_1", driver.transitions), ("index_2", driver.voltages)):
+        if len(axis) < 2 or np.any(np.diff(axis) <= 0):
+            raise HeaderError(f"the shipped driver waveform's {name} is not strictly increasing")
     return Header(corner, thresholds, _number(group, "slew_derate_from_library"), units, load_unit, driver, group)
 
 

@@ -1,3 +1,4 @@
+import functools
 import os
 from pathlib import Path
 
@@ -16,18 +17,44 @@ COPIED = (
     "default_max_transition",
 ) + header.THRESHOLDS + ("slew_derate_from_library",)
 TABLE_NAMES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+INDEX_DIGITS = 11             # the kit writes ten decimals, so a kit point or a midpoint of two is whole
 
 
 class LibertyError(Exception):
     """A library that cannot be written."""
 
 
-def _value(number: float) -> str:
-    return f"{number:.7g}"
+def _value(number: float, digits: int = 7) -> str:
+    return f"{number:.{digits}g}"
 
 
-def _list(values) -> str:
-    return ", ".join(_value(value) for value in np.ravel(values))
+def _exact(number: float) -> str:
+    """The shortest text, at seven digits or more, that reads back as the same number."""
+    for digits in range(7, 17):
+        text = _value(number, digits)
+        if float(text) == number:
+            return text
+    return _value(number, 17)
+
+
+def _list(values, write=_value) -> str:
+    return ", ".join(write(value) for value in np.ravel(values))
+
+
+def _index(values, exact: bool = False) -> str:
+    """An index list, strictly increasing as written.
+
+    Computed points are written to INDEX_DIGITS, which drops the float noise of a midpoint. Where that
+    rounds two close points to the same text, which OpenSTA rejects, every point is written exactly.
+    """
+    values = [float(value) for value in np.ravel(values)]
+    attempts = [_exact] if exact else [functools.partial(_value, digits=INDEX_DIGITS), _exact]
+    for write in attempts:
+        texts = [write(value) for value in values]
+        numbers = [float(text) for text in texts]
+        if all(low < high for low, high in zip(numbers, numbers[1:])):
+            return ", ".join(texts)
+    raise LibertyError(f"index {', '.join(map(_exact, values))} is not strictly increasing")
 
 
 def _quote(text) -> str:
@@ -65,7 +92,7 @@ def _header(corner: kit.Corner, shipped, models: list[CellModel], command: str) 
     for name in COPIED:
         lines.append(_attribute(4, name, _copied_value(hdr, name)))
     load = hdr.get("capacitive_load_unit")
-    lines.append(f"    capacitive_load_unit ({_value(float(load[0]))}, {str(load[1]).strip(chr(34))});")
+    lines.append(f"    capacitive_load_unit ({_exact(float(load[0]))}, {str(load[1]).strip(chr(34))});")
     lines += [
         _attribute(4, "nom_process", _copied_value(hdr, "nom_process")),
         _attribute(4, "nom_temperature", _value(corner.temp)),
@@ -84,7 +111,7 @@ def _header(corner: kit.Corner, shipped, models: list[CellModel], command: str) 
     for rail in sorted(rails):
         lines.append(f"    voltage_map ({_quote(rail)}, {_value(rails[rail])});")
 
-    # Driver waveform, copied from the shipped header
+    # Driver waveform, copied from the shipped header digit for digit
     waveform = hdr.get_groups("normalized_driver_waveform")[0]
     template = hdr.get_group("lu_table_template", waveform.args[0])
     lines.append(f"    lu_table_template ({_quote(str(waveform.args[0]).strip(chr(34)))}) {{")
@@ -93,9 +120,9 @@ def _header(corner: kit.Corner, shipped, models: list[CellModel], command: str) 
     lines.append("    }")
     lines.append(f"    normalized_driver_waveform ({_quote(str(waveform.args[0]).strip(chr(34)))}) {{")
     lines.append(_attribute(8, "driver_waveform_name", _quote(str(waveform.get("driver_waveform_name")).strip('"'))))
-    lines.append(f"        index_1 ({_quote(_list(shipped.driver.transitions))});")
-    lines.append(f"        index_2 ({_quote(_list(shipped.driver.voltages))});")
-    rows = [_quote(_list(row)) for row in shipped.driver.times]
+    lines.append(f"        index_1 ({_quote(_index(shipped.driver.transitions, exact=True))});")
+    lines.append(f"        index_2 ({_quote(_index(shipped.driver.voltages, exact=True))});")
+    rows = [_quote(_list(row, _exact)) for row in shipped.driver.times]
     lines.append("        values (" + ", \\\n            ".join(rows) + ");")
     lines.append("    }")
 
@@ -105,8 +132,8 @@ def _header(corner: kit.Corner, shipped, models: list[CellModel], command: str) 
             f"    lu_table_template ({_quote(template_name(rows_count, columns_count))}) {{",
             _attribute(8, "variable_1", "input_net_transition"),
             _attribute(8, "variable_2", "total_output_net_capacitance"),
-            f"        index_1 ({_quote(_list(range(1, rows_count + 1)))});",
-            f"        index_2 ({_quote(_list(range(1, columns_count + 1)))});",
+            f"        index_1 ({_quote(_index(range(1, rows_count + 1)))});",
+            f"        index_2 ({_quote(_index(range(1, columns_count + 1)))});",
             "    }",
         ]
     return lines
@@ -118,8 +145,8 @@ def _table(name: str, timing, indent: int) -> list[str]:
     rows = [_quote(_list(row)) for row in values]
     return [
         f"{pad}{name} ({_quote(template_name(len(timing.index_1), len(timing.index_2)))}) {{",
-        f"{pad}    index_1 ({_quote(_list(timing.index_1))});",
-        f"{pad}    index_2 ({_quote(_list(timing.index_2))});",
+        f"{pad}    index_1 ({_quote(_index(timing.index_1))});",
+        f"{pad}    index_2 ({_quote(_index(timing.index_2))});",
         f"{pad}    values (" + (", \\\n" + pad + "        ").join(rows) + ");",
         f"{pad}}}",
     ]

@@ -79,6 +79,8 @@ fail is left out of the library, named on stderr, and the command exits with sta
 - Runs are cached in `build/cache` by a hash of the deck, every file it reaches through `.lib` and
   `.include`, and the ngspice version. Raw result lines and waveforms are stored, and they are
   measured again on every read.
+- Numbers copied from the kit's header keep every digit the kit gives. Index points are written to
+  11 significant digits, and exactly where rounding would leave an index non-increasing.
 
 The design review and its covering tests are in `doc/design_review.rst`.
 
