@@ -97,9 +97,37 @@ def test_plan_of_isobufsrc(tmp_path):
     assert len(numbers) == len(set(numbers))
 
 
-def test_unshipped_corner_reads_the_nominal_header():
-    assert characterise.reference_corner(kit.Corner("tt", 1.55, 85.0)) == "tt_025C_1v80"
-    assert characterise.reference_corner(kit.Corner("ss", 1.6, -40.0)) == "ss_n40C_1v60"
+# REFERENCE CORNER
+
+def test_ss_reference_is_nearest_in_supply_then_temperature():
+    # ss_100C_1v60 and ss_n40C_1v60 are 0.05 V away, the nearest; 100 C is nearer 85 C than -40 C
+    reference = characterise.reference_corner(kit.Corner("ss", 1.55, 85.0))
+    assert reference == "ss_100C_1v60"
+    assert float(header.read(reference).group["default_max_transition"]) == 1.5
+    assert characterise.reference_corner(kit.Corner("tt", 1.55, 85.0)) == "tt_100C_1v80"
+
+
+@pytest.mark.parametrize("name", kit.shipped_corners())
+def test_shipped_corner_is_its_own_reference(name):
+    assert characterise.reference_corner(kit.parse_corner_name(name)) == name
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("corner, expected", [
+    (kit.Corner("ss", 1.55, 90.0), "ss_n40C_1v50"),      # nearer in supply, farther in temperature
+    (kit.Corner("ss", 1.65, -30.0), "ss_100C_1v70"),
+    (kit.Corner("ss", 1.6, 0.0), "ss_n40C_1v50"),        # equal in supply, nearer in temperature
+    (kit.Corner("ss", 1.6, 60.0), "ss_100C_1v70"),
+    (kit.Corner("ss", 1.6, 30.0), "ss_100C_1v70"),       # a full tie goes by name
+])
+def test_reference_in_either_order(monkeypatch, order, corner, expected):
+    monkeypatch.setattr(kit, "shipped_corners", lambda: ["ss_n40C_1v50", "ss_100C_1v70", "tt_025C_1v80"][::order])
+    assert characterise.reference_corner(corner) == expected
+
+
+def test_process_without_a_shipped_corner_has_no_reference():
+    with pytest.raises(characterise.CharacteriseError, match="the kit ships no nokit corner"):
+        characterise.reference_corner(kit.Corner("nokit", 1.8, 25.0))
 
 
 # EXTRACTED NETLIST

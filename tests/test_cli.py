@@ -104,3 +104,29 @@ def test_failed_ngspice_run_writes_nothing(tmp_path):
     assert "ngspice exited with 1" in line and CELL in line
     assert not (tmp_path / "lib").exists()
     assert not (tmp_path / "cache").exists()
+
+
+def test_reference_corner_is_printed(tmp_path):
+    spice.ngspice_version.cache_clear()
+    env = {"PATH": str(tool_folder(tmp_path, ["magic"]))}
+    result = run("--out", str(tmp_path), "lib", str(CASES / "cells_one.txt"), "--at", "1.55V,85C", "--process", "ss",
+                 env=env)
+    spice.ngspice_version.cache_clear()
+    assert result.exit_code == 1, result.output
+    assert result.stdout.splitlines() == ["reference corner ss_100C_1v60 (header and index grids) for ss_085C_1v55"]
+    assert result.stderr.splitlines() == ["avers: error: ngspice is not on PATH"]
+    assert not (tmp_path / "lib").exists()
+
+
+def test_process_the_kit_does_not_ship(tmp_path):
+    line = one_error_line(run("--out", str(tmp_path), "lib", str(CASES / "cells_one.txt"), "--at", "1.8V,25C",
+                              "--process", "nokit"))
+    assert "'nokit'" in line and "ff, ss, tt" in line
+    assert not (tmp_path / "lib").exists()
+
+
+def test_offered_processes_are_the_shipped_ones():
+    result = run("lib", "--help")
+    assert result.exit_code == 0, result.output
+    assert "--process [ff|ss|tt]" in result.output
+

@@ -149,6 +149,17 @@ def test_index_that_is_not_increasing_is_refused(axis):
         liberty._index(axis)
 
 
+# COMMENT LINES
+
+def test_reference_corner_is_named():
+    models = [made_up_model(INVERTER)]
+    written = liberty.text(CORNER, header.read("tt_025C_1v80"), models, "avers lib test").splitlines()
+    assert written[2] == "/* Header and index grids from the kit's tt_025C_1v80 */"
+    hot = liberty.text(kit.Corner("tt", 1.8, 90.0), header.read("tt_100C_1v80"), models, "avers lib test")
+    assert hot.splitlines()[2] == "/* Header and index grids from the kit's tt_100C_1v80 */"
+    parse_liberty(hot)
+
+
 def test_header_with_a_driver_index_out_of_order_is_refused(monkeypatch):
     monkeypatch.setattr(header, "_text", lambda corner: (CASES / "driver_not_increasing.lib").read_text())
     header.library.cache_clear()

@@ -27,23 +27,25 @@ class Summary:
 
 
 def library(cells: list[str], corner: kit.Corner, source: str, out: Path, workers: int,
-            use_cache: bool = True, plain: bool = False, command: str | None = None) -> Summary:
+            use_cache: bool = True, plain: bool = False, command: str | None = None,
+            reference: str | None = None) -> Summary:
     started = time.monotonic()
     out = Path(out)
     command = command or "avers " + " ".join(shlex.quote(word) for word in sys.argv[1:])
-    shipped = header.read(characterise.reference_corner(corner))
+    reference = reference or characterise.reference_corner(corner)
+    shipped = header.read(reference)
     spice.ngspice_version()
 
     loaded, plans, failed = {}, {}, {}
     for name in cells:
         cell, path = characterise.load_cell(name, source, out)
         loaded[name] = cell
-        plans[name] = characterise.plan(cell, corner, path, out)
+        plans[name] = characterise.plan(cell, corner, path, out, reference)
 
     tasks = []
     for name, (cell_jobs, _) in plans.items():
         for job in cell_jobs:
-            tasks.append((job.name, characterise.run_job, (job, loaded[name], corner, out, use_cache)))
+            tasks.append((job.name, characterise.run_job, (job, loaded[name], corner, out, use_cache, reference)))
     results = jobs.run_all(tasks, workers, f"ngspice at {corner.name}", plain=plain,
                            cached=lambda value: value[1].cached)
 
@@ -68,7 +70,7 @@ def library(cells: list[str], corner: kit.Corner, source: str, out: Path, worker
         if name in failed:
             continue
         try:
-            model = characterise.assemble(loaded[name], corner, cell_jobs, figures, grids)
+            model = characterise.assemble(loaded[name], corner, cell_jobs, figures, grids, reference)
         except characterise.CharacteriseError as error:
             failed[name] = str(error)
             continue
@@ -79,12 +81,13 @@ def library(cells: list[str], corner: kit.Corner, source: str, out: Path, worker
 
     if models:
         liberty.write(summary.path, liberty.text(corner, shipped, models, command))
-        liberty.write(summary.path.with_suffix(".json"), json.dumps(report(corner, models, failed), indent=1) + "\n")
+        liberty.write(summary.path.with_suffix(".json"),
+                      json.dumps(report(corner, models, failed, reference), indent=1) + "\n")
     summary.wall_seconds = time.monotonic() - started
     return summary
 
 
-def report(corner: kit.Corner, models, failed: dict) -> dict:
+def report(corner: kit.Corner, models, failed: dict, reference: str) -> dict:
     cells = {}
     for model in models:
         cell = model.cell
@@ -103,4 +106,4 @@ def report(corner: kit.Corner, models, failed: dict) -> dict:
                 for timing in model.timings],
         }
     return {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "process": corner.process,
-            "cells": cells, "left_out": failed}
+            "reference_corner": reference, "cells": cells, "left_out": failed}

@@ -112,10 +112,10 @@ def _probes(names: dict[str, str], prefix: str) -> tuple[str, str]:
 
 
 def bench(cell: Cell, corner: kit.Corner, netlist_path: Path, run_dir: Path, purpose: str,
-          steps: list[Step]) -> str:
+          steps: list[Step], reference: str | None = None) -> str:
     """The deck, with the netlist named relative to its run folder so a copied build serves the same cache."""
     rails = rail_voltages(cell, corner)
-    count = len(header.read(reference_corner(corner)).driver.voltages) + 1
+    count = len(header.read(reference or reference_corner(corner)).driver.voltages) + 1
     return spice.render(
         "bench.sp",
         purpose=purpose,
@@ -135,17 +135,21 @@ def bench(cell: Cell, corner: kit.Corner, netlist_path: Path, run_dir: Path, pur
 
 
 def reference_corner(corner: kit.Corner) -> str:
-    """The shipped corner whose header and grids stand for this one."""
-    shipped = kit.shipped_corners()
-    if corner.name in shipped:
-        return corner.name
-    same_process = [name for name in shipped if name.startswith(corner.process + "_")]
-    nominal = f"{corner.process}_025C_1v80"
-    if nominal in same_process:
-        return nominal
-    if same_process:
-        return same_process[0]
-    raise CharacteriseError(f"the kit ships no {corner.process} corner whose header could be read")
+    """The shipped corner whose header and grids stand for this one.
+
+    Of the shipped corners of the same process, the nearest in supply is taken, then the nearest in
+    temperature, then the first by name. Distances are rounded so that equal steps tie exactly.
+    """
+    candidates = [(name, kit.parse_corner_name(name)) for name in kit.shipped_corners()]
+    candidates = [(name, shipped) for name, shipped in candidates if shipped.process == corner.process]
+    if not candidates:
+        raise CharacteriseError(f"the kit ships no {corner.process} corner to take the header and grids from")
+
+    def distance(candidate):
+        name, shipped = candidate
+        return round(abs(shipped.vdd - corner.vdd), 6), round(abs(shipped.temp - corner.temp), 6), name
+
+    return min(candidates, key=distance)[0]
 
 
 def _alters(cell: Cell, corner: kit.Corner, state: dict[str, int], hdr, switching=None) -> list[str]:
@@ -222,10 +226,12 @@ def arc_steps(cell: Cell, corner: kit.Corner, hdr, arcs, grids, first: int) -> l
     return steps
 
 
-def plan(cell: Cell, corner: kit.Corner, netlist_path: Path, root: Path = Path("build")) -> tuple[list[Job], dict]:
+def plan(cell: Cell, corner: kit.Corner, netlist_path: Path, root: Path = Path("build"),
+         reference: str | None = None) -> tuple[list[Job], dict]:
     """The cell's jobs: leakage and the arcs of the first related pin in one, one more for each other pin."""
-    hdr = header.read(reference_corner(corner))
-    shipped = header.cell(reference_corner(corner), cell.name)
+    reference = reference or reference_corner(corner)
+    hdr = header.read(reference)
+    shipped = header.cell(reference, cell.name)
     grids = {}
     for arc in cell.arcs:
         grids[(arc.output, arc.related_pin)] = header.grid(shipped, arc.output, arc.related_pin)
@@ -241,16 +247,16 @@ def plan(cell: Cell, corner: kit.Corner, netlist_path: Path, root: Path = Path("
         steps += arc_list
         suffix = f"-{pin}" if pin else ""
         name = f"{cell.name}-{corner.name}{suffix}"
-        deck = bench(cell, corner, netlist_path, root / "runs" / name, "characterisation", steps)
+        deck = bench(cell, corner, netlist_path, root / "runs" / name, "characterisation", steps, reference)
         jobs.append(Job(name, cell.name, deck, steps))
     return jobs, grids
 
 
 # MEASUREMENT
 
-def measure_job(job: Job, cell: Cell, corner: kit.Corner, result: spice.Result) -> dict:
+def measure_job(job: Job, cell: Cell, corner: kit.Corner, result: spice.Result, reference: str | None = None) -> dict:
     """Every step's figure, keyed by step number; raises on the first step that cannot be used."""
-    hdr = header.read(reference_corner(corner))
+    hdr = header.read(reference or reference_corner(corner))
     rails = rail_voltages(cell, corner)
     by_step = {}
     for line in result.lines:
@@ -289,8 +295,8 @@ def _describe(step: Step) -> str:
             f"slew {keys['slew']:.6g}, load {keys['load']:.6g}")
 
 
-def run_job(job: Job, cell: Cell, corner: kit.Corner, root: Path, use_cache: bool):
-    check = functools.partial(measure_job, job, cell, corner)
+def run_job(job: Job, cell: Cell, corner: kit.Corner, root: Path, use_cache: bool, reference: str | None = None):
+    check = functools.partial(measure_job, job, cell, corner, reference=reference)
     result, figures = spice.run(job.deck, job.name, job.waveforms, check, root=root, use_cache=use_cache)
     light = spice.Result([], cached=result.cached, analysis_seconds=result.analysis_seconds,
                          wall_seconds=result.wall_seconds)
@@ -299,8 +305,9 @@ def run_job(job: Job, cell: Cell, corner: kit.Corner, root: Path, use_cache: boo
 
 # ASSEMBLY
 
-def assemble(cell: Cell, corner: kit.Corner, jobs: list[Job], figures: dict, grids: dict) -> CellModel:
-    hdr = header.read(reference_corner(corner))
+def assemble(cell: Cell, corner: kit.Corner, jobs: list[Job], figures: dict, grids: dict,
+             reference: str | None = None) -> CellModel:
+    hdr = header.read(reference or reference_corner(corner))
     time_unit = header.time_scale(hdr)
     power_unit = header.power_scale(hdr)
     cap_unit = header.capacitance_scale(hdr)

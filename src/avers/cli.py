@@ -12,6 +12,18 @@ ERRORS = (kit.KitError, netlist.NetlistError, extract.ExtractError, spice.SpiceE
           build.BuildError, discover.DiscoverError, logic.LogicError, topology.TopologyError, leakage.LeakageError)
 
 
+class Process(click.ParamType):
+    """A process the kit ships a corner of, looked up when the option is read."""
+
+    name = "process"
+
+    def get_metavar(self, param, ctx=None):
+        return "[" + "|".join(kit.shipped_processes()) + "]"
+
+    def convert(self, value, param, ctx):
+        return kit.check_process(value)
+
+
 class Command(click.Group):
     def invoke(self, context):
         try:
@@ -59,15 +71,18 @@ def discover_command(options, cell, as_json):
 @main.command("lib")
 @click.argument("cells", type=click.Path(path_type=Path))
 @click.option("--at", "at", required=True, help="supply and temperature, e.g. 1.55V,85C")
-@click.option("--process", type=click.Choice(kit.PROCESSES), default="tt", show_default=True)
+@click.option("--process", type=Process(), default="tt", show_default=True,
+              help="process of the kit's shipped corners")
 @click.option("--no-cache", is_flag=True, help="run every deck again")
 @click.pass_obj
 def lib_command(options, cells, at, process, no_cache):
     """Write an NLDM Liberty of the CELLS list at one corner."""
     names = kit.read_cell_list(cells)
     corner = kit.parse_at(at, process)
+    reference = characterise.reference_corner(corner)
+    click.echo(f"reference corner {reference} (header and index grids) for {corner.name}")
     summary = build.library(names, corner, options["source"], options["out"], options["workers"],
-                            use_cache=not no_cache, plain=not sys.stderr.isatty())
+                            use_cache=not no_cache, plain=not sys.stderr.isatty(), reference=reference)
     if summary.written:
         click.echo(f"wrote {summary.path} with {len(summary.written)} cells")
     click.echo(f"{summary.model_loads} model loads, {summary.transients} transients, {summary.from_cache} jobs "

@@ -51,6 +51,17 @@ def shipped_corners() -> list[str]:
     return names
 
 
+def shipped_processes() -> list[str]:
+    return sorted({name.split("_", 1)[0] for name in shipped_corners()})
+
+
+def check_process(process: str) -> str:
+    processes = shipped_processes()
+    if process not in processes:
+        raise KitError(f"process '{process}' has no shipped corner in the kit; choose one of {', '.join(processes)}")
+    return process
+
+
 def models() -> Path:
     return _existing(pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice")
 
@@ -86,9 +97,7 @@ def parse_at(text: str, process: str = "tt") -> Corner:
     match = re.fullmatch(r"\s*([0-9.]+)\s*V\s*,\s*(-?[0-9.]+)\s*C\s*", text, re.IGNORECASE)
     if not match:
         raise KitError(f"corner '{text}' is not of the form 1.55V,85C")
-    if process not in PROCESSES:
-        raise KitError(f"process '{process}' is not one of {', '.join(PROCESSES)}")
-    return Corner(process, float(match.group(1)), float(match.group(2)))
+    return Corner(check_process(process), float(match.group(1)), float(match.group(2)))
 
 
 def parse_corner_name(name: str) -> Corner:

@@ -37,8 +37,9 @@ Every package that AVERS depends on is served by PyPI, liberty-parser included, 
 | `avers lib cells.txt --at 1.8V,25C` | characterises the listed cells at one corner and writes `build/lib/<corner>/avers.lib` and `avers.json` |
 
 Global options: `--jobs N` (ngspice processes at once, default the cores), `--netlist extracted|kit`
-(default `extracted`), `--out DIR` (default `build`). `lib` takes `--process` (default `tt`) and
-`--no-cache`. `cells.txt` holds one full cell name a line, and `#` starts a comment.
+(default `extracted`), `--out DIR` (default `build`). `lib` takes `--process` (default `tt`, and only
+a process the kit ships a Liberty of) and `--no-cache`. `cells.txt` holds one full cell name a line,
+and `#` starts a comment.
 
 Every command exits with status 1 and one line starting `avers: error:` on a bad input, a missing
 tool or a failed simulation. Files are written under a temporary name and renamed. A cell whose runs
@@ -79,6 +80,9 @@ fail is left out of the library, named on stderr, and the command exits with sta
 - Runs are cached in `build/cache` by a hash of the deck, every file it reaches through `.lib` and
   `.include`, and the ngspice version. Raw result lines and waveforms are stored, and they are
   measured again on every read.
+- The header and the index grids come from the reference corner, the shipped corner of the same
+  process nearest in supply, then in temperature, then first by name. `avers lib` prints it, and it
+  is named in a comment line of the Liberty and as `reference_corner` in `avers.json`.
 - Numbers copied from the kit's header keep every digit the kit gives. Index points are written to
   11 significant digits, and exactly where rounding would leave an index non-increasing.
 
