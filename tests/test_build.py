@@ -1,3 +1,5 @@
+import json
+
 from avers import build, characterise, jobs, kit
 from test_liberty import INVERTER, made_up_model
 
@@ -27,6 +29,13 @@ def test_reference_corner_is_chosen_once_per_build(tmp_path, monkeypatch):
     assert not (tmp_path / "lib").exists()
 
 
-def test_report_names_the_reference():
-    report = build.report(CORNER, [made_up_model(INVERTER)], {}, "tt_025C_1v80")
-    assert report["reference_corner"] == "tt_025C_1v80"
+def test_report_names_the_reference_and_the_extrapolation():
+    models = [made_up_model(INVERTER)]
+    inside = build.report(CORNER, models, {}, "tt_025C_1v80")
+    assert inside["reference_corner"] == "tt_025C_1v80"
+    assert inside["extrapolated"] is False and inside["extrapolation"] is None
+    hot = build.report(kit.Corner("tt", 1.8, 125.01), models, {}, "tt_100C_1v80")
+    assert hot["reference_corner"] == "tt_100C_1v80"
+    assert hot["extrapolated"] is True
+    assert hot["extrapolation"] == "temperature 125.01 C is outside -40 to 125 C"
+    assert '"extrapolated": true' in json.dumps(hot)

@@ -4,6 +4,7 @@ import shutil
 import stat
 from pathlib import Path
 
+import pytest
 from click.testing import CliRunner
 
 from avers import spice
@@ -106,15 +107,17 @@ def test_failed_ngspice_run_writes_nothing(tmp_path):
     assert not (tmp_path / "cache").exists()
 
 
-def test_reference_corner_is_printed(tmp_path):
+def test_reference_corner_and_extrapolation_are_printed(tmp_path):
     spice.ngspice_version.cache_clear()
     env = {"PATH": str(tool_folder(tmp_path, ["magic"]))}
-    result = run("--out", str(tmp_path), "lib", str(CASES / "cells_one.txt"), "--at", "1.55V,85C", "--process", "ss",
+    result = run("--out", str(tmp_path), "lib", str(CASES / "cells_one.txt"), "--at", "1.55V,125.01C", "--process", "ss",
                  env=env)
     spice.ngspice_version.cache_clear()
     assert result.exit_code == 1, result.output
-    assert result.stdout.splitlines() == ["reference corner ss_100C_1v60 (header and index grids) for ss_085C_1v55"]
-    assert result.stderr.splitlines() == ["avers: error: ngspice is not on PATH"]
+    assert result.stdout.splitlines() == ["reference corner ss_100C_1v60 (header and index grids) for ss_125C_1v55"]
+    assert result.stderr.splitlines() == [
+        "avers: warning: ss_125C_1v55 is extrapolated: temperature 125.01 C is outside -40 to 125 C",
+        "avers: error: ngspice is not on PATH"]
     assert not (tmp_path / "lib").exists()
 
 
@@ -130,3 +133,9 @@ def test_offered_processes_are_the_shipped_ones():
     assert result.exit_code == 0, result.output
     assert "--process [ff|ss|tt]" in result.output
 
+
+@pytest.mark.parametrize("at", ["1.8V,-300C", "1.8V,-273.15C", "0V,25C", "-1V,25C"])
+def test_corner_out_of_bounds_runs_nothing(tmp_path, at):
+    line = one_error_line(run("--out", str(tmp_path), "lib", str(CASES / "cells_one.txt"), "--at", at))
+    assert f"corner '{at}'" in line
+    assert not (tmp_path / "lib").exists() and not (tmp_path / "runs").exists()

@@ -13,3 +13,54 @@ def test_process_without_a_shipped_corner():
     with pytest.raises(kit.KitError, match="process 'nokit' has no shipped corner in the kit; choose one of ff, ss, tt"):
         kit.parse_at("1.8V,25C", "nokit")
 
+
+# SUPPLY AND TEMPERATURE LIMITS
+
+def test_supply_range_comes_from_the_shipped_corners():
+    assert kit.supply_range() == (1.28, 1.95)
+
+
+def test_kit_without_a_shipped_corner(monkeypatch):
+    monkeypatch.setattr(kit, "shipped_corners", lambda: [])
+    with pytest.raises(kit.KitError, match="ships no"):
+        kit.supply_range()
+
+
+@pytest.mark.parametrize("text, message", [
+    ("1.8V,-273.15C", "temperature -273.15 C must be above absolute zero"),
+    ("1.8V,-300C", "temperature -300 C must be above absolute zero"),
+    ("0V,25C", "supply 0 V must be above 0 V"),
+    ("-0V,25C", "supply -0 V must be above 0 V"),
+    ("-1V,25C", "supply -1 V must be above 0 V"),
+    ("1.2.3V,25C", "is not of the form 1.55V,85C"),
+    (".V,25C", "is not of the form 1.55V,85C"),
+    ("1.8V,25", "is not of the form 1.55V,85C"),
+])
+def test_corner_out_of_bounds_or_garbled(text, message):
+    with pytest.raises(kit.KitError, match=message) as error:
+        kit.parse_at(text)
+    assert "\n" not in str(error.value)
+
+
+@pytest.mark.parametrize("text, flagged", [
+    ("1.8V,-273.14C", "temperature -273.14 C is outside -40 to 125 C"),
+    ("0.01V,25C", "supply 0.01 V is outside the kit's corners, 1.28 to 1.95 V"),
+    ("1.8V,-40C", ""),
+    ("1.8V,-40.01C", "temperature -40.01 C is outside -40 to 125 C"),
+    ("1.8V,125C", ""),
+    ("1.8V,125.01C", "temperature 125.01 C is outside -40 to 125 C"),
+    ("1.28V,25C", ""),
+    ("1.279V,25C", "supply 1.279 V is outside the kit's corners, 1.28 to 1.95 V"),
+    ("1.95V,25C", ""),
+    ("1.951V,25C", "supply 1.951 V is outside the kit's corners, 1.28 to 1.95 V"),
+    ("5V,200C", "supply 5 V is outside the kit's corners, 1.28 to 1.95 V and temperature 200 C is outside -40 to 125 C"),
+])
+def test_extrapolated_corner_is_accepted_and_flagged(text, flagged):
+    corner = kit.parse_at(text, "ss")
+    assert kit.extrapolation(corner) == flagged
+
+
+def test_fractional_temperature_names_the_corner_by_whole_degrees():
+    assert kit.parse_at("1.8V,-273.14C").name == "tt_n273C_1v80"
+    assert kit.parse_at("1.8V,125.01C").name == "tt_125C_1v80"
+    assert kit.parse_at("0.01V,25C").name == "tt_025C_0v01"

@@ -105,5 +105,7 @@ def report(corner: kit.Corner, models, failed: dict, reference: str) -> dict:
                      "table_value": timing.worst_between[4], "simulated": timing.worst_between[5]}}
                 for timing in model.timings],
         }
+    extrapolation = kit.extrapolation(corner)
     return {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "process": corner.process,
-            "reference_corner": reference, "cells": cells, "left_out": failed}
+            "reference_corner": reference, "extrapolated": bool(extrapolation),
+            "extrapolation": extrapolation or None, "cells": cells, "left_out": failed}

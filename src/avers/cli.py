@@ -81,6 +81,9 @@ def lib_command(options, cells, at, process, no_cache):
     corner = kit.parse_at(at, process)
     reference = characterise.reference_corner(corner)
     click.echo(f"reference corner {reference} (header and index grids) for {corner.name}")
+    extrapolation = kit.extrapolation(corner)
+    if extrapolation:
+        click.echo(f"avers: warning: {corner.name} is extrapolated: {extrapolation}", err=True)
     summary = build.library(names, corner, options["source"], options["out"], options["workers"],
                             use_cache=not no_cache, plain=not sys.stderr.isatty(), reference=reference)
     if summary.written:

@@ -5,6 +5,8 @@ from pathlib import Path
 
 LIBRARY = "sky130_fd_sc_hd"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+ABSOLUTE_ZERO = -273.15                  # C
+TEMPERATURE_RANGE = (-40.0, 125.0)       # C, flagged as extrapolated outside
 
 
 class KitError(Exception):
@@ -62,6 +64,14 @@ def check_process(process: str) -> str:
     return process
 
 
+def supply_range() -> tuple[float, float]:
+    """Lowest and highest supply of the kit's shipped corners, all processes."""
+    supplies = [parse_corner_name(name).vdd for name in shipped_corners()]
+    if not supplies:
+        raise KitError(f"the kit ships no {LIBRARY} Liberty in {library_root() / 'lib'}")
+    return min(supplies), max(supplies)
+
+
 def models() -> Path:
     return _existing(pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice")
 
@@ -92,12 +102,33 @@ class Corner:
         return f"{self.process}_{degrees}C_{centivolts // 100}v{centivolts % 100:02d}"
 
 
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)"
+
+
 def parse_at(text: str, process: str = "tt") -> Corner:
     """Read a corner given as '1.55V,85C'."""
-    match = re.fullmatch(r"\s*([0-9.]+)\s*V\s*,\s*(-?[0-9.]+)\s*C\s*", text, re.IGNORECASE)
+    match = re.fullmatch(rf"\s*({NUMBER})\s*V\s*,\s*({NUMBER})\s*C\s*", text, re.IGNORECASE)
     if not match:
         raise KitError(f"corner '{text}' is not of the form 1.55V,85C")
-    return Corner(check_process(process), float(match.group(1)), float(match.group(2)))
+    vdd, temp = float(match.group(1)), float(match.group(2))
+    if vdd <= 0:
+        raise KitError(f"corner '{text}': supply {match.group(1)} V must be above 0 V")
+    if temp <= ABSOLUTE_ZERO:
+        raise KitError(f"corner '{text}': temperature {match.group(2)} C must be above absolute zero, "
+                       f"{ABSOLUTE_ZERO:g} C")
+    return Corner(check_process(process), vdd, temp)
+
+
+def extrapolation(corner: Corner) -> str:
+    """Why the corner is extrapolated from the kit, or an empty string."""
+    reasons = []
+    low, high = supply_range()
+    if not round(low, 6) <= round(corner.vdd, 6) <= round(high, 6):
+        reasons.append(f"supply {corner.vdd:.10g} V is outside the kit's corners, {low:g} to {high:g} V")
+    low, high = TEMPERATURE_RANGE
+    if not low <= round(corner.temp, 6) <= high:
+        reasons.append(f"temperature {corner.temp:.10g} C is outside {low:g} to {high:g} C")
+    return " and ".join(reasons)
 
 
 def parse_corner_name(name: str) -> Corner:
