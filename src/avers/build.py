@@ -28,23 +28,25 @@ class Summary:
 
 
 def library(cells: list[str], corner: kit.Corner, source: str, out: Path, workers: int,
-            use_cache: bool = True, plain: bool = False, command: str | None = None) -> Summary:
+            use_cache: bool = True, plain: bool = False, command: str | None = None,
+            reference: str | None = None) -> Summary:
     started = time.monotonic()
     out = Path(out)
     command = command or "avers " + " ".join(shlex.quote(word) for word in sys.argv[1:])
-    shipped = header.read(characterise.reference_corner(corner))
+    reference = reference or characterise.reference_corner(corner)
+    shipped = header.read(reference)
     spice.ngspice_version()
 
     loaded, plans, failed = {}, {}, {}
     for name in cells:
         cell, path = characterise.load_cell(name, source, out)
         loaded[name] = cell
-        plans[name] = characterise.plan(cell, corner, path, out)
+        plans[name] = characterise.plan(cell, corner, path, out, reference)
 
     tasks = []
     for name, (cell_jobs, _) in plans.items():
         for job in cell_jobs:
-            tasks.append((job.name, characterise.run_job, (job, loaded[name], corner, out, use_cache)))
+            tasks.append((job.name, characterise.run_job, (job, loaded[name], corner, out, use_cache, reference)))
     results = jobs.run_all(tasks, workers, f"ngspice at {corner.name}", plain=plain,
                            cached=lambda value: value[1].cached)
 
@@ -70,7 +72,7 @@ def library(cells: list[str], corner: kit.Corner, source: str, out: Path, worker
         if name in failed:
             continue
         try:
-            model = characterise.assemble(loaded[name], corner, cell_jobs, figures, grids)
+            model = characterise.assemble(loaded[name], corner, cell_jobs, figures, grids, reference)
         except characterise.CharacteriseError as error:
             failed[name] = str(error)
             continue
@@ -81,7 +83,8 @@ def library(cells: list[str], corner: kit.Corner, source: str, out: Path, worker
 
     if models:
         liberty.write(summary.path, liberty.text(corner, shipped, models, command))
-        liberty.write(summary.path.with_suffix(".json"), json.dumps(report(corner, models, failed), indent=1) + "\n")
+        liberty.write(summary.path.with_suffix(".json"),
+                      json.dumps(report(corner, models, failed, reference), indent=1) + "\n")
     if summary.jobs:
         liberty.write(summary.path.parent / "jobs.json", json.dumps(summary.jobs, indent=1) + "\n")
     summary.wall_seconds = time.monotonic() - started
@@ -94,7 +97,7 @@ def job_record(name: str, result, windows: dict) -> dict:
             "measured_s": result.measured_seconds, "analysis_s": result.analysis_seconds, "windows": windows}
 
 
-def report(corner: kit.Corner, models, failed: dict) -> dict:
+def report(corner: kit.Corner, models, failed: dict, reference: str) -> dict:
     cells = {}
     for model in models:
         cell = model.cell
@@ -112,5 +115,7 @@ def report(corner: kit.Corner, models, failed: dict) -> dict:
                      "table_value": timing.worst_between[4], "simulated": timing.worst_between[5]}}
                 for timing in model.timings],
         }
+    extrapolation = kit.extrapolation(corner)
     return {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "process": corner.process,
-            "cells": cells, "left_out": failed}
+            "reference_corner": reference, "extrapolated": bool(extrapolation),
+            "extrapolation": extrapolation or None, "cells": cells, "left_out": failed}
