@@ -24,7 +24,7 @@ def test_reference_corner_is_chosen_once_per_build(tmp_path, monkeypatch):
     monkeypatch.setattr(jobs, "run_all", run_all)
     summary = build.library([INVERTER], CORNER, "kit", tmp_path, 1, command="avers lib test")
     assert calls == [CORNER]
-    assert tasks and all(arguments[-1] == "tt_100C_1v80" for _, _, arguments in tasks)
+    assert tasks and all(arguments[0].reference == "tt_100C_1v80" for _, _, arguments in tasks)
     assert list(summary.failed) == [INVERTER]
     assert not (tmp_path / "lib").exists()
 

@@ -23,11 +23,11 @@ def loop(tmp_path_factory):
         groups.append((corner, group))
         steps += group
     job = characterise.Job("loop", INVERTER, characterise.bench(cell, corners[0], path, root / "runs" / "loop",
-                                                                "temperature loop", steps), steps)
+                                                                "temperature loop", steps, "tt_025C_1v80"), steps, "tt_025C_1v80")
     result, _ = spice.run(job.deck, job.name, job.waveforms, lambda result: None, root=root, use_cache=False)
     figures = {}
     for corner, group in groups:
-        part = characterise.Job("loop", INVERTER, job.deck, group)
+        part = characterise.Job("loop", INVERTER, job.deck, group, "tt_025C_1v80")
         figures[corner] = characterise.measure_job(part, cell, corner, result)
     return cell, groups, figures, result
 
@@ -51,7 +51,7 @@ def test_delay_moves_with_temperature_and_supply(loop):
 def test_a_step_checked_against_another_corner_is_rejected(loop):
     cell, groups, _, result = loop
     corner, group = groups[0]
-    part = characterise.Job("loop", INVERTER, "", group)
+    part = characterise.Job("loop", INVERTER, "", group, "tt_025C_1v80")
     wrong = kit.Corner("tt", corner.vdd, 25.0)
     with pytest.raises(characterise.CharacteriseError, match="ngspice ran at -40.0 C, not 25.0 C"):
         characterise.measure_job(part, cell, wrong, result)
@@ -73,7 +73,7 @@ def test_worst_side_state_is_kept_in_either_order(slow_side):
         transition = 30e-12 if side == slow_side else 50e-12
         charge = 3e-15 if side == slow_side else 2e-15
         figures[step.number] = measure.Edge(delay, transition, charge)
-    job = characterise.Job("xor", cell.name, "", steps)
+    job = characterise.Job("xor", cell.name, "", steps, "tt_025C_1v80")
     model = characterise.assemble(cell, corner, [job], figures, grids)
     for timing in model.timings:
         assert np.all(timing.tables["cell_rise"] == pytest.approx(0.2))
@@ -83,11 +83,19 @@ def test_worst_side_state_is_kept_in_either_order(slow_side):
         assert model.capacitance[pin]["rise"] == pytest.approx(3e-15 / 1.8 / 1e-12)
 
 
+def test_jobs_of_one_cell_from_two_references_are_refused():
+    cell = discover.discover_kit("sky130_fd_sc_hd__xor2_1")
+    jobs = [characterise.Job("xor-A", cell.name, "", [], "tt_025C_1v80"),
+            characterise.Job("xor-B", cell.name, "", [], "tt_100C_1v80")]
+    with pytest.raises(characterise.CharacteriseError, match="tt_025C_1v80, tt_100C_1v80"):
+        characterise.assemble(cell, kit.Corner("tt", 1.8, 25.0), jobs, {}, {})
+
+
 # PLAN
 
 def test_plan_of_isobufsrc(tmp_path):
     cell, path = characterise.load_cell("sky130_fd_sc_hd__lpflow_isobufsrc_4", "extracted", tmp_path)
-    jobs, _ = characterise.plan(cell, kit.Corner("tt", 1.8, 25.0), path, tmp_path)
+    jobs, _ = characterise.plan(cell, kit.Corner("tt", 1.8, 25.0), path, tmp_path, "tt_025C_1v80")
     assert [job.name.rsplit("-", 1)[1] for job in jobs] == ["A", "SLEEP"]
     assert sum(step.kind == "leakage" for step in jobs[0].steps) == 4
     assert sum(step.kind == "leakage" for step in jobs[1].steps) == 0

@@ -18,7 +18,7 @@ def product(tmp_path_factory):
     hdr = header.read("tt_025C_1v80")
     steps = characterise.leakage_steps(cell, CORNER, hdr, 0)
     job = characterise.Job("leakage", CELL, characterise.bench(cell, CORNER, path, root / "runs" / "leakage",
-                                                               "leakage", steps), steps)
+                                                               "leakage", steps, "tt_025C_1v80"), steps, "tt_025C_1v80")
     check = functools.partial(characterise.measure_job, job, cell, CORNER)
     _, figures = spice.run(job.deck, job.name, [], check, root=root, use_cache=False)
     power_unit = header.power_scale(hdr)

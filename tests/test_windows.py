@@ -1,3 +1,5 @@
+import json
+
 import numpy as np
 import pytest
 
@@ -63,14 +65,14 @@ def test_timings_without_load_lines_give_no_load():
 
 
 def test_an_unknown_window_fails_the_job():
-    step = characteristic_step()
-    job = characterise.Job("job", INVERTER, "", [step])
+    step = arc_step()
+    job = characterise.Job("job", INVERTER, "", [step], "tt_025C_1v80")
     result = spice.Result([{"kind": "arc", "step": "0", "window": "guessed"}])
     with pytest.raises(characterise.CharacteriseError, match="unknown window 'guessed'"):
         characterise.window_counts(job, result)
 
 
-def characteristic_step():
+def arc_step():
     return characterise.Step("arc", 0, {}, "", "step0.dat")
 
 
@@ -85,7 +87,7 @@ def record(**changes):
 
 def test_bench_prints_the_ratio_and_names_jobs_over_the_target(tmp_path):
     path = tmp_path / "jobs.json"
-    path.write_text(spice_json([record(wall_s=13.1), record(job="job-B", wall_s=13.0)]))
+    path.write_text(json.dumps([record(wall_s=13.1), record(job="job-B", wall_s=13.0)]))
     text = bench.table(bench.read(path))
     assert "1.31" in text and "1.30" in text
     assert text.splitlines()[-1].endswith("target: job-A")
@@ -107,14 +109,9 @@ def test_a_missing_or_garbled_jobs_record_fails(tmp_path, content, message):
 
 def test_a_cached_job_has_no_timing(tmp_path):
     path = tmp_path / "jobs.json"
-    path.write_text(spice_json([record(cached=True)]))
+    path.write_text(json.dumps([record(cached=True)]))
     with pytest.raises(bench.BenchError, match="from the cache"):
         bench.read(path)
-
-
-def spice_json(records):
-    import json
-    return json.dumps(records)
 
 
 # PREDICTED, COARSE AND FALLBACK WINDOWS IN ONE DECK
@@ -138,7 +135,7 @@ def windows(tmp_path_factory):
     wide.text = plant(wide.text, "1e-12", "5e-9")
     steps = predicted + coarse + [short, wide]
     job = characterise.Job("windows", INVERTER, characterise.bench(cell, corner, path, root / "runs" / "windows",
-                                                                   "window test", steps), steps)
+                                                                   "window test", steps, "tt_025C_1v80"), steps, "tt_025C_1v80")
     result, figures = spice.run(job.deck, job.name, job.waveforms,
                                 lambda result: characterise.measure_job(job, cell, corner, result),
                                 root=root, use_cache=False)
@@ -162,7 +159,7 @@ def window_of(result, step):
 
 def test_only_the_first_points_of_each_sweep_run_coarse(windows):
     predicted, coarse, _, result, _ = windows
-    job = characterise.Job("windows", INVERTER, "", predicted)
+    job = characterise.Job("windows", INVERTER, "", predicted, "tt_025C_1v80")
     assert characterise.window_counts(job, result) == {"coarse": 6, "predicted": 44, "fallback": 0}
     assert {window_of(result, step) for step in coarse} == {"coarse"}
 

@@ -46,7 +46,7 @@ def library(cells: list[str], corner: kit.Corner, source: str, out: Path, worker
     tasks = []
     for name, (cell_jobs, _) in plans.items():
         for job in cell_jobs:
-            tasks.append((job.name, characterise.run_job, (job, loaded[name], corner, out, use_cache, reference)))
+            tasks.append((job.name, characterise.run_job, (job, loaded[name], corner, out, use_cache)))
     results = jobs.run_all(tasks, workers, f"ngspice at {corner.name}", plain=plain,
                            cached=lambda value: value[1].cached)
 
@@ -72,7 +72,7 @@ def library(cells: list[str], corner: kit.Corner, source: str, out: Path, worker
         if name in failed:
             continue
         try:
-            model = characterise.assemble(loaded[name], corner, cell_jobs, figures, grids, reference)
+            model = characterise.assemble(loaded[name], corner, cell_jobs, figures, grids)
         except characterise.CharacteriseError as error:
             failed[name] = str(error)
             continue

@@ -69,6 +69,7 @@ class Job:
     cell: str
     deck: str
     steps: list[Step]
+    reference: str                # shipped corner whose header and grids the steps take
 
     @property
     def waveforms(self) -> list[str]:
@@ -112,10 +113,10 @@ def _probes(names: dict[str, str], prefix: str) -> tuple[str, str]:
 
 
 def bench(cell: Cell, corner: kit.Corner, netlist_path: Path, run_dir: Path, purpose: str,
-          steps: list[Step], reference: str | None = None) -> str:
+          steps: list[Step], reference: str) -> str:
     """The deck, with the netlist named relative to its run folder so a copied build serves the same cache."""
     rails = rail_voltages(cell, corner)
-    count = len(header.read(reference or reference_corner(corner)).driver.voltages) + 1
+    count = len(header.read(reference).driver.voltages) + 1
     return spice.render(
         "bench.sp",
         purpose=purpose,
@@ -272,10 +273,8 @@ def arc_steps(cell: Cell, corner: kit.Corner, hdr, arcs, grids, first: int) -> l
     return steps
 
 
-def plan(cell: Cell, corner: kit.Corner, netlist_path: Path, root: Path = Path("build"),
-         reference: str | None = None) -> tuple[list[Job], dict]:
+def plan(cell: Cell, corner: kit.Corner, netlist_path: Path, root: Path, reference: str) -> tuple[list[Job], dict]:
     """The cell's jobs: leakage and the arcs of the first related pin in one, one more for each other pin."""
-    reference = reference or reference_corner(corner)
     hdr = header.read(reference)
     shipped = header.cell(reference, cell.name)
     grids = {}
@@ -294,15 +293,15 @@ def plan(cell: Cell, corner: kit.Corner, netlist_path: Path, root: Path = Path("
         suffix = f"-{pin}" if pin else ""
         name = f"{cell.name}-{corner.name}{suffix}"
         deck = bench(cell, corner, netlist_path, root / "runs" / name, "characterisation", steps, reference)
-        jobs.append(Job(name, cell.name, deck, steps))
+        jobs.append(Job(name, cell.name, deck, steps, reference))
     return jobs, grids
 
 
 # MEASUREMENT
 
-def measure_job(job: Job, cell: Cell, corner: kit.Corner, result: spice.Result, reference: str | None = None) -> dict:
+def measure_job(job: Job, cell: Cell, corner: kit.Corner, result: spice.Result) -> dict:
     """Every step's figure, keyed by step number; raises on the first step that cannot be used."""
-    hdr = header.read(reference or reference_corner(corner))
+    hdr = header.read(job.reference)
     rails = rail_voltages(cell, corner)
     by_step = {}
     for line in result.lines:
@@ -341,8 +340,8 @@ def _describe(step: Step) -> str:
             f"slew {keys['slew']:.6g}, load {keys['load']:.6g}")
 
 
-def run_job(job: Job, cell: Cell, corner: kit.Corner, root: Path, use_cache: bool, reference: str | None = None):
-    check = functools.partial(measure_job, job, cell, corner, reference=reference)
+def run_job(job: Job, cell: Cell, corner: kit.Corner, root: Path, use_cache: bool):
+    check = functools.partial(measure_job, job, cell, corner)
     result, figures = spice.run(job.deck, job.name, job.waveforms, check, root=root, use_cache=use_cache)
     light = spice.Result([], cached=result.cached, analysis_seconds=result.analysis_seconds,
                          wall_seconds=result.wall_seconds, load_seconds=result.load_seconds,
@@ -365,9 +364,11 @@ def window_counts(job: Job, result: spice.Result) -> dict[str, int]:
 
 # ASSEMBLY
 
-def assemble(cell: Cell, corner: kit.Corner, jobs: list[Job], figures: dict, grids: dict,
-             reference: str | None = None) -> CellModel:
-    hdr = header.read(reference or reference_corner(corner))
+def assemble(cell: Cell, corner: kit.Corner, jobs: list[Job], figures: dict, grids: dict) -> CellModel:
+    references = {job.reference for job in jobs}
+    if len(references) != 1:
+        raise CharacteriseError(f"{cell.name}: jobs take their header from {', '.join(sorted(references))}")
+    hdr = header.read(references.pop())
     time_unit = header.time_scale(hdr)
     power_unit = header.power_scale(hdr)
     cap_unit = header.capacitance_scale(hdr)
