@@ -34,8 +34,8 @@ def test_report_names_the_reference_and_the_extrapolation():
     inside = build.report(CORNER, models, {}, "tt_025C_1v80")
     assert inside["reference_corner"] == "tt_025C_1v80"
     assert inside["extrapolated"] is False and inside["extrapolation"] is None
-    hot = build.report(kit.Corner("tt", 1.8, 125.01), models, {}, "tt_100C_1v80")
+    hot = build.report(kit.Corner("tt", 1.8, 126.0), models, {}, "tt_100C_1v80")
     assert hot["reference_corner"] == "tt_100C_1v80"
     assert hot["extrapolated"] is True
-    assert hot["extrapolation"] == "temperature 125.01 C is outside -40 to 125 C"
+    assert hot["extrapolation"] == "temperature 126 C is outside -40 to 125 C"
     assert '"extrapolated": true' in json.dumps(hot)

@@ -111,13 +111,13 @@ def test_failed_ngspice_run_writes_nothing(tmp_path):
 def test_reference_corner_and_extrapolation_are_printed(tmp_path):
     spice.ngspice_version.cache_clear()
     env = {"PATH": str(tool_folder(tmp_path, ["magic"]))}
-    result = run("--out", str(tmp_path), "lib", str(CASES / "cells_one.txt"), "--at", "1.55V,125.01C", "--process", "ss",
+    result = run("--out", str(tmp_path), "lib", str(CASES / "cells_one.txt"), "--at", "1.55V,126C", "--process", "ss",
                  env=env)
     spice.ngspice_version.cache_clear()
     assert result.exit_code == 1, result.output
-    assert result.stdout.splitlines() == ["reference corner ss_100C_1v60 (header and index grids) for ss_125C_1v55"]
+    assert result.stdout.splitlines() == ["reference corner ss_100C_1v60 (header and index grids) for ss_126C_1v55"]
     assert result.stderr.splitlines() == [
-        "avers: warning: ss_125C_1v55 is extrapolated: temperature 125.01 C is outside -40 to 125 C",
+        "avers: warning: ss_126C_1v55 is extrapolated: temperature 126 C is outside -40 to 125 C",
         "avers: error: ngspice is not on PATH"]
     assert not (tmp_path / "lib").exists()
 

@@ -35,6 +35,9 @@ def test_kit_without_a_shipped_corner(monkeypatch):
     ("1.2.3V,25C", "is not of the form 1.55V,85C"),
     (".V,25C", "is not of the form 1.55V,85C"),
     ("1.8V,25", "is not of the form 1.55V,85C"),
+    ("1.279V,25C", "supply 1.279 V must be a whole number of 10 mV"),
+    ("1.8V,125.01C", "temperature 125.01 C must be a whole number of degrees"),
+    ("1.8V,-273.14C", "temperature -273.14 C must be a whole number of degrees"),
 ])
 def test_corner_out_of_bounds_or_garbled(text, message):
     with pytest.raises(kit.KitError, match=message) as error:
@@ -43,16 +46,16 @@ def test_corner_out_of_bounds_or_garbled(text, message):
 
 
 @pytest.mark.parametrize("text, flagged", [
-    ("1.8V,-273.14C", "temperature -273.14 C is outside -40 to 125 C"),
+    ("1.8V,-273C", "temperature -273 C is outside -40 to 125 C"),
     ("0.01V,25C", "supply 0.01 V is outside the kit's corners, 1.28 to 1.95 V"),
     ("1.8V,-40C", ""),
-    ("1.8V,-40.01C", "temperature -40.01 C is outside -40 to 125 C"),
+    ("1.8V,-41C", "temperature -41 C is outside -40 to 125 C"),
     ("1.8V,125C", ""),
-    ("1.8V,125.01C", "temperature 125.01 C is outside -40 to 125 C"),
+    ("1.8V,126C", "temperature 126 C is outside -40 to 125 C"),
     ("1.28V,25C", ""),
-    ("1.279V,25C", "supply 1.279 V is outside the kit's corners, 1.28 to 1.95 V"),
+    ("1.27V,25C", "supply 1.27 V is outside the kit's corners, 1.28 to 1.95 V"),
     ("1.95V,25C", ""),
-    ("1.951V,25C", "supply 1.951 V is outside the kit's corners, 1.28 to 1.95 V"),
+    ("1.96V,25C", "supply 1.96 V is outside the kit's corners, 1.28 to 1.95 V"),
     ("5V,200C", "supply 5 V is outside the kit's corners, 1.28 to 1.95 V and temperature 200 C is outside -40 to 125 C"),
 ])
 def test_extrapolated_corner_is_accepted_and_flagged(text, flagged):
@@ -60,7 +63,7 @@ def test_extrapolated_corner_is_accepted_and_flagged(text, flagged):
     assert kit.extrapolation(corner) == flagged
 
 
-def test_fractional_temperature_names_the_corner_by_whole_degrees():
-    assert kit.parse_at("1.8V,-273.14C").name == "tt_n273C_1v80"
-    assert kit.parse_at("1.8V,125.01C").name == "tt_125C_1v80"
+def test_corner_names_hold_the_corner_exactly():
+    assert kit.parse_at("1.8V,-273C").name == "tt_n273C_1v80"
+    assert kit.parse_at("1.800V,125.0C").name == "tt_125C_1v80"
     assert kit.parse_at("0.01V,25C").name == "tt_025C_0v01"

@@ -156,10 +156,10 @@ def test_reference_corner_and_extrapolation_are_named():
     inside = liberty.text(CORNER, header.read("tt_025C_1v80"), models, "avers lib test").splitlines()
     assert inside[2] == "/* Header and index grids from the kit's tt_025C_1v80 */"
     assert not any("Extrapolated" in line for line in inside)
-    hot = liberty.text(kit.Corner("tt", 1.8, 125.01), header.read("tt_100C_1v80"), models, "avers lib test")
+    hot = liberty.text(kit.Corner("tt", 1.8, 126.0), header.read("tt_100C_1v80"), models, "avers lib test")
     assert hot.splitlines()[2:4] == [
         "/* Header and index grids from the kit's tt_100C_1v80 */",
-        "/* Extrapolated: temperature 125.01 C is outside -40 to 125 C */"]
+        "/* Extrapolated: temperature 126 C is outside -40 to 125 C */"]
     parse_liberty(hot)
 
 

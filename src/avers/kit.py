@@ -116,6 +116,14 @@ def parse_at(text: str, process: str = "tt") -> Corner:
     if temp <= ABSOLUTE_ZERO:
         raise KitError(f"corner '{text}': temperature {match.group(2)} C must be above absolute zero, "
                        f"{ABSOLUTE_ZERO:g} C")
+
+    # The corner's name (tt_025C_1v80) names its build folder and library, so it must be exact
+    if abs(vdd * 100 - round(vdd * 100)) > 1e-6:
+        raise KitError(f"corner '{text}': supply {match.group(1)} V must be a whole number of 10 mV, "
+                       f"which a corner name can hold")
+    if abs(temp - round(temp)) > 1e-6:
+        raise KitError(f"corner '{text}': temperature {match.group(2)} C must be a whole number of degrees, "
+                       f"which a corner name can hold")
     return Corner(check_process(process), vdd, temp)
 
 

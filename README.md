@@ -95,7 +95,9 @@ fail is left out of the library, named on stderr, and the command exits with sta
 - The header and the index grids come from the reference corner, the shipped corner of the same
   process nearest in supply, then in temperature, then first by name. `avers lib` prints it, and it
   is named in a comment line of the Liberty and as `reference_corner` in `avers.json`.
-- A supply at or below 0 V or a temperature at or below -273.15 C is an error. A supply outside the
+- A supply at or below 0 V or a temperature at or below -273.15 C is an error, and so is a supply
+  that is not a whole number of 10 mV or a temperature that is not a whole number of degrees, because
+  the corner's name (`tt_025C_1v80`) names its build folder and library. A supply outside the
   shipped corners (1.28 to 1.95 V) or a temperature outside -40 to 125 C is simulated but flagged as
   extrapolated, with a warning line from `avers lib`, a comment line in the Liberty and
   `extrapolated` with its reason (`extrapolation`) in `avers.json`.
