@@ -1,5 +1,6 @@
 import json
 import os
+import random
 import shutil
 import stat
 from pathlib import Path
@@ -140,3 +141,66 @@ def test_corner_out_of_bounds_runs_nothing(tmp_path, at):
     line = one_error_line(run("--out", str(tmp_path), "lib", str(CASES / "cells_one.txt"), "--at", at))
     assert f"corner '{at}'" in line
     assert not (tmp_path / "lib").exists() and not (tmp_path / "runs").exists()
+
+
+# COMMAND LINE
+
+def test_version():
+    result = run("--version")
+    assert result.exit_code == 0
+    assert result.output.strip() == "avers 0.1.0"
+
+
+@pytest.mark.parametrize("arguments", [["lib", "cells.txt"], ["-v", "discover", CELL], ["lib", "--nokit"]])
+def test_usage_error_exits_2(arguments):
+    result = run(*arguments)
+    assert result.exit_code == 2, result.output
+
+
+def test_options_after_discover(tmp_path):
+    result = run("discover", CELL, "--netlist", "kit", "--out", str(tmp_path))
+    assert result.exit_code == 0, result.output
+    assert (tmp_path / "netlists" / "kit" / f"{CELL}.spice").is_file()
+
+
+def test_out_that_is_a_file(tmp_path):
+    plain = tmp_path / "plain"
+    plain.write_text("not a folder\n")
+    line = one_error_line(run("--out", str(plain), "discover", CELL))
+    assert line == f"avers: error: --out {plain} is a file, not a folder"
+    line = one_error_line(run("discover", CELL, "--out", str(plain / "below")))
+    assert line == f"avers: error: --out {plain / 'below'} cannot be written: Not a directory"
+
+
+def test_folder_as_cell_list(tmp_path):
+    line = one_error_line(run("--out", str(tmp_path / "out"), "lib", str(tmp_path), "--at", "1.8V,25C"))
+    assert line == f"avers: error: cell list {tmp_path} is a folder, not a file"
+
+
+def test_cell_list_of_random_bytes(tmp_path):
+    cells = tmp_path / "cells.txt"
+    cells.write_bytes(b"# cells\n" + bytes(random.Random(7).randrange(128, 256) for _ in range(300)))
+    line = one_error_line(run("--out", str(tmp_path / "out"), "lib", str(cells), "--at", "1.8V,25C"))
+    assert line.startswith(f"avers: error: {cells}:2: cell list is not text (byte 0x")
+    assert not (tmp_path / "out").exists()
+
+
+def test_resistor_is_named_as_a_resistor(tmp_path):
+    tie = "sky130_fd_sc_hd__conb_1"
+    line = one_error_line(run("--out", str(tmp_path), "--netlist", "kit", "discover", tie))
+    assert "device XR0 is a resistor (sky130_fd_pr__res_generic_po, 2 terminals)" in line
+    line = one_error_line(run("--out", str(tmp_path), "discover", tie))
+    assert line.startswith(f"avers: error: {tie} is not extracted, because the kit's netlist that gives its port "
+                           "order cannot be read: ")
+    assert "device XR0 is a resistor" in line
+    assert not (tmp_path / "extracted" / f"{tie}.spice").exists()
+
+
+def test_netlist_error_in_a_list_names_the_cell(tmp_path):
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    target = extracted / f"{CELL}.spice"
+    shutil.copy(CASES / "clkinvkapwr_2_garbled.spice", target)
+    extract.write_stamp(target, extract.inputs(CELL))
+    line = one_error_line(run("--out", str(tmp_path), "lib", str(CASES / "cells_one.txt"), "--at", "1.8V,25C"))
+    assert line.startswith(f"avers: error: {CELL}: {target}:4: ")

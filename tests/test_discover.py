@@ -335,3 +335,15 @@ def test_liberty_string_round_trip():
         expression = logic.from_table(table, names)
         written = logic.liberty_string(expression, names)
         assert list(logic.truth_table(logic.parse_function(written), names)) == table
+
+
+@pytest.mark.parametrize("name, message", [
+    ("bare_resistor", ":5: R1 is a resistor, and AVERS reads only sky130_fd_pr 1.8 V MOSFETs and capacitors"),
+    ("called_resistor", ":10: device XR1 is a resistor (sky130_fd_pr__res_generic_po, 2 terminals), and AVERS reads"),
+    ("three_net_transistor", ":14: transistor XN1 has 3 nets where drain, gate, source and body were expected"),
+    ("other_model", ":18: device XN1 calls 'nokit_nfet' with 4 nets, which is not a sky130_fd_pr 1.8 V MOSFET"),
+])
+def test_unsupported_device_is_named(name, message):
+    with pytest.raises(NetlistError) as error:
+        netlist.read_file(CASES / "unsupported_devices.spice", name)
+    assert message in one_line(error)

@@ -175,3 +175,12 @@ def test_header_with_a_driver_index_out_of_order_is_refused(monkeypatch):
         header.library.cache_clear()
         header._index.cache_clear()
         header.read.cache_clear()
+
+
+def test_left_out_cells_are_named_in_comment_lines():
+    left_out = {ISOBUF: f"{ISOBUF}-tt_025C_1v80-A: ngspice exited with 1 */ in build/runs"}
+    text = liberty.text(CORNER, header.read("tt_025C_1v80"), [made_up_model(INVERTER)], "avers lib test", left_out)
+    assert text.splitlines()[3] == (f"/* Left out: {ISOBUF}, {ISOBUF}-tt_025C_1v80-A: ngspice exited with 1 * / in "
+                                    "build/runs */")
+    library = parse_liberty(text)
+    assert [str(cell.args[0]).strip('"') for cell in library.get_groups("cell")] == [INVERTER]

@@ -17,14 +17,28 @@ class Summary:
     path: Path
     written: list[str]
     failed: dict[str, str]
-    model_loads: int = 0
-    transients: int = 0
-    from_cache: int = 0
+    simulated_jobs: int = 0
+    simulated_steps: int = 0
+    cached_jobs: int = 0
+    cached_steps: int = 0
     wall_seconds: float = 0.0
     analysis_seconds: float = 0.0
     simulated_wall_seconds: float = 0.0
     worst_between: dict = field(default_factory=dict)
     jobs: list[dict] = field(default_factory=list)
+    warnings: list[str] = field(default_factory=list)
+
+    def line(self) -> str:
+        text = (f"simulated {_count(self.simulated_jobs, 'ngspice job')} ({self.simulated_steps} arc steps), "
+                f"took {_count(self.cached_jobs, 'job')} ({self.cached_steps} arc steps) from the cache; "
+                f"{self.wall_seconds:.1f} s in all")
+        if self.simulated_jobs:
+            text += f", ngspice analysis {self.analysis_seconds:.1f} s"
+        return text
+
+
+def _count(number: int, noun: str) -> str:
+    return f"{number} {noun}{'' if number == 1 else 's'}"
 
 
 def library(cells: list[str], corner: kit.Corner, source: str, out: Path, workers: int,
@@ -39,7 +53,13 @@ def library(cells: list[str], corner: kit.Corner, source: str, out: Path, worker
 
     loaded, plans, failed = {}, {}, {}
     for name in cells:
-        cell, path = characterise.load_cell(name, source, out)
+        try:
+            cell, path = characterise.load_cell(name, source, out)
+        except Exception as error:
+            # A long list needs the cell named, and a netlist message names only its file and line
+            if not str(error).startswith(name):
+                error.args = (f"{name}: {error}",) + error.args[1:]
+            raise
         loaded[name] = cell
         plans[name] = characterise.plan(cell, corner, path, out, reference)
 
@@ -61,12 +81,14 @@ def library(cells: list[str], corner: kit.Corner, source: str, out: Path, worker
                 break
             job_figures, result, windows = value
             figures.update(job_figures)
-            summary.transients += sum(windows.values())
             summary.jobs.append(job_record(job.name, result, windows))
+            summary.warnings += result.set_aside
             if result.cached:
-                summary.from_cache += 1
+                summary.cached_jobs += 1
+                summary.cached_steps += sum(windows.values())
             else:
-                summary.model_loads += 1
+                summary.simulated_jobs += 1
+                summary.simulated_steps += sum(windows.values())
                 summary.analysis_seconds += result.analysis_seconds or 0.0
                 summary.simulated_wall_seconds += result.wall_seconds
         if name in failed:
@@ -82,7 +104,7 @@ def library(cells: list[str], corner: kit.Corner, source: str, out: Path, worker
                                        for timing in model.timings]
 
     if models:
-        liberty.write(summary.path, liberty.text(corner, shipped, models, command))
+        liberty.write(summary.path, liberty.text(corner, shipped, models, command, failed))
         liberty.write(summary.path.with_suffix(".json"),
                       json.dumps(report(corner, models, failed, reference), indent=1) + "\n")
     if summary.jobs:

@@ -1,15 +1,19 @@
 import json
+import shlex
 import sys
 from pathlib import Path
 
 import click
 
-from . import (build, characterise, discover, extract, header, jobs, kit, leakage, liberty, logic, measure, netlist,
-               spice, tables, topology)
+from . import (build, characterise, discover, extract, header, jobs, kit, leakage, liberty, lock, logic, measure,
+               netlist, spice, tables, topology)
 
 ERRORS = (kit.KitError, netlist.NetlistError, extract.ExtractError, spice.SpiceError, measure.MeasureError,
           tables.TableError, header.HeaderError, characterise.CharacteriseError, liberty.LibertyError,
-          build.BuildError, discover.DiscoverError, logic.LogicError, topology.TopologyError, leakage.LeakageError)
+          build.BuildError, discover.DiscoverError, logic.LogicError, topology.TopologyError, leakage.LeakageError,
+          lock.LockError)
+DEFAULTS = {"workers": None, "source": "extracted", "out": Path("build")}
+INTERRUPTED = 130
 
 
 class Process(click.ParamType):
@@ -29,39 +33,92 @@ class Command(click.Group):
         try:
             return super().invoke(context)
         except ERRORS as error:
-            click.echo(f"avers: error: {error}", err=True)
-            sys.exit(1)
+            _fail(str(error))
+        except jobs.Interrupted as interrupt:
+            click.echo(f"avers: {interrupt}, and nothing was written", err=True)
+            sys.exit(INTERRUPTED)
+        except KeyboardInterrupt:
+            click.echo("avers: interrupted", err=True)
+            sys.exit(INTERRUPTED)
+        except UnicodeDecodeError as error:
+            _fail(f"a file that must be text is not UTF-8: {error}")
+        except OSError as error:
+            where = f": {error.filename}" if error.filename else ""
+            _fail(f"{error.strerror or error}{where}")
 
+
+def _fail(message: str):
+    click.echo(f"avers: error: {message}", err=True)
+    sys.exit(1)
+
+
+# OPTIONS
+
+def jobs_option(function):
+    return click.option("--jobs", "workers", type=click.IntRange(min=1), default=None,
+                        help="ngspice processes at once (default: the cores)")(function)
+
+
+def netlist_option(function):
+    return click.option("--netlist", "source", type=click.Choice(["extracted", "kit"]), default=None,
+                        help="Magic extraction of the kit's layout, or the kit's own SPICE (default: extracted)")(function)
+
+
+def out_option(function):
+    return click.option("--out", type=click.Path(path_type=Path), default=None,
+                        help="build folder (default: build)")(function)
+
+
+def settings(context: click.Context, **given) -> dict:
+    """Options given after the command win over the same options given before it."""
+    merged = dict(DEFAULTS)
+    merged.update({key: value for key, value in context.obj.items() if value is not None})
+    merged.update({key: value for key, value in given.items() if value is not None})
+    merged["workers"] = merged["workers"] or jobs.default_workers()
+    return merged
+
+
+def command_line() -> str:
+    return "avers " + " ".join(shlex.quote(word) for word in sys.argv[1:])
+
+
+# COMMANDS
 
 @click.group(cls=Command)
-@click.option("--jobs", "workers", type=click.IntRange(min=1), default=None, help="ngspice processes at once (default: the cores)")
-@click.option("--netlist", "source", type=click.Choice(["extracted", "kit"]), default="extracted", show_default=True,
-              help="Magic extraction of the kit's layout, or the kit's own SPICE")
-@click.option("--out", type=click.Path(path_type=Path), default=Path("build"), show_default=True)
-@click.option("-v", "--verbose", is_flag=True)
+@jobs_option
+@netlist_option
+@out_option
+@click.version_option(package_name="avers", prog_name="avers", message="%(prog)s %(version)s")
 @click.pass_context
-def main(context, workers, source, out, verbose):
+def main(context, workers, source, out):
     """Arc, Voltage and Environment Regression Sampler."""
-    context.obj = {"workers": workers or jobs.default_workers(), "source": source, "out": out, "verbose": verbose}
+    context.obj = {"workers": workers, "source": source, "out": out}
 
 
 @main.command("extract")
 @click.argument("cell")
-@click.pass_obj
-def extract_command(options, cell):
+@out_option
+@click.pass_context
+def extract_command(context, cell, out):
     """Extract CELL from the kit's layout with Magic (C only)."""
-    path = extract.extract(cell, out_dir=options["out"] / "extracted", work_root=options["out"] / "runs")
+    options = settings(context, out=out)
+    with lock.held(options["out"], command_line()):
+        path = extract.extract(cell, out_dir=options["out"] / "extracted", work_root=options["out"] / "runs")
     click.echo(f"wrote {path}")
 
 
 @main.command("discover")
 @click.argument("cell")
 @click.option("--json", "as_json", is_flag=True, help="print JSON")
-@click.pass_obj
-def discover_command(options, cell, as_json):
+@netlist_option
+@out_option
+@click.pass_context
+def discover_command(context, cell, as_json, source, out):
     """Print CELL's function, pins, rails, arcs, paths and leakage groups."""
+    options = settings(context, source=source, out=out)
     kit.check_cell(cell)
-    found, _ = characterise.load_cell(cell, options["source"], options["out"])
+    with lock.held(options["out"], command_line()):
+        found, _ = characterise.load_cell(cell, options["source"], options["out"])
     if as_json:
         click.echo(json.dumps(discover.to_json(found), indent=1))
     else:
@@ -73,10 +130,14 @@ def discover_command(options, cell, as_json):
 @click.option("--at", "at", required=True, help="supply and temperature, e.g. 1.55V,85C")
 @click.option("--process", type=Process(), default="tt", show_default=True,
               help="process of the kit's shipped corners")
-@click.option("--no-cache", is_flag=True, help="run every deck again")
-@click.pass_obj
-def lib_command(options, cells, at, process, no_cache):
+@click.option("--no-cache", is_flag=True, help="run every deck again, and store what it gives")
+@jobs_option
+@netlist_option
+@out_option
+@click.pass_context
+def lib_command(context, cells, at, process, no_cache, workers, source, out):
     """Write an NLDM Liberty of the CELLS list at one corner."""
+    options = settings(context, workers=workers, source=source, out=out)
     names = kit.read_cell_list(cells)
     corner = kit.parse_at(at, process)
     reference = characterise.reference_corner(corner)
@@ -84,12 +145,16 @@ def lib_command(options, cells, at, process, no_cache):
     extrapolation = kit.extrapolation(corner)
     if extrapolation:
         click.echo(f"avers: warning: {corner.name} is extrapolated: {extrapolation}", err=True)
-    summary = build.library(names, corner, options["source"], options["out"], options["workers"],
-                            use_cache=not no_cache, plain=not sys.stderr.isatty(), reference=reference)
+    with lock.held(options["out"], command_line()):
+        summary = build.library(names, corner, options["source"], options["out"], options["workers"],
+                                use_cache=not no_cache, plain=not sys.stderr.isatty(), reference=reference,
+                                command=command_line())
+    for line in summary.warnings:
+        click.echo(f"avers: warning: {line}", err=True)
     if summary.written:
-        click.echo(f"wrote {summary.path} with {len(summary.written)} cells")
-    click.echo(f"{summary.model_loads} model loads, {summary.transients} transients, {summary.from_cache} jobs "
-               f"from cache; {summary.wall_seconds:.1f} s in all, ngspice analysis {summary.analysis_seconds:.1f} s")
+        count = len(summary.written)
+        click.echo(f"wrote {summary.path.resolve()} with {count} cell{'' if count == 1 else 's'}")
+    click.echo(summary.line())
     for name, error in summary.failed.items():
         click.echo(f"avers: error: {name} left out: {error}", err=True)
     if summary.failed:

@@ -9,7 +9,7 @@ from collections import Counter
 from pathlib import Path
 from string import Template
 
-from . import kit, netlist
+from . import jobs, kit, netlist
 from .netlist import Subcircuit
 
 TEMPLATE = Path(__file__).parent / "decks" / "extract.tcl"
@@ -34,9 +34,14 @@ def extract(cell: str, out_dir: Path = Path("build/extracted"), work_root: Path 
         kit.check_cell(cell)
         layout = kit.layout(cell)
         magic_rc = kit.magic_rc()
-        reference = netlist.read_kit(cell)
-    except (kit.KitError, netlist.NetlistError) as error:
+    except kit.KitError as error:
         raise ExtractError(str(error)) from None
+    try:
+        reference = netlist.read_kit(cell)
+    except netlist.NetlistError as error:
+        # The kit's netlist is read ahead of Magic for its port order, so its faults come first
+        raise ExtractError(f"{cell} is not extracted, because the kit's netlist that gives its port order cannot "
+                           f"be read: {error}") from None
 
     # Hash the inputs before Magic reads them, so a layout edited during the run leaves a stale stamp.
     recorded = inputs(cell)
@@ -58,7 +63,8 @@ def extract(cell: str, out_dir: Path = Path("build/extracted"), work_root: Path 
     command = [magic, "-dnull", "-noconsole", "-rcfile", str(magic_rc), str(script)]
     try:
         result = subprocess.run(command, cwd=work, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                                stderr=subprocess.STDOUT, text=True, errors="replace", timeout=MAGIC_TIMEOUT)
+                                stderr=subprocess.STDOUT, text=True, errors="replace", timeout=MAGIC_TIMEOUT,
+                                preexec_fn=jobs.end_with_parent)
     except subprocess.TimeoutExpired:
         raise ExtractError(f"magic did not finish {cell} within {MAGIC_TIMEOUT} s") from None
     except OSError as error:

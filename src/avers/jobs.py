@@ -1,39 +1,91 @@
+import ctypes
 import multiprocessing
 import os
+import signal
 from concurrent.futures import ProcessPoolExecutor, as_completed
 
 from rich.progress import BarColumn, MofNCompleteColumn, Progress, TextColumn, TimeElapsedColumn
+
+PR_SET_PDEATHSIG = 1
+
+
+class Interrupted(Exception):
+    """An interrupt that stopped the queued and running jobs."""
+
+    def __init__(self, finished: int, total: int):
+        super().__init__(f"interrupted after {finished} of {total} jobs; the running ones were stopped")
+        self.finished = finished
+        self.total = total
 
 
 def default_workers() -> int:
     return len(os.sched_getaffinity(0))
 
 
+def end_with_parent():
+    """Have the kernel kill this process when its parent ends, kill -9 included.
+
+    Run in a child before it starts work (a pool worker, or ngspice and Magic through preexec_fn).
+    """
+    parent = os.getppid()
+    libc = ctypes.CDLL(None, use_errno=True)
+    if libc.prctl(PR_SET_PDEATHSIG, signal.SIGKILL, 0, 0, 0) != 0:
+        raise OSError(ctypes.get_errno(), "prctl(PR_SET_PDEATHSIG) failed")
+    # The parent may have gone before the request was made
+    if os.getppid() != parent or parent == 1:
+        os._exit(1)
+
+
+def _worker_start():
+    # The parent alone answers an interrupt, so an idle worker prints no traceback
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    end_with_parent()
+
+
+def _stop_workers(pool: ProcessPoolExecutor):
+    pool.shutdown(wait=False, cancel_futures=True)
+    for child in multiprocessing.active_children():
+        child.kill()
+    for child in multiprocessing.active_children():
+        child.join()
+
+
 def run_all(tasks: list[tuple[str, object, tuple]], workers: int, label: str, plain: bool = False,
             cached=lambda value: False) -> dict:
-    """Run (name, function, args) tasks in a process pool; returns name -> value or the exception raised."""
+    """Run (name, function, args) tasks in a process pool; returns name -> value or the exception raised.
+
+    An interrupt kills the workers, and with them their ngspice runs, and raises Interrupted.
+    """
     results = {}
     if not tasks:
         return results
     context = multiprocessing.get_context("fork")
     progress = Progress(TextColumn("{task.description}"), BarColumn(), MofNCompleteColumn(),
                         TextColumn("{task.fields[note]}"), TimeElapsedColumn(), disable=plain)
-    with progress, ProcessPoolExecutor(max_workers=max(1, workers), mp_context=context) as pool:
-        bar = progress.add_task(label, total=len(tasks), note="")
-        futures = {pool.submit(function, *args): name for name, function, args in tasks}
-        done = hits = 0
-        for future in as_completed(futures):
-            name = futures[future]
-            try:
-                results[name] = future.result()
-                hits += bool(cached(results[name]))
-            except Exception as error:
-                results[name] = error
-            done += 1
-            note = f"{len(tasks) - done} left, {hits} from cache"
-            progress.update(bar, advance=1, note=note)
-            if plain:
-                # No terminal, so a plain line a job keeps a CI log readable
-                print(f"{label}: {name} {'failed' if isinstance(results[name], Exception) else 'done'}, {note}",
-                      flush=True)
+    workers = max(1, min(workers, len(tasks)))
+    pool = ProcessPoolExecutor(max_workers=workers, mp_context=context, initializer=_worker_start)
+    done = 0
+    try:
+        with progress:
+            bar = progress.add_task(label, total=len(tasks), note="")
+            futures = {pool.submit(function, *args): name for name, function, args in tasks}
+            hits = 0
+            for future in as_completed(futures):
+                name = futures[future]
+                try:
+                    results[name] = future.result()
+                    hits += bool(cached(results[name]))
+                except Exception as error:
+                    results[name] = error
+                done += 1
+                note = f"{len(tasks) - done} left, {hits} from cache"
+                progress.update(bar, advance=1, note=note)
+                if plain:
+                    # No terminal, so a plain line a job keeps a CI log readable
+                    print(f"{label}: {name} {'failed' if isinstance(results[name], Exception) else 'done'}, {note}",
+                          flush=True)
+    except KeyboardInterrupt:
+        _stop_workers(pool)
+        raise Interrupted(done, len(tasks)) from None
+    pool.shutdown(wait=True)
     return results

@@ -6,6 +6,11 @@ from . import kit
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 MOS_MODEL = re.compile(r"^sky130_fd_pr__(?:special_)?(nfet|pfet)_01v8(?:_(lvt|hvt))?$")
+MODEL_KINDS = [("res", "resistor"), ("cap", "capacitor"), ("diode", "diode"), ("pnp", "bipolar transistor"),
+               ("npn", "bipolar transistor"), ("fet", "MOSFET")]
+ELEMENT_KINDS = {"r": "resistor", "l": "inductor", "d": "diode", "q": "bipolar transistor", "v": "voltage source",
+                 "i": "current source", "e": "controlled source", "f": "controlled source",
+                 "g": "controlled source", "h": "controlled source", "b": "behavioural source"}
 
 
 class NetlistError(Exception):
@@ -68,15 +73,33 @@ def _logical_lines(text: str, source: str):
         yield pending
 
 
+def _kind(model: str) -> str:
+    lowered = model.lower()
+    return next((kind for part, kind in MODEL_KINDS if part in lowered), "subcircuit")
+
+
 def _device(words: list[str], where: str) -> Device:
-    if len(words) < 6:
-        raise NetlistError(f"{where}: transistor line '{' '.join(words)}' has fewer than four nets and a model")
-    name, d, g, s, b, model = words[:6]
+    # A subcircuit call is nets, then the model, then key=value parameters
+    positional = len(words)
+    for index, word in enumerate(words):
+        if "=" in word:
+            positional = index
+            break
+    name, model = words[0], words[positional - 1]
+    nets = words[1:positional - 1]
+    if positional < 2 or not MOS_MODEL.match(model):
+        if positional < 2 or not model.lower().startswith("sky130_fd_pr__"):
+            raise NetlistError(f"{where}: device {name} calls '{model}' with {len(nets)} nets, which is not a "
+                               f"sky130_fd_pr 1.8 V MOSFET, and AVERS reads only those and capacitors")
+        raise NetlistError(f"{where}: device {name} is a {_kind(model)} ({model}, {len(nets)} terminals), and "
+                           f"AVERS reads only sky130_fd_pr 1.8 V MOSFETs and capacitors")
+    if len(nets) != 4:
+        raise NetlistError(f"{where}: transistor {name} has {len(nets)} nets where drain, gate, source and body "
+                           f"were expected")
+    d, g, s, b = nets
     match = MOS_MODEL.match(model)
-    if not match:
-        raise NetlistError(f"{where}: device {name} has model '{model}', which is not a sky130_fd_pr 1.8 V MOSFET")
     params = {}
-    for word in words[6:]:
+    for word in words[positional:]:
         if "=" not in word:
             raise NetlistError(f"{where}: device {name} has '{word}' where a parameter was expected")
         key, value = word.split("=", 1)
@@ -127,6 +150,9 @@ def parse(text: str, cell: str, source: str = "netlist") -> Subcircuit:
                 raise NetlistError(f"{where}: capacitor {words[0]}: {error}") from None
         elif keyword[0] == "m":
             raise NetlistError(f"{where}: M device '{words[0]}'; the kit's transistors are subcircuit calls (X)")
+        elif keyword[0] in ELEMENT_KINDS:
+            raise NetlistError(f"{where}: {words[0]} is a {ELEMENT_KINDS[keyword[0]]}, and AVERS reads only "
+                               f"sky130_fd_pr 1.8 V MOSFETs and capacitors")
         else:
             raise NetlistError(f"{where}: cannot read line '{line}'")
     if found is not None:

@@ -12,6 +12,8 @@ from string import Template
 
 import numpy as np
 
+from . import jobs
+
 DECKS = Path(__file__).parent / "decks"
 RESULT = re.compile(r"^AVERS\s+(.*)$")
 ANALYSIS_TIME = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
@@ -36,6 +38,7 @@ class Result:
     wall_seconds: float = 0.0
     load_seconds: float | None = None       # netlist and model load
     measured_seconds: float = 0.0           # analysis time of the measured transients only
+    set_aside: list[str] = field(default_factory=list)  # one warning line per damaged cache entry
 
 
 # DECKS
@@ -152,7 +155,7 @@ def run(deck: str, job: str, waveforms: list[str], check, root: Path = Path("bui
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     started = time.monotonic()
     completed = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_dir, capture_output=True,
-                               text=True, env=environment)
+                               text=True, env=environment, preexec_fn=jobs.end_with_parent)
     wall = time.monotonic() - started
     (run_dir / "ngspice.out").write_text(completed.stdout + completed.stderr)
     errors = [line.strip() for line in (completed.stdout + completed.stderr).splitlines()
