@@ -2,7 +2,11 @@ import functools
 from pathlib import Path
 
 import pytest
-from sympy import Symbol
+from lark.exceptions import LarkError
+from liberty.boolean_functions import parse_boolean_function
+from sympy import Symbol, Xor, false, true
+from sympy.logic.boolalg import Boolean
+from sympy.logic.inference import satisfiable
 
 from avers import characterise, header, logic, netlist, topology
 from avers.discover import ERRORS, DiscoverError, discover, discover_kit, format_text, minimal_groups, to_json
@@ -25,6 +29,14 @@ KIT_CELLS = [
 
 def text(value) -> str | None:
     return None if value is None else str(value).strip('"')
+
+
+def read_function(value) -> Boolean:
+    return parse_boolean_function(text(value))
+
+
+def equivalent(first: Boolean, second: Boolean) -> bool:
+    return satisfiable(Xor(first, second)) is False
 
 
 def madeup(name: str):
@@ -57,10 +69,9 @@ def pair(name: str):
 def test_function(name):
     cell, shipped = pair(name)
     for output in cell.outputs:
-        expected = logic.parse_function(text(shipped.get_group("pin", output).get("function")))
-        assert logic.truth_table(cell.function[output], cell.inputs) == logic.truth_table(expected, cell.inputs)
-        written = logic.parse_function(cell.liberty_function(output))
-        assert logic.truth_table(written, cell.inputs) == logic.truth_table(expected, cell.inputs)
+        expected = read_function(shipped.get_group("pin", output).get("function"))
+        assert equivalent(cell.function[output], expected)
+        assert equivalent(read_function(cell.liberty_function(output)), expected)
 
 
 @pytest.mark.parametrize("name", KIT_CELLS)
@@ -308,30 +319,39 @@ def test_series_gives_nand_and_parallel_gives_nor():
 
 # LIBERTY STRINGS
 
+A, B, C, SLEEP, VPWR, VGND = (Symbol(name) for name in ("A", "B", "C", "SLEEP", "VPWR", "VGND"))
+
+
 @pytest.mark.parametrize("written, expected", [
-    ("(A) | (SLEEP)", "A|SLEEP"),
-    ("A B + C", "(A&B)|C"),
-    ("A'&B", "!A*B"),
-    ("A^B C", "(A&!B&C)|(!A&B&C)"),
-    ('"!(A|B)"', "!A&!B"),
-    ("1", "A|!A"),
+    ("(A&!SLEEP)", A & ~SLEEP),
+    ("((A&B)|C)", (A & B) | C),
+    ("(!VPWR+VGND)", ~VPWR | VGND),
+    ("!A&SLEEP", ~A & SLEEP),
+    ("1", true),
+    ("0", false),
+    ("(A) | (SLEEP)", A | SLEEP),
+    ("A B + C", (A & B) | C),
+    ("A'&B", ~A & B),
+    ("A^B C", (A ^ B) & C),
+    ("A|B&C", A | (B & C)),
+    ("A&B^C", A & (B ^ C)),
+    ("!A^B", ~A ^ B),
+    ('"!(A|B)"', ~A & ~B),
 ])
-def test_parse_function(written, expected):
-    names = ["A", "B", "C", "SLEEP"]
-    assert logic.truth_table(logic.parse_function(written), names) == \
-        logic.truth_table(logic.parse_function(expected), names)
+def test_reference_parser_reads_avers_operators(written, expected):
+    assert equivalent(read_function(written), expected)
 
 
 @pytest.mark.parametrize("garbled", ["A &", "A # B", "(A", "", "A )"])
-def test_parse_function_garbled(garbled):
-    with pytest.raises(LogicError) as error:
-        logic.parse_function(garbled)
-    one_line(error)
+def test_reference_parser_refuses_garbled_function(garbled):
+    with pytest.raises(LarkError):
+        read_function(garbled)
 
 
 def test_liberty_string_round_trip():
     names = ["A", "B", "C"]
-    for table in ([0, 1, 1, 0, 1, 0, 0, 1], [0] * 8, [1] * 8, [1, 0, 0, 0, 0, 0, 0, 0]):
+    for number in range(256):
+        table = [(number >> bit) & 1 for bit in range(8)]
         expression = logic.from_table(table, names)
         written = logic.liberty_string(expression, names)
-        assert list(logic.truth_table(logic.parse_function(written), names)) == table
+        assert list(logic.truth_table(read_function(written), names)) == table, written

@@ -1,3 +1,4 @@
+import os
 import subprocess
 from pathlib import Path
 
@@ -8,6 +9,7 @@ from liberty.parser import parse_liberty
 from avers import characterise, discover, header, kit, liberty
 
 CASES = Path(__file__).parent / "cases"
+STA = Path(__file__).parent.parent / "sta"
 CORNER = kit.Corner("tt", 1.8, 25.0)
 ISOBUF = "sky130_fd_sc_hd__lpflow_isobufsrc_4"
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
@@ -34,6 +36,14 @@ def made_up_model(name):
     for pin in cell.inputs:
         model.max_transition[pin] = float(index_1[-1])
     return model
+
+
+def run_sta(script, library, folder):
+    environment = {name: value for name, value in os.environ.items() if name != "AVERS_LIB"}
+    if library is not None:
+        environment["AVERS_LIB"] = str(library)
+    return subprocess.run(["sta", "-no_init", "-exit", str(STA / script)], cwd=folder, env=environment,
+                          capture_output=True, text=True)
 
 
 @pytest.fixture(scope="module")
@@ -76,13 +86,7 @@ def test_header_is_copied_from_the_shipped_library(written):
 
 def test_opensta_leakage_of_one_cell_equals_cell_leakage_power(written, tmp_path):
     path, _ = written
-    (tmp_path / "top.v").write_text(
-        "module top (A, SLEEP, X);\n  input A, SLEEP;\n  output X;\n"
-        f"  {ISOBUF} u0 (.A(A), .SLEEP(SLEEP), .X(X));\nendmodule\n")
-    (tmp_path / "power.tcl").write_text(
-        f"read_liberty {path}\nread_verilog top.v\nlink_design top\n"
-        "report_power -instances u0 -digits 6\nexit\n")
-    run = subprocess.run(["sta", "-no_init", "-exit", "power.tcl"], cwd=tmp_path, capture_output=True, text=True)
+    run = run_sta("power_one_cell.tcl", path, tmp_path)
     assert run.returncode == 0, run.stdout + run.stderr
     assert "Warning" not in run.stdout + run.stderr
     row = next(line for line in run.stdout.splitlines() if line.strip().endswith("u0"))
@@ -118,10 +122,16 @@ def test_opensta_reads_the_ss_header_without_warning(tmp_path):
     path = tmp_path / "avers.lib"
     liberty.write(path, liberty.text(kit.Corner("ss", 1.6, -40.0), header.read("ss_n40C_1v60"),
                                      [made_up_model(INVERTER)], "avers lib test"))
-    (tmp_path / "read.tcl").write_text(f"read_liberty {path}\nexit\n")
-    run = subprocess.run(["sta", "-no_init", "-exit", "read.tcl"], cwd=tmp_path, capture_output=True, text=True)
+    run = run_sta("read_liberty.tcl", path, tmp_path)
     assert run.returncode == 0, run.stdout + run.stderr
     assert "Warning" not in run.stdout + run.stderr
+
+
+@pytest.mark.parametrize("script", ["read_liberty.tcl", "power_one_cell.tcl"])
+def test_sta_script_without_a_library_stops_with_an_error(script, tmp_path):
+    run = run_sta(script, None, tmp_path)
+    assert run.returncode == 1
+    assert "Error: AVERS_LIB is not set" in run.stdout + run.stderr
 
 
 @pytest.mark.parametrize("index_name", ["index_1", "index_2"])

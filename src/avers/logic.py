@@ -1,5 +1,4 @@
 import itertools
-import re
 
 import networkx as nx
 from sympy import And, Not, Or, SOPform, Symbol, Xor, false, simplify_logic, true
@@ -9,7 +8,7 @@ from .topology import Topology, stage_graph
 
 
 class LogicError(Exception):
-    """A cell whose logic is not static CMOS, or a Boolean string that cannot be read."""
+    """A cell whose logic is not static CMOS, or an expression that cannot be evaluated."""
 
 
 # EVALUATION
@@ -118,111 +117,6 @@ def sensitising_states(expression: Boolean, pin: str, names: list[str]) -> list[
 
 
 # LIBERTY STRINGS
-
-TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|([!'&*+|^()]))")
-OPERAND_START = ("name", "constant", "!", "(")
-
-
-def _tokens(text: str) -> list[tuple[str, str]]:
-    tokens = []
-    position = 0
-    text = text.strip()
-    while position < len(text):
-        match = TOKEN.match(text, position)
-        if not match:
-            raise LogicError(f"function '{text}' has an unexpected character at '{text[position:].strip()}'")
-        name, constant, operator = match.groups()
-        if name:
-            tokens.append(("name", name))
-        elif constant:
-            tokens.append(("constant", constant))
-        else:
-            tokens.append((operator, operator))
-        position = match.end()
-    return tokens
-
-
-class _Parser:
-    def __init__(self, text: str):
-        self.text = text
-        self.tokens = _tokens(text)
-        self.position = 0
-
-    def peek(self) -> str | None:
-        return self.tokens[self.position][0] if self.position < len(self.tokens) else None
-
-    def take(self) -> tuple[str, str]:
-        token = self.tokens[self.position]
-        self.position += 1
-        return token
-
-    def fail(self, what: str):
-        if self.position < len(self.tokens):
-            raise LogicError(f"function '{self.text}' has '{self.tokens[self.position][1]}' where {what} was expected")
-        raise LogicError(f"function '{self.text}' ends where {what} was expected")
-
-    def parse(self) -> Boolean:
-        if not self.tokens:
-            raise LogicError("function is empty")
-        expression = self.disjunction()
-        if self.position != len(self.tokens):
-            self.fail("an operator")
-        return expression
-
-    def disjunction(self) -> Boolean:
-        terms = [self.conjunction()]
-        while self.peek() in ("|", "+"):
-            self.take()
-            terms.append(self.conjunction())
-        return Or(*terms)
-
-    def conjunction(self) -> Boolean:
-        factors = [self.exclusive()]
-        while True:
-            if self.peek() in ("&", "*"):
-                self.take()
-            elif self.peek() not in OPERAND_START:
-                break
-            factors.append(self.exclusive())
-        return And(*factors)
-
-    def exclusive(self) -> Boolean:
-        factors = [self.unary()]
-        while self.peek() == "^":
-            self.take()
-            factors.append(self.unary())
-        return Xor(*factors)
-
-    def unary(self) -> Boolean:
-        if self.peek() == "!":
-            self.take()
-            return Not(self.unary())
-        operand = self.primary()
-        while self.peek() == "'":
-            self.take()
-            operand = Not(operand)
-        return operand
-
-    def primary(self) -> Boolean:
-        kind = self.peek()
-        if kind == "name":
-            return Symbol(self.take()[1])
-        if kind == "constant":
-            return true if self.take()[1] == "1" else false
-        if kind == "(":
-            self.take()
-            inner = self.disjunction()
-            if self.peek() != ")":
-                self.fail("')'")
-            self.take()
-            return inner
-        self.fail("an operand")
-
-
-def parse_function(text: str) -> Boolean:
-    """Read a Liberty function or when string, quotes allowed."""
-    return _Parser(str(text).strip().strip('"')).parse()
-
 
 def _literal(symbol: Symbol, positive: bool) -> str:
     return symbol.name if positive else f"!{symbol.name}"

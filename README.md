@@ -27,7 +27,7 @@ time to load plus measured time. It is a benchmark and gates nothing.
 | Magic 8.3 | C-only extraction of the kit's layout |
 | sky130A PDK at `$PDK_ROOT` | netlists, layouts, LEF, the shipped Liberty header and the device models (`libs.tech/combined`) |
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
-| OpenSTA (`sta`) | reads the written Liberty in the tests |
+| OpenSTA (`sta`) | reads the written Liberty in the tests, through the scripts in `sta/` |
 | Python 3.11 | networkx, sympy, numpy, scipy, scikit-learn, liberty-parser, click, rich |
 
 Every package that AVERS depends on is served by PyPI, liberty-parser included, so none is replaced.
@@ -115,3 +115,8 @@ each, and only a run whose last line is `SIGNOFF PASS` is signed off.
 
 The project's own checks that signoff does not make are in `tests/`. The planted faults are patches
 under `tests/faults/`, listed as `[[fault]]` entries in `signoff/avers.toml`.
+
+The OpenSTA scripts under `sta/` take the library from the `AVERS_LIB` environment variable, so they
+can be run by hand from the repository root:
+
+    AVERS_LIB=libs/tt_025C_1v80/avers.lib sta -no_init -exit sta/power_one_cell.tcl
