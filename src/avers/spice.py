@@ -1,8 +1,10 @@
 import functools
 import hashlib
 import io
+import itertools
 import os
 import re
+import secrets
 import shutil
 import subprocess
 import time
@@ -36,6 +38,7 @@ class Result:
     wall_seconds: float = 0.0
     load_seconds: float | None = None       # netlist and model load
     measured_seconds: float = 0.0           # analysis time of the measured transients only
+    set_aside: list[str] = field(default_factory=list)  # one warning line per damaged cache entry
 
 
 # DECKS
@@ -109,18 +112,39 @@ def parse_line(text: str) -> dict:
 
 
 def _read_waveform(path: Path) -> np.ndarray:
-    lines = path.read_text().split("\n", 1)
-    columns = len(lines[0].split())
+    text = path.read_bytes().decode(errors="replace")
+    header, newline, body = text.partition("\n")
+    columns = len(header.split())
+    if not newline or columns == 0:
+        raise SpiceError(f"waveform {path} has no line of column names")
+
+    # wrdata ends every row with a newline, so anything after the last one is a row cut short
+    rows = body.split("\n")
+    if rows.pop():
+        raise SpiceError(f"waveform {path} is cut in row {len(rows) + 1}")
+    fields = [row.split() for row in rows]
+    counts = np.fromiter(map(len, fields), dtype=int, count=len(fields))
+    short = np.flatnonzero(counts != columns)
+    if short.size:
+        row = short[0] + 1
+        raise SpiceError(f"waveform {path} row {row} has {counts[row - 1]} fields under {columns} column names")
+
     try:
-        values = np.array(lines[1].split(), dtype=float) if len(lines) > 1 else np.empty(0)
-    except ValueError as error:
-        raise SpiceError(f"waveform {path.name} cannot be read: {error}") from None
-    if columns == 0 or values.size % columns:
-        raise SpiceError(f"waveform {path.name} has {values.size} values under {columns} column names")
-    data = values.reshape(-1, columns)
+        data = np.array(fields, dtype=float).reshape(-1, columns)
+    except ValueError:
+        row, word = next((row, word) for row, words in enumerate(fields, 1) for word in words if not _is_number(word))
+        raise SpiceError(f"waveform {path} row {row} holds '{word}', which is not a number") from None
     if data.shape[0] < 2 or not np.all(np.isfinite(data)):
-        raise SpiceError(f"waveform {path.name} holds {data.shape[0]} rows or values that are not finite")
+        raise SpiceError(f"waveform {path} holds {data.shape[0]} rows or values that are not finite")
     return data
+
+
+def _is_number(word: str) -> bool:
+    try:
+        float(word)
+    except ValueError:
+        return False
+    return True
 
 
 # RUN
@@ -131,17 +155,40 @@ def run(deck: str, job: str, waveforms: list[str], check, root: Path = Path("bui
 
     check(result) measures the raw result and raises on anything it cannot use, and its value is
     returned. A result is stored only after check has passed, and check runs again on every read.
+    An entry that cannot be read or fails check is moved to build/cache/damaged/ and the deck is run
+    again. use_cache=False skips the read but still stores the fresh result.
     """
     root = Path(root)
     run_dir = root / "runs" / job
-    cache_dir = root / "cache"
     key = cache_key(deck, run_dir)
-    entry = cache_dir / f"{key}.npz"
+    entry = root / "cache" / f"{key}.npz"
 
+    set_aside = []
     if use_cache and entry.is_file():
-        result = _load(entry)
-        return result, check(result)
+        try:
+            result = _load(entry, waveforms)
+        except Exception as error:
+            set_aside = _set_aside(entry, f"cannot be read ({_reason(error)})")
+        else:
+            try:
+                return result, check(result)
+            except Exception as error:
+                set_aside = _set_aside(entry, f"failed its check ({_reason(error)})")
 
+    try:
+        result = _simulate(deck, run_dir, waveforms)
+        value = check(result)
+    except Exception as error:
+        # Raised as it stands, and the set-aside entry rides along as a note for the caller
+        for message in set_aside:
+            error.add_note(message)
+        raise
+    result.set_aside = set_aside
+    _store(entry, result)
+    return result, value
+
+
+def _simulate(deck: str, run_dir: Path, waveforms: list[str]) -> Result:
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
     if run_dir.exists():
@@ -172,10 +219,7 @@ def run(deck: str, job: str, waveforms: list[str], check, root: Path = Path("bui
     times = ANALYSIS_TIME.findall(completed.stdout)
     result = Result(lines, data, analysis_seconds=float(times[-1]) if times else None, wall_seconds=wall)
     result.load_seconds, result.measured_seconds = timings(completed.stdout)
-    value = check(result)
-    if use_cache:
-        _store(entry, result)
-    return result, value
+    return result
 
 
 def timings(stdout: str) -> tuple[float | None, float]:
@@ -197,19 +241,65 @@ def timings(stdout: str) -> tuple[float | None, float]:
     return (sum(load) if load else None), measured
 
 
+# CACHE ENTRIES
+
 def _store(entry: Path, result: Result):
-    entry.parent.mkdir(parents=True, exist_ok=True)
     buffer = io.BytesIO()
     arrays = {f"wave:{name}": array for name, array in result.waveforms.items()}
     arrays["lines"] = np.array([" ".join(f"{key}={value}" for key, value in line.items()) for line in result.lines])
     np.savez_compressed(buffer, **arrays)
-    temporary = entry.with_suffix(".tmp")
-    temporary.write_bytes(buffer.getvalue())
-    temporary.replace(entry)
+
+    # Every write has its own temporary name, because workers can store the same key at once
+    entry.parent.mkdir(parents=True, exist_ok=True)
+    temporary = entry.with_name(f"{entry.stem}.{os.getpid()}.{secrets.token_hex(8)}.tmp")
+    try:
+        with open(temporary, "xb") as file:
+            file.write(buffer.getvalue())
+        os.replace(temporary, entry)
+    except OSError as error:
+        temporary.unlink(missing_ok=True)
+        raise SpiceError(f"cache entry {entry} cannot be stored: {error}") from None
 
 
-def _load(entry: Path) -> Result:
+def _load(entry: Path, waveforms: list[str]) -> Result:
     with np.load(entry) as stored:
         lines = [parse_line(str(text)) for text in stored["lines"]]
-        waveforms = {name[5:]: stored[name] for name in stored.files if name.startswith("wave:")}
-    return Result(lines, waveforms, cached=True)
+        stored_waveforms = {name[5:]: stored[name] for name in stored.files if name.startswith("wave:")}
+    missing = [name for name in waveforms if name not in stored_waveforms]
+    if missing:
+        raise SpiceError(f"no waveform {missing[0]} is stored")
+    return Result(lines, stored_waveforms, cached=True)
+
+
+def _set_aside(entry: Path, why: str) -> list[str]:
+    """Move a damaged entry to cache/damaged/ under a number of its own, and say so in one line."""
+    damaged = entry.parent / "damaged"
+    try:
+        damaged.mkdir(exist_ok=True)
+        target = _claim(damaged, entry.stem)
+    except OSError as error:
+        raise SpiceError(f"damaged cache entry {entry} cannot be set aside: {error}") from None
+    try:
+        os.replace(entry, target)
+    except OSError as error:
+        target.unlink(missing_ok=True)
+        if isinstance(error, FileNotFoundError) and not entry.exists():
+            # Another worker has already set it aside
+            return []
+        raise SpiceError(f"damaged cache entry {entry} cannot be set aside: {error}") from None
+    return [f"cache entry {entry} {why}, so it was moved to {target} and the deck was run again"]
+
+
+def _claim(folder: Path, stem: str) -> Path:
+    for count in itertools.count(1):
+        target = folder / f"{stem}.{count}.npz"
+        try:
+            target.open("xb").close()
+            return target
+        except FileExistsError:
+            continue
+
+
+def _reason(error: Exception) -> str:
+    text = str(error).strip().splitlines()
+    return f"{type(error).__name__}: {text[0]}" if text else type(error).__name__
