@@ -78,6 +78,7 @@ def library(cells: list[str], corner: kit.Corner, source: str, out: Path, worker
             value = results[job.name]
             if isinstance(value, Exception):
                 failed[name] = f"{job.name}: {value}"
+                summary.warnings += getattr(value, "__notes__", [])
                 break
             job_figures, result, windows = value
             figures.update(job_figures)

@@ -345,7 +345,7 @@ def run_job(job: Job, cell: Cell, corner: kit.Corner, root: Path, use_cache: boo
     result, figures = spice.run(job.deck, job.name, job.waveforms, check, root=root, use_cache=use_cache)
     light = spice.Result([], cached=result.cached, analysis_seconds=result.analysis_seconds,
                          wall_seconds=result.wall_seconds, load_seconds=result.load_seconds,
-                         measured_seconds=result.measured_seconds)
+                         measured_seconds=result.measured_seconds, set_aside=result.set_aside)
     return figures, light, window_counts(job, result)
 
 
