@@ -15,6 +15,12 @@ Two commands do all of it on a machine that has the tools below:
 
 `make test` is the command that CI runs (`.ci/run`, which installs `make` and `patch` first).
 
+The set-up needs the package registry (PyPI), because `make setup` builds `.venv` and installs AVERS
+and its packages into it with pip. `make demo` then characterises the five cells of `cells.txt` from
+their Magic extractions. DEMO_TIMING
+On a terminal a progress bar counts the ngspice jobs, and elsewhere a line is printed as each job
+ends. A second `make demo` is served from the cache in a few seconds.
+
 `make bench` writes the sample again with `--no-cache` and prints each ngspice job's wall time, model
 load, the analysis time of its measured transients, how its windows were found and the ratio of wall
 time to load plus measured time. It is a benchmark and gates nothing.
@@ -40,16 +46,45 @@ Every package that AVERS depends on is served by PyPI, liberty-parser included, 
 | `avers extract CELL` | Magic extraction of the kit's layout with coupling capacitance and no resistance, into `build/extracted/CELL.spice` with the kit's port order |
 | `avers lib cells.txt --at 1.8V,25C` | characterises the listed cells at one corner and writes `build/lib/<corner>/avers.lib` and `avers.json` |
 
-Global options: `--jobs N` (ngspice processes at once, default the cores), `--netlist extracted|kit`
-(default `extracted`), `--out DIR` (default `build`). `lib` takes `--process` (default `tt`, and only
-a process the kit ships a Liberty of) and `--no-cache`. `cells.txt` holds one full cell name a line,
-and `#` starts a comment.
+The options `--jobs N` (ngspice processes at once, default the cores), `--netlist extracted|kit`
+(default `extracted`) and `--out DIR` (default `build`) may stand before or after the command, and
+where both are given the one after the command is used. `lib` takes `--process` (default `tt`, and
+only a process the kit ships a Liberty of) and `--no-cache`, which runs every deck again and stores
+what it gives. `cells.txt` holds one full cell name a line, and `#` starts a comment. `avers
+--version` prints the version.
 
-Every command exits with status 1 and one line starting `avers: error:` on a bad input, a missing
-tool or a failed simulation. Files are written under a temporary name and renamed. A cell whose runs
-fail is left out of the library, named on stderr, and the command exits with status 1.
+| exit status | meaning |
+|---|---|
+| 0 | done, and every listed cell written |
+| 1 | a bad input, a missing tool, a failed simulation or a cell left out, with one line starting `avers: error:` for each |
+| 2 | a usage error from the option parser (an unknown option, a missing argument), with its usage text |
+| 130 | interrupted (Ctrl-C), with one line and nothing written |
+
+Files are written under a temporary name and renamed. A cell whose runs fail is left out of the
+library, named on stderr and in a comment line of the Liberty (`/* Left out: ... */`), and the
+command exits with status 1. `avers lib` ends with the library's full path and a line that counts
+the ngspice jobs simulated and those taken from the cache, with their arc steps.
+
+A command holds a lock on its `--out` folder while it runs, so a second `avers` on the same folder
+stops at once with one line that names the holder's process and command. An interrupt stops the
+queued jobs and kills the running ngspice processes. The workers and their ngspice processes end
+with the avers process, `kill -9` included, because each is started with the kernel's parent-death
+signal.
 
 `avers leak`, `avers sweep` and `avers runtime` are not built yet. They stand on `signoff/pending`.
+
+## Limits of the written library
+
+- The library has no `internal_power` groups yet, so OpenSTA's `report_power` shows zero internal
+  power for every AVERS cell. Leakage is written for every input state.
+- Yosys reads the written library. ABC's `read_lib` refuses a library of fewer than three cell
+  classes, so a library of one or two cell functions cannot be mapped onto (the one-cell library of
+  `tests/cases/cells_one.txt` gives `Library with only 1 cell classes cannot be used`). Yosys 0.69
+  maps the small combinational design `tests/cases/small_logic.v` onto the five-cell sample with
+  the command below, using the isolation cells and the inverter. CI does not check mapping yet, so
+  the row `brief:proof:mapping` stays.
+
+      yosys -p "read_verilog tests/cases/small_logic.v; synth -top small_logic; abc -liberty libs/tt_025C_1v80/avers.lib; stat"
 
 ## Method
 
@@ -91,7 +126,9 @@ fail is left out of the library, named on stderr, and the command exits with sta
   stamp is missing, damaged or different is extracted again, whatever the file dates say.
 - Runs are cached in `build/cache` by a hash of the deck, every file it reaches through `.lib` and
   `.include`, and the ngspice version. Raw result lines and waveforms are stored, and they are
-  measured again on every read.
+  measured again on every read. An entry that cannot be read or whose measurement fails is named in
+  a warning line, moved to `build/cache/damaged/` and simulated again. A waveform row that does not
+  hold every field in full, up to its newline, fails the step.
 - The header and the index grids come from the reference corner, the shipped corner of the same
   process nearest in supply, then in temperature, then first by name. `avers lib` prints it, and it
   is named in a comment line of the Liberty and as `reference_corner` in `avers.json`.
