@@ -32,7 +32,8 @@ def start(*arguments):
                             stderr=subprocess.PIPE, text=True, start_new_session=True)
 
 
-def descendants(pid: int) -> dict[int, str]:
+def descendants(pid: int) -> dict[int, tuple[str, int]]:
+    """Every process below pid, as pid -> (command name, parent pid)."""
     children = {}
     for entry in Path("/proc").iterdir():
         if entry.name.isdigit():
@@ -44,8 +45,9 @@ def descendants(pid: int) -> dict[int, str]:
             children.setdefault(int(rest[1]), []).append((int(entry.name), name))
     found, stack = {}, [pid]
     while stack:
-        for child, name in children.get(stack.pop(), []):
-            found[child] = name
+        parent = stack.pop()
+        for child, name in children.get(parent, []):
+            found[child] = (name, parent)
             stack.append(child)
     return found
 
@@ -59,10 +61,11 @@ def running(pid: int) -> bool:
     return text[text.rindex(")") + 2] != "Z"
 
 
-def await_ngspice(process) -> dict[int, str]:
+def await_ngspice(process) -> dict[int, tuple[str, int]]:
+    """Wait for an ngspice run under a worker, not the version probe that avers itself starts."""
     for _ in range(POLLS):
         found = descendants(process.pid)
-        if "ngspice" in found.values():
+        if any(name == "ngspice" and parent != process.pid for name, parent in found.values()):
             return found
         assert process.poll() is None, process.communicate()
         time.sleep(POLL_SECONDS)

@@ -64,7 +64,7 @@ def extract(cell: str, out_dir: Path = Path("build/extracted"), work_root: Path 
     try:
         result = subprocess.run(command, cwd=work, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
                                 stderr=subprocess.STDOUT, text=True, errors="replace", timeout=MAGIC_TIMEOUT,
-                                preexec_fn=jobs.end_with_parent)
+                                preexec_fn=jobs.child_of_this_process())
     except subprocess.TimeoutExpired:
         raise ExtractError(f"magic did not finish {cell} within {MAGIC_TIMEOUT} s") from None
     except OSError as error:

@@ -1,4 +1,5 @@
 import ctypes
+import functools
 import multiprocessing
 import os
 import signal
@@ -7,6 +8,8 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from rich.progress import BarColumn, MofNCompleteColumn, Progress, TextColumn, TimeElapsedColumn
 
 PR_SET_PDEATHSIG = 1
+# Looked up once here, because a child between fork and exec must not open libraries
+PRCTL = ctypes.CDLL(None, use_errno=True).prctl
 
 
 class Interrupted(Exception):
@@ -22,24 +25,28 @@ def default_workers() -> int:
     return len(os.sched_getaffinity(0))
 
 
-def end_with_parent():
+def end_with_parent(parent: int):
     """Have the kernel kill this process when its parent ends, kill -9 included.
 
-    Run in a child before it starts work (a pool worker, or ngspice and Magic through preexec_fn).
+    Run in a child before it starts work (a pool worker, or ngspice and Magic through preexec_fn),
+    with the parent's pid taken before the fork.
     """
-    parent = os.getppid()
-    libc = ctypes.CDLL(None, use_errno=True)
-    if libc.prctl(PR_SET_PDEATHSIG, signal.SIGKILL, 0, 0, 0) != 0:
+    if PRCTL(PR_SET_PDEATHSIG, int(signal.SIGKILL), 0, 0, 0) != 0:
         raise OSError(ctypes.get_errno(), "prctl(PR_SET_PDEATHSIG) failed")
     # The parent may have gone before the request was made
-    if os.getppid() != parent or parent == 1:
+    if os.getppid() != parent:
         os._exit(1)
 
 
-def _worker_start():
+def child_of_this_process():
+    """preexec_fn for a subprocess that must not outlive this process."""
+    return functools.partial(end_with_parent, os.getpid())
+
+
+def _worker_start(parent: int):
     # The parent alone answers an interrupt, so an idle worker prints no traceback
     signal.signal(signal.SIGINT, signal.SIG_IGN)
-    end_with_parent()
+    end_with_parent(parent)
 
 
 def _stop_workers(pool: ProcessPoolExecutor):
@@ -63,7 +70,8 @@ def run_all(tasks: list[tuple[str, object, tuple]], workers: int, label: str, pl
     progress = Progress(TextColumn("{task.description}"), BarColumn(), MofNCompleteColumn(),
                         TextColumn("{task.fields[note]}"), TimeElapsedColumn(), disable=plain)
     workers = max(1, min(workers, len(tasks)))
-    pool = ProcessPoolExecutor(max_workers=workers, mp_context=context, initializer=_worker_start)
+    pool = ProcessPoolExecutor(max_workers=workers, mp_context=context, initializer=_worker_start,
+                               initargs=(os.getpid(),))
     done = 0
     try:
         with progress:

@@ -201,7 +201,7 @@ def _simulate(deck: str, run_dir: Path, waveforms: list[str]) -> Result:
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     started = time.monotonic()
     completed = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_dir, capture_output=True,
-                               text=True, env=environment, preexec_fn=jobs.end_with_parent)
+                               text=True, env=environment, preexec_fn=jobs.child_of_this_process())
     wall = time.monotonic() - started
     (run_dir / "ngspice.out").write_text(completed.stdout + completed.stderr)
     errors = [line.strip() for line in (completed.stdout + completed.stderr).splitlines()
