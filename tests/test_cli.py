@@ -62,12 +62,18 @@ def test_unknown_cell(tmp_path):
     assert not (tmp_path / "extracted").exists()
 
 
-def test_garbled_netlist_line(tmp_path):
+def garbled_extraction(tmp_path):
+    """A garbled netlist with a fresh stamp, so it is read as the cell's extraction."""
     extracted = tmp_path / "extracted"
     extracted.mkdir()
     target = extracted / f"{CELL}.spice"
     shutil.copy(CASES / "clkinvkapwr_2_garbled.spice", target)
     extract.write_stamp(target, extract.inputs(CELL))
+    return target
+
+
+def test_garbled_netlist_line(tmp_path):
+    garbled_extraction(tmp_path)
     line = one_error_line(run("--out", str(tmp_path), "discover", CELL))
     assert "clkinvkapwr_2" in line and ":4:" in line
 
@@ -197,10 +203,6 @@ def test_resistor_is_named_as_a_resistor(tmp_path):
 
 
 def test_netlist_error_in_a_list_names_the_cell(tmp_path):
-    extracted = tmp_path / "extracted"
-    extracted.mkdir()
-    target = extracted / f"{CELL}.spice"
-    shutil.copy(CASES / "clkinvkapwr_2_garbled.spice", target)
-    extract.write_stamp(target, extract.inputs(CELL))
+    target = garbled_extraction(tmp_path)
     line = one_error_line(run("--out", str(tmp_path), "lib", str(CASES / "cells_one.txt"), "--at", "1.8V,25C"))
     assert line.startswith(f"avers: error: {CELL}: {target}:4: ")

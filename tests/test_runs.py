@@ -130,15 +130,20 @@ def test_options_after_the_command_win(copy, tmp_path):
 
 # INTERRUPTS
 
+def interrupt(process, send) -> list[str]:
+    """Signal avers once an ngspice runs; returns its stderr lines once every process below it is gone."""
+    children = await_ngspice(process)
+    send(process.pid, signal.SIGINT)
+    _, stderr = process.communicate()
+    assert process.returncode == 130, stderr
+    assert await_gone(children) == []
+    return stderr.splitlines()
+
+
 def test_interrupt_of_the_process_group_stops_every_run(copy):
     process = start(*lib_arguments(copy, "--no-cache", "--jobs", "1"))
-    children = await_ngspice(process)
-    os.killpg(process.pid, signal.SIGINT)
-    _, stderr = process.communicate()
-    assert process.returncode == 130
-    assert stderr.splitlines() == ["avers: interrupted after 0 of 1 jobs; the running ones were stopped, "
-                                   "and nothing was written"]
-    assert await_gone(children) == []
+    assert interrupt(process, os.killpg) == ["avers: interrupted after 0 of 1 jobs; the running ones were stopped, "
+                                             "and nothing was written"]
 
 
 def test_interrupt_of_the_parent_alone_does_not_wait_for_queued_jobs(copy):
@@ -146,13 +151,8 @@ def test_interrupt_of_the_parent_alone_does_not_wait_for_queued_jobs(copy):
     second.write_text(f"{CELL}\n{SECOND}\n")
     process = start("lib", str(second), "--at", AT, "--netlist", "kit", "--out", str(copy), "--no-cache",
                     "--jobs", "1")
-    children = await_ngspice(process)
-    os.kill(process.pid, signal.SIGINT)
-    _, stderr = process.communicate()
-    assert process.returncode == 130
-    assert stderr.splitlines() == ["avers: interrupted after 0 of 3 jobs; the running ones were stopped, "
-                                   "and nothing was written"]
-    assert await_gone(children) == []
+    assert interrupt(process, os.kill) == ["avers: interrupted after 0 of 3 jobs; the running ones were stopped, "
+                                           "and nothing was written"]
     assert not list((copy / "runs").glob(f"{SECOND}-*"))
 
 
