@@ -160,8 +160,12 @@ def test_workers_and_ngspice_end_with_a_killed_parent(copy):
     process = start(*lib_arguments(copy, "--no-cache", "--jobs", "1"))
     children = await_ngspice(process)
     process.kill()
-    process.communicate()
-    assert await_gone(children) == []
+    process.wait()
+    # Not communicate, because a worker left running would hold its pipes open and hang the test
+    left = await_gone(children)
+    process.stdout.close()
+    process.stderr.close()
+    assert left == []
 
     # The lock went with its holder
     run = avers("discover", CELL, "--netlist", "kit", "--out", str(copy))
