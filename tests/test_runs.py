@@ -130,14 +130,24 @@ def test_options_after_the_command_win(copy, tmp_path):
 
 # INTERRUPTS
 
-def interrupt(process, send) -> list[str]:
-    """Signal avers once an ngspice runs; returns its stderr lines once every process below it is gone."""
-    children = await_ngspice(process)
+def stop(process, send, children) -> list[str]:
+    """Signal avers; returns its stderr lines once every process that was below it is gone.
+
+    The parent is waited for alone, because a worker left running would hold its pipes open.
+    """
     send(process.pid, signal.SIGINT)
+    process.wait()
+    left = await_gone(children)
+    for pid in left:
+        os.kill(pid, signal.SIGKILL)
+    assert left == []
     _, stderr = process.communicate()
     assert process.returncode == 130, stderr
-    assert await_gone(children) == []
     return stderr.splitlines()
+
+
+def interrupt(process, send) -> list[str]:
+    return stop(process, send, await_ngspice(process))
 
 
 def test_interrupt_of_the_process_group_stops_every_run(copy):
@@ -163,6 +173,8 @@ def test_workers_and_ngspice_end_with_a_killed_parent(copy):
     process.wait()
     # Not communicate, because a worker left running would hold its pipes open and hang the test
     left = await_gone(children)
+    for pid in left:
+        os.kill(pid, signal.SIGKILL)
     process.stdout.close()
     process.stderr.close()
     assert left == []
@@ -178,13 +190,11 @@ def test_second_build_in_a_held_folder_is_refused(copy):
     first = start(*lib_arguments(copy, "--no-cache", "--jobs", "1"))
     children = await_ngspice(first)
     second = avers(*lib_arguments(copy))
-    os.killpg(first.pid, signal.SIGINT)
-    first.communicate()
+    stop(first, os.killpg, children)
     assert second.returncode == 1
     lines = second.stderr.splitlines()
     assert len(lines) == 1, second.stderr
     assert lines[0].startswith(f"avers: error: --out {copy} is in use by pid {first.pid} (avers lib ")
-    assert await_gone(children) == []
 
 
 def test_lock_names_its_holder(tmp_path):
