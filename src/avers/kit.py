@@ -171,7 +171,7 @@ def read_cell_list(path: Path) -> list[str]:
     if not path.is_file():
         raise KitError(f"cell list {path} does not exist")
     try:
-        text = path.read_text()
+        content = path.read_text()
     except UnicodeDecodeError as error:
         line = path.read_bytes()[:error.start].count(b"\n") + 1
         raise KitError(f"{path}:{line}: cell list is not text (byte 0x{error.object[error.start]:02x} is not UTF-8)") \
@@ -180,7 +180,7 @@ def read_cell_list(path: Path) -> list[str]:
         raise KitError(f"cell list {path} cannot be read: {error.strerror}") from None
     known = kit_cells()
     cells = []
-    for number, raw in enumerate(text.splitlines(), 1):
+    for number, raw in enumerate(content.splitlines(), 1):
         text = raw.split("#", 1)[0].strip()
         if not text:
             continue

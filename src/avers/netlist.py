@@ -80,24 +80,20 @@ def _kind(model: str) -> str:
 
 def _device(words: list[str], where: str) -> Device:
     # A subcircuit call is nets, then the model, then key=value parameters
-    positional = len(words)
-    for index, word in enumerate(words):
-        if "=" in word:
-            positional = index
-            break
+    positional = next((index for index, word in enumerate(words) if "=" in word), len(words))
     name, model = words[0], words[positional - 1]
     nets = words[1:positional - 1]
-    if positional < 2 or not MOS_MODEL.match(model):
-        if positional < 2 or not model.lower().startswith("sky130_fd_pr__"):
-            raise NetlistError(f"{where}: device {name} calls '{model}' with {len(nets)} nets, which is not a "
-                               f"sky130_fd_pr 1.8 V MOSFET, and AVERS reads only those and capacitors")
-        raise NetlistError(f"{where}: device {name} is a {_kind(model)} ({model}, {len(nets)} terminals), and "
-                           f"AVERS reads only sky130_fd_pr 1.8 V MOSFETs and capacitors")
+    match = MOS_MODEL.match(model) if positional >= 2 else None
+    if match is None:
+        if positional >= 2 and model.lower().startswith("sky130_fd_pr__"):
+            raise NetlistError(f"{where}: device {name} is a {_kind(model)} ({model}, {len(nets)} terminals), and "
+                               f"AVERS reads only sky130_fd_pr 1.8 V MOSFETs and capacitors")
+        raise NetlistError(f"{where}: device {name} calls '{model}' with {len(nets)} nets, which is not a "
+                           f"sky130_fd_pr 1.8 V MOSFET, and AVERS reads only those and capacitors")
     if len(nets) != 4:
         raise NetlistError(f"{where}: transistor {name} has {len(nets)} nets where drain, gate, source and body "
                            f"were expected")
     d, g, s, b = nets
-    match = MOS_MODEL.match(model)
     params = {}
     for word in words[positional:]:
         if "=" not in word:
