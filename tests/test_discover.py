@@ -25,6 +25,7 @@ KIT_CELLS = [
     "sky130_fd_sc_hd__lpflow_clkbufkapwr_8",
     "sky130_fd_sc_hd__nand2_1",
 ]
+LATCH = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
 
 
 def text(value) -> str | None:
@@ -74,19 +75,25 @@ def test_function(name):
         assert equivalent(read_function(cell.liberty_function(output)), expected)
 
 
-@pytest.mark.parametrize("name", KIT_CELLS)
+def shipped_timing(shipped) -> set[tuple]:
+    """(pin, related_pin, timing_type, timing_sense) of every timing group on every pin."""
+    return {
+        (text(pin.args[0]), text(timing.get("related_pin")), text(timing.get("timing_type")),
+         text(timing.get("timing_sense")))
+        for pin in shipped.get_groups("pin")
+        for timing in pin.get_groups("timing")
+    }
+
+
+@pytest.mark.parametrize("name", KIT_CELLS + [LATCH])
 def test_arcs(name):
     cell, shipped = pair(name)
     found = {(arc.output, arc.related_pin, arc.timing_type, arc.timing_sense) for arc in cell.arcs}
-    expected = {
-        (output, text(timing.get("related_pin")), text(timing.get("timing_type")), text(timing.get("timing_sense")))
-        for output in cell.outputs
-        for timing in header.timing_groups(shipped, output)
-    }
-    assert found == expected
+    found |= {(item.pin, item.related_pin, item.timing_type, None) for item in cell.constraints}
+    assert found == shipped_timing(shipped)
 
 
-@pytest.mark.parametrize("name", KIT_CELLS)
+@pytest.mark.parametrize("name", KIT_CELLS + [LATCH])
 def test_pg_pins_and_related_pins(name):
     cell, shipped = pair(name)
     groups = shipped.get_groups("pg_pin")
@@ -104,7 +111,7 @@ def test_pg_pins_and_related_pins(name):
         assert cell.power_down_function(output) == expected
 
 
-@pytest.mark.parametrize("name", KIT_CELLS)
+@pytest.mark.parametrize("name", KIT_CELLS + [LATCH])
 def test_isolation_and_always_on(name):
     cell, shipped = pair(name)
     pins = {text(group.args[0]): group for group in shipped.get_groups("pin")}
@@ -126,6 +133,102 @@ def test_isobufsrc_details():
     assert sides == {"A": [{"SLEEP": 0}], "SLEEP": [{"A": 1}]}
     assert "isolation cell, enable pin SLEEP, data pin A" in format_text(cell)
     assert to_json(cell)["function"] == {"X": cell.liberty_function("X")}
+
+
+# THE LATCH
+
+def test_latch_function_and_group():
+    cell, shipped = pair(LATCH)
+    latch = shipped.get_groups("latch")[0]
+    assert [text(arg) for arg in latch.args] == ["IQ", "IQ_N"]
+    assert (cell.latch.data_in, cell.latch.enable) == (text(latch.get("data_in")), text(latch.get("enable")))
+    assert cell.liberty_function("Q") == text(shipped.get_group("pin", "Q").get("function")) == "IQ"
+    assert cell.latch.enable_level == 1 and cell.latch.state == "Q"
+
+
+def test_latch_states_are_the_shipped_when_strings():
+    cell, shipped = pair(LATCH)
+    assert {cell.when(state) for state in cell.states} == \
+        {text(group.get("when")) for group in shipped.get_groups("leakage_power")}
+    assert len(cell.states) == 6
+
+
+def test_latch_clock_pin_and_pulse_width_output():
+    cell, shipped = pair(LATCH)
+    clocks = {text(pin.args[0]) for pin in shipped.get_groups("pin") if text(pin.get("clock")) == "true"}
+    assert clocks == {cell.latch.enable}
+    pulse = next(item for item in cell.constraints if item.timing_type == "min_pulse_width")
+    timing = next(group for group in shipped.get_group("pin", pulse.pin).get_groups("timing")
+                  if text(group.get("timing_type")) == "min_pulse_width")
+    assert pulse.related_output_pin == text(timing.get("related_output_pin"))
+
+
+def test_latch_storage_nodes_hold_the_bit_and_its_inverse():
+    cell = kit_cell(LATCH)
+    assert cell.latch.nodes == {"a_476_47#": 0, "a_629_21#": 1}
+    nodes = {node: function for node, function in logic.logic_of(cell.topology)[0].items()}
+    for state in cell.states:
+        assert logic.evaluate(nodes["a_629_21#"], state) == state["Q"]
+        assert logic.evaluate(nodes["a_476_47#"], state) == 1 - state["Q"]
+
+
+@pytest.mark.parametrize("state, expected", [
+    ({"D": 1, "SLEEP_B": 1}, 1), ({"D": 0, "SLEEP_B": 1}, 0),
+    ({"D": 1, "SLEEP_B": 0, "Q": 0}, 0), ({"D": 0, "SLEEP_B": 0, "Q": 1}, 1),
+])
+def test_latch_settles_to_data_or_holds(state, expected):
+    assert kit_cell(LATCH).evaluate("Q", state) == expected
+
+
+def test_latch_hold_state_without_its_stored_bit_fails():
+    with pytest.raises(LogicError, match="no value is given for Q"):
+        kit_cell(LATCH).evaluate("Q", {"D": 1, "SLEEP_B": 0})
+
+
+def test_latch_enable_arc_moves_q_only_where_d_differs_from_the_stored_bit():
+    cell = kit_cell(LATCH)
+    arc = next(arc for arc in cell.arcs if arc.related_pin == "SLEEP_B")
+    assert arc.side_states == [{"D": 1, "Q": 0}, {"D": 0, "Q": 1}]
+    for side in arc.side_states:
+        held = cell.evaluate("Q", dict(side, SLEEP_B=0))
+        assert held == side["Q"] and cell.evaluate("Q", dict(side, SLEEP_B=1)) == 1 - held
+
+
+def test_active_low_latch_takes_the_other_edges():
+    cell = madeup("dlatch_low")
+    assert (cell.latch.enable, cell.latch.enable_level, cell.latch.data_in) == ("GATE_N", 0, "D")
+    assert {(arc.related_pin, arc.timing_type, arc.timing_sense) for arc in cell.arcs} == {
+        ("D", "combinational", "positive_unate"), ("GATE_N", "falling_edge", "non_unate")}
+    assert [item.timing_type for item in cell.constraints] == ["setup_rising", "hold_rising", "min_pulse_width"]
+    assert cell.isolation is None
+    assert [cell.when(state) for state in cell.states] == [
+        "!D&!GATE_N&!Q", "!D&GATE_N&!Q", "!D&GATE_N&Q", "D&!GATE_N&Q", "D&GATE_N&!Q", "D&GATE_N&Q"]
+
+
+@pytest.mark.parametrize("name, message", [
+    ("srlatch", "storage loop at node Q (feedback through QB) has next state Q = (!S_B|(R_B&Q_held)), "
+                "which is not a latch of the form E&D | !E&Q"),
+    ("srlatch_swapped", "storage loop at node Q (feedback through QB) has next state Q = (!S_B|(R_B&Q_held))"),
+    ("dlatch_inverting", "output Q of the latch is not D while it is transparent"),
+    ("twoloops", "2 storage loops (at nodes P, Q); only a cell with one storage loop is supported"),
+])
+def test_loop_that_is_not_a_supported_latch_is_named(name, message):
+    with pytest.raises(LogicError) as error:
+        madeup(name)
+    assert message in one_line(error)
+
+
+def test_latch_in_text_and_json():
+    cell = kit_cell(LATCH)
+    printed = format_text(cell)
+    assert "D        SLEEP_B      setup_falling" in printed
+    assert 'latch ("IQ","IQ_N"), data_in D, enable SLEEP_B (transparent while high)' in printed
+    assert "state !D&!SLEEP_B&Q" in printed
+    data = to_json(cell)
+    assert data["latch"]["storage_nodes"] == {"a_476_47#": 0, "a_629_21#": 1}
+    assert data["function"] == {"Q": "IQ"}
+    assert {"pin": "SLEEP_B", "related_pin": "SLEEP_B", "timing_type": "min_pulse_width",
+            "related_output_pin": "Q"} in data["constraints"]
 
 
 # PATHS AND LEAKAGE GROUPS
@@ -181,7 +284,17 @@ def extracted_build(tmp_path_factory):
     return tmp_path_factory.mktemp("build")
 
 
-@pytest.mark.parametrize("name", KIT_CELLS)
+def test_latch_hold_states_differ_in_their_groups():
+    cell = kit_cell(LATCH)
+    by_state = {cell.when(item.state): item.groups for item in cell.state_groups}
+    assert by_state["!D&!SLEEP_B&!Q"] != by_state["!D&!SLEEP_B&Q"]
+    kinds = {item.name: (item.kind, item.gate) for item in cell.transistors}
+    # Holding 1, the output inverter's NMOS and the loop inverter's NMOS are OFF
+    assert all(("nmos", "a_476_47#") in [kinds[name] for name in group] for group in by_state["!D&!SLEEP_B&Q"])
+    assert len(cell.groups) == 8
+
+
+@pytest.mark.parametrize("name", KIT_CELLS + [LATCH])
 def test_extracted_and_kit_netlists_give_the_same_groups(name, extracted_build):
     kit_view = kit_cell(name)
     extracted_view, _ = characterise.load_cell(name, "extracted", extracted_build)
@@ -249,18 +362,6 @@ def test_groups_in_text_and_json():
 
 
 # UNSUPPORTED AND BROKEN INPUT
-
-def test_kit_latch_is_a_storage_loop():
-    with pytest.raises(LogicError, match=r"storage loop at node \S+ is not supported yet") as error:
-        discover_kit("sky130_fd_sc_hd__lpflow_inputisolatch_1")
-    one_line(error)
-
-
-@pytest.mark.parametrize("name", ["srlatch", "srlatch_swapped"])
-def test_madeup_latch_names_the_same_node(name):
-    with pytest.raises(LogicError, match=r"storage loop at node Q is not supported yet \(feedback through QB\)"):
-        madeup(name)
-
 
 def test_garbled_netlist():
     with pytest.raises(NetlistError) as error:

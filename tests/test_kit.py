@@ -1,6 +1,6 @@
 import pytest
 
-from avers import kit
+from avers import header, kit
 
 
 # PROCESSES
@@ -67,3 +67,20 @@ def test_corner_names_hold_the_corner_exactly():
     assert kit.parse_at("1.8V,-273C").name == "tt_n273C_1v80"
     assert kit.parse_at("1.800V,125.0C").name == "tt_125C_1v80"
     assert kit.parse_at("0.01V,25C").name == "tt_025C_0v01"
+
+
+# CONSTRAINT GRIDS OF THE SHIPPED LIBERTY
+
+def test_latch_constraint_grids():
+    cell = header.cell("tt_025C_1v80", "sky130_fd_sc_hd__lpflow_inputisolatch_1")
+    related, constrained = header.constraint_grid(cell, "D", "SLEEP_B", "hold_falling")
+    assert list(related) == list(constrained) == [0.01, 0.5, 1.5]
+    related, constrained = header.constraint_grid(cell, "SLEEP_B", "SLEEP_B", "min_pulse_width")
+    assert list(related) == [0.01, 0.5, 1.5] and constrained is None
+
+
+def test_missing_constraint_table_is_named():
+    cell = header.cell("tt_025C_1v80", "sky130_fd_sc_hd__lpflow_inputisolatch_1")
+    with pytest.raises(header.HeaderError, match="sky130_fd_sc_hd__lpflow_inputisolatch_1 has no setup_rising "
+                                                 "table for SLEEP_B -> D"):
+        header.constraint_grid(cell, "D", "SLEEP_B", "setup_rising")

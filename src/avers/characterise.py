@@ -33,6 +33,17 @@ class Timing:
 
 
 @dataclass
+class ConstraintTable:
+    pin: str                               # constrained pin, which holds the timing group
+    related_pin: str
+    timing_type: str                       # setup_falling, hold_falling, min_pulse_width, ...
+    related_output_pin: str | None
+    index_1: np.ndarray                    # related pin transition (library unit)
+    index_2: np.ndarray | None             # constrained pin transition; None for a pulse width
+    tables: dict[str, np.ndarray]          # rise_constraint, fall_constraint (library unit)
+
+
+@dataclass
 class CellModel:
     cell: Cell
     area: float
@@ -41,6 +52,7 @@ class CellModel:
     leakage: list[tuple[dict, float, dict[str, float]]]  # (state, total, power per source), library unit
     max_transition: dict[str, float] = field(default_factory=dict)
     max_capacitance: dict[str, float] = field(default_factory=dict)
+    constraints: list[ConstraintTable] = field(default_factory=list)
 
     @property
     def name(self) -> str:

@@ -31,6 +31,14 @@ class Arc:
 
 
 @dataclass
+class Constraint:
+    pin: str                        # constrained pin, which holds the timing group
+    related_pin: str
+    timing_type: str                # setup_falling, hold_falling, min_pulse_width, ...
+    related_output_pin: str | None = None
+
+
+@dataclass
 class PathState:
     path: SupplyPath
     off: tuple[str, ...]            # transistors of the path that are OFF in the state
@@ -60,21 +68,35 @@ class Cell:
     states: list[dict[str, int]]
     isolation: tuple[str, str] | None
     always_on: bool
+    latch: logic.Storage | None = None
+    constraints: list[Constraint] = field(default_factory=list)
     transistors: list[Transistor] = field(default_factory=list)
     state_groups: list[StateGroups] = field(default_factory=list)
     groups: list[tuple[str, ...]] = field(default_factory=list)     # distinct over states, numbered from 1
     topology: Topology = field(repr=False, default=None)
 
     def liberty_function(self, output: str) -> str:
+        if self.latch:
+            return "IQ" if self.latch.outputs[output] else "IQ_N"
         return logic.liberty_string(self.function[output], self.inputs)
 
+    @property
+    def state_pins(self) -> list[str]:
+        """Names that a state sets: the inputs, then the stored bit of a latch."""
+        return self.inputs + ([self.latch.state] if self.latch else [])
+
     def when(self, state: dict[str, int]) -> str:
-        return "&".join(pin if state[pin] else f"!{pin}" for pin in self.inputs if pin in state)
+        return "&".join(pin if state[pin] else f"!{pin}" for pin in self.state_pins if pin in state)
 
     def power_down_function(self, output: str) -> str:
         return f"(!{self.related_power_pin[output]}+{self.related_ground_pin[output]})"
 
     def evaluate(self, output: str, state: dict[str, int]) -> int:
+        """Settled value of an output; a latch needs its stored bit in the state while it holds."""
+        if self.latch:
+            stored = self.latch.next_state(dict({self.latch.state: 0}, **state)
+                                           if self.latch.transparent(state) else state)
+            return stored if self.latch.outputs[output] else 1 - stored
         return logic.evaluate(self.function[output], state)
 
     def direction(self, pin: str) -> str:
@@ -125,9 +147,38 @@ def _arcs(function: dict[str, Boolean], inputs: list[str], outputs: list[str]) -
     return arcs
 
 
+def _latch_arcs(storage: logic.Storage, outputs: list[str]) -> tuple[list[Arc], list[Constraint]]:
+    """D to Q while transparent, enable to Q as it opens, and D's setup and hold against the closing edge."""
+    enable, data_in = storage.enable, storage.data_in
+    opening = "rising" if storage.enable_level else "falling"
+    closing = "falling" if storage.enable_level else "rising"
+    arcs = []
+    for output in outputs:
+        sense = "positive_unate" if storage.outputs[output] else "negative_unate"
+        arcs.append(Arc(output, data_in, "combinational", sense, [{enable: storage.enable_level}]))
+        # Q moves as the latch opens only where D differs from the stored bit
+        sides = [{data_in: 1, storage.state: 0}, {data_in: 0, storage.state: 1}]
+        arcs.append(Arc(output, enable, f"{opening}_edge", "non_unate", sides))
+    constraints = [Constraint(data_in, enable, f"setup_{closing}"), Constraint(data_in, enable, f"hold_{closing}"),
+                   Constraint(enable, enable, "min_pulse_width", storage.state)]
+    return arcs, constraints
+
+
+def latch_states(inputs: list[str], storage: logic.Storage) -> list[dict[str, int]]:
+    """Each input vector; a transparent one with Q = D, a holding one with each stored bit."""
+    states = []
+    for vector in logic.vectors(inputs):
+        if storage.transparent(vector):
+            states.append(dict(vector, **{storage.state: vector[storage.data_in]}))
+        else:
+            states += [dict(vector, **{storage.state: bit}) for bit in (0, 1)]
+    return states
+
+
 # ISOLATION
 
-def _isolation(cell: str, function: dict[str, Boolean], inputs: list[str], outputs: list[str]):
+def _isolation(cell: str, function: dict[str, Boolean], inputs: list[str], outputs: list[str],
+               storage: logic.Storage | None = None):
     sleep_pins = [pin for pin in inputs if pin in SLEEP_PINS]
     if not sleep_pins:
         return None
@@ -136,6 +187,8 @@ def _isolation(cell: str, function: dict[str, Boolean], inputs: list[str], outpu
     sleep = sleep_pins[0]
     asserted = SLEEP_PINS[sleep]
     others = [pin for pin in inputs if pin != sleep]
+    if storage is not None:
+        return _latch_isolation(cell, storage, sleep, asserted)
 
     for output in outputs:
         clamped = function[output].subs(Symbol(sleep), true if asserted else false)
@@ -150,6 +203,13 @@ def _isolation(cell: str, function: dict[str, Boolean], inputs: list[str], outpu
     if len(passing) != 1:
         raise DiscoverError(f"{cell}: with sleep pin {sleep} deasserted no single input passes to the output")
     return sleep, passing[0]
+
+
+def _latch_isolation(cell: str, storage: logic.Storage, sleep: str, asserted: int):
+    """A latch's sleep pin must be its enable, holding the stored bit while asserted."""
+    if sleep != storage.enable or storage.enable_level == asserted:
+        raise DiscoverError(f"{cell}: sleep pin {sleep} asserted ({asserted}) does not hold the latch's stored bit")
+    return sleep, storage.data_in
 
 
 # PATHS AND LEAKAGE GROUPS
@@ -214,11 +274,16 @@ def leakage_groups(topology: Topology, nodes: dict[str, Boolean], states: list[d
 def discover(subcircuit: Subcircuit) -> Cell:
     topology = analyse(subcircuit)
     cell = subcircuit.name
-    nodes = logic.node_functions(topology)
+    nodes, storage = logic.logic_of(topology)
     function = {output: nodes[output] for output in topology.outputs}
     power, ground = _related_rails(topology)
     always_on = any(topology.pg_pins[power[output]] == "backup_power" for output in topology.outputs)
-    states = logic.vectors(topology.inputs)
+    if storage is None:
+        states = logic.vectors(topology.inputs)
+        arcs, constraints = _arcs(function, topology.inputs, topology.outputs), []
+    else:
+        states = latch_states(topology.inputs, storage)
+        arcs, constraints = _latch_arcs(storage, topology.outputs)
     found = Cell(
         name=cell,
         ports=list(subcircuit.ports),
@@ -231,10 +296,12 @@ def discover(subcircuit: Subcircuit) -> Cell:
         related_power_pin=power,
         related_ground_pin=ground,
         function=function,
-        arcs=_arcs(function, topology.inputs, topology.outputs),
+        arcs=arcs,
         states=states,
-        isolation=_isolation(cell, function, topology.inputs, topology.outputs),
+        isolation=_isolation(cell, function, topology.inputs, topology.outputs, storage),
         always_on=always_on,
+        latch=storage,
+        constraints=constraints,
         transistors=list(topology.transistors),
         topology=topology,
     )
@@ -264,9 +331,17 @@ def format_text(cell: Cell) -> str:
              for pin in cell.ports if pin not in cell.pg_pins]
     lines += _table(rows) + [""]
 
-    rows = [("output", "related_pin", "timing_type", "timing_sense")]
+    rows = [("pin", "related_pin", "timing_type", "timing_sense")]
     rows += [(arc.output, arc.related_pin, arc.timing_type, arc.timing_sense) for arc in cell.arcs]
+    rows += [(item.pin, item.related_pin, item.timing_type, "") for item in cell.constraints]
     lines += _table(rows) + [""]
+
+    if cell.latch:
+        latch = cell.latch
+        level = "high" if latch.enable_level else "low"
+        nodes = ", ".join(f"{node} ({'IQ' if sign else 'IQ_N'})" for node, sign in latch.nodes.items())
+        lines.append(f'latch ("IQ","IQ_N"), data_in {latch.data_in}, enable {latch.enable} '
+                     f"(transparent while {level}), storage nodes {nodes}")
 
     if cell.isolation:
         lines.append(f"isolation cell, enable pin {cell.isolation[0]}, data pin {cell.isolation[1]}")
@@ -319,6 +394,14 @@ def to_json(cell: Cell) -> dict:
              "timing_sense": arc.timing_sense, "side_states": [dict(state) for state in arc.side_states]}
             for arc in cell.arcs
         ],
+        "constraints": [
+            {"pin": item.pin, "related_pin": item.related_pin, "timing_type": item.timing_type,
+             "related_output_pin": item.related_output_pin}
+            for item in cell.constraints
+        ],
+        "latch": None if cell.latch is None else {
+            "data_in": cell.latch.data_in, "enable": cell.latch.enable, "enable_level": cell.latch.enable_level,
+            "state": cell.latch.state, "storage_nodes": dict(cell.latch.nodes)},
         "states": [dict(state) for state in cell.states],
         "isolation": None if cell.isolation is None else {"enable_pin": cell.isolation[0], "data_pin": cell.isolation[1]},
         "always_on": cell.always_on,

@@ -158,7 +158,24 @@ def grid(cell_group: Group, output: str, related_pin: str) -> tuple[np.ndarray, 
                 table = tables[0]
                 return (np.asarray(table.get_array("index_1")).ravel(),
                         np.asarray(table.get_array("index_2")).ravel())
-    raise HeaderError(f"{cell_group.args[0]} has no delay table for {related_pin} -> {output}")
+    raise HeaderError(f"{str(cell_group.args[0]).strip(chr(34))} has no delay table for {related_pin} -> {output}")
+
+
+def constraint_grid(cell_group: Group, pin: str, related_pin: str,
+                    timing_type: str) -> tuple[np.ndarray, np.ndarray | None]:
+    """index_1 (related pin transition) and index_2 (constrained pin transition, if any) of a constraint table."""
+    for timing in cell_group.get_group("pin", pin).get_groups("timing"):
+        if (str(timing.get("related_pin")).strip('"') != related_pin
+                or str(timing.get("timing_type")).strip('"') != timing_type):
+            continue
+        for table_name in ("rise_constraint", "fall_constraint"):
+            tables = timing.get_groups(table_name)
+            if tables:
+                table = tables[0]
+                index_2 = table.get("index_2")
+                return (np.asarray(table.get_array("index_1")).ravel(),
+                        None if index_2 is None else np.asarray(table.get_array("index_2")).ravel())
+    raise HeaderError(f"{str(cell_group.args[0]).strip(chr(34))} has no {timing_type} table for {related_pin} -> {pin}")
 
 
 # UNITS

@@ -114,3 +114,63 @@ XP2 m A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 XN2 m B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XN3 Y A m VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 .ends
+
+* D latch transparent while GATE_N is low: the kit's latch with the two enable phases swapped
+.subckt dlatch_low D GATE_N VGND VNB VPB VPWR Q
+XP1 en_b GATE_N VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15
+XN1 en_b GATE_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP2 en en_b VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15
+XN2 en en_b VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP3 d1 D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XP4 store en d1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XN3 d2 D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN4 store en_b d2 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+XP5 f1 back VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XP6 store en_b f1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XN5 f2 back VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+XN6 store en f2 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+XP7 back store VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XN7 back store VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP8 Q store VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XN8 Q store VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends
+
+* The same latch with its output taken from the loop's other node, so Q is the inverse of D while transparent
+.subckt dlatch_inverting D GATE_N VGND VNB VPB VPWR Q
+XP1 en_b GATE_N VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15
+XN1 en_b GATE_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP2 en en_b VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15
+XN2 en en_b VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP3 d1 D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XP4 store en d1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XN3 d2 D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN4 store en_b d2 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+XP5 f1 back VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XP6 store en_b f1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XN5 f2 back VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+XN6 store en f2 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+XP7 back store VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XN7 back store VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP8 Q back VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XN8 Q back VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends
+
+* Two set/reset loops side by side
+.subckt twoloops S_B R_B VGND VNB VPB VPWR Q QB P PB
+XP1 Q S_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP2 Q QB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XN1 Q S_B m1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2 m1 QB VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP3 QB R_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP4 QB Q VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XN3 QB R_B m2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN4 m2 Q VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP5 P S_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP6 P PB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XN5 P S_B m3 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN6 m3 PB VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP7 PB R_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP8 PB P VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XN7 PB R_B m4 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN8 m4 P VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends
