@@ -150,3 +150,69 @@ def test_discovery_on_the_extracted_netlist_equals_the_kit(name, tmp_path):
     assert [(arc.output, arc.related_pin, arc.timing_sense, arc.side_states) for arc in extracted.arcs] == \
         [(arc.output, arc.related_pin, arc.timing_sense, arc.side_states) for arc in shipped.arcs]
     assert extracted.isolation == shipped.isolation and extracted.always_on == shipped.always_on
+
+
+# LATCH: STORED BIT WRITTEN BEFORE THE ENABLE EDGE
+
+LATCH = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
+
+
+@pytest.mark.parametrize("side", [{"D": 1, "Q": 0}, {"D": 0, "Q": 1}])
+def test_write_sequence_stores_the_bit_then_moves_d(side):
+    cell = discover.discover_kit(LATCH)
+    corner = kit.Corner("tt", 1.8, 25.0)
+    waveforms, start = characterise.write_sequence(cell, side, corner, header.read("tt_025C_1v80"))
+    enable, data = waveforms["SLEEP_B"], waveforms["D"]
+    for points in (enable, data):
+        times = [time for time, _ in points]
+        assert all(early < late for early, late in zip(times, times[1:]))
+        assert times[-1] < start
+    # Transparent at the start with D at the stored bit, closed before D moves, D at the side state at the end
+    assert enable[0][1] == 1.8 and enable[-1][1] == 0.0
+    assert data[0][1] == 1.8 * side["Q"] and data[-1][1] == 1.8 * side["D"]
+    closed = next(time for time, level in enable if level == 0.0)
+    moving = next(time for time, level in data if level != data[0][1])
+    assert moving - closed > 0.3e-9
+
+
+def test_enable_arc_steps_open_the_latch_once_after_writing():
+    cell = discover.discover_kit(LATCH)
+    corner = kit.Corner("tt", 1.8, 25.0)
+    arcs = [arc for arc in cell.arcs if arc.related_pin == "SLEEP_B"]
+    steps = characterise.arc_steps(cell, corner, header.read("tt_025C_1v80"), arcs, {("Q", "SLEEP_B"): SMALL_GRID}, 0)
+    assert {(step.keys["input_edge"], step.keys["output_edge"], step.keys["side"]["D"]) for step in steps} == {
+        ("rise", "rise", 1), ("rise", "fall", 0)}
+    assert len(steps) == 2 * 3 * 3
+    assert all(step.keys["start"] == 2 * characterise.WRITE_SETTLE for step in steps)
+    assert all("alter @VPIN_D[pwl] = [ 0 0 4e-10 0" in step.text for step in steps if step.keys["side"]["D"] == 1)
+
+
+def test_data_arc_of_the_latch_needs_no_writing():
+    cell = discover.discover_kit(LATCH)
+    corner = kit.Corner("tt", 1.8, 25.0)
+    arcs = [arc for arc in cell.arcs if arc.related_pin == "D"]
+    steps = characterise.arc_steps(cell, corner, header.read("tt_025C_1v80"), arcs, {("Q", "D"): SMALL_GRID}, 0)
+    assert {(step.keys["input_edge"], step.keys["output_edge"]) for step in steps} == {("rise", "rise"), ("fall", "fall")}
+    assert all(step.keys["start"] == 0.0 for step in steps)
+
+
+@pytest.mark.parametrize("timing_type, edges", [
+    ("combinational", ("rise", "fall")), ("rising_edge", ("rise",)), ("falling_edge", ("fall",))])
+def test_input_edges_by_timing_type(timing_type, edges):
+    assert characterise.input_edges(timing_type) == edges
+
+
+def test_closing_edge_of_the_enable_gets_charge_steps_from_transparent_states(tmp_path):
+    cell, path = characterise.load_cell(LATCH, "extracted", tmp_path)
+    jobs, _ = characterise.plan(cell, kit.Corner("tt", 1.8, 25.0), path, tmp_path, "tt_025C_1v80")
+    charges = [step for job in jobs for step in job.steps if step.kind == "capacitance"]
+    assert [(step.keys["pin"], step.keys["input_edge"], cell.when(step.keys["state"])) for step in charges] == [
+        ("SLEEP_B", "fall", "!D&SLEEP_B&!Q"), ("SLEEP_B", "fall", "D&SLEEP_B&Q")]
+    assert all(step.waveform in job.waveforms for job in jobs for step in job.steps if step.kind == "capacitance"
+               and step in job.steps)
+
+
+def test_static_cell_plans_no_charge_steps(tmp_path):
+    cell, path = characterise.load_cell("sky130_fd_sc_hd__lpflow_isobufsrc_4", "extracted", tmp_path)
+    jobs, _ = characterise.plan(cell, kit.Corner("tt", 1.8, 25.0), path, tmp_path, "tt_025C_1v80")
+    assert not any(step.kind == "capacitance" for job in jobs for step in job.steps)

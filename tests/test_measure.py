@@ -133,3 +133,60 @@ def test_source_power_signs():
 def test_source_power_missing_current():
     with pytest.raises(MeasureError, match="KAPWR"):
         measure.source_power({"i_VPWR": "-2e-12"}, {"VPWR": 1.8, "KAPWR": 1.8})
+
+
+# OUTPUT AT ITS RAILS
+
+@pytest.mark.parametrize("offset, fails", [(0.179, False), (0.181, True)])
+def test_output_must_start_within_a_tenth_of_the_supply_of_its_rail(shipped, offset, fails):
+    time, v_in = ramp(10e-12, 40e-12, rising=True, count=2001)
+    _, v_out = ramp(30e-12, 70e-12, rising=False, count=2001)
+    v_out = np.where(time < 30e-12, VDD - offset, v_out)
+    if fails:
+        with pytest.raises(MeasureError, match="the output before its edge is 1.619 V"):
+            measure.edge(time, v_in, v_out, np.zeros_like(time), "rise", "fall", VDD, shipped)
+    else:
+        measure.edge(time, v_in, v_out, np.zeros_like(time), "rise", "fall", VDD, shipped)
+
+
+@pytest.mark.parametrize("offset, fails", [(0.179, False), (0.181, True)])
+def test_output_must_end_within_a_tenth_of_the_supply_of_its_rail(shipped, offset, fails):
+    time, v_in = ramp(10e-12, 40e-12, rising=True, count=2001)
+    _, v_out = ramp(30e-12, 70e-12, rising=True, count=2001)
+    v_out = np.where(time > 70e-12, VDD - offset, v_out)
+    if fails:
+        with pytest.raises(MeasureError, match="the output at the end of the run"):
+            measure.edge(time, v_in, v_out, np.zeros_like(time), "rise", "rise", VDD, shipped)
+    else:
+        measure.edge(time, v_in, v_out, np.zeros_like(time), "rise", "rise", VDD, shipped)
+
+
+def test_charge_is_taken_from_the_start_of_the_measured_edge(shipped):
+    # A writing sequence before 20 ps draws charge that the measured edge must not count
+    time, v_in = ramp(30e-12, 50e-12, rising=True, count=2001)
+    _, v_out = ramp(40e-12, 80e-12, rising=False, count=2001)
+    current = np.where(time < 20e-12, 5e-4, np.where((time > 30e-12) & (time < 50e-12), -1e-4, 0.0))
+    result = measure.edge(time, v_in, v_out, current, "rise", "fall", VDD, shipped, start=25e-12)
+    assert result.charge == pytest.approx(-1e-4 * 20e-12, rel=0.01)
+    whole = measure.edge(time, v_in, v_out, current, "rise", "fall", VDD, shipped)
+    assert whole.charge == pytest.approx(5e-4 * 20e-12 - 1e-4 * 20e-12, rel=0.02)
+
+
+# INPUT CHARGE WITH NO OUTPUT EDGE
+
+def test_input_charge_of_a_falling_input():
+    time, v_in = ramp(10e-12, 40e-12, rising=False, count=2001)
+    current = np.where((time > 10e-12) & (time < 40e-12), 1e-4, 0.0)
+    assert measure.input_charge(time, v_in, current, "fall", VDD) == pytest.approx(1e-4 * 30e-12, rel=0.01)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_input_charge_of_an_input_that_does_not_make_its_edge_fails(edge):
+    time, v_in = ramp(10e-12, 40e-12, rising=edge == "fall", count=2001)
+    with pytest.raises(MeasureError, match="the input at the start of the run"):
+        measure.input_charge(time, v_in, np.zeros_like(time), edge, VDD)
+
+
+def test_input_charge_of_a_run_cut_short_fails():
+    with pytest.raises(MeasureError, match="fewer than two time points"):
+        measure.input_charge(np.array([0.0]), np.array([1.8]), np.array([0.0]), "fall", VDD)

@@ -9,9 +9,12 @@ from . import extract, header, kit, leakage, measure, netlist, spice, tables
 from .discover import Cell, discover
 
 INPUT_START = 10e-12          # s, before the input edge starts
+WRITE_SETTLE = 400e-12        # s, after each edge that writes a latch's stored bit
 SETTLE = 20e-12               # s, after the output edge in the measured run
 COARSE_OHMS = 20e3            # drive resistance that bounds the coarse run's length
 CAPACITANCE_SLEW_INDEX = 3    # kit index_1 position used for pin capacitance
+CHARGE_SETTLE = 200e-12       # s, after the input edge of a charge-only step
+CHARGE_POINTS = 400           # time steps over a charge-only step's input edge
 RAIL_VOLTAGE = {"primary_power": "vdd", "backup_power": "vdd", "nwell": "vdd",
                 "primary_ground": 0.0, "pwell": 0.0}
 
@@ -165,16 +168,50 @@ def reference_corner(corner: kit.Corner) -> str:
     return min(candidates, key=distance)[0]
 
 
-def _alters(cell: Cell, corner: kit.Corner, state: dict[str, int], hdr, switching=None) -> list[str]:
+def _alters(cell: Cell, corner: kit.Corner, state: dict[str, int], hdr, switching=None,
+            waveforms: dict[str, list] | None = None) -> list[str]:
+    """Rails at the corner, and every input held at its level in state unless it switches or has a waveform."""
     count = len(hdr.driver.voltages) + 1
+    waveforms = waveforms or {}
     lines = [f"alter VRAIL_{rail} = {spice.number(voltage)}" for rail, voltage in rail_voltages(cell, corner).items()]
     for pin in cell.inputs:
-        if switching and pin == switching[0]:
+        if pin in waveforms:
+            points = waveforms[pin]
+        elif switching and pin == switching[0]:
             points = _ramp(switching[1], switching[2], corner.vdd, hdr)
         else:
             points = _constant(corner.vdd * state[pin], count)
         lines.append(f"alter @{_source(pin)}[pwl] = [ {_pwl(points)} ]")
     return lines
+
+
+def _shifted(points: list[tuple[float, float]], start: float) -> list[tuple[float, float]]:
+    return [(start + time, level) for time, level in points]
+
+
+def write_sequence(cell: Cell, side: dict[str, int], corner: kit.Corner, hdr) -> tuple[dict[str, list], float]:
+    """Input waveforms that store a latch's bit before a measured edge, and the time that edge may start.
+
+    The latch starts transparent with D at the bit to store, closes, and then D moves to the side
+    state's level, each with the kit's fastest edge; the measured edge starts after the last has settled.
+    """
+    latch = cell.latch
+    fastest = float(hdr.driver.transitions[0])
+    stored, data = side[latch.state], side[latch.data_in]
+    closing = "fall" if latch.enable_level else "rise"
+    waveforms = {latch.enable: _ramp(closing, fastest, corner.vdd, hdr)}
+    if data == stored:
+        waveforms[latch.data_in] = _constant(corner.vdd * data, len(hdr.driver.voltages) + 1)
+    else:
+        moving = "rise" if data else "fall"
+        waveforms[latch.data_in] = [(0.0, corner.vdd * stored)] + \
+            _shifted(_ramp(moving, fastest, corner.vdd, hdr), WRITE_SETTLE)
+    return waveforms, 2 * WRITE_SETTLE
+
+
+def input_edges(timing_type: str) -> tuple[str, ...]:
+    """Input edges that move the output: both for a combinational arc, one for an edge-triggered arc."""
+    return {"rising_edge": ("rise",), "falling_edge": ("fall",)}.get(timing_type, ("rise", "fall"))
 
 
 def leakage_steps(cell: Cell, corner: kit.Corner, hdr, first: int) -> list[Step]:
@@ -245,7 +282,7 @@ def arc_steps(cell: Cell, corner: kit.Corner, hdr, arcs, grids, first: int) -> l
         index_1, index_2 = grids[(arc.output, arc.related_pin)]
         slews, loads = tables.dense_axis(index_1), tables.dense_axis(index_2)
         for side in arc.side_states:
-            for input_edge in ("rise", "fall"):
+            for input_edge in input_edges(arc.timing_type):
                 before = dict(side, **{arc.related_pin: 0 if input_edge == "rise" else 1})
                 after = dict(side, **{arc.related_pin: 1 if input_edge == "rise" else 0})
                 start, end = cell.evaluate(arc.output, before), cell.evaluate(arc.output, after)
@@ -256,12 +293,15 @@ def arc_steps(cell: Cell, corner: kit.Corner, hdr, arcs, grids, first: int) -> l
                 lower = hdr.threshold(f"slew_lower_threshold_pct_{output_edge}") * corner.vdd
                 upper = hdr.threshold(f"slew_upper_threshold_pct_{output_edge}") * corner.vdd
                 sweep = {}
+                writing = cell.latch is not None and arc.related_pin == cell.latch.enable
                 for row, slew in enumerate(slews):
                     for column, load in enumerate(loads):
-                        ramp = _ramp(input_edge, slew, corner.vdd, hdr)
+                        waveforms, start = write_sequence(cell, side, corner, hdr) if writing else ({}, 0.0)
+                        ramp = _shifted(_ramp(input_edge, slew, corner.vdd, hdr), start)
+                        waveforms[arc.related_pin] = waveforms.get(arc.related_pin, []) + ramp
                         coarse_stop = ramp[-1][0] + max(2e-9, 20 * COARSE_OHMS * load * cap_unit)
                         rail_lets, rail_echo = _probes({rail: f"mean(v({rail}))" for rail in rails}, "v")
-                        alters = _alters(cell, corner, before, hdr, (arc.related_pin, input_edge, slew))
+                        alters = _alters(cell, corner, before, hdr, waveforms=waveforms)
                         alters.append(f"alter CLOAD_{arc.output} = {spice.number(load * cap_unit)}")
                         fields = dict(output_node=arc.output, output_edge=output_edge,
                                       lower_level=spice.number(lower), upper_level=spice.number(upper),
@@ -279,9 +319,50 @@ def arc_steps(cell: Cell, corner: kit.Corner, hdr, arcs, grids, first: int) -> l
                             input_node=arc.related_pin, output_node=arc.output, source=_source(arc.related_pin),
                             rail_probes=rail_lets, rail_echo=rail_echo)
                         keys = {"arc": arc, "side": side, "input_edge": input_edge, "output_edge": output_edge,
-                                "row": row, "column": column, "slew": slew, "load": load}
+                                "row": row, "column": column, "slew": slew, "load": load, "start": start}
                         steps.append(Step("arc", number, keys, text, waveform))
                         number += 1
+    return steps
+
+
+def capacitance_slew(index_1) -> float:
+    return float(index_1[min(CAPACITANCE_SLEW_INDEX, len(index_1) - 1)])
+
+
+def capacitance_steps(cell: Cell, corner: kit.Corner, hdr, pin: str, edges: list[str], grid, first: int) -> list[Step]:
+    """Input charge of a pin edge that moves no output, such as a latch closing, from every state it starts in.
+
+    A latch's holding states need their bit written first, so only states that an operating point
+    reaches alone (static states, or a latch while transparent) are taken.
+    """
+    rails = rail_voltages(cell, corner)
+    cap_unit = header.capacitance_scale(hdr)
+    scale = header.time_scale(hdr)
+    index_1, index_2 = grid
+    slew = capacitance_slew(index_1)
+    steps = []
+    number = first
+    for input_edge in edges:
+        level = 1 if input_edge == "fall" else 0
+        starts = [state for state in cell.states
+                  if state[pin] == level and (cell.latch is None or cell.latch.transparent(state))]
+        if not starts:
+            raise CharacteriseError(f"{cell.name}: no state to start {pin} {input_edge} from for its capacitance")
+        for state in starts:
+            ramp = _ramp(input_edge, slew, corner.vdd, hdr)
+            duration = ramp[-1][0] - ramp[1][0]
+            alters = _alters(cell, corner, state, hdr, (pin, input_edge, slew))
+            alters += [f"alter CLOAD_{output} = {spice.number(index_2[0] * cap_unit)}" for output in cell.outputs]
+            rail_lets, rail_echo = _probes({rail: f"mean(v({rail}))" for rail in rails}, "v")
+            waveform = f"step{number}.dat"
+            text = spice.render(
+                "capacitance.sp", step=number, pin=pin, input_edge=input_edge, slew=spice.number(slew),
+                state=cell.when(state), alters="\n".join(alters), temp=spice.number(corner.temp),
+                step_size=spice.number(duration / CHARGE_POINTS), stop=spice.number(ramp[-1][0] + CHARGE_SETTLE),
+                waveform=waveform, source=_source(pin), rail_probes=rail_lets, rail_echo=rail_echo)
+            keys = {"pin": pin, "input_edge": input_edge, "state": state, "slew": slew * scale}
+            steps.append(Step("capacitance", number, keys, text, waveform))
+            number += 1
     return steps
 
 
@@ -302,6 +383,13 @@ def plan(cell: Cell, corner: kit.Corner, netlist_path: Path, root: Path, referen
         arc_list = arc_steps(cell, corner, hdr, pin_arcs, grids, number)
         number += len(arc_list)
         steps += arc_list
+        moving = {edge for arc in pin_arcs for edge in input_edges(arc.timing_type)}
+        still = [edge for edge in ("rise", "fall") if edge not in moving]
+        if pin is not None and still:
+            charge_list = capacitance_steps(cell, corner, hdr, pin, still,
+                                            grids[(pin_arcs[0].output, pin)], number)
+            number += len(charge_list)
+            steps += charge_list
         suffix = f"-{pin}" if pin else ""
         name = f"{cell.name}-{corner.name}{suffix}"
         deck = bench(cell, corner, netlist_path, root / "runs" / name, "characterisation", steps, reference)
@@ -333,12 +421,16 @@ def measure_job(job: Job, cell: Cell, corner: kit.Corner, result: spice.Result) 
                 sources = dict(rails)
                 sources.update({pin: corner.vdd * step.keys["state"][pin] for pin in cell.inputs})
                 figures[step.number] = measure.source_power(line, sources)
+            elif step.kind == "capacitance":
+                data = result.waveforms[step.waveform]
+                figures[step.number] = measure.input_charge(data[:, 0], data[:, 1], data[:, 2],
+                                                            step.keys["input_edge"], corner.vdd)
             else:
                 data = result.waveforms[step.waveform]
                 keys = step.keys
                 figures[step.number] = measure.edge(
                     data[:, 0], data[:, 1], data[:, 2], data[:, 3], keys["input_edge"], keys["output_edge"],
-                    corner.vdd, hdr)
+                    corner.vdd, hdr, start=keys["start"])
         except (measure.MeasureError, KeyError, IndexError) as error:
             raise CharacteriseError(f"{where} ({_describe(step)}): {error}") from None
     return figures
@@ -347,6 +439,8 @@ def measure_job(job: Job, cell: Cell, corner: kit.Corner, result: spice.Result) 
 def _describe(step: Step) -> str:
     if step.kind == "leakage":
         return f"leakage, state {step.keys['state']}"
+    if step.kind == "capacitance":
+        return f"{step.keys['pin']} {step.keys['input_edge']} charge, state {step.keys['state']}"
     keys = step.keys
     return (f"{keys['arc'].related_pin} {keys['input_edge']} -> {keys['arc'].output} {keys['output_edge']}, "
             f"slew {keys['slew']:.6g}, load {keys['load']:.6g}")
@@ -423,6 +517,12 @@ def assemble(cell: Cell, corner: kit.Corner, jobs: list[Job], figures: dict, gri
             worst = (worst[0], present[worst[1]]) + worst[2:]
         timings.append(Timing(arc.output, arc.related_pin, arc.timing_type, arc.timing_sense, new_1, new_2,
                               dict(zip(present, refined)), worst))
+
+    for step in steps:
+        if step.kind == "capacitance":
+            keys = step.keys
+            value = abs(figures[step.number]) / corner.vdd / cap_unit
+            capacitance[keys["pin"]][keys["input_edge"]] = max(capacitance[keys["pin"]][keys["input_edge"]], value)
 
     for pin, values in capacitance.items():
         if values["rise"] <= 0 or values["fall"] <= 0:

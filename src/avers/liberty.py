@@ -17,6 +17,7 @@ COPIED = (
     "default_max_transition",
 ) + header.THRESHOLDS + ("slew_derate_from_library",)
 TABLE_NAMES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+CONSTRAINT_NAMES = ("rise_constraint", "fall_constraint")
 INDEX_DIGITS = 11             # the kit writes ten decimals, so a kit point or a midpoint of two is whole
 
 
@@ -79,6 +80,14 @@ def _copied_value(group, name: str) -> str:
 
 def template_name(rows: int, columns: int) -> str:
     return f"avers_delay_{rows}x{columns}"
+
+
+def constraint_template_name(rows: int, columns: int | None) -> str:
+    return f"avers_constraint_{rows}" if columns is None else f"avers_constraint_{rows}x{columns}"
+
+
+def _constraint_shape(table) -> tuple[int, int | None]:
+    return len(table.index_1), None if table.index_2 is None else len(table.index_2)
 
 
 def _comment(text: str) -> str:
@@ -148,6 +157,17 @@ def _header(corner: kit.Corner, shipped, models: list[CellModel], command: str, 
             f"        index_2 ({_quote(_index(range(1, columns_count + 1)))});",
             "    }",
         ]
+
+    shapes = {_constraint_shape(table) for model in models for table in model.constraints}
+    for rows_count, columns_count in sorted(shapes, key=lambda shape: (shape[0], shape[1] or 0)):
+        lines += [f"    lu_table_template ({_quote(constraint_template_name(rows_count, columns_count))}) {{",
+                  _attribute(8, "variable_1", "related_pin_transition")]
+        if columns_count is not None:
+            lines.append(_attribute(8, "variable_2", "constrained_pin_transition"))
+        lines.append(f"        index_1 ({_quote(_index(range(1, rows_count + 1)))});")
+        if columns_count is not None:
+            lines.append(f"        index_2 ({_quote(_index(range(1, columns_count + 1)))});")
+        lines.append("    }")
     return lines
 
 
@@ -164,6 +184,31 @@ def _table(name: str, timing, indent: int) -> list[str]:
     ]
 
 
+def _constraint(table, indent: int) -> list[str]:
+    pad = " " * indent
+    lines = [f"{pad}timing () {{",
+             _attribute(indent + 4, "related_pin", _quote(table.related_pin)),
+             _attribute(indent + 4, "timing_type", table.timing_type)]
+    if table.related_output_pin:
+        lines.append(_attribute(indent + 4, "related_output_pin", _quote(table.related_output_pin)))
+    template = _quote(constraint_template_name(*_constraint_shape(table)))
+    for name in CONSTRAINT_NAMES:
+        if name not in table.tables:
+            continue
+        values = np.asarray(table.tables[name], dtype=float)
+        lines += [f"{pad}    {name} ({template}) {{",
+                  f"{pad}        index_1 ({_quote(_index(table.index_1))});"]
+        if table.index_2 is None:
+            lines.append(f"{pad}        values ({_quote(_list(values))});")
+        else:
+            lines.append(f"{pad}        index_2 ({_quote(_index(table.index_2))});")
+            rows = [_quote(_list(row)) for row in values]
+            lines.append(f"{pad}        values (" + (", \\\n" + pad + "            ").join(rows) + ");")
+        lines.append(f"{pad}    }}")
+    lines.append(f"{pad}}}")
+    return lines
+
+
 def _cell(model: CellModel) -> list[str]:
     cell = model.cell
     lines = [f"    cell ({_quote(cell.name)}) {{", _attribute(8, "area", _value(model.area))]
@@ -171,6 +216,11 @@ def _cell(model: CellModel) -> list[str]:
         lines.append(_attribute(8, "is_isolation_cell", "true"))
     if cell.always_on:
         lines.append(_attribute(8, "always_on", "true"))
+    if cell.latch:
+        lines += ['        latch ("IQ", "IQ_N") {',
+                  _attribute(12, "data_in", _quote(cell.latch.data_in)),
+                  _attribute(12, "enable", _quote(cell.latch.enable)),
+                  "        }"]
     lines.append(_attribute(8, "cell_leakage_power", _value(model.cell_leakage_power)))
     for state, total, _ in model.leakage:
         lines += ["        leakage_power () {",
@@ -202,6 +252,11 @@ def _cell(model: CellModel) -> list[str]:
             lines.append(_attribute(12, "isolation_cell_enable_pin", "true"))
         if cell.isolation and pin == cell.isolation[1]:
             lines.append(_attribute(12, "isolation_cell_data_pin", "true"))
+        if cell.latch and pin == cell.latch.enable:
+            lines.append(_attribute(12, "clock", "true"))
+        for table in model.constraints:
+            if table.pin == pin:
+                lines += _constraint(table, 12)
         lines.append("        }")
 
     for output in cell.outputs:

@@ -7,6 +7,7 @@ from .header import Header
 ECHO_TEMP_TOLERANCE = 1e-3          # degrees C
 ECHO_VOLT_TOLERANCE = 1e-6          # V
 MIN_SAMPLES_ON_EDGE = 20
+RAIL_FRACTION = 0.1                 # of the supply, for an output that must sit at a rail
 
 
 class MeasureError(Exception):
@@ -37,8 +38,21 @@ def crossing(time: np.ndarray, values: np.ndarray, level: float, direction: str)
     return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
 
 
-def edge(time, v_in, v_out, current, input_edge: str, output_edge: str, vdd: float, header: Header) -> Edge:
-    """Delay, transition and input charge of one transient, at the library's thresholds."""
+def at_rail(time, values, at: float, level: float, vdd: float, what: str):
+    """Reject a waveform that is not within RAIL_FRACTION of the supply of level at time at."""
+    value = float(np.interp(at, time, values))
+    if abs(value - level) > RAIL_FRACTION * vdd:
+        raise MeasureError(f"{what} is {value:.4g} V at {at:.4g} s, not within {RAIL_FRACTION:.0%} of the "
+                           f"supply of {level:.4g} V")
+
+
+def edge(time, v_in, v_out, current, input_edge: str, output_edge: str, vdd: float, header: Header,
+         start: float = 0.0) -> Edge:
+    """Delay, transition and input charge of one transient, at the library's thresholds.
+
+    The measured input edge begins at start, where the output must still sit at its first rail; any
+    earlier part of the run (a latch's writing sequence) is left out of the charge.
+    """
     input_level = header.threshold(f"input_threshold_pct_{input_edge}") * vdd
     output_level = header.threshold(f"output_threshold_pct_{output_edge}") * vdd
     lower = header.threshold(f"slew_lower_threshold_pct_{output_edge}") * vdd
@@ -54,8 +68,22 @@ def edge(time, v_in, v_out, current, input_edge: str, output_edge: str, vdd: flo
     if samples < MIN_SAMPLES_ON_EDGE:
         raise MeasureError(f"only {samples} time points on the output edge, fewer than {MIN_SAMPLES_ON_EDGE}")
     transition = (last - first) / header.slew_derate
-    charge = float(np.trapezoid(current, time))
+    low, high = (0.0, vdd) if output_edge == "rise" else (vdd, 0.0)
+    at_rail(time, v_out, start, low, vdd, "the output before its edge")
+    at_rail(time, v_out, time[-1], high, vdd, "the output at the end of the run")
+    window = time >= start
+    charge = float(np.trapezoid(current[window], time[window]))
     return Edge(t_out - t_in, transition, charge)
+
+
+def input_charge(time, v_in, current, input_edge: str, vdd: float) -> float:
+    """Charge drawn from an input source over a run in which the input makes one full edge (C)."""
+    if len(time) < 2:
+        raise MeasureError("the input charge run holds fewer than two time points")
+    start, end = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
+    at_rail(time, v_in, time[0], start, vdd, "the input at the start of the run")
+    at_rail(time, v_in, time[-1], end, vdd, "the input at the end of the run")
+    return float(np.trapezoid(current, time))
 
 
 def check_echo(line: dict, temp: float, rails: dict[str, float]):
