@@ -133,3 +133,62 @@ def test_source_power_signs():
 def test_source_power_missing_current():
     with pytest.raises(MeasureError, match="KAPWR"):
         measure.source_power({"i_VPWR": "-2e-12"}, {"VPWR": 1.8, "KAPWR": 1.8})
+
+
+# LATCH STATE AND WRITTEN BIT
+
+def latch_line(**changes):
+    fields = {"kind": "leakage", "step": "1", "v_Q": "1.8", "v_D": "0", "v_SLEEP_B": "0",
+              "end_a_476_47#": "4e-05", "end_a_629_21#": "1.8"}
+    fields.update(changes)
+    return {key: value for key, value in fields.items() if value is not None}
+
+
+OUTPUTS = {"Q": 1.8}
+INPUTS = {"D": 0.0, "SLEEP_B": 0.0}
+WRITTEN = {"a_476_47#": 0.0, "a_629_21#": 1.8}
+
+
+@pytest.mark.parametrize("changes", [{}, {"v_Q": "1.621"}, {"v_D": "0.0000009"}, {"v_SLEEP_B": "-0.0000009"}])
+def test_state_accepts_line_within_limits(changes):
+    measure.check_state(latch_line(**changes), OUTPUTS, INPUTS, 1.8)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"v_Q": "1.619"}, "output Q was 1.619 V, not within 0.18 V of 1.8 V"),
+    ({"v_Q": "0"}, "output Q was 0.0 V"),
+    ({"v_Q": "nan"}, "output Q was nan V"),
+    ({"v_D": "0.0000011"}, "input D was 1.1e-06 V, not 0.0 V"),
+    ({"v_SLEEP_B": "1.8"}, "input SLEEP_B was 1.8 V"),
+    ({"v_Q": None}, "no readable voltage of Q"),
+    ({"v_D": None}, "no readable voltage of D"),
+    ({"v_Q": "1.8V"}, "no readable voltage of Q"),
+])
+def test_state_rejects_forged_line(changes, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.check_state(latch_line(**changes), OUTPUTS, INPUTS, 1.8)
+
+
+def test_state_low_output_limit():
+    measure.check_state(latch_line(v_Q="0.179"), {"Q": 0.0}, INPUTS, 1.8)
+    with pytest.raises(MeasureError, match="output Q was 0.181 V"):
+        measure.check_state(latch_line(v_Q="0.181"), {"Q": 0.0}, INPUTS, 1.8)
+
+
+@pytest.mark.parametrize("changes", [{}, {"end_a_476_47#": "0.179"}, {"end_a_629_21#": "1.621"}])
+def test_written_accepts_opposite_rails(changes):
+    measure.check_written(latch_line(**changes), WRITTEN, 1.8)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"end_a_476_47#": "1.8"}, "left storage node a_476_47# at 1.8 V, not within 0.18 V of 0.0 V"),
+    ({"end_a_629_21#": "0"}, "left storage node a_629_21# at 0.0 V, not within 0.18 V of 1.8 V"),
+    ({"end_a_476_47#": "0.9", "end_a_629_21#": "0.9"}, "left storage node a_476_47# at 0.9 V"),
+    ({"end_a_476_47#": "0.181"}, "a_476_47# at 0.181 V"),
+    ({"end_a_629_21#": "1.619"}, "a_629_21# at 1.619 V"),
+    ({"end_a_629_21#": None}, "no readable voltage of storage node a_629_21#"),
+    ({"end_a_476_47#": "$avers_end_0"}, "no readable voltage of storage node a_476_47#"),
+])
+def test_written_rejects_nodes_off_their_rails(changes, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.check_written(latch_line(**changes), WRITTEN, 1.8)

@@ -5,6 +5,7 @@ import pytest
 import reference_tables
 from avers import leakage
 from avers.leakage import LeakageError
+from avers.logic import Storage
 
 TEXT = reference_tables.read_paper()
 PAPER_RESULTS = [189.8, 174.7, 165.2, 39.2, 13.4]     # pA, quoted in the text of section 2.3
@@ -189,3 +190,74 @@ def test_swapped_probabilities():
     assert forward == pytest.approx(45.4)
     assert swapped == pytest.approx(0.7 * 0.1 * 10.0 + 0.7 * 0.9 * 20.0 + 0.3 * 0.1 * 40.0 + 0.3 * 0.9 * 70.0)
     assert swapped == pytest.approx(33.4)
+
+
+# LATCH STATES
+
+LATCH = Storage("D", "SLEEP_B", 1, "Q", "a_476_47#", {"a_476_47#": 0, "a_629_21#": 1}, {"Q": 1})
+LATCH_STATES = ["!D&!SLEEP_B&!Q", "!D&!SLEEP_B&Q", "!D&SLEEP_B&!Q", "D&!SLEEP_B&!Q", "D&!SLEEP_B&Q", "D&SLEEP_B&Q"]
+
+
+def latch_state(when: str) -> dict[str, int]:
+    return {literal.lstrip("!"): int(not literal.startswith("!")) for literal in when.split("&")}
+
+
+def latch_probabilities(data=0.9, enable=0.2):
+    return leakage.input_probabilities(["D", "SLEEP_B"], {"D": data, "SLEEP_B": enable})
+
+
+def test_six_latch_weights():
+    weights = leakage.weights([latch_state(when) for when in LATCH_STATES], latch_probabilities(), LATCH)
+    # Transparent P(D) P(SLEEP_B); holding P(D) (1 - P(SLEEP_B)) P(Q), with P(Q=1) = P(D=1)
+    assert weights == pytest.approx([0.1 * 0.8 * 0.1, 0.1 * 0.8 * 0.9, 0.1 * 0.2,
+                                     0.9 * 0.8 * 0.1, 0.9 * 0.8 * 0.9, 0.9 * 0.2])
+    assert weights == pytest.approx([0.008, 0.072, 0.02, 0.072, 0.648, 0.18])
+    assert sum(weights) == pytest.approx(1.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("low, high", [(1.0, 3.0), (3.0, 1.0)])
+def test_latch_weighting_in_either_order(low, high):
+    # Stored bit 1 leaks low, stored bit 0 leaks high
+    values = {when: high if when.endswith("!Q") else low for when in LATCH_STATES}
+    states = [(latch_state(when), value) for when, value in values.items()]
+    result = leakage.weighted(states, latch_probabilities(), LATCH)
+    q_low = 0.008 + 0.02 + 0.072
+    assert result == pytest.approx(q_low * high + (1 - q_low) * low)
+    assert result == pytest.approx(0.1 * high + 0.9 * low)
+
+
+@pytest.mark.parametrize("data, enable", [(0.0, 0.0), (1.0, 1.0), (0.3, 0.7), (0.5, 0.5), (1.0, 0.0)])
+def test_latch_weights_add_to_one(data, enable):
+    weights = leakage.weights([latch_state(when) for when in LATCH_STATES], latch_probabilities(data, enable), LATCH)
+    assert sum(weights) == pytest.approx(1.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("enable", [0.2, 1.0])
+def test_latch_state_list_missing_a_hold_state(enable):
+    # At P(SLEEP_B) = 1 the hold states weigh nothing, so only the count can find the gap
+    states = [latch_state(when) for when in LATCH_STATES if when != "D&!SLEEP_B&!Q"]
+    with pytest.raises(LeakageError, match=r"state D=1 Q=0 SLEEP_B=0 is missing") as error:
+        leakage.weights(states, latch_probabilities(enable=enable), LATCH)
+    assert one_line(error)
+
+
+def test_transparent_latch_state_with_q_unlike_d():
+    states = [latch_state(when) for when in LATCH_STATES]
+    states[2] = latch_state("!D&SLEEP_B&Q")
+    with pytest.raises(LeakageError, match="is transparent, so Q must equal D") as error:
+        leakage.weights(states, latch_probabilities(), LATCH)
+    assert one_line(error)
+
+
+@pytest.mark.parametrize("states, reason", [
+    ([latch_state(when) for when in LATCH_STATES] + [latch_state("D&!SLEEP_B&Q")], "twice"),
+    ([{"D": 0, "SLEEP_B": 0}, {"D": 0, "SLEEP_B": 1}, {"D": 1, "SLEEP_B": 0}, {"D": 1, "SLEEP_B": 1}],
+     "does not give the stored bit Q"),
+    ([dict(latch_state(when), Q=2) if when == "D&!SLEEP_B&Q" else latch_state(when) for when in LATCH_STATES],
+     "gives Q the value 2"),
+    ([{"D": 0, "Q": 0}, {"D": 1, "Q": 1}], "does not give the latch's SLEEP_B"),
+])
+def test_latch_weights_reject(states, reason):
+    with pytest.raises(LeakageError, match=reason) as error:
+        leakage.weights(states, latch_probabilities(), LATCH)
+    assert one_line(error)

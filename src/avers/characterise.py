@@ -14,6 +14,14 @@ COARSE_OHMS = 20e3            # drive resistance that bounds the coarse run's le
 CAPACITANCE_SLEW_INDEX = 3    # kit index_1 position used for pin capacitance
 RAIL_VOLTAGE = {"primary_power": "vdd", "backup_power": "vdd", "nwell": "vdd",
                 "primary_ground": 0.0, "pwell": 0.0}
+INSTANCE = "xdut"             # the cell's instance in bench.sp, as ngspice names it
+
+# Latch write transient
+WRITE_CLOSE = 0.5e-9          # s, the enable starts to close
+WRITE_MOVE = 1.5e-9           # s, D starts to move to the state's value
+WRITE_EDGE = 50e-12           # s, both edges
+WRITE_STOP = 3e-9             # s, where the storage nodes are read
+WRITE_STEP = 10e-12           # s, also the largest time step
 
 
 class CharacteriseError(Exception):
@@ -61,7 +69,7 @@ class CellModel:
     @property
     def cell_leakage_power(self) -> float:
         probabilities = leakage.input_probabilities(self.cell.inputs)
-        return leakage.weighted([(state, total) for state, total, _ in self.leakage], probabilities)
+        return leakage.weighted([(state, total) for state, total, _ in self.leakage], probabilities, self.cell.latch)
 
 
 # PLAN
@@ -142,9 +150,28 @@ def bench(cell: Cell, corner: kit.Corner, netlist_path: Path, run_dir: Path, pur
         rails="\n".join(f"VRAIL_{rail} {rail} 0 {spice.number(voltage)}" for rail, voltage in rails.items()),
         inputs="\n".join(f"{_source(pin)} {pin} 0 pwl({_pwl(_constant(0.0, count))})" for pin in cell.inputs),
         loads="\n".join(f"CLOAD_{pin} {pin} 0 0" for pin in cell.outputs),
+        storage=_storage_lines(cell, corner, steps),
         ports=" ".join(cell.ports),
         steps="\n\n".join(step.text for step in steps),
     )
+
+
+def _storage_lines(cell: Cell, corner: kit.Corner, steps: list[Step]) -> str:
+    """Nodesets on a latch's storage nodes for a deck with a hold step, and nothing for any other deck.
+
+    The text brings its own blank lines, so a deck without it keeps its bytes and its cache key.
+    """
+    if not any(step.keys.get("hold") for step in steps):
+        return ""
+    levels = storage_levels(cell, corner, {cell.latch.state: 0})
+    lines = ["", "", "* STORED BIT"]
+    lines += [f".param {_store_param(index)} = {spice.number(level)}" for index, level in enumerate(levels.values())]
+    lines += [f".nodeset v({INSTANCE}.{node})={{{_store_param(index)}}}" for index, node in enumerate(levels)]
+    return "\n".join(lines)
+
+
+def _store_param(index: int) -> str:
+    return f"avers_store_{index}"
 
 
 def reference_corner(corner: kit.Corner) -> str:
@@ -178,6 +205,8 @@ def _alters(cell: Cell, corner: kit.Corner, state: dict[str, int], hdr, switchin
 
 
 def leakage_steps(cell: Cell, corner: kit.Corner, hdr, first: int) -> list[Step]:
+    if cell.latch:
+        return latch_leakage_steps(cell, corner, hdr, first)
     rails = rail_voltages(cell, corner)
     steps = []
     for offset, state in enumerate(cell.states):
@@ -192,6 +221,92 @@ def leakage_steps(cell: Cell, corner: kit.Corner, hdr, first: int) -> list[Step]
             temp=spice.number(corner.temp), rail_probes=rail_lets, current_probes=current_lets,
             rail_echo=rail_echo, current_echo=current_echo)
         steps.append(Step("leakage", number, {"state": state}, text))
+    return steps
+
+
+# LATCH LEAKAGE
+
+def output_rails(cell: Cell, corner: kit.Corner, pin: str) -> tuple[float, float]:
+    rails = rail_voltages(cell, corner)
+    return rails[cell.related_ground_pin[pin]], rails[cell.related_power_pin[pin]]
+
+
+def storage_levels(cell: Cell, corner: kit.Corner, state: dict[str, int]) -> dict[str, float]:
+    """Voltage of each storage node while the latch holds the state's stored bit."""
+    latch = cell.latch
+    low, high = output_rails(cell, corner, latch.state)
+    bit = state[latch.state]
+    return {node: high if bit == sign else low for node, sign in latch.nodes.items()}
+
+
+def state_levels(cell: Cell, corner: kit.Corner, state: dict[str, int]) -> tuple[dict[str, float], dict[str, float]]:
+    """Voltages a latch's leakage line must show: each output from the stored bit, each input pin from the state."""
+    outputs = {}
+    for pin in cell.outputs:
+        low, high = output_rails(cell, corner, pin)
+        outputs[pin] = high if cell.evaluate(pin, state) else low
+    inputs = {pin: corner.vdd * state[pin] for pin in cell.inputs}
+    return outputs, inputs
+
+
+def _write_edge(before: float, after: float, start: float, count: int) -> list[tuple[float, float]]:
+    points = [(0.0, before), (start, before), (start + WRITE_EDGE, after)]
+    if count < len(points):
+        raise CharacteriseError(f"input sources hold {count} PWL points, fewer than the {len(points)} "
+                                "that write a stored bit")
+    return points + [(start + WRITE_EDGE + index * 1e-12, after) for index in range(1, count - len(points) + 1)]
+
+
+def _write_alters(cell: Cell, corner: kit.Corner, state: dict[str, int], hdr) -> list[str]:
+    """Sources that open the latch with D at the stored bit, close it, then move D to the state's value."""
+    latch = cell.latch
+    count = len(hdr.driver.voltages) + 1
+    lines = [f"alter VRAIL_{rail} = {spice.number(voltage)}" for rail, voltage in rail_voltages(cell, corner).items()]
+    for pin in cell.inputs:
+        level = corner.vdd * state[pin]
+        if pin == latch.enable:
+            points = _write_edge(corner.vdd * latch.enable_level, level, WRITE_CLOSE, count)
+        elif pin == latch.data_in:
+            points = _write_edge(corner.vdd * state[latch.state], level, WRITE_MOVE, count)
+        else:
+            points = _constant(level, count)
+        lines.append(f"alter @{_source(pin)}[pwl] = [ {_pwl(points)} ]")
+    lines += [f"alter CLOAD_{pin} = 0" for pin in cell.outputs]
+    return lines
+
+
+def latch_leakage_steps(cell: Cell, corner: kit.Corner, hdr, first: int) -> list[Step]:
+    """One .op for each state. A holding state's stored bit is first written by a transient, then kept by nodesets."""
+    latch = cell.latch
+    rails = rail_voltages(cell, corner)
+    nodes = list(latch.nodes)
+    steps = []
+    for offset, state in enumerate(cell.states):
+        number = first + offset
+        hold = not latch.transparent(state)
+        voltages = {rail: f"mean(v({rail}))" for rail in rails}
+        voltages.update({pin: f"mean(v({pin}))" for pin in cell.inputs + cell.outputs})
+        voltage_lets, voltage_echo = _probes(voltages, "v")
+        sources = {rail: f"i(VRAIL_{rail})" for rail in rails}
+        sources.update({pin: f"i({_source(pin)})" for pin in cell.inputs})
+        current_lets, current_echo = _probes(sources, "i")
+        write, written_echo = "", ""
+        if hold:
+            ends = [f"let avers_end_{index} = v({INSTANCE}.{node})[length(time) - 1]\n"
+                    f'set avers_end_{index} = "$&avers_end_{index}"' for index, node in enumerate(nodes)]
+            write = spice.render(
+                "latch_write.sp", alters="\n".join(_write_alters(cell, corner, state, hdr)),
+                temp=spice.number(corner.temp), write_step=spice.number(WRITE_STEP),
+                write_stop=spice.number(WRITE_STOP), end_probes="\n".join(ends),
+                alterparams="\n".join(f"alterparam {_store_param(index)} = $avers_end_{index}"
+                                       for index in range(len(nodes))))
+            written_echo = "".join(f" end_{node}=$avers_end_{index}" for index, node in enumerate(nodes))
+        alters = _alters(cell, corner, state, hdr) + [f"alter CLOAD_{pin} = 0" for pin in cell.outputs]
+        text = spice.render(
+            "leakage_latch.sp", step=number, state=cell.when(state), write=write, alters="\n".join(alters),
+            temp=spice.number(corner.temp), voltage_probes=voltage_lets, current_probes=current_lets,
+            voltage_echo=voltage_echo, current_echo=current_echo, written_echo=written_echo)
+        steps.append(Step("leakage", number, {"state": state, "hold": hold}, text))
     return steps
 
 
@@ -339,9 +454,20 @@ def measure_job(job: Job, cell: Cell, corner: kit.Corner, result: spice.Result) 
                 figures[step.number] = measure.edge(
                     data[:, 0], data[:, 1], data[:, 2], data[:, 3], keys["input_edge"], keys["output_edge"],
                     corner.vdd, hdr)
+            if step.kind == "leakage" and cell.latch:
+                _check_latch_line(line, step, cell, corner)
         except (measure.MeasureError, KeyError, IndexError) as error:
             raise CharacteriseError(f"{where} ({_describe(step)}): {error}") from None
     return figures
+
+
+def _check_latch_line(line: dict, step: Step, cell: Cell, corner: kit.Corner):
+    state = step.keys["state"]
+    low, high = output_rails(cell, corner, cell.latch.state)
+    if step.keys["hold"]:
+        measure.check_written(line, storage_levels(cell, corner, state), high - low)
+    outputs, inputs = state_levels(cell, corner, state)
+    measure.check_state(line, outputs, inputs, high - low)
 
 
 def _describe(step: Step) -> str:

@@ -1,4 +1,7 @@
+import itertools
 import math
+
+from .logic import Storage
 
 TOTAL_TOLERANCE = 1e-9
 
@@ -38,29 +41,79 @@ def state_probability(state: dict[str, int], probabilities: dict[str, float]) ->
     return product
 
 
-def weighted(leakage: list[tuple[dict[str, int], float]], probabilities: dict[str, float]) -> float:
-    """Leakage averaged over the states, each weighted by its probability."""
-    if not leakage:
+def latch_state_probability(state: dict[str, int], probabilities: dict[str, float], storage: Storage) -> float:
+    """Probability of one latch state.
+
+    A transparent state's stored bit is fixed by D. A holding state's stored bit was written while the
+    latch was last open, so it is independent of the present D and is 1 with the probability of D.
+    """
+    if storage.state not in state:
+        raise LeakageError(f"state {_label(state)} does not give the stored bit {storage.state}")
+    stored = state[storage.state]
+    inputs = {pin: value for pin, value in state.items() if pin != storage.state}
+    for pin in (storage.enable, storage.data_in):
+        if pin not in inputs:
+            raise LeakageError(f"state {_label(state)} does not give the latch's {pin}")
+    product = state_probability(inputs, probabilities)
+    if stored not in (0, 1):
+        raise LeakageError(f"state {_label(state)} gives {storage.state} the value {stored!r}, not 0 or 1")
+    if storage.transparent(inputs):
+        if stored != inputs[storage.data_in]:
+            raise LeakageError(f"state {_label(state)} is transparent, so {storage.state} must equal "
+                               f"{storage.data_in}")
+        return product
+    chance = probabilities[storage.data_in]
+    return product * (chance if stored else 1.0 - chance)
+
+
+def _latch_states(pins: list[str], storage: Storage) -> set[tuple]:
+    inputs = [pin for pin in pins if pin != storage.state]
+    expected = set()
+    for bits in itertools.product((0, 1), repeat=len(inputs)):
+        vector = dict(zip(inputs, bits))
+        stored = [vector[storage.data_in]] if storage.transparent(vector) else [0, 1]
+        expected.update(tuple(sorted(dict(vector, **{storage.state: bit}).items())) for bit in stored)
+    return expected
+
+
+def weights(states: list[dict[str, int]], probabilities: dict[str, float],
+            storage: Storage | None = None) -> list[float]:
+    """Probability of each state in order. The states must be complete and distinct, so the weights add to 1."""
+    if not states:
         raise LeakageError("no states to weight")
 
     # Every state must name the same pins, or repeats and gaps cannot be told apart
-    pins = sorted(leakage[0][0])
+    pins = sorted(states[0])
     seen = set()
-    total = 0.0
-    result = 0.0
-    for state, value in leakage:
+    found = []
+    for state in states:
         if sorted(state) != pins:
             raise LeakageError(f"state {_label(state)} does not name exactly the pins {' '.join(pins)}")
         key = tuple(sorted(state.items()))
         if key in seen:
             raise LeakageError(f"state {_label(state)} is given twice")
         seen.add(key)
-        if not _is_number(value):
-            raise LeakageError(f"state {_label(state)} has leakage {value!r}, not a finite number")
-        probability = state_probability(state, probabilities)
-        total += probability
-        result += probability * value
+        if storage is None:
+            found.append(state_probability(state, probabilities))
+        else:
+            found.append(latch_state_probability(state, probabilities, storage))
 
+    # Counted as well as summed, because a state of probability 0 is not seen in the sum
+    if storage is not None:
+        missing = sorted(_latch_states(pins, storage) - seen)
+        if missing:
+            raise LeakageError(f"state {_label(dict(missing[0]))} is missing")
+    total = sum(found)
     if abs(total - 1.0) > TOTAL_TOLERANCE:
         raise LeakageError(f"state probabilities add up to {total:.12g}, not 1, so a state is missing")
-    return result
+    return found
+
+
+def weighted(leakage: list[tuple[dict[str, int], float]], probabilities: dict[str, float],
+             storage: Storage | None = None) -> float:
+    """Leakage averaged over the states, each weighted by its probability. A latch's states also give the stored bit."""
+    for state, value in leakage:
+        if not _is_number(value):
+            raise LeakageError(f"state {_label(state)} has leakage {value!r}, not a finite number")
+    found = weights([state for state, _ in leakage], probabilities, storage)
+    return sum(weight * value for weight, (_, value) in zip(found, leakage))

@@ -6,6 +6,7 @@ from .header import Header
 
 ECHO_TEMP_TOLERANCE = 1e-3          # degrees C
 ECHO_VOLT_TOLERANCE = 1e-6          # V
+STORED_TOLERANCE = 0.1              # of the supply, between a node that shows a stored bit and its rail
 MIN_SAMPLES_ON_EDGE = 20
 
 
@@ -74,6 +75,38 @@ def check_echo(line: dict, temp: float, rails: dict[str, float]):
             raise MeasureError(f"step {step}: no readable voltage of {rail} in its result line") from None
         if abs(value - voltage) > ECHO_VOLT_TOLERANCE:
             raise MeasureError(f"step {step}: {rail} was {value} V, not {voltage} V")
+
+
+def _voltage(line: dict, key: str, what: str) -> float:
+    try:
+        return float(line[key])
+    except (KeyError, ValueError):
+        raise MeasureError(f"step {line.get('step', '?')}: no readable voltage of {what} in its result line") from None
+
+
+def check_state(line: dict, outputs: dict[str, float], inputs: dict[str, float], supply: float):
+    """Reject a latch's leakage line whose outputs do not show the stored bit, or whose inputs are off their levels."""
+    step = line.get("step", "?")
+    limit = STORED_TOLERANCE * supply
+    for pin, level in outputs.items():
+        value = _voltage(line, f"v_{pin}", pin)
+        if not abs(value - level) <= limit:
+            raise MeasureError(f"step {step}: output {pin} was {value} V, not within {limit:.4g} V of {level} V")
+    for pin, level in inputs.items():
+        value = _voltage(line, f"v_{pin}", pin)
+        if not abs(value - level) <= ECHO_VOLT_TOLERANCE:
+            raise MeasureError(f"step {step}: input {pin} was {value} V, not {level} V")
+
+
+def check_written(line: dict, nodes: dict[str, float], supply: float):
+    """Reject a hold step whose writing transient did not leave each storage node at the rail of the stored bit."""
+    step = line.get("step", "?")
+    limit = STORED_TOLERANCE * supply
+    for node, level in nodes.items():
+        value = _voltage(line, f"end_{node}", f"storage node {node} after the writing transient")
+        if not abs(value - level) <= limit:
+            raise MeasureError(f"step {step}: the writing transient left storage node {node} at {value} V, "
+                               f"not within {limit:.4g} V of {level} V")
 
 
 def source_power(line: dict, sources: dict[str, float]) -> dict[str, float]:

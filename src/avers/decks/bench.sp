@@ -11,7 +11,7 @@ ${rails}
 ${inputs}
 
 * LOADS
-${loads}
+${loads}${storage}
 
 XDUT ${ports} ${cell}
 BTEMP avers_temp 0 V=temper

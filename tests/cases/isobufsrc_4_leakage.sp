@@ -1,0 +1,137 @@
+* AVERS leakage: sky130_fd_sc_hd__lpflow_isobufsrc_4 at tt_025C_1v80
+.lib "MODELS" tt
+.include "../../extracted/sky130_fd_sc_hd__lpflow_isobufsrc_4.spice"
+.option gmin=1e-15 
+.temp 25
+
+* RAILS
+VRAIL_VGND VGND 0 0
+VRAIL_VNB VNB 0 0
+VRAIL_VPB VPB 0 1.8
+VRAIL_VPWR VPWR 0 1.8
+
+* INPUTS
+VPIN_A A 0 pwl(0 0 1e-12 0 2e-12 0 3e-12 0)
+VPIN_SLEEP SLEEP 0 pwl(0 0 1e-12 0 2e-12 0 3e-12 0)
+
+* LOADS
+CLOAD_X X 0 0
+
+XDUT A SLEEP VGND VNB VPB VPWR X sky130_fd_sc_hd__lpflow_isobufsrc_4
+BTEMP avers_temp 0 V=temper
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=9
+rusage netloadtime
+rusage netpreptime
+rusage netparsetime
+* step 0: leakage in state !A&!SLEEP
+alter VRAIL_VGND = 0
+alter VRAIL_VNB = 0
+alter VRAIL_VPB = 1.8
+alter VRAIL_VPWR = 1.8
+alter @VPIN_A[pwl] = [ 0 0 1e-12 0 2e-12 0 3e-12 0 ]
+alter @VPIN_SLEEP[pwl] = [ 0 0 1e-12 0 2e-12 0 3e-12 0 ]
+option temp=25
+op
+let avers_temp_run = mean(v(avers_temp))
+let avers_v_VGND = mean(v(VGND))
+let avers_v_VNB = mean(v(VNB))
+let avers_v_VPB = mean(v(VPB))
+let avers_v_VPWR = mean(v(VPWR))
+let avers_i_VGND = i(VRAIL_VGND)
+let avers_i_VNB = i(VRAIL_VNB)
+let avers_i_VPB = i(VRAIL_VPB)
+let avers_i_VPWR = i(VRAIL_VPWR)
+let avers_i_A = i(VPIN_A)
+let avers_i_SLEEP = i(VPIN_SLEEP)
+echo "AVERS kind=leakage step=0 temp=$&avers_temp_run v_VGND=$&avers_v_VGND v_VNB=$&avers_v_VNB v_VPB=$&avers_v_VPB v_VPWR=$&avers_v_VPWR i_VGND=$&avers_i_VGND i_VNB=$&avers_i_VNB i_VPB=$&avers_i_VPB i_VPWR=$&avers_i_VPWR i_A=$&avers_i_A i_SLEEP=$&avers_i_SLEEP"
+
+* Plots are dropped because ngspice slows with every plot it holds
+destroy all
+
+
+* step 1: leakage in state !A&SLEEP
+alter VRAIL_VGND = 0
+alter VRAIL_VNB = 0
+alter VRAIL_VPB = 1.8
+alter VRAIL_VPWR = 1.8
+alter @VPIN_A[pwl] = [ 0 0 1e-12 0 2e-12 0 3e-12 0 ]
+alter @VPIN_SLEEP[pwl] = [ 0 1.8 1e-12 1.8 2e-12 1.8 3e-12 1.8 ]
+option temp=25
+op
+let avers_temp_run = mean(v(avers_temp))
+let avers_v_VGND = mean(v(VGND))
+let avers_v_VNB = mean(v(VNB))
+let avers_v_VPB = mean(v(VPB))
+let avers_v_VPWR = mean(v(VPWR))
+let avers_i_VGND = i(VRAIL_VGND)
+let avers_i_VNB = i(VRAIL_VNB)
+let avers_i_VPB = i(VRAIL_VPB)
+let avers_i_VPWR = i(VRAIL_VPWR)
+let avers_i_A = i(VPIN_A)
+let avers_i_SLEEP = i(VPIN_SLEEP)
+echo "AVERS kind=leakage step=1 temp=$&avers_temp_run v_VGND=$&avers_v_VGND v_VNB=$&avers_v_VNB v_VPB=$&avers_v_VPB v_VPWR=$&avers_v_VPWR i_VGND=$&avers_i_VGND i_VNB=$&avers_i_VNB i_VPB=$&avers_i_VPB i_VPWR=$&avers_i_VPWR i_A=$&avers_i_A i_SLEEP=$&avers_i_SLEEP"
+
+* Plots are dropped because ngspice slows with every plot it holds
+destroy all
+
+
+* step 2: leakage in state A&!SLEEP
+alter VRAIL_VGND = 0
+alter VRAIL_VNB = 0
+alter VRAIL_VPB = 1.8
+alter VRAIL_VPWR = 1.8
+alter @VPIN_A[pwl] = [ 0 1.8 1e-12 1.8 2e-12 1.8 3e-12 1.8 ]
+alter @VPIN_SLEEP[pwl] = [ 0 0 1e-12 0 2e-12 0 3e-12 0 ]
+option temp=25
+op
+let avers_temp_run = mean(v(avers_temp))
+let avers_v_VGND = mean(v(VGND))
+let avers_v_VNB = mean(v(VNB))
+let avers_v_VPB = mean(v(VPB))
+let avers_v_VPWR = mean(v(VPWR))
+let avers_i_VGND = i(VRAIL_VGND)
+let avers_i_VNB = i(VRAIL_VNB)
+let avers_i_VPB = i(VRAIL_VPB)
+let avers_i_VPWR = i(VRAIL_VPWR)
+let avers_i_A = i(VPIN_A)
+let avers_i_SLEEP = i(VPIN_SLEEP)
+echo "AVERS kind=leakage step=2 temp=$&avers_temp_run v_VGND=$&avers_v_VGND v_VNB=$&avers_v_VNB v_VPB=$&avers_v_VPB v_VPWR=$&avers_v_VPWR i_VGND=$&avers_i_VGND i_VNB=$&avers_i_VNB i_VPB=$&avers_i_VPB i_VPWR=$&avers_i_VPWR i_A=$&avers_i_A i_SLEEP=$&avers_i_SLEEP"
+
+* Plots are dropped because ngspice slows with every plot it holds
+destroy all
+
+
+* step 3: leakage in state A&SLEEP
+alter VRAIL_VGND = 0
+alter VRAIL_VNB = 0
+alter VRAIL_VPB = 1.8
+alter VRAIL_VPWR = 1.8
+alter @VPIN_A[pwl] = [ 0 1.8 1e-12 1.8 2e-12 1.8 3e-12 1.8 ]
+alter @VPIN_SLEEP[pwl] = [ 0 1.8 1e-12 1.8 2e-12 1.8 3e-12 1.8 ]
+option temp=25
+op
+let avers_temp_run = mean(v(avers_temp))
+let avers_v_VGND = mean(v(VGND))
+let avers_v_VNB = mean(v(VNB))
+let avers_v_VPB = mean(v(VPB))
+let avers_v_VPWR = mean(v(VPWR))
+let avers_i_VGND = i(VRAIL_VGND)
+let avers_i_VNB = i(VRAIL_VNB)
+let avers_i_VPB = i(VRAIL_VPB)
+let avers_i_VPWR = i(VRAIL_VPWR)
+let avers_i_A = i(VPIN_A)
+let avers_i_SLEEP = i(VPIN_SLEEP)
+echo "AVERS kind=leakage step=3 temp=$&avers_temp_run v_VGND=$&avers_v_VGND v_VNB=$&avers_v_VNB v_VPB=$&avers_v_VPB v_VPWR=$&avers_v_VPWR i_VGND=$&avers_i_VGND i_VNB=$&avers_i_VNB i_VPB=$&avers_i_VPB i_VPWR=$&avers_i_VPWR i_A=$&avers_i_A i_SLEEP=$&avers_i_SLEEP"
+
+* Plots are dropped because ngspice slows with every plot it holds
+destroy all
+
+
+rusage time
+quit
+.endc
+.end
