@@ -194,3 +194,85 @@ def test_left_out_cells_are_named_in_comment_lines():
                                     "build/runs */")
     library = parse_liberty(text)
     assert [str(cell.args[0]).strip('"') for cell in library.get_groups("cell")] == [INVERTER]
+
+
+# LATCH
+
+LATCH = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
+CONSTRAINT_INDEX = np.array([0.01, 0.5, 1.5])
+
+
+def made_up_latch():
+    """The latch with made-up delay and constraint tables whose entries all differ."""
+    model = made_up_model(LATCH)
+    for number, item in enumerate(model.cell.constraints):
+        two = item.timing_type != "min_pulse_width"
+        rise = 0.1 * (number + 1) + (np.add.outer(0.01 * np.arange(3), 0.001 * np.arange(3)) if two
+                                     else 0.01 * np.arange(3))
+        tables = {"rise_constraint": rise}
+        if two:
+            tables["fall_constraint"] = rise - 0.5
+        model.constraints.append(characterise.ConstraintTable(
+            item.pin, item.related_pin, item.timing_type, item.related_output_pin, CONSTRAINT_INDEX,
+            CONSTRAINT_INDEX if two else None, tables))
+    return model
+
+
+@pytest.fixture(scope="module")
+def written_latch(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("latch")
+    model = made_up_latch()
+    path = folder / "avers.lib"
+    liberty.write(path, liberty.text(CORNER, header.read("tt_025C_1v80"), [model, made_up_model(INVERTER)],
+                                     "avers lib test"))
+    return path, model
+
+
+def test_latch_group_function_and_clock_pin(written_latch):
+    path, _ = written_latch
+    cell = parse_liberty(path.read_text()).get_group("cell", LATCH)
+    latch = cell.get_groups("latch")[0]
+    assert [str(arg).strip('"') for arg in latch.args] == ["IQ", "IQ_N"]
+    assert str(latch["data_in"]).strip('"') == "D" and str(latch["enable"]).strip('"') == "SLEEP_B"
+    assert str(cell.get_group("pin", "Q")["function"]).strip('"') == "IQ"
+    assert str(cell.get_group("pin", "SLEEP_B")["clock"]) == "true"
+    assert cell.get_group("pin", "D").get("clock") is None
+    assert str(cell.get_group("pin", "SLEEP_B")["isolation_cell_enable_pin"]) == "true"
+    whens = {str(group["when"]).strip('"') for group in cell.get_groups("leakage_power")}
+    assert "D&!SLEEP_B&!Q" in whens and len(whens) == 6
+
+
+def test_latch_constraint_tables_read_back(written_latch):
+    path, model = written_latch
+    library = parse_liberty(path.read_text())
+    cell = library.get_group("cell", LATCH)
+    found = {}
+    for pin in ("D", "SLEEP_B"):
+        for timing in cell.get_group("pin", pin).get_groups("timing"):
+            kind = str(timing["timing_type"])
+            for name in ("rise_constraint", "fall_constraint"):
+                for table in timing.get_groups(name):
+                    found[(pin, kind, name)] = (np.asarray(table.get_array("values")), str(table.args[0]).strip('"'),
+                                                timing.get("related_output_pin"))
+    for item in model.constraints:
+        for name, values in item.tables.items():
+            written, template, output = found[(item.pin, item.timing_type, name)]
+            assert np.ravel(written) == pytest.approx(np.ravel(values), rel=1e-6)
+            assert template == ("avers_constraint_3" if item.index_2 is None else "avers_constraint_3x3")
+            assert (output is None) == (item.related_output_pin is None)
+    assert len(found) == 5
+    variables = {str(group.args[0]).strip('"'): (group.get("variable_1"), group.get("variable_2"))
+                 for group in library.get_groups("lu_table_template")}
+    assert variables["avers_constraint_3x3"] == ("related_pin_transition", "constrained_pin_transition")
+    assert variables["avers_constraint_3"] == ("related_pin_transition", None)
+
+
+def test_opensta_and_yosys_read_the_latch_without_warning(written_latch, tmp_path):
+    path, _ = written_latch
+    run = run_sta("read_liberty.tcl", path, tmp_path)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert "Warning" not in run.stdout + run.stderr
+    yosys = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {path}"], cwd=tmp_path, capture_output=True,
+                           text=True)
+    assert yosys.returncode == 0, yosys.stdout + yosys.stderr
+    assert "Warning" not in yosys.stdout + yosys.stderr
