@@ -180,8 +180,9 @@ def test_hold_steps_write_the_bit_and_transparent_steps_do_not():
     assert text.index("alterparam avers_store_1") < text.index("\nreset\n") < text.rindex("alter VRAIL_VPWR") \
         < text.rindex("option temp") < text.index("\nop\n")
     # The write opens the latch with D at the stored bit 1, then D moves to 0
-    assert "alter @VPIN_D[pwl] = [ 0 1.8 1.5e-09 1.8 1.55e-09 0 1.551e-09 0 ]" in text
-    assert "alter @VPIN_SLEEP_B[pwl] = [ 0 1.8 5e-10 1.8 5.5e-10 0 5.51e-10 0 ]" in text
+    assert "alter @VPIN_D[pwl] = [ 0 1.8 4e-10 1.8 4.1e-10 1.8 4.18333333e-10 0.9 4.26666667e-10 0 ]" in text
+    assert "alter @VPIN_SLEEP_B[pwl] = [ 0 1.8 1e-11 1.8 1.83333333e-11 0.9 2.6666667e-11 0 ]" in text
+    assert "tran 1e-11 8e-10 0 1e-11" in text
 
 
 def test_nodesets_only_in_a_deck_with_a_hold_step(tmp_path):
@@ -194,12 +195,6 @@ def test_nodesets_only_in_a_deck_with_a_hold_step(tmp_path):
     deck = characterise.bench(cell, CORNER, tmp_path / "x.spice", tmp_path / "runs" / "x", "leakage", transparent,
                               REFERENCE)
     assert ".nodeset" not in deck and ".param" not in deck
-
-
-def test_too_few_pwl_points_to_write_a_bit():
-    with pytest.raises(characterise.CharacteriseError, match="2 PWL points, fewer than the 3"):
-        characterise._write_edge(1.8, 0.0, 1e-9, 2)
-    assert len(characterise._write_edge(1.8, 0.0, 1e-9, 3)) == 3
 
 
 @pytest.mark.parametrize("short", ["clkinvkapwr_2", "isobufsrc_4"])

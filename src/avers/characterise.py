@@ -18,13 +18,7 @@ CHARGE_POINTS = 400           # time steps over a charge-only step's input edge
 RAIL_VOLTAGE = {"primary_power": "vdd", "backup_power": "vdd", "nwell": "vdd",
                 "primary_ground": 0.0, "pwell": 0.0}
 INSTANCE = "xdut"             # the cell's instance in bench.sp, as ngspice names it
-
-# Latch write transient
-WRITE_CLOSE = 0.5e-9          # s, the enable starts to close
-WRITE_MOVE = 1.5e-9           # s, D starts to move to the state's value
-WRITE_EDGE = 50e-12           # s, both edges
-WRITE_STOP = 3e-9             # s, where the storage nodes are read
-WRITE_STEP = 10e-12           # s, also the largest time step
+WRITE_STEP = 10e-12           # s, largest time step of a leakage step's writing transient
 
 
 class CharacteriseError(Exception):
@@ -286,30 +280,11 @@ def state_levels(cell: Cell, corner: kit.Corner, state: dict[str, int]) -> tuple
     return outputs, inputs
 
 
-def _write_edge(before: float, after: float, start: float, count: int) -> list[tuple[float, float]]:
-    points = [(0.0, before), (start, before), (start + WRITE_EDGE, after)]
-    if count < len(points):
-        raise CharacteriseError(f"input sources hold {count} PWL points, fewer than the {len(points)} "
-                                "that write a stored bit")
-    return points + [(start + WRITE_EDGE + index * 1e-12, after) for index in range(1, count - len(points) + 1)]
-
-
-def _write_alters(cell: Cell, corner: kit.Corner, state: dict[str, int], hdr) -> list[str]:
-    """Sources that open the latch with D at the stored bit, close it, then move D to the state's value."""
-    latch = cell.latch
-    count = len(hdr.driver.voltages) + 1
-    lines = [f"alter VRAIL_{rail} = {spice.number(voltage)}" for rail, voltage in rail_voltages(cell, corner).items()]
-    for pin in cell.inputs:
-        level = corner.vdd * state[pin]
-        if pin == latch.enable:
-            points = _write_edge(corner.vdd * latch.enable_level, level, WRITE_CLOSE, count)
-        elif pin == latch.data_in:
-            points = _write_edge(corner.vdd * state[latch.state], level, WRITE_MOVE, count)
-        else:
-            points = _constant(level, count)
-        lines.append(f"alter @{_source(pin)}[pwl] = [ {_pwl(points)} ]")
-    lines += [f"alter CLOAD_{pin} = 0" for pin in cell.outputs]
-    return lines
+def _write_alters(cell: Cell, corner: kit.Corner, state: dict[str, int], hdr) -> tuple[list[str], float]:
+    """Sources that store the state's bit and leave every input at its level, and the time they have settled."""
+    waveforms, settled = write_sequence(cell, state, corner, hdr)
+    lines = _alters(cell, corner, state, hdr, waveforms=waveforms)
+    return lines + [f"alter CLOAD_{pin} = 0" for pin in cell.outputs], settled
 
 
 def latch_leakage_steps(cell: Cell, corner: kit.Corner, hdr, first: int) -> list[Step]:
@@ -331,10 +306,11 @@ def latch_leakage_steps(cell: Cell, corner: kit.Corner, hdr, first: int) -> list
         if hold:
             ends = [f"let avers_end_{index} = v({INSTANCE}.{node})[length(time) - 1]\n"
                     f'set avers_end_{index} = "$&avers_end_{index}"' for index, node in enumerate(nodes)]
+            write_alters, settled = _write_alters(cell, corner, state, hdr)
             write = spice.render(
-                "latch_write.sp", alters="\n".join(_write_alters(cell, corner, state, hdr)),
+                "latch_write.sp", alters="\n".join(write_alters),
                 temp=spice.number(corner.temp), write_step=spice.number(WRITE_STEP),
-                write_stop=spice.number(WRITE_STOP), end_probes="\n".join(ends),
+                write_stop=spice.number(settled), end_probes="\n".join(ends),
                 alterparams="\n".join(f"alterparam {_store_param(index)} = $avers_end_{index}"
                                        for index in range(len(nodes))))
             written_echo = "".join(f" end_{node}=$avers_end_{index}" for index, node in enumerate(nodes))
