@@ -31,8 +31,16 @@ First review
      - Latch hold states by ``.op`` settle at Q = D, so two hold states get each other's leakage and
        SLEEP_B to Q with D = 1 never switches.
      - high
-     - The stored bit is written by a transient (or ``.nodeset``) and every line carries v(Q).
-     - Not built yet: the latch is pending (``brief:discover:latch``).
+     - The stored bit is written by a transient: the latch opens with D at the bit, closes, then D moves.
+       Hold-state leakage is an ``.op`` with ``.nodeset`` on both storage nodes at the transient's end
+       values, and every leakage line carries v(Q) and the input-pin voltages. An enable-to-Q step runs
+       the same writing sequence before its measured edge, and Q must sit at the stored rail when that
+       edge starts.
+     - ``tests/test_latch_leakage.py``: the two hold states with D = 0 against direct ``.nodeset`` runs
+       within 1%, and forged lines rejected. ``tests/test_characterise.py``: the writing sequence and the
+       enable steps. ``tests/test_measure.py``: an output off its rail by just over 10% of the supply
+       fails. ``signoff run``, check ``arcs``: SLEEP_B to Q delay and slew, and the hold state
+       ``D&!SLEEP_B&Q`` leakage, at tt_025C_1v80.
    * - R3
      - Leakage written per rail with ``related_pg_pin`` and again as a total under the same ``when``:
        OpenSTA adds every group whose ``when`` holds, so it doubles the leakage.
@@ -93,7 +101,8 @@ First review
      - Attribution of leakage by ``.op`` drain current can never equal discovery's OFF devices.
      - medium
      - Blocking devices are those OFF with \|Vds\| above 0.1 V, and well currents are reported apart.
-     - Not built yet: leakage groups are pending (``brief:discover:groups``).
+     - Not built yet: the ``.op`` check of each state's blocking devices belongs to ``avers leak``, which is
+       pending (``brief:leak``).
    * - R12
      - Refinement at 2% with no absolute term keeps adding points where a delay crosses zero.
      - medium
@@ -192,9 +201,9 @@ command and the inversion scan.
      - high
      - The ``.op`` has a ``.nodeset`` on both storage nodes at the transient's end values and every source
        at its hold value. Result lines echo v(Q) and the input-pin voltages, and a mismatch fails the step.
-     - Not built yet: the latch is pending (``brief:discover:latch``). The planned test holds the two hold
-       states with D = 0 to direct ``.nodeset`` runs within 1% and rejects a forged line with a wrong input
-       voltage.
+     - ``tests/test_latch_leakage.py``: the two hold states with D = 0 against direct ``.nodeset`` runs
+       within 1%, a forged line with a wrong v(Q) or a wrong input voltage rejected, and storage nodes
+       that the writing transient leaves off their rails rejected.
    * - T5
      - An inversion check at V* +- 0.05 V sees a 50 C difference of about 0.7 ps on a 180 ps delay
        (isobufsrc_4 A to X at index 4,4), while a fit inside its 5% gate can move V* by 0.13 V, and

@@ -106,6 +106,24 @@ signal.
   gated by B.
 - `cell_leakage_power` is the sum over states of the state's probability times its leakage, with inputs
   independent (section 2.1 of the lead paper). `avers lib` takes every input at a probability of 0.5.
+- A storage loop among the stages is opened at one node, and that node's next value is tabulated over
+  the inputs and its own held value. A loop whose next state is E&D | !E&Q (or the same with !E) is a
+  latch with data_in D and enable E. Any other loop, a second loop, or an output that is not the stored
+  bit while the latch is transparent is an error that names the cell and the loop's next state. The
+  stored bit takes the output's name in `when` strings (`D&!SLEEP_B&Q`), and the output's function is
+  `IQ`. lpflow_inputisolatch_1 is transparent while SLEEP_B is high, and SLEEP_B is its clock pin.
+- A latch has two transparent states (Q = D) and a holding state for each D and each stored Q. Its
+  arcs are D to Q (combinational while transparent), the enable to Q on the opening edge (non_unate,
+  with D opposite the stored bit), setup and hold of D against the closing edge, and min_pulse_width of
+  the enable. In a holding state P(Q) is P(D) when states are weighted.
+- A latch's stored bit is written by a transient and never assumed. The latch opens with D at the bit,
+  closes, and then D moves to the state's level, each with the kit's fastest edge and 400 ps apart. An
+  enable-to-Q step runs this sequence before its measured edge, and Q must still sit at the stored rail
+  when that edge starts. A holding state's leakage is an `.op` after the same sequence, with `.nodeset`
+  on both storage nodes at the transient's end values. ngspice takes the new values through `alterparam`
+  and `reset`, and because `reset` also restores the netlist's sources and temperature, every source and
+  the temperature are set again after it. Every latch leakage line carries v(Q) and the input-pin
+  voltages, and a line that differs from its state fails the step.
 - Each cell runs as one ngspice job for each related pin, with the models loaded once. The first job
   also takes the leakage of every input state. Decks are templates under `src/avers/decks/`.
 - The measured transient of an arc step runs at a time step of a sixtieth of the output edge. The
@@ -118,8 +136,10 @@ signal.
 - The table of each arc is simulated on the kit's grid with every midpoint added. A midpoint is kept
   as a table point where bilinear interpolation misses it by more than 2% or 0.5 ps, whichever is
   larger, at most three a axis. `avers.json` gives the worst miss left between points.
+- Every output edge must start and end within 10% of the supply of its rails, or the step fails.
 - Pin capacitance is the charge drawn from the input source over the swing, at the fourth slew of the
-  kit's grid and the smallest load, taken from the same transients.
+  kit's grid and the smallest load, taken from the same transients. An input edge that moves no output
+  (a latch closing) gets charge-only steps at the same slew and load, one from each transparent state.
 - Leakage of a state is the total power drawn from every source (rails, wells and inputs) at
   `gmin=1e-15`. Liberty gets one `leakage_power` group a state. The split per rail is in `avers.json`.
 - An extracted netlist is written with its capacitors sorted by net pair and value, so two extractions
