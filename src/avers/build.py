@@ -5,7 +5,9 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import characterise, header, jobs, kit, liberty, spice
+import numpy as np
+
+from . import characterise, constraint, header, jobs, kit, liberty, spice
 
 
 class BuildError(Exception):
@@ -51,7 +53,7 @@ def library(cells: list[str], corner: kit.Corner, source: str, out: Path, worker
     shipped = header.read(reference)
     spice.ngspice_version()
 
-    loaded, plans, failed = {}, {}, {}
+    loaded, plans, paths, failed = {}, {}, {}, {}
     for name in cells:
         try:
             cell, path = characterise.load_cell(name, source, out)
@@ -60,18 +62,20 @@ def library(cells: list[str], corner: kit.Corner, source: str, out: Path, worker
             if not str(error).startswith(name):
                 error.args = (f"{name}: {error}",) + error.args[1:]
             raise
-        loaded[name] = cell
+        loaded[name], paths[name] = cell, path
         plans[name] = characterise.plan(cell, corner, path, out, reference)
 
+    # Constraint jobs run their bisection rounds one after another, so they are queued first
     tasks = []
+    for name, cell in loaded.items():
+        tasks += constraint.tasks(cell, corner, paths[name], out, reference, use_cache)
     for name, (cell_jobs, _) in plans.items():
         for job in cell_jobs:
             tasks.append((job.name, characterise.run_job, (job, loaded[name], corner, out, use_cache)))
-    results = jobs.run_all(tasks, workers, f"ngspice at {corner.name}", plain=plain,
-                           cached=lambda value: value[1].cached)
+    results = jobs.run_all(tasks, workers, f"ngspice at {corner.name}", plain=plain, cached=_cached)
 
     summary = Summary(out / "lib" / corner.name / "avers.lib", [], failed)
-    models = []
+    models, checks = [], {}
     for name, (cell_jobs, grids) in plans.items():
         figures = {}
         for job in cell_jobs:
@@ -96,9 +100,22 @@ def library(cells: list[str], corner: kit.Corner, source: str, out: Path, worker
             continue
         try:
             model = characterise.assemble(loaded[name], corner, cell_jobs, figures, grids)
+            found = constraint.collect(loaded[name], corner, results)
         except characterise.CharacteriseError as error:
             failed[name] = str(error)
             continue
+        for item in found:
+            model.constraints.append(item.table)
+            checks[name] = checks.get(name, []) + item.checks
+            for record in item.jobs:
+                summary.jobs.append(record)
+                summary.warnings += record["set_aside"]
+                if record["cached"]:
+                    summary.cached_jobs += 1
+                else:
+                    summary.simulated_jobs += 1
+                    summary.analysis_seconds += record["analysis_s"] or 0.0
+                    summary.simulated_wall_seconds += record["wall_s"]
         models.append(model)
         summary.written.append(name)
         summary.worst_between[name] = [(timing.related_pin, timing.output, timing.worst_between)
@@ -107,11 +124,17 @@ def library(cells: list[str], corner: kit.Corner, source: str, out: Path, worker
     if models:
         liberty.write(summary.path, liberty.text(corner, shipped, models, command, failed))
         liberty.write(summary.path.with_suffix(".json"),
-                      json.dumps(report(corner, models, failed, reference), indent=1) + "\n")
+                      json.dumps(report(corner, models, failed, reference, checks), indent=1) + "\n")
     if summary.jobs:
         liberty.write(summary.path.parent / "jobs.json", json.dumps(summary.jobs, indent=1) + "\n")
     summary.wall_seconds = time.monotonic() - started
     return summary
+
+
+def _cached(value) -> bool:
+    if isinstance(value, constraint.Result):
+        return value.cached
+    return value[1].cached
 
 
 def job_record(name: str, result, windows: dict) -> dict:
@@ -120,7 +143,7 @@ def job_record(name: str, result, windows: dict) -> dict:
             "measured_s": result.measured_seconds, "analysis_s": result.analysis_seconds, "windows": windows}
 
 
-def report(corner: kit.Corner, models, failed: dict, reference: str) -> dict:
+def report(corner: kit.Corner, models, failed: dict, reference: str, checks: dict | None = None) -> dict:
     cells = {}
     for model in models:
         cell = model.cell
@@ -138,6 +161,14 @@ def report(corner: kit.Corner, models, failed: dict, reference: str) -> dict:
                      "table_value": timing.worst_between[4], "simulated": timing.worst_between[5]}}
                 for timing in model.timings],
         }
+        if model.constraints:
+            cells[model.name]["constraints"] = [
+                {"pin": table.pin, "related_pin": table.related_pin, "timing_type": table.timing_type,
+                 "index_1": list(map(float, table.index_1)),
+                 "index_2": None if table.index_2 is None else list(map(float, table.index_2)),
+                 "tables": {name: np.asarray(values).tolist() for name, values in table.tables.items()}}
+                for table in model.constraints]
+            cells[model.name]["direct_checks"] = (checks or {}).get(model.name, [])
     extrapolation = kit.extrapolation(corner)
     return {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "process": corner.process,
             "reference_corner": reference, "extrapolated": bool(extrapolation),
