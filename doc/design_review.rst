@@ -129,9 +129,16 @@ These cases were found by reading the plan and the specification.
      - Setup and hold bisection with "Q finally holds D" as its only criterion converges where the latch
        only just captures, and D to Q there is far longer than the table says.
      - high
-     - A trial fails on a wrong stored value or on a D to Q delay pushed out more than 10% over the
-       relaxed delay. Independent direct runs hold setup, hold and pulse width to the bound.
-     - Not built yet: the rule is written into the pending row ``brief:discover:latch``.
+     - A setup trial fails on a wrong stored value or on a D to Q delay pushed out more than 10% over the
+       relaxed delay, and a pulse-width trial likewise on its enable to Q delay. A hold trial has no delay
+       to push out, so it fails on a wrong stored value or on Q moving more than 10% of the supply from
+       its rail. Bisection is count-limited and stops within half of 5% or 2 ps. At the middle point of
+       every table, a deck of its own runs the written value plus and minus 5% or 2 ps, which must pass
+       and fail.
+     - ``tests/test_constraint.py``: hand-made Q waveforms just either side of the 10% push-out and the
+       10% disturbance, a wrong final value, and the direct check in ngspice at one point for setup and
+       hold. Every ``avers lib`` build runs the direct checks and leaves the cell out when one fails.
+       ``signoff run``, check ``arcs``: setup, hold and pulse width at one grid point.
    * - S2
      - An arc reported as having no inversion in range is never run directly, so a wrong slope sign at
        one end of the range, or two roots, goes unseen.
