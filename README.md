@@ -78,11 +78,15 @@ signal.
 ## Limits of the written library
 
 - The library has no `internal_power` groups yet, so OpenSTA's `report_power` shows zero internal
-  power for every AVERS cell. Leakage is written for every input state.
+  power for every AVERS cell. Leakage is written for every input state, and for each stored bit of a
+  latch's holding states.
+- At enable slews of 0.5 and 1.5 ns the latch's min_pulse_width is shorter than the enable's full
+  ramp, so the shortest pulse that still works is a clipped triangle. The kit's own figures there equal
+  the ramp's duration.
 - Yosys reads the written library. ABC's `read_lib` refuses a library of fewer than three cell
   classes, so a library of one or two cell functions cannot be mapped onto (the one-cell library of
   `tests/cases/cells_one.txt` gives `Library with only 1 cell classes cannot be used`). Yosys 0.69
-  maps the small combinational design `tests/cases/small_logic.v` onto the five-cell sample with
+  maps the small combinational design `tests/cases/small_logic.v` onto the six-cell sample with
   the command below, using the isolation cells and the inverter. CI does not check mapping yet, so
   the row `brief:proof:mapping` stays.
 
@@ -136,6 +140,19 @@ signal.
 - The table of each arc is simulated on the kit's grid with every midpoint added. A midpoint is kept
   as a table point where bilinear interpolation misses it by more than 2% or 0.5 ps, whichever is
   larger, at most three a axis. `avers.json` gives the worst miss left between points.
+- A latch's setup and hold of D against the closing edge, and the enable's min_pulse_width, are found
+  by bisection on the kit's own constraint grids for the cell, with each output loaded by the first
+  load of its own delay table. A setup trial fails on a wrong stored value or on a D to Q delay more
+  than 10% over the relaxed delay (D moving long before the close). A pulse-width trial fails the same
+  way on its enable to Q delay against a wide pulse, and the table takes the wider of Q rising and Q
+  falling. A hold trial has no delay to push out, so it fails on a wrong stored value or on Q moving
+  more than 10% of the supply from its rail after the close. Trials step at most 5 ps.
+- Each bisection round is one ngspice job that runs three trials inside every open bracket, so a
+  rebuild is served from the cache round by round. A point stops when its bracket is within half of 5%
+  or 2 ps, whichever is larger, and the passing end is written. A point still open after 10 rounds is
+  an error. At the middle point of every constraint table a deck of its own then runs the written
+  value plus and minus 5% or 2 ps, which must pass and fail. The results are in `avers.json` under
+  `direct_checks`, and a failed check leaves the cell out.
 - Every output edge must start and end within 10% of the supply of its rails, or the step fails.
 - Pin capacitance is the charge drawn from the input source over the swing, at the fourth slew of the
   kit's grid and the smallest load, taken from the same transients. An input edge that moves no output
