@@ -1,3 +1,4 @@
+import functools
 import os
 import shutil
 import signal
@@ -27,9 +28,14 @@ def avers(*arguments, **options):
 
 
 def start(*arguments):
-    """avers in its own process group, so a test can signal the group as a terminal would."""
+    """avers in its own process group, so a test can signal the group as a terminal would.
+
+    A shell starts its background jobs with SIGINT ignored, and Python keeps that, so the child gets
+    the default back to behave as if started from a terminal however the tests were launched.
+    """
     return subprocess.Popen([sys.executable, "-c", LAUNCH, *arguments], stdout=subprocess.PIPE,
-                            stderr=subprocess.PIPE, text=True, start_new_session=True)
+                            stderr=subprocess.PIPE, text=True, start_new_session=True,
+                            preexec_fn=functools.partial(signal.signal, signal.SIGINT, signal.SIG_DFL))
 
 
 def descendants(pid: int) -> dict[int, tuple[str, int]]:
