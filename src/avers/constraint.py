@@ -92,6 +92,23 @@ def _settled_before(time, output, bit: int, vdd: float, moment: float) -> bool:
     return len(away) == 0 or time[away[-1]] < moment
 
 
+def _pushed_out(time, output, target: int, edge: str, start: float, t_close: float, vdd: float, hdr,
+                reference: float | None, trial: str, value: str, arc: str) -> tuple[bool, float | None]:
+    """Whether Q reached its target no later than DEGRADE past the reference delay, and its delay from start.
+
+    With reference None the trial is the reference itself, which must reach the target before the close.
+    """
+    reached = _at(output[-1], target, vdd)
+    delay = _output_time(time, output, edge, vdd, hdr) - start if reached else None
+    if reference is not None:
+        return bool(reached and delay <= (1 + DEGRADE) * reference), delay
+    if not reached or not _settled_before(time, output, target, vdd, t_close):
+        raise MeasureError(f"in {trial} Q is not at {value} before the closing edge")
+    if delay <= 0:
+        raise MeasureError(f"the {arc} delay of {trial} is {delay:.4g} s")
+    return True, delay
+
+
 def judge_setup(time, data, enable, output, vdd: float, hdr, data_edge: str, closing_edge: str,
                 relaxed: float | None) -> Outcome:
     """D moves to a new value before the closing edge; with relaxed None this is the relaxed trial itself."""
@@ -101,17 +118,8 @@ def judge_setup(time, data, enable, output, vdd: float, hdr, data_edge: str, clo
     _ends_at_a_rail(output, vdd)
     t_data = _input_time(time, data, data_edge, vdd, hdr)
     t_close = _input_time(time, enable, closing_edge, vdd, hdr)
-    reached = _at(output[-1], new, vdd)
-    delay = _output_time(time, output, data_edge, vdd, hdr) - t_data if reached else None
-
-    if relaxed is None:
-        if not reached or not _settled_before(time, output, new, vdd, t_close):
-            raise MeasureError("in the relaxed trial Q is not at D's new value before the closing edge")
-        if delay <= 0:
-            raise MeasureError(f"the relaxed D to Q delay is {delay:.4g} s")
-        passed = True
-    else:
-        passed = bool(reached and delay <= (1 + DEGRADE) * relaxed)
+    passed, delay = _pushed_out(time, output, new, data_edge, t_data, t_close, vdd, hdr, relaxed,
+                                "the relaxed trial", "D's new value", "D to Q")
     return Outcome(passed, t_close - t_data, delay=delay, final=float(output[-1]))
 
 
@@ -145,17 +153,8 @@ def judge_pulse(time, enable, output, vdd: float, hdr, opening_edge: str, output
     t_close = _input_time(time, enable, _other(opening_edge), vdd, hdr)
     if t_close <= t_open:
         raise MeasureError("the enable does not close after the pulse opens it")
-    reached = _at(output[-1], target, vdd)
-    delay = _output_time(time, output, output_edge, vdd, hdr) - t_open if reached else None
-
-    if wide is None:
-        if not reached or not _settled_before(time, output, target, vdd, t_close):
-            raise MeasureError("in the wide pulse Q is not at D before the closing edge")
-        if delay <= 0:
-            raise MeasureError(f"the wide pulse's enable to Q delay is {delay:.4g} s")
-        passed = True
-    else:
-        passed = bool(reached and delay <= (1 + DEGRADE) * wide)
+    passed, delay = _pushed_out(time, output, target, output_edge, t_open, t_close, vdd, hdr, wide,
+                                "the wide pulse", "D", "enable to Q")
     return Outcome(passed, t_close - t_open, delay=delay, final=float(output[-1]))
 
 
