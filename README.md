@@ -16,12 +16,12 @@ Two commands do all of it on a machine that has the tools below:
 `make test` is the command that CI runs (`.ci/run`, which installs `make` and `patch` first).
 
 The set-up needs the package registry (PyPI), because `make setup` builds `.venv` and installs AVERS
-and its packages into it with pip. `make demo` then characterises the five cells of `cells.txt` from
-their Magic extractions. On one core (`taskset -c 3 make demo` in a fresh clone, 2026-12-19) it
-took 7 min 40 s in all, and `avers lib` reported 382 s of that for its extractions and eight
-ngspice jobs. On a terminal a progress bar counts the ngspice jobs, and elsewhere a line is printed
-as each job ends. A second `make demo` in the same clone took 11 s, with every job served from the
-cache.
+and its packages into it with pip. `make demo` then characterises the six cells of `cells.txt` from
+their Magic extractions. On one core (`taskset -c 3 make demo` in a fresh clone, 2026-12-20) it
+took 347 s in all, and `avers lib` reported 321 s of that for its extractions and 31 ngspice jobs
+(the latch's constraint rounds among them). On a terminal a progress bar counts the ngspice jobs, and
+elsewhere a line is printed as each job ends. A second `make demo` in the same clone took 6 s, with
+every job served from the cache.
 
 `make bench` writes the sample again with `--no-cache` and prints each ngspice job's wall time, model
 load, the analysis time of its measured transients, how its windows were found and the ratio of wall
