@@ -11,7 +11,7 @@ from .logic import Storage
 from .measure import MeasureError
 
 DEGRADE = 0.10              # delay push-out that fails a trial, the kit's violation_delay_degrade_pct
-BAND = 0.10                 # fraction of the supply around a rail that counts as being at that rail
+BAND = measure.RAIL_FRACTION  # of the supply around a rail that counts as being at that rail
 # A model load costs as much as about 85 trials. On this latch's thresholds 2 to 7 trials a round
 # came within 10% of each other in total time, and 1 took 40% longer.
 TRIALS_PER_ROUND = 3        # interior trials of an open bracket in each round

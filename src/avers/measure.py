@@ -6,9 +6,8 @@ from .header import Header
 
 ECHO_TEMP_TOLERANCE = 1e-3          # degrees C
 ECHO_VOLT_TOLERANCE = 1e-6          # V
-STORED_TOLERANCE = 0.1              # of the supply, between a node that shows a stored bit and its rail
 MIN_SAMPLES_ON_EDGE = 20
-RAIL_FRACTION = 0.1                 # of the supply, for an output that must sit at a rail
+RAIL_FRACTION = 0.1                 # of the supply, between a node that must sit at a rail and that rail
 
 
 class MeasureError(Exception):
@@ -115,7 +114,7 @@ def _voltage(line: dict, key: str, what: str) -> float:
 def check_state(line: dict, outputs: dict[str, float], inputs: dict[str, float], supply: float):
     """Reject a latch's leakage line whose outputs do not show the stored bit, or whose inputs are off their levels."""
     step = line.get("step", "?")
-    limit = STORED_TOLERANCE * supply
+    limit = RAIL_FRACTION * supply
     for pin, level in outputs.items():
         value = _voltage(line, f"v_{pin}", pin)
         if not abs(value - level) <= limit:
@@ -129,7 +128,7 @@ def check_state(line: dict, outputs: dict[str, float], inputs: dict[str, float],
 def check_written(line: dict, nodes: dict[str, float], supply: float):
     """Reject a hold step whose writing transient did not leave each storage node at the rail of the stored bit."""
     step = line.get("step", "?")
-    limit = STORED_TOLERANCE * supply
+    limit = RAIL_FRACTION * supply
     for node, level in nodes.items():
         value = _voltage(line, f"end_{node}", f"storage node {node} after the writing transient")
         if not abs(value - level) <= limit:
