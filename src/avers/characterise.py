@@ -490,16 +490,21 @@ def plan(cell: Cell, corner: kit.Corner, netlist_path: Path, root: Path, referen
 
 # MEASUREMENT
 
-def measure_job(job: Job, cell: Cell, corner: kit.Corner, result: spice.Result) -> dict:
-    """Every step's figure, keyed by step number; raises on the first step that cannot be used."""
-    hdr = header.read(job.reference)
-    rails = rail_voltages(cell, corner)
+def lines_by_step(name: str, result: spice.Result) -> dict[int, dict]:
     by_step = {}
     for line in result.lines:
         try:
             by_step[int(line["step"])] = line
         except (KeyError, ValueError):
-            raise CharacteriseError(f"{job.name}: result line without a step number: {line}") from None
+            raise CharacteriseError(f"{name}: result line without a step number: {line}") from None
+    return by_step
+
+
+def measure_job(job: Job, cell: Cell, corner: kit.Corner, result: spice.Result) -> dict:
+    """Every step's figure, keyed by step number; raises on the first step that cannot be used."""
+    hdr = header.read(job.reference)
+    rails = rail_voltages(cell, corner)
+    by_step = lines_by_step(job.name, result)
     figures = {}
     for step in job.steps:
         line = by_step.get(step.number)

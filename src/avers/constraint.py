@@ -468,12 +468,7 @@ def judge(plan: Plan, point: Point, data: np.ndarray, reference: float | None) -
 def _measure(plan: Plan, name: str, steps: list[Step], known: dict, result: spice.Result):
     """Every trial's outcome and the reference delays found in this run; a trial that cannot be judged raises."""
     rails = characterise.rail_voltages(plan.cell, plan.corner)
-    by_step = {}
-    for line in result.lines:
-        try:
-            by_step[int(line["step"])] = line
-        except (KeyError, ValueError):
-            raise CharacteriseError(f"{name}: result line without a step number: {line}") from None
+    by_step = characterise.lines_by_step(name, result)
     references = dict(known)
     found, outcomes = {}, []
     for step in steps:
