@@ -436,9 +436,8 @@ def _step(plan: Plan, number: int, point: Point, asked: float | None) -> Step:
     vdd = plan.corner.vdd
     wave = stimulus(plan.kind, latch, point, asked, vdd, plan.hdr)
     rails = characterise.rail_voltages(plan.cell, plan.corner)
-    alters = [f"alter VRAIL_{rail} = {spice.number(voltage)}" for rail, voltage in rails.items()]
-    alters += [f"alter @{characterise._source(latch.data_in)}[pwl] = [ {characterise._pwl(wave.data)} ]",
-               f"alter @{characterise._source(latch.enable)}[pwl] = [ {characterise._pwl(wave.enable)} ]"]
+    alters = characterise._alters(plan.cell, plan.corner, {}, plan.hdr,
+                                  waveforms={latch.data_in: wave.data, latch.enable: wave.enable})
     alters += [f"alter CLOAD_{output} = {spice.number(load)}" for output, load in plan.loads.items()]
     rail_lets, rail_echo = characterise._probes({rail: f"mean(v({rail}))" for rail in rails}, "v")
     what = "reference" if asked is None else f"{plan.kind} {spice.number(asked)} s"
