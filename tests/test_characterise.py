@@ -59,6 +59,17 @@ def test_a_step_checked_against_another_corner_is_rejected(loop):
 
 # WORST SIDE STATE
 
+RAIL_LEAKAGE = 2e-12       # W, drawn from each rail in every made-up state
+
+
+def made_up_leakage(cell, corner, hdr, first):
+    """Leakage steps with the same made-up power on every rail and nothing from the inputs."""
+    steps = characterise.leakage_steps(cell, corner, hdr, first)
+    figures = {step.number: dict({rail: RAIL_LEAKAGE for rail in cell.pg_pins}, **{pin: 0.0 for pin in cell.inputs})
+               for step in steps}
+    return steps, figures
+
+
 @pytest.mark.parametrize("slow_side", [0, 1])
 def test_worst_side_state_is_kept_in_either_order(slow_side):
     cell = discover.discover_kit("sky130_fd_sc_hd__xor2_1")
@@ -66,21 +77,59 @@ def test_worst_side_state_is_kept_in_either_order(slow_side):
     hdr = header.read("tt_025C_1v80")
     grids = {("X", "A"): SMALL_GRID, ("X", "B"): SMALL_GRID}
     steps = characterise.arc_steps(cell, corner, hdr, cell.arcs, grids, 0)
-    figures = {}
+    leakage_steps, figures = made_up_leakage(cell, corner, hdr, len(steps))
     for step in steps:
         side = next(iter(step.keys["side"].values()))
         delay = 200e-12 if side == slow_side else 100e-12
         transition = 30e-12 if side == slow_side else 50e-12
         charge = 3e-15 if side == slow_side else 2e-15
-        figures[step.number] = measure.Edge(delay, transition, charge)
-    job = characterise.Job("xor", cell.name, "", steps, "tt_025C_1v80")
+        energy = 0.5e-12 if side == slow_side else 0.4e-12
+        figures[step.number] = measure.Edge(delay, transition, charge, energy, 1e-9)
+    job = characterise.Job("xor", cell.name, "", steps + leakage_steps, "tt_025C_1v80")
     model = characterise.assemble(cell, corner, [job], figures, grids)
+    load_energy = np.array(SMALL_GRID[1]) * 1.8 ** 2 / 2
+    leaked = 4 * RAIL_LEAKAGE * 1e-9 / 1e-12
     for timing in model.timings:
         assert np.all(timing.tables["cell_rise"] == pytest.approx(0.2))
         assert np.all(timing.tables["cell_fall"] == pytest.approx(0.2))
         assert np.all(timing.tables["rise_transition"] == pytest.approx(0.05))
+        for name in ("rise_power", "fall_power"):
+            assert timing.power[name] == pytest.approx(np.tile(0.5 - leaked - load_energy, (2, 1)))
     for pin in ("A", "B"):
         assert model.capacitance[pin]["rise"] == pytest.approx(3e-15 / 1.8 / 1e-12)
+
+
+def test_internal_power_against_hand_figures():
+    # Made-up supply energies on the inverter: rise 1.2 pJ, fall -0.004 pJ over 2 ns windows at 0.4 pF
+    cell = discover.discover_kit(INVERTER)
+    corner = kit.Corner("tt", 1.8, 25.0)
+    hdr = header.read("tt_025C_1v80")
+    grid = (np.array([0.01, 0.1]), np.array([0.04, 0.4]))
+    steps = characterise.arc_steps(cell, corner, hdr, cell.arcs, {("Y", "A"): grid}, 0)
+    leakage_steps, figures = made_up_leakage(cell, corner, hdr, len(steps))
+    for step in steps:
+        energy = 1.2e-12 if step.keys["output_edge"] == "rise" else -0.004e-12
+        figures[step.number] = measure.Edge(50e-12, 40e-12, 1e-15, energy, 2e-9)
+    job = characterise.Job("inverter", cell.name, "", steps + leakage_steps, "tt_025C_1v80")
+    model = characterise.assemble(cell, corner, [job], figures, {("Y", "A"): grid})
+    power = model.timings[0].power
+    leaked = 5 * RAIL_LEAKAGE * 2e-9 / 1e-12
+    # C*V^2/2 at 0.4 pF and 1.8 V is 0.648 pJ, taken off both edges
+    assert power["rise_power"][0, -1] == pytest.approx(1.2 - leaked - 0.648)
+    assert power["fall_power"][0, -1] == pytest.approx(-0.004 - leaked - 0.648)
+    assert power["rise_power"].shape == (2, 2)
+
+
+def test_missing_leakage_state_fails_internal_power():
+    cell = discover.discover_kit(INVERTER)
+    corner = kit.Corner("tt", 1.8, 25.0)
+    hdr = header.read("tt_025C_1v80")
+    steps = characterise.arc_steps(cell, corner, hdr, cell.arcs, {("Y", "A"): SMALL_GRID}, 0)
+    leakage_steps, figures = made_up_leakage(cell, corner, hdr, len(steps))
+    figures.update({step.number: measure.Edge(50e-12, 40e-12, 1e-15, 1e-13, 1e-9) for step in steps})
+    job = characterise.Job("inverter", cell.name, "", steps + leakage_steps[:1], "tt_025C_1v80")
+    with pytest.raises(characterise.CharacteriseError, match="no leakage of state"):
+        characterise.assemble(cell, corner, [job], figures, {("Y", "A"): SMALL_GRID})
 
 
 def test_jobs_of_one_cell_from_two_references_are_refused():
@@ -202,17 +251,76 @@ def test_input_edges_by_timing_type(timing_type, edges):
     assert characterise.input_edges(timing_type) == edges
 
 
-def test_closing_edge_of_the_enable_gets_charge_steps_from_transparent_states(tmp_path):
+def hidden_by_pin(jobs, cell):
+    found = {}
+    for job in jobs:
+        for step in job.steps:
+            if step.kind == "hidden":
+                keys = step.keys
+                found.setdefault((keys["pin"], keys["input_edge"]), set()).add(cell.when(keys["state"]))
+                assert step.waveform in job.waveforms
+    return found
+
+
+def test_latch_edges_that_move_no_output(tmp_path):
     cell, path = characterise.load_cell(LATCH, "extracted", tmp_path)
     jobs, _ = characterise.plan(cell, kit.Corner("tt", 1.8, 25.0), path, tmp_path, "tt_025C_1v80")
-    charges = [step for job in jobs for step in job.steps if step.kind == "capacitance"]
+    assert hidden_by_pin(jobs, cell) == {
+        ("SLEEP_B", "fall"): {"!D&SLEEP_B&!Q", "D&SLEEP_B&Q"},
+        ("SLEEP_B", "rise"): {"!D&!SLEEP_B&!Q", "D&!SLEEP_B&Q"},
+        ("D", "rise"): {"!D&!SLEEP_B&!Q", "!D&!SLEEP_B&Q"},
+        ("D", "fall"): {"D&!SLEEP_B&!Q", "D&!SLEEP_B&Q"}}
+    steps = [step for job in jobs for step in job.steps if step.kind == "hidden"]
+    assert len(steps) == 8 * 7
+    # The closing edge moves no output in any state, so it alone takes its capacitance from here
+    charges = [step for step in steps if step.keys["capacitance"]]
     assert [(step.keys["pin"], step.keys["input_edge"], cell.when(step.keys["state"])) for step in charges] == [
         ("SLEEP_B", "fall", "!D&SLEEP_B&!Q"), ("SLEEP_B", "fall", "D&SLEEP_B&Q")]
-    assert all(step.waveform in job.waveforms for job in jobs for step in job.steps if step.kind == "capacitance"
-               and step in job.steps)
+    # A holding state has its bit written before the measured edge
+    assert all(step.keys["start"] == (0.0 if step.keys["state"]["SLEEP_B"] else 2 * characterise.WRITE_SETTLE)
+               for step in steps)
 
 
-def test_static_cell_plans_no_charge_steps(tmp_path):
+def test_static_cell_edges_that_move_no_output(tmp_path):
     cell, path = characterise.load_cell("sky130_fd_sc_hd__lpflow_isobufsrc_4", "extracted", tmp_path)
     jobs, _ = characterise.plan(cell, kit.Corner("tt", 1.8, 25.0), path, tmp_path, "tt_025C_1v80")
-    assert not any(step.kind == "capacitance" for job in jobs for step in job.steps)
+    assert hidden_by_pin(jobs, cell) == {
+        ("A", "rise"): {"!A&SLEEP"}, ("A", "fall"): {"A&SLEEP"},
+        ("SLEEP", "rise"): {"!A&!SLEEP"}, ("SLEEP", "fall"): {"!A&SLEEP"}}
+    assert not any(step.keys["capacitance"] for job in jobs for step in job.steps if step.kind == "hidden")
+
+
+def test_inverter_has_no_edge_that_moves_no_output(tmp_path):
+    cell, path = characterise.load_cell(INVERTER, "extracted", tmp_path)
+    jobs, _ = characterise.plan(cell, kit.Corner("tt", 1.8, 25.0), path, tmp_path, "tt_025C_1v80")
+    assert hidden_by_pin(jobs, cell) == {}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_input_power_is_the_mean_over_states_in_either_order(order):
+    cell = discover.discover_kit("sky130_fd_sc_hd__lpflow_isobufsrc_4")
+    corner = kit.Corner("tt", 1.8, 25.0)
+    hdr = header.read("tt_025C_1v80")
+    grids = {("X", "A"): SMALL_GRID, ("X", "SLEEP"): SMALL_GRID}
+    steps = characterise.arc_steps(cell, corner, hdr, cell.arcs, grids, 0)
+    hidden = characterise.hidden_steps(cell, corner, hdr, "A", {"rise", "fall"}, SMALL_GRID, len(steps))
+    leakage_steps, figures = made_up_leakage(cell, corner, hdr, len(steps) + len(hidden))
+    figures.update({step.number: measure.Edge(50e-12, 40e-12, 1e-15, 1e-13, 1e-9) for step in steps})
+    # Two copies of each A step, as if A's edge were hidden in two states, with unequal energies
+    copies = []
+    for offset, step in enumerate(hidden):
+        twin = characterise.Step("hidden", 1000 + offset, dict(step.keys), step.text, step.waveform)
+        copies.append(twin)
+        energies = [0.02e-12, 0.06e-12][::order]
+        figures[step.number] = measure.HiddenEdge(1e-15, energies[0], 1e-9)
+        figures[twin.number] = measure.HiddenEdge(1e-15, energies[1], 1e-9)
+    job = characterise.Job("isobufsrc", cell.name, "", steps + hidden + copies + leakage_steps, "tt_025C_1v80")
+    model = characterise.assemble(cell, corner, [job], figures, grids)
+    index, tables = model.input_power["A"]
+    leaked = 4 * RAIL_LEAKAGE * 1e-9 / 1e-12
+    assert list(index) == list(SMALL_GRID[0])
+    assert tables["rise_power"] == pytest.approx([0.04 - leaked] * 2)
+    assert tables["fall_power"] == pytest.approx([0.04 - leaked] * 2)
+    assert "SLEEP" not in model.input_power
+
+

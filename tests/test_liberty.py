@@ -22,9 +22,11 @@ def made_up_model(name):
     index_1 = np.array([0.01, 0.05, 0.1, 0.5])
     index_2 = np.array([0.001, 0.01, 0.05])
     table = 0.02 + np.add.outer(0.3 * index_1, 3.0 * index_2)
+    power = {"rise_power": 0.01 + np.add.outer(0.002 * index_1, 1.62 * index_2),
+             "fall_power": -0.004 - np.add.outer(0.001 * index_1, 1.62 * index_2)}
     timings = [characterise.Timing(arc.output, arc.related_pin, arc.timing_type, arc.timing_sense, index_1, index_2,
                                    {table_name: table * (1 + number / 10) for number, table_name in
-                                    enumerate(liberty.TABLE_NAMES)})
+                                    enumerate(liberty.TABLE_NAMES)}, power=power)
                for arc in cell.arcs]
     capacitance = {pin: {"rise": 0.0025, "fall": 0.0023} for pin in cell.inputs}
     leakage = [(state, LEAKAGE.get(cell.when(state), 0.001 * (number + 1)), {}) for number, state in
@@ -35,6 +37,9 @@ def made_up_model(name):
         model.max_capacitance[output] = float(index_2[-1])
     for pin in cell.inputs:
         model.max_transition[pin] = float(index_1[-1])
+    if len(cell.inputs) > 1:
+        model.input_power[cell.inputs[0]] = (index_1, {"rise_power": 0.007 + 0.002 * index_1,
+                                                       "fall_power": 0.021 + 0.003 * index_1})
     return model
 
 
@@ -73,6 +78,35 @@ def test_written_library_reads_back(written):
     timing = inverter.get_group("pin", "Y").get_groups("timing")[0]
     values = timing.get_group("cell_fall").get_array("values")
     assert values == pytest.approx(models[0].timings[0].tables["cell_fall"], rel=1e-6)
+
+
+def test_internal_power_reads_back(written):
+    path, models = written
+    library = parse_liberty(path.read_text())
+    inverter = library.get_group("cell", INVERTER)
+    groups = inverter.get_group("pin", "Y").get_groups("internal_power")
+    assert [str(group["related_pin"]).strip('"') for group in groups] == ["A"]
+    for name in ("rise_power", "fall_power"):
+        table = groups[0].get_group(name)
+        assert str(table.args[0]).strip('"') == "power_outputs_1"
+        assert table.get_array("values") == pytest.approx(models[0].timings[0].power[name], rel=1e-6)
+        assert np.ravel(table.get_array("index_2")) == pytest.approx(models[0].timings[0].index_2)
+    assert not inverter.get_group("pin", "A").get_groups("internal_power")
+    isobuf = library.get_group("cell", ISOBUF)
+    (group,) = isobuf.get_group("pin", "A").get_groups("internal_power")
+    table = group.get_group("fall_power")
+    assert str(table.args[0]).strip('"') == "power_inputs_1"
+    assert np.ravel(table.get_array("values")) == pytest.approx(models[1].input_power["A"][1]["fall_power"])
+    assert not isobuf.get_group("pin", "SLEEP").get_groups("internal_power")
+    templates = {str(group.args[0]).strip('"') for group in library.get_groups("power_lut_template")}
+    assert templates == {"power_inputs_1", "power_outputs_1"}
+
+
+def test_opensta_reads_internal_power_without_warning(written, tmp_path):
+    path, _ = written
+    run = run_sta("read_liberty.tcl", path, tmp_path)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert "Warning" not in run.stdout + run.stderr
 
 
 def test_header_is_copied_from_the_shipped_library(written):

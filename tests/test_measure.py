@@ -12,6 +12,11 @@ def shipped():
     return header.read("tt_025C_1v80")
 
 
+def still(time):
+    """A supply that draws nothing, for runs whose energy is not under test."""
+    return [(VDD, np.zeros_like(time))]
+
+
 def ramp(start, stop, rising, count=201):
     time = np.linspace(0.0, 100e-12, count)
     level = np.clip((time - start) / (stop - start), 0.0, 1.0) * VDD
@@ -64,7 +69,7 @@ def test_inverting_edge(shipped):
     time, v_in = ramp(10e-12, 40e-12, rising=True, count=2001)
     _, v_out = ramp(30e-12, 70e-12, rising=False, count=2001)
     current = np.zeros_like(time)
-    result = measure.edge(time, v_in, v_out, current, "rise", "fall", VDD, shipped)
+    result = measure.edge(time, v_in, v_out, current, "rise", "fall", VDD, shipped, still(time))
     assert result.delay == pytest.approx(50e-12 - 25e-12)
     assert result.transition == pytest.approx(0.6 * 40e-12)
 
@@ -74,14 +79,14 @@ def test_edge_with_too_few_points_fails(shipped):
     v_in = np.array([0.0, 0.9, 1.8, 1.8, 1.8])
     v_out = np.array([1.8, 1.8, 0.9, 0.0, 0.0])
     with pytest.raises(MeasureError, match="time points"):
-        measure.edge(time, v_in, v_out, np.zeros(5), "rise", "fall", VDD, shipped)
+        measure.edge(time, v_in, v_out, np.zeros(5), "rise", "fall", VDD, shipped, still(time))
 
 
 def test_charge_is_the_integral_of_current(shipped):
     time, v_in = ramp(10e-12, 40e-12, rising=True, count=2001)
     _, v_out = ramp(30e-12, 70e-12, rising=False, count=2001)
     current = np.where((time > 10e-12) & (time < 40e-12), -1e-4, 0.0)
-    result = measure.edge(time, v_in, v_out, current, "rise", "fall", VDD, shipped)
+    result = measure.edge(time, v_in, v_out, current, "rise", "fall", VDD, shipped, still(time))
     assert result.charge == pytest.approx(-1e-4 * 30e-12, rel=0.01)
 
 
@@ -144,9 +149,9 @@ def test_output_must_start_within_a_tenth_of_the_supply_of_its_rail(shipped, off
     v_out = np.where(time < 30e-12, VDD - offset, v_out)
     if fails:
         with pytest.raises(MeasureError, match="the output before its edge is 1.619 V"):
-            measure.edge(time, v_in, v_out, np.zeros_like(time), "rise", "fall", VDD, shipped)
+            measure.edge(time, v_in, v_out, np.zeros_like(time), "rise", "fall", VDD, shipped, still(time))
     else:
-        measure.edge(time, v_in, v_out, np.zeros_like(time), "rise", "fall", VDD, shipped)
+        measure.edge(time, v_in, v_out, np.zeros_like(time), "rise", "fall", VDD, shipped, still(time))
 
 
 @pytest.mark.parametrize("offset, fails", [(0.179, False), (0.181, True)])
@@ -156,9 +161,9 @@ def test_output_must_end_within_a_tenth_of_the_supply_of_its_rail(shipped, offse
     v_out = np.where(time > 70e-12, VDD - offset, v_out)
     if fails:
         with pytest.raises(MeasureError, match="the output at the end of the run"):
-            measure.edge(time, v_in, v_out, np.zeros_like(time), "rise", "rise", VDD, shipped)
+            measure.edge(time, v_in, v_out, np.zeros_like(time), "rise", "rise", VDD, shipped, still(time))
     else:
-        measure.edge(time, v_in, v_out, np.zeros_like(time), "rise", "rise", VDD, shipped)
+        measure.edge(time, v_in, v_out, np.zeros_like(time), "rise", "rise", VDD, shipped, still(time))
 
 
 def test_charge_is_taken_from_the_start_of_the_measured_edge(shipped):
@@ -166,9 +171,9 @@ def test_charge_is_taken_from_the_start_of_the_measured_edge(shipped):
     time, v_in = ramp(30e-12, 50e-12, rising=True, count=2001)
     _, v_out = ramp(40e-12, 80e-12, rising=False, count=2001)
     current = np.where(time < 20e-12, 5e-4, np.where((time > 30e-12) & (time < 50e-12), -1e-4, 0.0))
-    result = measure.edge(time, v_in, v_out, current, "rise", "fall", VDD, shipped, start=25e-12)
+    result = measure.edge(time, v_in, v_out, current, "rise", "fall", VDD, shipped, still(time), start=25e-12)
     assert result.charge == pytest.approx(-1e-4 * 20e-12, rel=0.01)
-    whole = measure.edge(time, v_in, v_out, current, "rise", "fall", VDD, shipped)
+    whole = measure.edge(time, v_in, v_out, current, "rise", "fall", VDD, shipped, still(time))
     assert whole.charge == pytest.approx(5e-4 * 20e-12 - 1e-4 * 20e-12, rel=0.02)
 
 
@@ -190,6 +195,91 @@ def test_input_charge_of_an_input_that_does_not_make_its_edge_fails(edge):
 def test_input_charge_of_a_run_cut_short_fails():
     with pytest.raises(MeasureError, match="fewer than two time points"):
         measure.input_charge(np.array([0.0]), np.array([1.8]), np.array([0.0]), "fall", VDD)
+
+
+# SUPPLY ENERGY
+
+def pulse(time, start, stop, current, tail=0.0):
+    """A supply current of fixed size between start and stop, and tail from stop to the end of the run."""
+    return np.where((time >= start) & (time < stop), current, np.where(time >= stop, tail, 0.0))
+
+
+def test_energy_of_a_current_pulse_against_hand_figure():
+    time = np.linspace(0.0, 100e-12, 2001)
+    # 1 mA drawn for 20 ps from 1.8 V is 36 fJ; ngspice's current into the + node reads -1 mA
+    energy = measure.supply_energy(time, [(VDD, pulse(time, 20e-12, 40e-12, -1e-3))])
+    assert energy == pytest.approx(1.8 * 1e-3 * 20e-12, rel=0.01)
+
+
+def test_energy_adds_the_supplies_and_a_ground_rail_adds_nothing():
+    time = np.linspace(0.0, 100e-12, 2001)
+    supplies = [(VDD, pulse(time, 20e-12, 40e-12, -1e-3)), (VDD, pulse(time, 50e-12, 60e-12, -2e-3)),
+                (0.0, pulse(time, 20e-12, 60e-12, 5e-3))]
+    assert measure.supply_energy(time, supplies) == pytest.approx(1.8 * (1e-3 * 20e-12 + 2e-3 * 10e-12), rel=0.01)
+
+
+def test_energy_returned_to_a_supply_is_negative():
+    time = np.linspace(0.0, 100e-12, 2001)
+    assert measure.supply_energy(time, [(VDD, pulse(time, 20e-12, 40e-12, 1e-3))]) < 0
+
+
+def test_energy_is_taken_from_the_start_of_the_measured_edge():
+    time = np.linspace(0.0, 100e-12, 2001)
+    current = pulse(time, 5e-12, 15e-12, -3e-3) + pulse(time, 50e-12, 70e-12, -1e-3)
+    assert measure.supply_energy(time, [(VDD, current)], start=30e-12) == pytest.approx(1.8 * 1e-3 * 20e-12,
+                                                                                        rel=0.01)
+
+
+# 36 fJ moved by the pulse; a tail of P watts from 40 to 100 ps, held 100 ps more, may add 0.5% of all that moved,
+# so P * 100 ps <= 0.005 * (36 fJ + P * 60 ps), which is P <= 1.805 uW, a current of 1.003 uA from 1.8 V
+@pytest.mark.parametrize("tail, fails", [(-0.98e-6, False), (-1.02e-6, True), (1.02e-6, True)])
+def test_power_left_at_the_end_just_either_side_of_half_a_percent(tail, fails):
+    time = np.linspace(0.0, 100e-12, 2001)
+    supplies = [(VDD, pulse(time, 20e-12, 40e-12, -1e-3, tail))]
+    if fails:
+        with pytest.raises(MeasureError, match="would add 0.5"):
+            measure.supply_energy(time, supplies)
+    else:
+        measure.supply_energy(time, supplies)
+
+
+def test_a_run_that_draws_nothing_has_no_energy():
+    time = np.linspace(0.0, 100e-12, 11)
+    assert measure.supply_energy(time, [(VDD, np.zeros(11))]) == 0.0
+
+
+@pytest.mark.parametrize("supplies, message", [
+    ([], "no supply source"),
+    ([(VDD, np.full(2001, np.nan))], "not finite"),
+])
+def test_garbled_supply_fails(supplies, message):
+    time = np.linspace(0.0, 100e-12, 2001)
+    with pytest.raises(MeasureError, match=message):
+        measure.supply_energy(time, supplies)
+
+
+def test_energy_of_a_run_cut_short_fails():
+    time = np.linspace(0.0, 100e-12, 11)
+    with pytest.raises(MeasureError, match="fewer than two time points"):
+        measure.supply_energy(time, [(VDD, np.zeros(11))], start=95e-12)
+
+
+def test_output_edge_carries_its_energy_and_window(shipped):
+    time, v_in = ramp(10e-12, 40e-12, rising=True, count=2001)
+    _, v_out = ramp(30e-12, 70e-12, rising=False, count=2001)
+    result = measure.edge(time, v_in, v_out, np.zeros_like(time), "rise", "fall", VDD, shipped,
+                          [(VDD, pulse(time, 20e-12, 40e-12, -1e-3))], start=5e-12)
+    assert result.energy == pytest.approx(1.8 * 1e-3 * 20e-12, rel=0.01)
+    assert result.window == pytest.approx(95e-12)
+
+
+def test_hidden_edge_gives_charge_and_energy():
+    time, v_in = ramp(10e-12, 40e-12, rising=False, count=2001)
+    current = pulse(time, 10e-12, 40e-12, 1e-4)
+    result = measure.hidden_edge(time, v_in, current, "fall", VDD, [(VDD, pulse(time, 20e-12, 30e-12, -2e-3))])
+    assert result.charge == pytest.approx(1e-4 * 30e-12, rel=0.01)
+    assert result.energy == pytest.approx(1.8 * 2e-3 * 10e-12, rel=0.01)
+    assert result.window == pytest.approx(100e-12)
 
 
 # LATCH STATE AND WRITTEN BIT

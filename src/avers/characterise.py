@@ -13,12 +13,15 @@ WRITE_SETTLE = 400e-12        # s, after each edge that writes a latch's stored 
 SETTLE = 20e-12               # s, after the output edge in the measured run
 COARSE_OHMS = 20e3            # drive resistance that bounds the coarse run's length
 CAPACITANCE_SLEW_INDEX = 3    # kit index_1 position used for pin capacitance
-CHARGE_SETTLE = 200e-12       # s, after the input edge of a charge-only step
-CHARGE_POINTS = 400           # time steps over a charge-only step's input edge
+HIDDEN_SETTLE = 200e-12       # s, after the input edge of a step that moves no output
+HIDDEN_POINTS = 400           # time steps over that input edge
 RAIL_VOLTAGE = {"primary_power": "vdd", "backup_power": "vdd", "nwell": "vdd",
                 "primary_ground": 0.0, "pwell": 0.0}
 INSTANCE = "xdut"             # the cell's instance in bench.sp, as ngspice names it
 WRITE_STEP = 10e-12           # s, largest time step of a leakage step's writing transient
+EXTENSIONS = 5                # times a run may be made longer until its supply current has settled
+MAX_POINTS = 200_000          # time steps of a predicted measured run, past which the prediction is taken as failed
+HIDDEN_STEP = 0.1e-12         # s, least time step bound of a step that moves no output
 
 
 class CharacteriseError(Exception):
@@ -35,6 +38,7 @@ class Timing:
     index_2: np.ndarray                    # library capacitance unit
     tables: dict[str, np.ndarray]          # cell_rise, rise_transition, cell_fall, fall_transition (library unit)
     worst_between: tuple | None = None     # worst miss left between points, from tables.refine
+    power: dict[str, np.ndarray] = field(default_factory=dict)     # rise_power, fall_power (library energy unit)
 
 
 @dataclass
@@ -58,6 +62,7 @@ class CellModel:
     max_transition: dict[str, float] = field(default_factory=dict)
     max_capacitance: dict[str, float] = field(default_factory=dict)
     constraints: list[ConstraintTable] = field(default_factory=list)
+    input_power: dict[str, tuple[np.ndarray, dict[str, np.ndarray]]] = field(default_factory=dict)  # pin -> (index_1, tables)
 
     @property
     def name(self) -> str:
@@ -323,6 +328,19 @@ def latch_leakage_steps(cell: Cell, corner: kit.Corner, hdr, first: int) -> list
     return steps
 
 
+def settle(cell: Cell, corner: kit.Corner, window_start: float, edge_start: float, tran_step: str,
+           tran_max: str) -> str:
+    """Control lines that make a run longer until the supply power is back near its start."""
+    terms = [f"{spice.number(voltage)} * i(VRAIL_{rail})" for rail, voltage in rail_voltages(cell, corner).items()
+             if voltage != 0]
+    if not terms:
+        raise CharacteriseError(f"{cell.name}: no rail is above 0 V to draw supply current from")
+    return spice.render("settle.sp", settled=spice.number(measure.SETTLED_SHARE), extensions=EXTENSIONS,
+                        supply_power=f"-({' + '.join(terms)})", window_start=spice.number(window_start),
+                        edge_start=spice.number(edge_start),
+                        tran_step=tran_step, tran_max=tran_max)
+
+
 def neighbours(row: int, column: int, slews, loads) -> list[tuple[tuple[int, int], float]] | None:
     """Earlier grid points of the same sweep, with the weights that extrapolate their edge times to this one.
 
@@ -370,6 +388,7 @@ def arc_steps(cell: Cell, corner: kit.Corner, hdr, arcs, grids, first: int) -> l
     steps = []
     number = first
     for arc in arcs:
+        currents = " ".join(f"i({source})" for source in current_sources(cell, arc.related_pin))
         index_1, index_2 = grids[(arc.output, arc.related_pin)]
         slews, loads = tables.dense_axis(index_1), tables.dense_axis(index_2)
         for side in arc.side_states:
@@ -396,7 +415,9 @@ def arc_steps(cell: Cell, corner: kit.Corner, hdr, arcs, grids, first: int) -> l
                         alters.append(f"alter CLOAD_{arc.output} = {spice.number(load * cap_unit)}")
                         fields = dict(output_node=arc.output, output_edge=output_edge,
                                       lower_level=spice.number(lower), upper_level=spice.number(upper),
-                                      settle=spice.number(SETTLE), fine_step="0.01p")
+                                      settle=spice.number(SETTLE), fine_step="0.01p", max_points=MAX_POINTS,
+                                      input_settled=spice.number(ramp[-1][0] + SETTLE),
+                                      extend=settle(cell, corner, start, ramp[1][0], "0.01p", "$avers_run_max"))
                         points = neighbours(row, column, slews, loads)
                         if points is not None:
                             points = [(sweep[position], weight) for position, weight in points]
@@ -408,9 +429,11 @@ def arc_steps(cell: Cell, corner: kit.Corner, hdr, arcs, grids, first: int) -> l
                             load=spice.number(load), alters="\n".join(alters), temp=spice.number(corner.temp),
                             window=window(fields, coarse_stop, points), waveform=waveform,
                             input_node=arc.related_pin, output_node=arc.output, source=_source(arc.related_pin),
-                            rail_probes=rail_lets, rail_echo=rail_echo)
+                            currents=currents, rail_probes=rail_lets, rail_echo=rail_echo)
                         keys = {"arc": arc, "side": side, "input_edge": input_edge, "output_edge": output_edge,
-                                "row": row, "column": column, "slew": slew, "load": load, "start": start}
+                                "row": row, "column": column, "slew": slew, "load": load, "start": start,
+                                "before": full_state(cell, before),
+                                "after": toggled(cell, full_state(cell, before), arc.related_pin)}
                         steps.append(Step("arc", number, keys, text, waveform))
                         number += 1
     return steps
@@ -420,40 +443,85 @@ def capacitance_slew(index_1) -> float:
     return float(index_1[min(CAPACITANCE_SLEW_INDEX, len(index_1) - 1)])
 
 
-def capacitance_steps(cell: Cell, corner: kit.Corner, hdr, pin: str, edges: list[str], grid, first: int) -> list[Step]:
-    """Input charge of a pin edge that moves no output, such as a latch closing, from every state it starts in.
+def current_sources(cell: Cell, pin: str) -> list[str]:
+    """Sources whose currents a step writes after its own pin's: every rail, then every other input."""
+    return [f"VRAIL_{rail}" for rail in cell.pg_pins] + [_source(other) for other in cell.inputs if other != pin]
 
-    A latch's holding states need their bit written first, so only states that an operating point
-    reaches alone (static states, or a latch while transparent) are taken.
+
+def full_state(cell: Cell, state: dict[str, int]) -> dict[str, int]:
+    """The state with a latch's stored bit, which a transparent latch takes from D."""
+    latch = cell.latch
+    if latch is None or latch.state in state:
+        return dict(state)
+    if not latch.transparent(state):
+        raise CharacteriseError(f"{cell.name}: state {cell.when(state)} holds a bit that it does not give")
+    return dict(state, **{latch.state: state[latch.data_in]})
+
+
+def toggled(cell: Cell, state: dict[str, int], pin: str) -> dict[str, int]:
+    """The state after pin moves; a latch keeps its bit while it holds and takes D while transparent."""
+    after = dict(state, **{pin: 1 - state[pin]})
+    latch = cell.latch
+    if latch is not None and latch.transparent(after):
+        after[latch.state] = after[latch.data_in]
+    return after
+
+
+def hidden_states(cell: Cell, pin: str, input_edge: str) -> list[dict[str, int]]:
+    """States from which the pin's edge moves no output."""
+    level = 0 if input_edge == "rise" else 1
+    found = []
+    for state in cell.states:
+        if state[pin] != level:
+            continue
+        after = toggled(cell, state, pin)
+        if all(cell.evaluate(output, state) == cell.evaluate(output, after) for output in cell.outputs):
+            found.append(state)
+    return found
+
+
+def hidden_steps(cell: Cell, corner: kit.Corner, hdr, pin: str, moving: set[str], grid, first: int) -> list[Step]:
+    """Input charge and supply energy of every edge of a pin that moves no output, at each slew of its grid.
+
+    A latch that holds has its bit written first, and the measured edge follows the writing sequence.
+    The edges in moving also move an output in some state, so these steps give their input power only;
+    the other edges take their capacitance from here as well.
     """
     rails = rail_voltages(cell, corner)
     cap_unit = header.capacitance_scale(hdr)
     scale = header.time_scale(hdr)
     index_1, index_2 = grid
-    slew = capacitance_slew(index_1)
+    capacitance_at = capacitance_slew(index_1)
+    currents = " ".join(f"i({source})" for source in current_sources(cell, pin))
     steps = []
     number = first
-    for input_edge in edges:
-        level = 1 if input_edge == "fall" else 0
-        starts = [state for state in cell.states
-                  if state[pin] == level and (cell.latch is None or cell.latch.transparent(state))]
-        if not starts:
+    for input_edge in ("rise", "fall"):
+        for state in hidden_states(cell, pin, input_edge):
+            holding = cell.latch is not None and not cell.latch.transparent(state)
+            for slew in index_1:
+                waveforms, start = write_sequence(cell, state, corner, hdr) if holding else ({}, 0.0)
+                ramp = _shifted(_ramp(input_edge, slew, corner.vdd, hdr), start)
+                waveforms[pin] = waveforms.get(pin, []) + ramp
+                duration = ramp[-1][0] - ramp[1][0]
+                step_size = spice.number(max(duration / HIDDEN_POINTS, HIDDEN_STEP))
+                alters = _alters(cell, corner, state, hdr, waveforms=waveforms)
+                alters += [f"alter CLOAD_{output} = {spice.number(index_2[0] * cap_unit)}" for output in cell.outputs]
+                rail_lets, rail_echo = _probes({rail: f"mean(v({rail}))" for rail in rails}, "v")
+                waveform = f"step{number}.dat"
+                text = spice.render(
+                    "hidden.sp", step=number, pin=pin, input_edge=input_edge, slew=spice.number(slew),
+                    state=cell.when(state), alters="\n".join(alters), temp=spice.number(corner.temp),
+                    step_size=step_size, stop=spice.number(ramp[-1][0] + HIDDEN_SETTLE), waveform=waveform,
+                    source=_source(pin), extend=settle(cell, corner, start, ramp[1][0], step_size, step_size),
+                    currents=currents, rail_probes=rail_lets, rail_echo=rail_echo)
+                keys = {"pin": pin, "input_edge": input_edge, "state": state, "slew": float(slew) * scale,
+                        "index": float(slew), "start": start, "before": state, "after": toggled(cell, state, pin),
+                        "capacitance": input_edge not in moving and slew == capacitance_at}
+                steps.append(Step("hidden", number, keys, text, waveform))
+                number += 1
+        if input_edge not in moving and not any(step.keys["capacitance"] and step.keys["input_edge"] == input_edge
+                                                for step in steps):
             raise CharacteriseError(f"{cell.name}: no state to start {pin} {input_edge} from for its capacitance")
-        for state in starts:
-            ramp = _ramp(input_edge, slew, corner.vdd, hdr)
-            duration = ramp[-1][0] - ramp[1][0]
-            alters = _alters(cell, corner, state, hdr, (pin, input_edge, slew))
-            alters += [f"alter CLOAD_{output} = {spice.number(index_2[0] * cap_unit)}" for output in cell.outputs]
-            rail_lets, rail_echo = _probes({rail: f"mean(v({rail}))" for rail in rails}, "v")
-            waveform = f"step{number}.dat"
-            text = spice.render(
-                "capacitance.sp", step=number, pin=pin, input_edge=input_edge, slew=spice.number(slew),
-                state=cell.when(state), alters="\n".join(alters), temp=spice.number(corner.temp),
-                step_size=spice.number(duration / CHARGE_POINTS), stop=spice.number(ramp[-1][0] + CHARGE_SETTLE),
-                waveform=waveform, source=_source(pin), rail_probes=rail_lets, rail_echo=rail_echo)
-            keys = {"pin": pin, "input_edge": input_edge, "state": state, "slew": slew * scale}
-            steps.append(Step("capacitance", number, keys, text, waveform))
-            number += 1
     return steps
 
 
@@ -475,12 +543,10 @@ def plan(cell: Cell, corner: kit.Corner, netlist_path: Path, root: Path, referen
         number += len(arc_list)
         steps += arc_list
         moving = {edge for arc in pin_arcs for edge in input_edges(arc.timing_type)}
-        still = [edge for edge in ("rise", "fall") if edge not in moving]
-        if pin is not None and still:
-            charge_list = capacitance_steps(cell, corner, hdr, pin, still,
-                                            grids[(pin_arcs[0].output, pin)], number)
-            number += len(charge_list)
-            steps += charge_list
+        if pin is not None:
+            hidden_list = hidden_steps(cell, corner, hdr, pin, moving, grids[(pin_arcs[0].output, pin)], number)
+            number += len(hidden_list)
+            steps += hidden_list
         suffix = f"-{pin}" if pin else ""
         name = f"{cell.name}-{corner.name}{suffix}"
         deck = bench(cell, corner, netlist_path, root / "runs" / name, "characterisation", steps, reference)
@@ -517,21 +583,36 @@ def measure_job(job: Job, cell: Cell, corner: kit.Corner, result: spice.Result) 
                 sources = dict(rails)
                 sources.update({pin: corner.vdd * step.keys["state"][pin] for pin in cell.inputs})
                 figures[step.number] = measure.source_power(line, sources)
-            elif step.kind == "capacitance":
-                data = result.waveforms[step.waveform]
-                figures[step.number] = measure.input_charge(data[:, 0], data[:, 1], data[:, 2],
-                                                            step.keys["input_edge"], corner.vdd)
-            else:
-                data = result.waveforms[step.waveform]
+            elif step.kind == "hidden":
+                data = _columns(result.waveforms[step.waveform], 3, cell, step.keys["pin"])
                 keys = step.keys
+                figures[step.number] = measure.hidden_edge(
+                    data[:, 0], data[:, 1], data[:, 2], keys["input_edge"], corner.vdd,
+                    _supplies(data, 3, rails), start=keys["start"])
+            else:
+                keys = step.keys
+                data = _columns(result.waveforms[step.waveform], 4, cell, keys["arc"].related_pin)
                 figures[step.number] = measure.edge(
                     data[:, 0], data[:, 1], data[:, 2], data[:, 3], keys["input_edge"], keys["output_edge"],
-                    corner.vdd, hdr, start=keys["start"])
+                    corner.vdd, hdr, _supplies(data, 4, rails), start=keys["start"])
             if step.kind == "leakage" and cell.latch:
                 _check_latch_line(line, step, cell, corner)
         except (measure.MeasureError, KeyError, IndexError) as error:
             raise CharacteriseError(f"{where} ({_describe(step)}): {error}") from None
     return figures
+
+
+def _columns(data, first: int, cell: Cell, pin: str):
+    """A step's waveform, checked to hold its own columns then one current for every other source."""
+    expected = first + len(current_sources(cell, pin))
+    if data.ndim != 2 or data.shape[1] != expected:
+        raise measure.MeasureError(f"the waveform has {data.shape[-1]} columns, not {expected}")
+    return data
+
+
+def _supplies(data, first: int, rails: dict[str, float]) -> list[tuple[float, object]]:
+    """Each rail's voltage and current column; the rails come first among the written currents."""
+    return [(voltage, data[:, first + offset]) for offset, voltage in enumerate(rails.values())]
 
 
 def _check_latch_line(line: dict, step: Step, cell: Cell, corner: kit.Corner):
@@ -546,8 +627,9 @@ def _check_latch_line(line: dict, step: Step, cell: Cell, corner: kit.Corner):
 def _describe(step: Step) -> str:
     if step.kind == "leakage":
         return f"leakage, state {step.keys['state']}"
-    if step.kind == "capacitance":
-        return f"{step.keys['pin']} {step.keys['input_edge']} charge, state {step.keys['state']}"
+    if step.kind == "hidden":
+        keys = step.keys
+        return f"{keys['pin']} {keys['input_edge']} with no output edge, slew {keys['slew']:.6g}, state {keys['state']}"
     keys = step.keys
     return (f"{keys['arc'].related_pin} {keys['input_edge']} -> {keys['arc'].output} {keys['output_edge']}, "
             f"slew {keys['slew']:.6g}, load {keys['load']:.6g}")
@@ -585,22 +667,36 @@ def assemble(cell: Cell, corner: kit.Corner, jobs: list[Job], figures: dict, gri
     time_unit = header.time_scale(hdr)
     power_unit = header.power_scale(hdr)
     cap_unit = header.capacitance_scale(hdr)
+    energy_unit = header.energy_scale(hdr)
     steps = [step for job in jobs for step in job.steps]
 
     leakage = []
+    supply_leakage = {}
     for step in steps:
         if step.kind == "leakage":
             power = figures[step.number]
             total = sum(power.values()) / power_unit
             leakage.append((step.keys["state"], total, {name: value / power_unit for name, value in power.items()}))
+            supply_leakage[cell.when(step.keys["state"])] = sum(value for name, value in power.items()
+                                                                if name in cell.pg_pins)
+
+    def internal(step: Step, figure) -> float:
+        """Supply energy of a step less leakage over its window, in the library's energy unit."""
+        try:
+            before, after = (supply_leakage[cell.when(step.keys[name])] for name in ("before", "after"))
+        except KeyError as missing:
+            raise CharacteriseError(f"{cell.name}: no leakage of state {missing} to take from step {step.number}")
+        return (figure.energy - (before + after) / 2 * figure.window) / energy_unit
 
     timings = []
     capacitance = {pin: {"rise": 0.0, "fall": 0.0} for pin in cell.inputs}
     for arc in cell.arcs:
         index_1, index_2 = grids[(arc.output, arc.related_pin)]
+        low, high = output_rails(cell, corner, arc.output)
         shape = (2 * len(index_1) - 1, 2 * len(index_2) - 1)
         dense = {name: np.full(shape, -np.inf) for name in
                  ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+        dense_power = {name: np.full(shape, -np.inf) for name in ("rise_power", "fall_power")}
         for step in steps:
             if step.kind != "arc" or step.keys["arc"] is not arc:
                 continue
@@ -608,10 +704,15 @@ def assemble(cell: Cell, corner: kit.Corner, jobs: list[Job], figures: dict, gri
             edge = figures[step.number]
             delay_name = "cell_rise" if keys["output_edge"] == "rise" else "cell_fall"
             slew_name = "rise_transition" if keys["output_edge"] == "rise" else "fall_transition"
+            power_name = "rise_power" if keys["output_edge"] == "rise" else "fall_power"
             position = (keys["row"], keys["column"])
             # Worst side state and input edge for each output edge
             dense[delay_name][position] = max(dense[delay_name][position], edge.delay / time_unit)
             dense[slew_name][position] = max(dense[slew_name][position], edge.transition / time_unit)
+            # The load's half of C*V^2 is taken off both edges, as the kit's tables do
+            load_energy = keys["load"] * cap_unit * (high - low) ** 2 / 2 / energy_unit
+            dense_power[power_name][position] = max(dense_power[power_name][position],
+                                                    internal(step, edge) - load_energy)
             if keys["row"] == 2 * min(CAPACITANCE_SLEW_INDEX, len(index_1) - 1) and keys["column"] == 0:
                 value = abs(edge.charge) / corner.vdd / cap_unit
                 pin = arc.related_pin
@@ -622,13 +723,22 @@ def assemble(cell: Cell, corner: kit.Corner, jobs: list[Job], figures: dict, gri
         new_1, new_2, refined, worst = tables.refine(index_1, index_2, [dense[name] for name in present])
         if worst is not None:
             worst = (worst[0], present[worst[1]]) + worst[2:]
+        power = {name: tables.on_grid(table, index_1, index_2, new_1, new_2)
+                 for name, table in dense_power.items() if np.all(np.isfinite(table))}
         timings.append(Timing(arc.output, arc.related_pin, arc.timing_type, arc.timing_sense, new_1, new_2,
-                              dict(zip(present, refined)), worst))
+                              dict(zip(present, refined)), worst, power))
 
+    # Edges that move no output
+    hidden = {}
     for step in steps:
-        if step.kind == "capacitance":
-            keys = step.keys
-            value = abs(figures[step.number]) / corner.vdd / cap_unit
+        if step.kind != "hidden":
+            continue
+        keys = step.keys
+        figure = figures[step.number]
+        hidden.setdefault(keys["pin"], {}).setdefault(keys["input_edge"], {}).setdefault(
+            keys["index"], []).append(internal(step, figure))
+        if keys["capacitance"]:
+            value = abs(figure.charge) / corner.vdd / cap_unit
             capacitance[keys["pin"]][keys["input_edge"]] = max(capacitance[keys["pin"]][keys["input_edge"]], value)
 
     for pin, values in capacitance.items():
@@ -636,6 +746,16 @@ def assemble(cell: Cell, corner: kit.Corner, jobs: list[Job], figures: dict, gri
             raise CharacteriseError(f"{cell.name}: pin {pin} has no capacitance measurement")
 
     model = CellModel(cell, kit.cell_area(cell.name), timings, capacitance, leakage)
+    for pin, edges in hidden.items():
+        index = np.array(sorted({point for by_slew in edges.values() for point in by_slew}))
+        pin_tables = {}
+        for input_edge, by_slew in edges.items():
+            if sorted(by_slew) != list(index):
+                raise CharacteriseError(f"{cell.name}: {pin} {input_edge} power is not measured at every slew")
+            # States are taken as equally likely, because Liberty keeps one table an input edge
+            pin_tables[f"{input_edge}_power"] = np.array([np.mean(by_slew[point]) for point in index])
+        model.input_power[pin] = (index, pin_tables)
+
     for output in cell.outputs:
         transitions = [np.max(timing.tables[name]) for timing in timings if timing.output == output
                        for name in ("rise_transition", "fall_transition") if name in timing.tables]

@@ -202,3 +202,12 @@ def power_scale(header: Header) -> float:
 def capacitance_scale(header: Header) -> float:
     value, unit = header.capacitive_load_unit
     return value * unit_scale("1" + unit, "f")
+
+
+def voltage_scale(header: Header) -> float:
+    return unit_scale(header.units["voltage_unit"], "V")
+
+
+def energy_scale(header: Header) -> float:
+    """Liberty's unit of internal power: the voltage unit squared times the capacitive load unit."""
+    return voltage_scale(header) ** 2 * capacitance_scale(header)

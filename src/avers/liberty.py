@@ -18,6 +18,7 @@ COPIED = (
 ) + header.THRESHOLDS + ("slew_derate_from_library",)
 TABLE_NAMES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 CONSTRAINT_NAMES = ("rise_constraint", "fall_constraint")
+POWER_NAMES = ("rise_power", "fall_power")
 INDEX_DIGITS = 11             # the kit writes ten decimals, so a kit point or a midpoint of two is whole
 
 
@@ -147,6 +148,18 @@ def _header(corner: kit.Corner, shipped, models: list[CellModel], command: str, 
     lines.append("        values (" + ", \\\n            ".join(rows) + ");")
     lines.append("    }")
 
+    # Power templates, copied from the shipped header digit for digit
+    for name in _power_templates(shipped, models):
+        template = hdr.get_group("power_lut_template", name)
+        lines.append(f"    power_lut_template ({_quote(name)}) {{")
+        for key in ("variable_1", "variable_2"):
+            if template.get(key) is not None:
+                lines.append(_attribute(8, key, str(template.get(key)).strip('"')))
+        for key in ("index_1", "index_2"):
+            if template.get(key) is not None:
+                lines.append(f"        {key} ({_quote(str(template.get(key)[0]).strip(chr(34)))});")
+        lines.append("    }")
+
     sizes = sorted({(len(timing.index_1), len(timing.index_2)) for model in models for timing in model.timings})
     for rows_count, columns_count in sizes:
         lines += [
@@ -171,17 +184,51 @@ def _header(corner: kit.Corner, shipped, models: list[CellModel], command: str, 
     return lines
 
 
-def _table(name: str, timing, indent: int) -> list[str]:
+def power_template(shipped: header.Header, variables: tuple[str, ...]) -> str:
+    """Name of the shipped power_lut_template over exactly these variables."""
+    found = []
+    for group in shipped.group.get_groups("power_lut_template"):
+        names = tuple(str(group.get(key)).strip('"') for key in ("variable_1", "variable_2")
+                      if group.get(key) is not None)
+        if names == variables:
+            found.append(str(group.args[0]).strip('"'))
+    if len(found) != 1:
+        raise LibertyError(f"the shipped header has {len(found)} power_lut_template over {', '.join(variables)}, "
+                           "not one")
+    return found[0]
+
+
+OUTPUT_POWER = ("input_transition_time", "total_output_net_capacitance")
+INPUT_POWER = ("input_transition_time",)
+
+
+def _power_templates(shipped: header.Header, models: list[CellModel]) -> list[str]:
+    names = []
+    if any(timing.power for model in models for timing in model.timings):
+        names.append(power_template(shipped, OUTPUT_POWER))
+    if any(model.input_power for model in models):
+        names.append(power_template(shipped, INPUT_POWER))
+    return names
+
+
+def _lookup(name: str, template: str, index_1, index_2, values, indent: int) -> list[str]:
+    """One table group; a table with no index_2 holds one row."""
     pad = " " * indent
-    values = timing.tables[name]
-    rows = [_quote(_list(row)) for row in values]
-    return [
-        f"{pad}{name} ({_quote(template_name(len(timing.index_1), len(timing.index_2)))}) {{",
-        f"{pad}    index_1 ({_quote(_index(timing.index_1))});",
-        f"{pad}    index_2 ({_quote(_index(timing.index_2))});",
-        f"{pad}    values (" + (", \\\n" + pad + "        ").join(rows) + ");",
-        f"{pad}}}",
-    ]
+    lines = [f"{pad}{name} ({_quote(template)}) {{", f"{pad}    index_1 ({_quote(_index(index_1))});"]
+    values = np.asarray(values, dtype=float)
+    if index_2 is None:
+        lines.append(f"{pad}    values ({_quote(_list(values))});")
+    else:
+        lines.append(f"{pad}    index_2 ({_quote(_index(index_2))});")
+        rows = [_quote(_list(row)) for row in values]
+        lines.append(f"{pad}    values (" + (", \\\n" + pad + "        ").join(rows) + ");")
+    lines.append(f"{pad}}}")
+    return lines
+
+
+def _table(name: str, timing, indent: int) -> list[str]:
+    template = template_name(len(timing.index_1), len(timing.index_2))
+    return _lookup(name, template, timing.index_1, timing.index_2, timing.tables[name], indent)
 
 
 def _constraint(table, indent: int) -> list[str]:
@@ -191,25 +238,15 @@ def _constraint(table, indent: int) -> list[str]:
              _attribute(indent + 4, "timing_type", table.timing_type)]
     if table.related_output_pin:
         lines.append(_attribute(indent + 4, "related_output_pin", _quote(table.related_output_pin)))
-    template = _quote(constraint_template_name(*_constraint_shape(table)))
+    template = constraint_template_name(*_constraint_shape(table))
     for name in CONSTRAINT_NAMES:
-        if name not in table.tables:
-            continue
-        values = np.asarray(table.tables[name], dtype=float)
-        lines += [f"{pad}    {name} ({template}) {{",
-                  f"{pad}        index_1 ({_quote(_index(table.index_1))});"]
-        if table.index_2 is None:
-            lines.append(f"{pad}        values ({_quote(_list(values))});")
-        else:
-            lines.append(f"{pad}        index_2 ({_quote(_index(table.index_2))});")
-            rows = [_quote(_list(row)) for row in values]
-            lines.append(f"{pad}        values (" + (", \\\n" + pad + "            ").join(rows) + ");")
-        lines.append(f"{pad}    }}")
+        if name in table.tables:
+            lines += _lookup(name, template, table.index_1, table.index_2, table.tables[name], indent + 4)
     lines.append(f"{pad}}}")
     return lines
 
 
-def _cell(model: CellModel) -> list[str]:
+def _cell(model: CellModel, shipped: header.Header) -> list[str]:
     cell = model.cell
     lines = [f"    cell ({_quote(cell.name)}) {{", _attribute(8, "area", _value(model.area))]
     if cell.isolation:
@@ -254,6 +291,14 @@ def _cell(model: CellModel) -> list[str]:
             lines.append(_attribute(12, "isolation_cell_data_pin", "true"))
         if cell.latch and pin == cell.latch.enable:
             lines.append(_attribute(12, "clock", "true"))
+        if pin in model.input_power:
+            index, tables = model.input_power[pin]
+            template = power_template(shipped, INPUT_POWER)
+            lines.append("            internal_power () {")
+            for name in POWER_NAMES:
+                if name in tables:
+                    lines += _lookup(name, template, index, None, tables[name], 16)
+            lines.append("            }")
         for table in model.constraints:
             if table.pin == pin:
                 lines += _constraint(table, 12)
@@ -269,6 +314,16 @@ def _cell(model: CellModel) -> list[str]:
         if output in model.max_capacitance:
             lines.append(_attribute(12, "max_capacitance", _value(model.max_capacitance[output])))
             lines.append(_attribute(12, "max_transition", _value(model.max_transition[output])))
+        for timing in model.timings:
+            if timing.output != output or not timing.power:
+                continue
+            template = power_template(shipped, OUTPUT_POWER)
+            lines += ["            internal_power () {",
+                      _attribute(16, "related_pin", _quote(timing.related_pin))]
+            for name in POWER_NAMES:
+                if name in timing.power:
+                    lines += _lookup(name, template, timing.index_1, timing.index_2, timing.power[name], 16)
+            lines.append("            }")
         for timing in model.timings:
             if timing.output != output:
                 continue
@@ -293,7 +348,7 @@ def text(corner: kit.Corner, shipped: header.Header, models: list[CellModel], co
     lines = _header(corner, shipped, models, command, left_out or {})
     for model in models:
         lines.append("")
-        lines += _cell(model)
+        lines += _cell(model, shipped)
     lines.append("}")
     return "\n".join(lines) + "\n"
 

@@ -8,6 +8,7 @@ ECHO_TEMP_TOLERANCE = 1e-3          # degrees C
 ECHO_VOLT_TOLERANCE = 1e-6          # V
 MIN_SAMPLES_ON_EDGE = 20
 RAIL_FRACTION = 0.1                 # of the supply, between a node that must sit at a rail and that rail
+SETTLED_SHARE = 0.005               # of the energy moved, that the power at a run's end may add if held as long again
 
 
 class MeasureError(Exception):
@@ -19,6 +20,15 @@ class Edge:
     delay: float          # s, input threshold to output threshold
     transition: float     # s, slew thresholds over slew_derate_from_library
     charge: float         # C, drawn from the input source over the whole run
+    energy: float         # J, drawn from the supplies from the measured edge's start to the end of the run
+    window: float         # s, length of that span
+
+
+@dataclass(frozen=True)
+class HiddenEdge:
+    charge: float         # C, drawn from the input source
+    energy: float         # J, drawn from the supplies
+    window: float         # s, from the edge's start to the end of the run
 
 
 def crossing(time: np.ndarray, values: np.ndarray, level: float, direction: str) -> float:
@@ -47,7 +57,7 @@ def at_rail(time, values, at: float, level: float, vdd: float, what: str):
 
 
 def edge(time, v_in, v_out, current, input_edge: str, output_edge: str, vdd: float, header: Header,
-         start: float = 0.0) -> Edge:
+         supplies: list[tuple[float, np.ndarray]], start: float = 0.0) -> Edge:
     """Delay, transition and input charge of one transient, at the library's thresholds.
 
     The measured input edge begins at start, where the output must still sit at its first rail; any
@@ -73,17 +83,54 @@ def edge(time, v_in, v_out, current, input_edge: str, output_edge: str, vdd: flo
     at_rail(time, v_out, time[-1], high, vdd, "the output at the end of the run")
     window = time >= start
     charge = float(np.trapezoid(current[window], time[window]))
-    return Edge(t_out - t_in, transition, charge)
+    energy = supply_energy(time, supplies, start)
+    return Edge(t_out - t_in, transition, charge, energy, float(time[-1] - start))
 
 
-def input_charge(time, v_in, current, input_edge: str, vdd: float) -> float:
-    """Charge drawn from an input source over a run in which the input makes one full edge (C)."""
-    if len(time) < 2:
+def supply_energy(time, supplies: list[tuple[float, np.ndarray]], start: float = 0.0) -> float:
+    """Energy drawn from the supply sources, each a (voltage, current) pair, from start to the end of the run (J).
+
+    ngspice's current flows into a source's + node, so a source that delivers power reads negative. The
+    run must have ended once the supply current is back near leakage: the power at its end, held for as
+    long again as the run lasted from start, must add at most SETTLED_SHARE of the energy moved (the
+    integral of |power|), or part of the edge's energy is missing.
+    """
+    window = time >= start
+    if np.count_nonzero(window) < 2:
+        raise MeasureError(f"the run holds fewer than two time points after {start:.4g} s")
+    if not supplies:
+        raise MeasureError("no supply source to take the energy from")
+    power = np.zeros(np.count_nonzero(window))
+    for voltage, current in supplies:
+        power -= voltage * np.asarray(current)[window]
+    if not np.all(np.isfinite(power)):
+        raise MeasureError("the supply current is not finite")
+    times = time[window]
+    moved = float(np.trapezoid(np.abs(power), times))
+    left = abs(float(power[-1])) * float(times[-1] - start)
+    if left > SETTLED_SHARE * moved:
+        share = left / moved if moved > 0 else float("inf")
+        raise MeasureError(f"the supply power at the end of the run, held as long again, would add {share:.2%} "
+                           f"of the energy moved, over {SETTLED_SHARE:.1%}")
+    return float(np.trapezoid(power, times))
+
+
+def input_charge(time, v_in, current, input_edge: str, vdd: float, start: float = 0.0) -> float:
+    """Charge drawn from an input source from start to the end of a run in which the input makes one full edge (C)."""
+    window = time >= start
+    if np.count_nonzero(window) < 2:
         raise MeasureError("the input charge run holds fewer than two time points")
-    start, end = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
-    at_rail(time, v_in, time[0], start, vdd, "the input at the start of the run")
+    first, end = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
+    at_rail(time, v_in, time[window][0], first, vdd, "the input at the start of the run")
     at_rail(time, v_in, time[-1], end, vdd, "the input at the end of the run")
-    return float(np.trapezoid(current, time))
+    return float(np.trapezoid(current[window], time[window]))
+
+
+def hidden_edge(time, v_in, current, input_edge: str, vdd: float, supplies: list[tuple[float, np.ndarray]],
+               start: float = 0.0) -> HiddenEdge:
+    """Input charge and supply energy of an input edge that moves no output."""
+    charge = input_charge(time, v_in, current, input_edge, vdd, start)
+    return HiddenEdge(charge, supply_energy(time, supplies, start), float(time[-1] - start))
 
 
 def check_echo(line: dict, temp: float, rails: dict[str, float]):

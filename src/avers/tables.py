@@ -96,3 +96,17 @@ def refine(index_1, index_2, dense_tables: list[np.ndarray]):
                 if worst is None or miss > worst[0]:
                     worst = (miss, number, float(x), float(y), estimate, float(dense[row, column]))
     return new_1, new_2, tables, worst
+
+
+def on_grid(dense_table: np.ndarray, index_1, index_2, new_1, new_2) -> np.ndarray:
+    """A dense table's values at the points of a grid that refine chose from the same dense axes."""
+    dense_1, dense_2 = dense_axis(index_1), dense_axis(index_2)
+    if dense_table.shape != (len(dense_1), len(dense_2)):
+        raise TableError(f"dense table of shape {dense_table.shape} does not match the kit grid")
+    positions = []
+    for dense, chosen in ((dense_1, new_1), (dense_2, new_2)):
+        found = [np.flatnonzero(dense == value) for value in np.asarray(chosen, dtype=float)]
+        if any(len(match) != 1 for match in found):
+            raise TableError(f"grid {list(map(float, chosen))} holds a point that is not on the dense axis")
+        positions.append([int(match[0]) for match in found])
+    return dense_table[np.ix_(*positions)]

@@ -3,10 +3,10 @@ ${alters}
 option temp=${temp}
 
 ${window}
-wrdata ${waveform} v(${input_node}) v(${output_node}) i(${source})
+wrdata ${waveform} v(${input_node}) v(${output_node}) i(${source}) ${currents}
 let avers_temp_run = mean(v(avers_temp))
 ${rail_probes}
-echo "AVERS kind=arc step=${step} window=$$avers_window temp=$$&avers_temp_run ${rail_echo}"
+echo "AVERS kind=arc step=${step} window=$$avers_window extended=$$avers_extended temp=$$&avers_temp_run ${rail_echo}"
 
 * Edge times kept for the steps that predict their window from this one
 set avers_lo_${step} = "$$&avers_mlo"

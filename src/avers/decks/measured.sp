@@ -1,5 +1,8 @@
+set avers_run_stop = "$$&avers_stop"
+set avers_run_max = "$$&avers_max"
 rusage trantime
-tran ${fine_step} $$&avers_stop 0 $$&avers_max
+tran ${fine_step} $$avers_run_stop 0 $$avers_run_max
+${extend}
 rusage trantime
 
 * Edge times, and whether the run holds enough points on the edge and a settled tail

@@ -77,9 +77,10 @@ signal.
 
 ## Limits of the written library
 
-- The library has no `internal_power` groups yet, so OpenSTA's `report_power` shows zero internal
-  power for every AVERS cell. Leakage is written for every input state, and for each stored bit of a
-  latch's holding states.
+- Leakage is written for every input state, and for each stored bit of a latch's holding states.
+- Internal power of an input pin is one table an input edge, without `when`, as the kit writes it. It
+  is the mean over the states in which that edge moves no output, so a state that is rare in a design
+  is weighted the same as a common one.
 - At enable slews of 0.5 and 1.5 ns the latch's min_pulse_width is shorter than the enable's full
   ramp, so the shortest pulse that still works is a clipped triangle. The kit's own figures there equal
   the ramp's duration.
@@ -156,7 +157,22 @@ signal.
 - Every output edge must start and end within 10% of the supply of its rails, or the step fails.
 - Pin capacitance is the charge drawn from the input source over the swing, at the fourth slew of the
   kit's grid and the smallest load, taken from the same transients. An input edge that moves no output
-  (a latch closing) gets charge-only steps at the same slew and load, one from each transparent state.
+  in any state (a latch closing) takes it from that edge's own steps, described below.
+- Internal power is defined as in the kit's tables. It is the energy drawn from the supplies (each
+  rail source's voltage times its current) from the start of the measured edge to the end of the run,
+  less the mean supply leakage of the states before and after the edge over the same time, less half
+  of C*V^2 of the load on every output edge. `fall_power` therefore sits near minus C*V^2/2 at large
+  loads. `rise_power` and `fall_power` follow the output edge, on the grid of the arc's timing tables,
+  and take the worst side state.
+- Every arc step writes the current of every rail and input source. Its run ends only once the supply
+  power is back within 1% of its peak. The measured run never stops before the input edge has ended
+  plus 20 ps, and where an internal node still draws current the run is made longer by half its length
+  past the edge's start, at most four times (`extended` in the result line). A run that still draws
+  more than 1% of its peak fails the step.
+- An input edge that moves no output in a state (A of isobufsrc_4 while SLEEP is high, D of the latch
+  while it holds) gets steps of its own at every slew of the pin's kit grid, one from each such state.
+  A holding latch has its bit written first. Each run ends 200 ps after the input edge and is made
+  longer in the same way, and its supply energy less leakage gives the pin's `internal_power`.
 - Leakage of a state is the total power drawn from every source (rails, wells and inputs) at
   `gmin=1e-15`. Liberty gets one `leakage_power` group a state. The split per rail is in `avers.json`.
 - An extracted netlist is written with its capacitors sorted by net pair and value, so two extractions
