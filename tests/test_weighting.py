@@ -1,4 +1,5 @@
 import math
+import re
 
 import pytest
 
@@ -260,4 +261,49 @@ def test_transparent_latch_state_with_q_unlike_d():
 def test_latch_weights_reject(states, reason):
     with pytest.raises(LeakageError, match=reason) as error:
         leakage.weights(states, latch_probabilities(), LATCH)
+    assert one_line(error)
+
+
+# --prob
+
+def test_probabilities_given_on_the_command_line():
+    assert leakage.parse_probabilities("A=0.9,SLEEP=0.1") == {"A": 0.9, "SLEEP": 0.1}
+    assert leakage.parse_probabilities(" A = 1 , SLEEP_B=0 ") == {"A": 1.0, "SLEEP_B": 0.0}
+    assert leakage.parse_probabilities("D=.25") == {"D": 0.25}
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("", "item '' is not of the form PIN=PROBABILITY"),
+    ("A", "item 'A' is not of the form PIN=PROBABILITY"),
+    ("A=", "item 'A=' is not of the form PIN=PROBABILITY"),
+    ("=0.5", "item '=0.5' is not of the form PIN=PROBABILITY"),
+    ("A:0.5", "item 'A:0.5' is not of the form PIN=PROBABILITY"),
+    ("A=0.5,", "item '' is not of the form PIN=PROBABILITY"),
+    ("A=0.5;SLEEP=0.1", "gives A the value '0.5;SLEEP=0.1', which is not a number"),
+    ("1A=0.5", "item '1A=0.5' is not of the form PIN=PROBABILITY"),
+    ("A=0.5,A=0.6", "gives A twice"),
+    ("A=high", "gives A the value 'high', which is not a number"),
+    ("A=nan", "gives A the value 'nan', which is not a number"),
+    ("A=1.0001", "gives A the value '1.0001', outside 0 to 1"),
+    ("A=-0.0001", "gives A the value '-0.0001', outside 0 to 1"),
+    ("A=inf", "gives A the value 'inf', outside 0 to 1"),
+])
+def test_probabilities_that_cannot_be_read(text, reason):
+    with pytest.raises(LeakageError, match=re.escape(reason)) as error:
+        leakage.parse_probabilities(text)
+    assert one_line(error)
+
+
+def test_each_cell_takes_the_pins_it_has():
+    inputs = {"nand2": ["A", "B"], "isobuf": ["A", "SLEEP"], "inverter": ["A"]}
+    found = leakage.cell_probabilities(inputs, {"A": 0.9, "SLEEP": 0.1})
+    assert found == {"nand2": {"A": 0.9, "B": 0.5}, "isobuf": {"A": 0.9, "SLEEP": 0.1}, "inverter": {"A": 0.9}}
+    assert leakage.cell_probabilities(inputs) == {name: {pin: 0.5 for pin in pins} for name, pins in inputs.items()}
+
+
+@pytest.mark.parametrize("inputs, listed", [({"inverter": ["A"]}, "the listed cell"),
+                                            ({"inverter": ["A"], "nand2": ["A", "B"]}, "any listed cell")])
+def test_pin_that_no_listed_cell_has(inputs, listed):
+    with pytest.raises(LeakageError, match=f"--prob names SLEEP, which is not an input of {listed}") as error:
+        leakage.cell_probabilities(inputs, {"A": 0.2, "SLEEP": 0.1})
     assert one_line(error)

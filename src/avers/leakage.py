@@ -1,9 +1,11 @@
 import itertools
 import math
+import re
 
 from .logic import Storage
 
 TOTAL_TOLERANCE = 1e-9
+PIN = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 
 class LeakageError(Exception):
@@ -27,6 +29,40 @@ def input_probabilities(inputs: list[str], given: dict[str, float] | None = None
         if not _is_number(value) or not 0.0 <= value <= 1.0:
             raise LeakageError(f"probability of {pin} is {value!r}, not a number in [0, 1]")
     return {pin: float(given.get(pin, 0.5)) for pin in inputs}
+
+
+def parse_probabilities(text: str) -> dict[str, float]:
+    """Read a --prob list such as 'A=0.9,SLEEP=0.1' into each pin's probability of being 1."""
+    given = {}
+    for item in text.split(","):
+        pin, equals, value = item.strip().partition("=")
+        pin, value = pin.strip(), value.strip()
+        if not equals or not PIN.fullmatch(pin) or not value:
+            raise LeakageError(f"--prob item '{item.strip()}' is not of the form PIN=PROBABILITY, as in A=0.9,SLEEP=0.1")
+        if pin in given:
+            raise LeakageError(f"--prob gives {pin} twice")
+        try:
+            number = float(value)
+        except ValueError:
+            number = math.nan
+        if math.isnan(number):
+            raise LeakageError(f"--prob gives {pin} the value '{value}', which is not a number")
+        if not 0.0 <= number <= 1.0:
+            raise LeakageError(f"--prob gives {pin} the value '{value}', outside 0 to 1")
+        given[pin] = number
+    return given
+
+
+def cell_probabilities(inputs: dict[str, list[str]], given: dict[str, float] | None = None) -> dict[str, dict[str, float]]:
+    """Each cell's input probabilities. A pin given applies to every listed cell that has it, and must be in one."""
+    given = given or {}
+    known = {pin for pins in inputs.values() for pin in pins}
+    unknown = [pin for pin in given if pin not in known]
+    if unknown:
+        listed = "the listed cell" if len(inputs) == 1 else "any listed cell"
+        raise LeakageError(f"--prob names {', '.join(unknown)}, which is not an input of {listed}")
+    return {name: input_probabilities(pins, {pin: value for pin, value in given.items() if pin in pins})
+            for name, pins in inputs.items()}
 
 
 def state_probability(state: dict[str, int], probabilities: dict[str, float]) -> float:
