@@ -197,15 +197,25 @@ def test_nodesets_only_in_a_deck_with_a_hold_step(tmp_path):
     assert ".nodeset" not in deck and ".param" not in deck
 
 
-@pytest.mark.parametrize("short", ["clkinvkapwr_2", "isobufsrc_4"])
-def test_static_leakage_decks_are_unchanged(tmp_path, short):
-    """Decks as rendered before latches had leakage steps, so their cache entries still hit."""
+STATIC = ["clkinvkapwr_2", "isobufsrc_4"]
+
+
+def static_leakage_deck(short: str, folder: Path) -> str:
     name = f"sky130_fd_sc_hd__lpflow_{short}"
     cell = discover.discover_kit(name)
     steps = characterise.leakage_steps(cell, CORNER, header.read(REFERENCE), 0)
-    deck = characterise.bench(cell, CORNER, tmp_path / "extracted" / f"{name}.spice", tmp_path / "runs" / "leakage",
+    deck = characterise.bench(cell, CORNER, folder / "extracted" / f"{name}.spice", folder / "runs" / "leakage",
                               "leakage", steps, REFERENCE)
-    assert deck.replace(str(kit.models()), "MODELS") == (CASES / f"{short}_leakage.sp").read_text()
+    return deck.replace(str(kit.models()), "MODELS")
+
+
+@pytest.mark.parametrize("short", STATIC)
+def test_static_leakage_decks_are_unchanged(tmp_path, short):
+    """Decks as rendered since every net has a voltage probe, so a change that moves their cache keys is seen.
+
+    The cases are written by running this file (PYTHONPATH=src python tests/test_latch_leakage.py).
+    """
+    assert static_leakage_deck(short, tmp_path) == (CASES / f"{short}_leakage.sp").read_text()
 
 
 # WEIGHTING
@@ -216,3 +226,8 @@ def test_cell_leakage_power_weighs_the_latch_states():
     model = characterise.CellModel(cell, 0.0, [], {}, [(state, value, {}) for state, value in zip(cell.states, values)])
     # Each transparent state 1/4, each hold state 1/8
     assert model.cell_leakage_power == pytest.approx((10 + 20 + 40 + 50) / 8 + (30 + 60) / 4)
+
+
+if __name__ == "__main__":
+    for short in STATIC:
+        (CASES / f"{short}_leakage.sp").write_text(static_leakage_deck(short, Path("build")))

@@ -235,10 +235,24 @@ def input_edges(timing_type: str) -> tuple[str, ...]:
     return {"rising_edge": ("rise",), "falling_edge": ("fall",)}.get(timing_type, ("rise", "fall"))
 
 
+def probed_nets(cell: Cell) -> list[str]:
+    """Every net of the cell in the order of its leakage lines' n_0, n_1, ...: the ports, then the inner nets."""
+    inner = {net for device in cell.devices for net in (device.d, device.g, device.s, device.b)} - set(cell.ports)
+    return list(cell.ports) + sorted(inner)
+
+
+def _net_probes(cell: Cell) -> tuple[str, str]:
+    # Keyed by index, because the extracted netlists' inner nets carry '#' in their names
+    ports = set(cell.ports)
+    return _probes({str(index): f"mean(v({net if net in ports else f'{INSTANCE}.{net}'}))"
+                    for index, net in enumerate(probed_nets(cell))}, "n")
+
+
 def leakage_steps(cell: Cell, corner: kit.Corner, hdr, first: int) -> list[Step]:
     if cell.latch:
         return latch_leakage_steps(cell, corner, hdr, first)
     rails = rail_voltages(cell, corner)
+    net_lets, net_echo = _net_probes(cell)
     steps = []
     for offset, state in enumerate(cell.states):
         number = first + offset
@@ -250,7 +264,7 @@ def leakage_steps(cell: Cell, corner: kit.Corner, hdr, first: int) -> list[Step]
             "leakage.sp", step=number, state=cell.when(state),
             alters="\n".join(_alters(cell, corner, state, hdr)),
             temp=spice.number(corner.temp), rail_probes=rail_lets, current_probes=current_lets,
-            rail_echo=rail_echo, current_echo=current_echo)
+            net_probes=net_lets, rail_echo=rail_echo, current_echo=current_echo, net_echo=net_echo)
         steps.append(Step("leakage", number, {"state": state}, text))
     return steps
 
@@ -292,6 +306,7 @@ def latch_leakage_steps(cell: Cell, corner: kit.Corner, hdr, first: int) -> list
     latch = cell.latch
     rails = rail_voltages(cell, corner)
     nodes = list(latch.nodes)
+    net_lets, net_echo = _net_probes(cell)
     steps = []
     for offset, state in enumerate(cell.states):
         number = first + offset
@@ -318,7 +333,8 @@ def latch_leakage_steps(cell: Cell, corner: kit.Corner, hdr, first: int) -> list
         text = spice.render(
             "leakage_latch.sp", step=number, state=cell.when(state), write=write, alters="\n".join(alters),
             temp=spice.number(corner.temp), voltage_probes=voltage_lets, current_probes=current_lets,
-            voltage_echo=voltage_echo, current_echo=current_echo, written_echo=written_echo)
+            net_probes=net_lets, voltage_echo=voltage_echo, current_echo=current_echo, net_echo=net_echo,
+            written_echo=written_echo)
         steps.append(Step("leakage", number, {"state": state, "hold": hold}, text))
     return steps
 

@@ -48,7 +48,14 @@ let avers_i_VNB = i(VRAIL_VNB)
 let avers_i_VPB = i(VRAIL_VPB)
 let avers_i_VPWR = i(VRAIL_VPWR)
 let avers_i_A = i(VPIN_A)
-echo "AVERS kind=leakage step=0 temp=$&avers_temp_run v_KAPWR=$&avers_v_KAPWR v_VGND=$&avers_v_VGND v_VNB=$&avers_v_VNB v_VPB=$&avers_v_VPB v_VPWR=$&avers_v_VPWR i_KAPWR=$&avers_i_KAPWR i_VGND=$&avers_i_VGND i_VNB=$&avers_i_VNB i_VPB=$&avers_i_VPB i_VPWR=$&avers_i_VPWR i_A=$&avers_i_A"
+let avers_n_0 = mean(v(A))
+let avers_n_1 = mean(v(KAPWR))
+let avers_n_2 = mean(v(VGND))
+let avers_n_3 = mean(v(VNB))
+let avers_n_4 = mean(v(VPB))
+let avers_n_5 = mean(v(VPWR))
+let avers_n_6 = mean(v(Y))
+echo "AVERS kind=leakage step=0 temp=$&avers_temp_run v_KAPWR=$&avers_v_KAPWR v_VGND=$&avers_v_VGND v_VNB=$&avers_v_VNB v_VPB=$&avers_v_VPB v_VPWR=$&avers_v_VPWR i_KAPWR=$&avers_i_KAPWR i_VGND=$&avers_i_VGND i_VNB=$&avers_i_VNB i_VPB=$&avers_i_VPB i_VPWR=$&avers_i_VPWR i_A=$&avers_i_A n_0=$&avers_n_0 n_1=$&avers_n_1 n_2=$&avers_n_2 n_3=$&avers_n_3 n_4=$&avers_n_4 n_5=$&avers_n_5 n_6=$&avers_n_6"
 
 * Plots are dropped because ngspice slows with every plot it holds
 destroy all
@@ -75,7 +82,14 @@ let avers_i_VNB = i(VRAIL_VNB)
 let avers_i_VPB = i(VRAIL_VPB)
 let avers_i_VPWR = i(VRAIL_VPWR)
 let avers_i_A = i(VPIN_A)
-echo "AVERS kind=leakage step=1 temp=$&avers_temp_run v_KAPWR=$&avers_v_KAPWR v_VGND=$&avers_v_VGND v_VNB=$&avers_v_VNB v_VPB=$&avers_v_VPB v_VPWR=$&avers_v_VPWR i_KAPWR=$&avers_i_KAPWR i_VGND=$&avers_i_VGND i_VNB=$&avers_i_VNB i_VPB=$&avers_i_VPB i_VPWR=$&avers_i_VPWR i_A=$&avers_i_A"
+let avers_n_0 = mean(v(A))
+let avers_n_1 = mean(v(KAPWR))
+let avers_n_2 = mean(v(VGND))
+let avers_n_3 = mean(v(VNB))
+let avers_n_4 = mean(v(VPB))
+let avers_n_5 = mean(v(VPWR))
+let avers_n_6 = mean(v(Y))
+echo "AVERS kind=leakage step=1 temp=$&avers_temp_run v_KAPWR=$&avers_v_KAPWR v_VGND=$&avers_v_VGND v_VNB=$&avers_v_VNB v_VPB=$&avers_v_VPB v_VPWR=$&avers_v_VPWR i_KAPWR=$&avers_i_KAPWR i_VGND=$&avers_i_VGND i_VNB=$&avers_i_VNB i_VPB=$&avers_i_VPB i_VPWR=$&avers_i_VPWR i_A=$&avers_i_A n_0=$&avers_n_0 n_1=$&avers_n_1 n_2=$&avers_n_2 n_3=$&avers_n_3 n_4=$&avers_n_4 n_5=$&avers_n_5 n_6=$&avers_n_6"
 
 * Plots are dropped because ngspice slows with every plot it holds
 destroy all

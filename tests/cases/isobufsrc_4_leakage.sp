@@ -47,7 +47,16 @@ let avers_i_VPB = i(VRAIL_VPB)
 let avers_i_VPWR = i(VRAIL_VPWR)
 let avers_i_A = i(VPIN_A)
 let avers_i_SLEEP = i(VPIN_SLEEP)
-echo "AVERS kind=leakage step=0 temp=$&avers_temp_run v_VGND=$&avers_v_VGND v_VNB=$&avers_v_VNB v_VPB=$&avers_v_VPB v_VPWR=$&avers_v_VPWR i_VGND=$&avers_i_VGND i_VNB=$&avers_i_VNB i_VPB=$&avers_i_VPB i_VPWR=$&avers_i_VPWR i_A=$&avers_i_A i_SLEEP=$&avers_i_SLEEP"
+let avers_n_0 = mean(v(A))
+let avers_n_1 = mean(v(SLEEP))
+let avers_n_2 = mean(v(VGND))
+let avers_n_3 = mean(v(VNB))
+let avers_n_4 = mean(v(VPB))
+let avers_n_5 = mean(v(VPWR))
+let avers_n_6 = mean(v(X))
+let avers_n_7 = mean(v(xdut.a_27_297#))
+let avers_n_8 = mean(v(xdut.a_419_21#))
+echo "AVERS kind=leakage step=0 temp=$&avers_temp_run v_VGND=$&avers_v_VGND v_VNB=$&avers_v_VNB v_VPB=$&avers_v_VPB v_VPWR=$&avers_v_VPWR i_VGND=$&avers_i_VGND i_VNB=$&avers_i_VNB i_VPB=$&avers_i_VPB i_VPWR=$&avers_i_VPWR i_A=$&avers_i_A i_SLEEP=$&avers_i_SLEEP n_0=$&avers_n_0 n_1=$&avers_n_1 n_2=$&avers_n_2 n_3=$&avers_n_3 n_4=$&avers_n_4 n_5=$&avers_n_5 n_6=$&avers_n_6 n_7=$&avers_n_7 n_8=$&avers_n_8"
 
 * Plots are dropped because ngspice slows with every plot it holds
 destroy all
@@ -73,7 +82,16 @@ let avers_i_VPB = i(VRAIL_VPB)
 let avers_i_VPWR = i(VRAIL_VPWR)
 let avers_i_A = i(VPIN_A)
 let avers_i_SLEEP = i(VPIN_SLEEP)
-echo "AVERS kind=leakage step=1 temp=$&avers_temp_run v_VGND=$&avers_v_VGND v_VNB=$&avers_v_VNB v_VPB=$&avers_v_VPB v_VPWR=$&avers_v_VPWR i_VGND=$&avers_i_VGND i_VNB=$&avers_i_VNB i_VPB=$&avers_i_VPB i_VPWR=$&avers_i_VPWR i_A=$&avers_i_A i_SLEEP=$&avers_i_SLEEP"
+let avers_n_0 = mean(v(A))
+let avers_n_1 = mean(v(SLEEP))
+let avers_n_2 = mean(v(VGND))
+let avers_n_3 = mean(v(VNB))
+let avers_n_4 = mean(v(VPB))
+let avers_n_5 = mean(v(VPWR))
+let avers_n_6 = mean(v(X))
+let avers_n_7 = mean(v(xdut.a_27_297#))
+let avers_n_8 = mean(v(xdut.a_419_21#))
+echo "AVERS kind=leakage step=1 temp=$&avers_temp_run v_VGND=$&avers_v_VGND v_VNB=$&avers_v_VNB v_VPB=$&avers_v_VPB v_VPWR=$&avers_v_VPWR i_VGND=$&avers_i_VGND i_VNB=$&avers_i_VNB i_VPB=$&avers_i_VPB i_VPWR=$&avers_i_VPWR i_A=$&avers_i_A i_SLEEP=$&avers_i_SLEEP n_0=$&avers_n_0 n_1=$&avers_n_1 n_2=$&avers_n_2 n_3=$&avers_n_3 n_4=$&avers_n_4 n_5=$&avers_n_5 n_6=$&avers_n_6 n_7=$&avers_n_7 n_8=$&avers_n_8"
 
 * Plots are dropped because ngspice slows with every plot it holds
 destroy all
@@ -99,7 +117,16 @@ let avers_i_VPB = i(VRAIL_VPB)
 let avers_i_VPWR = i(VRAIL_VPWR)
 let avers_i_A = i(VPIN_A)
 let avers_i_SLEEP = i(VPIN_SLEEP)
-echo "AVERS kind=leakage step=2 temp=$&avers_temp_run v_VGND=$&avers_v_VGND v_VNB=$&avers_v_VNB v_VPB=$&avers_v_VPB v_VPWR=$&avers_v_VPWR i_VGND=$&avers_i_VGND i_VNB=$&avers_i_VNB i_VPB=$&avers_i_VPB i_VPWR=$&avers_i_VPWR i_A=$&avers_i_A i_SLEEP=$&avers_i_SLEEP"
+let avers_n_0 = mean(v(A))
+let avers_n_1 = mean(v(SLEEP))
+let avers_n_2 = mean(v(VGND))
+let avers_n_3 = mean(v(VNB))
+let avers_n_4 = mean(v(VPB))
+let avers_n_5 = mean(v(VPWR))
+let avers_n_6 = mean(v(X))
+let avers_n_7 = mean(v(xdut.a_27_297#))
+let avers_n_8 = mean(v(xdut.a_419_21#))
+echo "AVERS kind=leakage step=2 temp=$&avers_temp_run v_VGND=$&avers_v_VGND v_VNB=$&avers_v_VNB v_VPB=$&avers_v_VPB v_VPWR=$&avers_v_VPWR i_VGND=$&avers_i_VGND i_VNB=$&avers_i_VNB i_VPB=$&avers_i_VPB i_VPWR=$&avers_i_VPWR i_A=$&avers_i_A i_SLEEP=$&avers_i_SLEEP n_0=$&avers_n_0 n_1=$&avers_n_1 n_2=$&avers_n_2 n_3=$&avers_n_3 n_4=$&avers_n_4 n_5=$&avers_n_5 n_6=$&avers_n_6 n_7=$&avers_n_7 n_8=$&avers_n_8"
 
 * Plots are dropped because ngspice slows with every plot it holds
 destroy all
@@ -125,7 +152,16 @@ let avers_i_VPB = i(VRAIL_VPB)
 let avers_i_VPWR = i(VRAIL_VPWR)
 let avers_i_A = i(VPIN_A)
 let avers_i_SLEEP = i(VPIN_SLEEP)
-echo "AVERS kind=leakage step=3 temp=$&avers_temp_run v_VGND=$&avers_v_VGND v_VNB=$&avers_v_VNB v_VPB=$&avers_v_VPB v_VPWR=$&avers_v_VPWR i_VGND=$&avers_i_VGND i_VNB=$&avers_i_VNB i_VPB=$&avers_i_VPB i_VPWR=$&avers_i_VPWR i_A=$&avers_i_A i_SLEEP=$&avers_i_SLEEP"
+let avers_n_0 = mean(v(A))
+let avers_n_1 = mean(v(SLEEP))
+let avers_n_2 = mean(v(VGND))
+let avers_n_3 = mean(v(VNB))
+let avers_n_4 = mean(v(VPB))
+let avers_n_5 = mean(v(VPWR))
+let avers_n_6 = mean(v(X))
+let avers_n_7 = mean(v(xdut.a_27_297#))
+let avers_n_8 = mean(v(xdut.a_419_21#))
+echo "AVERS kind=leakage step=3 temp=$&avers_temp_run v_VGND=$&avers_v_VGND v_VNB=$&avers_v_VNB v_VPB=$&avers_v_VPB v_VPWR=$&avers_v_VPWR i_VGND=$&avers_i_VGND i_VNB=$&avers_i_VNB i_VPB=$&avers_i_VPB i_VPWR=$&avers_i_VPWR i_A=$&avers_i_A i_SLEEP=$&avers_i_SLEEP n_0=$&avers_n_0 n_1=$&avers_n_1 n_2=$&avers_n_2 n_3=$&avers_n_3 n_4=$&avers_n_4 n_5=$&avers_n_5 n_6=$&avers_n_6 n_7=$&avers_n_7 n_8=$&avers_n_8"
 
 * Plots are dropped because ngspice slows with every plot it holds
 destroy all

@@ -5,7 +5,8 @@ op
 let avers_temp_run = mean(v(avers_temp))
 ${voltage_probes}
 ${current_probes}
-echo "AVERS kind=leakage step=${step} temp=$$&avers_temp_run ${voltage_echo} ${current_echo}${written_echo}"
+${net_probes}
+echo "AVERS kind=leakage step=${step} temp=$$&avers_temp_run ${voltage_echo} ${current_echo} ${net_echo}${written_echo}"
 
 * Plots are dropped because ngspice slows with every plot it holds
 destroy all
