@@ -135,6 +135,22 @@ def test_source_power_missing_current():
         measure.source_power({"i_VPWR": "-2e-12"}, {"VPWR": 1.8, "KAPWR": 1.8})
 
 
+def test_source_currents_are_drawn_from_each_source():
+    currents = measure.source_currents({"i_VPWR": "-2e-12", "i_VGND": "2e-12", "i_A": "0"}, ["VPWR", "VGND", "A"])
+    assert currents == {"VPWR": pytest.approx(2e-12), "VGND": pytest.approx(-2e-12), "A": 0.0}
+    assert str(currents["A"]) == "0.0"
+
+
+@pytest.mark.parametrize("line, message", [
+    ({"step": "4", "i_VPWR": "-2e-12"}, "step 4: no readable current of KAPWR"),
+    ({"step": "4", "i_VPWR": "-2e-12", "i_KAPWR": "two"}, "step 4: no readable current of KAPWR"),
+    ({"step": "4", "i_VPWR": "-2e-12", "i_KAPWR": "inf"}, "step 4: the current of KAPWR is inf"),
+])
+def test_source_currents_of_a_damaged_line(line, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.source_currents(line, ["VPWR", "KAPWR"])
+
+
 # OUTPUT AT ITS RAILS
 
 @pytest.mark.parametrize("offset, fails", [(0.179, False), (0.181, True)])

@@ -147,3 +147,18 @@ def source_power(line: dict, sources: dict[str, float]) -> dict[str, float]:
             raise MeasureError(f"step {step}: no readable current of {name} in its result line") from None
         power[name] = -voltage * current + 0.0
     return power
+
+
+def source_currents(line: dict, names: list[str]) -> dict[str, float]:
+    """Current drawn from each source (A), out of its + node into the cell, from its echoed current."""
+    currents = {}
+    step = line.get("step", "?")
+    for name in names:
+        try:
+            current = float(line[f"i_{name}"])
+        except (KeyError, ValueError):
+            raise MeasureError(f"step {step}: no readable current of {name} in its result line") from None
+        if not np.isfinite(current):
+            raise MeasureError(f"step {step}: the current of {name} is {current}, not a finite number")
+        currents[name] = -current + 0.0
+    return currents
