@@ -14,6 +14,33 @@ def test_process_without_a_shipped_corner():
         kit.parse_at("1.8V,25C", "nokit")
 
 
+# NAMED CORNERS
+
+@pytest.mark.parametrize("text, corner", [
+    ("tt", kit.Corner("tt", 1.8, 25.0)),
+    ("ss", kit.Corner("ss", 1.8, 25.0)),
+    ("tt_025C_1v80", kit.Corner("tt", 1.8, 25.0)),
+    ("ss_n40C_1v60", kit.Corner("ss", 1.6, -40.0)),
+    ("ff_100C_1v95", kit.Corner("ff", 1.95, 100.0)),
+])
+def test_named_corner(text, corner):
+    found = kit.named_corner(text)
+    assert found == corner and isinstance(found.temp, float)
+    assert kit.named_corner("tt").name == "tt_025C_1v80"
+
+
+@pytest.mark.parametrize("text, message", [
+    ("nokit", "process 'nokit' has no shipped corner in the kit; choose one of ff, ss, tt"),
+    ("tt_030C_1v80", "corner 'tt_030C_1v80' is not shipped by the kit; it ships ff_100C_1v65, "),
+    ("nokit_025C_1v80", "corner 'nokit_025C_1v80' is not shipped by the kit"),
+    ("tt_", "corner 'tt_' is not shipped by the kit"),
+])
+def test_named_corner_the_kit_does_not_ship(text, message):
+    with pytest.raises(kit.KitError, match=message) as error:
+        kit.named_corner(text)
+    assert "\n" not in str(error.value)
+
+
 # SUPPLY AND TEMPERATURE LIMITS
 
 def test_supply_range_comes_from_the_shipped_corners():

@@ -94,6 +94,49 @@ def test_opensta_leakage_of_one_cell_equals_cell_leakage_power(written, tmp_path
     assert leakage_watts == pytest.approx(np.mean(list(LEAKAGE.values())) * 1e-9, rel=1e-5)
 
 
+# LEAKAGE ONLY
+
+WEIGHTED = 0.09 * 0.011 + 0.01 * 0.0032 + 0.81 * 0.0044 + 0.09 * 0.0031     # P(A) = 0.9, P(SLEEP) = 0.1
+
+
+@pytest.fixture(scope="module")
+def leak_only(tmp_path_factory):
+    """Pins, pg_pins and leakage only, as avers leak writes a cell."""
+    folder = tmp_path_factory.mktemp("leak")
+    full = made_up_model(ISOBUF)
+    model = characterise.CellModel(full.cell, full.area, [], {}, full.leakage, probabilities={"A": 0.9, "SLEEP": 0.1})
+    latch = made_up_latch()
+    latch = characterise.CellModel(latch.cell, latch.area, [], {}, latch.leakage)
+    path = folder / "avers_leak.lib"
+    liberty.write(path, liberty.text(CORNER, header.read("tt_025C_1v80"), [model, latch], "avers leak test"))
+    return path
+
+
+def test_leakage_only_library_has_no_timing(leak_only):
+    text = leak_only.read_text()
+    assert "capacitance" not in text.replace("capacitive_load_unit", "")
+    assert "timing ()" not in text and " max_transition" not in text and "avers_delay_" not in text
+    assert text.splitlines()[2] == "/* Header from the kit's tt_025C_1v80 */"
+    cell = parse_liberty(text).get_group("cell", ISOBUF)
+    assert float(cell["cell_leakage_power"]) == pytest.approx(WEIGHTED, rel=1e-6)
+    assert str(cell.get_group("pin", "X")["power_down_function"]).strip('"') == "(!VPWR+VGND)"
+    assert str(cell.get_group("pin", "SLEEP")["isolation_cell_enable_pin"]) == "true"
+    assert {str(pin.args[0]).strip('"') for pin in cell.get_groups("pg_pin")} == {"VGND", "VNB", "VPB", "VPWR"}
+    latch = parse_liberty(text).get_group("cell", LATCH)
+    assert str(latch.get_group("pin", "SLEEP_B")["clock"]) == "true" and latch.get_groups("latch")
+    assert len(latch.get_groups("leakage_power")) == 6
+
+
+def test_opensta_weighs_the_leakage_only_library_by_duty(leak_only, tmp_path):
+    read = run_sta("read_liberty.tcl", leak_only, tmp_path)
+    assert read.returncode == 0 and "Warning" not in read.stdout + read.stderr, read.stdout + read.stderr
+    run = run_sta("power_duty.tcl", leak_only, tmp_path)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert "Warning" not in run.stdout + run.stderr and "Error" not in run.stdout + run.stderr
+    row = next(line for line in run.stdout.splitlines() if line.strip().endswith("u0"))
+    assert float(row.split()[2]) == pytest.approx(WEIGHTED * 1e-9, rel=1e-5)
+
+
 def test_no_cell_to_write():
     with pytest.raises(liberty.LibertyError):
         liberty.text(CORNER, header.read("tt_025C_1v80"), [], "avers lib test")
@@ -127,7 +170,7 @@ def test_opensta_reads_the_ss_header_without_warning(tmp_path):
     assert "Warning" not in run.stdout + run.stderr
 
 
-@pytest.mark.parametrize("script", ["read_liberty.tcl", "power_one_cell.tcl"])
+@pytest.mark.parametrize("script", ["read_liberty.tcl", "power_one_cell.tcl", "power_duty.tcl"])
 def test_sta_script_without_a_library_stops_with_an_error(script, tmp_path):
     run = run_sta(script, None, tmp_path)
     assert run.returncode == 1

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, constraint, header, jobs, kit, liberty, spice
+from . import characterise, constraint, header, jobs, kit, leakage, liberty, spice
 
 
 class BuildError(Exception):
@@ -45,7 +45,7 @@ def _count(number: int, noun: str) -> str:
 
 def library(cells: list[str], corner: kit.Corner, source: str, out: Path, workers: int,
             use_cache: bool = True, plain: bool = False, command: str | None = None,
-            reference: str | None = None) -> Summary:
+            reference: str | None = None, probabilities: dict[str, float] | None = None) -> Summary:
     started = time.monotonic()
     out = Path(out)
     command = command or "avers " + " ".join(shlex.quote(word) for word in sys.argv[1:])
@@ -64,6 +64,7 @@ def library(cells: list[str], corner: kit.Corner, source: str, out: Path, worker
             raise
         loaded[name], paths[name] = cell, path
         plans[name] = characterise.plan(cell, corner, path, out, reference)
+    weighting = leakage.cell_probabilities({name: cell.inputs for name, cell in loaded.items()}, probabilities)
 
     # Constraint jobs run their bisection rounds one after another, so they are queued first
     tasks = []
@@ -100,6 +101,7 @@ def library(cells: list[str], corner: kit.Corner, source: str, out: Path, worker
             continue
         try:
             model = characterise.assemble(loaded[name], corner, cell_jobs, figures, grids)
+            model.probabilities = weighting[name]
             found = constraint.collect(loaded[name], corner, results)
         except characterise.CharacteriseError as error:
             failed[name] = str(error)
@@ -151,6 +153,7 @@ def report(corner: kit.Corner, models, failed: dict, reference: str, checks: dic
             "leakage_nW": [{"when": cell.when(state), "total": total, "sources": sources}
                            for state, total, sources in model.leakage],
             "cell_leakage_power_nW": model.cell_leakage_power,
+            "probabilities": model.probabilities,
             "capacitance_pF": model.capacitance,
             "between_points": [
                 {"related_pin": timing.related_pin, "output": timing.output,

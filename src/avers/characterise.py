@@ -58,6 +58,7 @@ class CellModel:
     max_transition: dict[str, float] = field(default_factory=dict)
     max_capacitance: dict[str, float] = field(default_factory=dict)
     constraints: list[ConstraintTable] = field(default_factory=list)
+    probabilities: dict[str, float] | None = None       # each input's probability of 1, 0.5 where not given
 
     @property
     def name(self) -> str:
@@ -65,7 +66,7 @@ class CellModel:
 
     @property
     def cell_leakage_power(self) -> float:
-        probabilities = leakage.input_probabilities(self.cell.inputs)
+        probabilities = leakage.input_probabilities(self.cell.inputs, self.probabilities)
         return leakage.weighted([(state, total) for state, total, _ in self.leakage], probabilities, self.cell.latch)
 
 

@@ -5,13 +5,13 @@ from pathlib import Path
 
 import click
 
-from . import (build, characterise, discover, extract, header, jobs, kit, leakage, liberty, lock, logic, measure,
-               netlist, spice, tables, topology)
+from . import (blocking, build, characterise, discover, extract, header, jobs, kit, leak, leakage, liberty, lock,
+               logic, measure, netlist, spice, tables, topology)
 
 ERRORS = (kit.KitError, netlist.NetlistError, extract.ExtractError, spice.SpiceError, measure.MeasureError,
           tables.TableError, header.HeaderError, characterise.CharacteriseError, liberty.LibertyError,
           build.BuildError, discover.DiscoverError, logic.LogicError, topology.TopologyError, leakage.LeakageError,
-          lock.LockError)
+          lock.LockError, blocking.BlockingError, leak.LeakError)
 DEFAULTS = {"workers": None, "source": "extracted", "out": Path("build")}
 INTERRUPTED = 130
 
@@ -125,19 +125,26 @@ def discover_command(context, cell, as_json, source, out):
         click.echo(discover.format_text(found))
 
 
+def prob_option(function):
+    return click.option("--prob", "prob", default=None,
+                        help="each input's probability of 1, e.g. A=0.9,SLEEP=0.1 (default 0.5)")(function)
+
+
 @main.command("lib")
 @click.argument("cells", type=click.Path(path_type=Path))
 @click.option("--at", "at", required=True, help="supply and temperature, e.g. 1.55V,85C")
 @click.option("--process", type=Process(), default="tt", show_default=True,
               help="process of the kit's shipped corners")
+@prob_option
 @click.option("--no-cache", is_flag=True, help="run every deck again, and store what it gives")
 @jobs_option
 @netlist_option
 @out_option
 @click.pass_context
-def lib_command(context, cells, at, process, no_cache, workers, source, out):
+def lib_command(context, cells, at, process, prob, no_cache, workers, source, out):
     """Write an NLDM Liberty of the CELLS list at one corner."""
     options = settings(context, workers=workers, source=source, out=out)
+    given = leakage.parse_probabilities(prob) if prob is not None else {}
     names = kit.read_cell_list(cells)
     corner = kit.parse_at(at, process)
     reference = characterise.reference_corner(corner)
@@ -148,7 +155,7 @@ def lib_command(context, cells, at, process, no_cache, workers, source, out):
     with lock.held(options["out"], command_line()):
         summary = build.library(names, corner, options["source"], options["out"], options["workers"],
                                 use_cache=not no_cache, plain=not sys.stderr.isatty(), reference=reference,
-                                command=command_line())
+                                command=command_line(), probabilities=given)
     for line in summary.warnings:
         click.echo(f"avers: warning: {line}", err=True)
     if summary.written:
@@ -159,3 +166,45 @@ def lib_command(context, cells, at, process, no_cache, workers, source, out):
         click.echo(f"avers: error: {name} left out: {error}", err=True)
     if summary.failed:
         sys.exit(1)
+
+
+@main.command("leak")
+@click.argument("cells", type=click.Path(path_type=Path))
+@click.option("--corner", "named", default=None,
+              help="a corner the kit ships (tt_025C_1v80), or a process alone for 1.80 V and 25 C")
+@click.option("--at", "at", default=None, help="any other supply and temperature, e.g. 1.55V,85C")
+@click.option("--process", type=Process(), default=None, help="process of --at (default: tt)")
+@prob_option
+@click.option("--no-cache", is_flag=True, help="run every deck again, and store what it gives")
+@jobs_option
+@netlist_option
+@out_option
+@click.pass_context
+def leak_command(context, cells, named, at, process, prob, no_cache, workers, source, out):
+    """Write the leakage of every state of the CELLS list, checked against discovery, at one corner."""
+    if (named is None) == (at is None):
+        raise click.UsageError("give exactly one of --corner and --at")
+    if process is not None and at is None:
+        raise click.UsageError("--process goes with --at; a --corner names its own process")
+    options = settings(context, workers=workers, source=source, out=out)
+    given = leakage.parse_probabilities(prob) if prob is not None else {}
+    corner = kit.named_corner(named) if named is not None else kit.parse_at(at, process or "tt")
+    names = kit.read_cell_list(cells)
+    extrapolation = kit.extrapolation(corner)
+    if extrapolation:
+        click.echo(f"avers: warning: {corner.name} is extrapolated: {extrapolation}", err=True)
+    with lock.held(options["out"], command_line()):
+        summary = leak.build(names, corner, options["source"], options["out"], options["workers"], given,
+                             use_cache=not no_cache, plain=not sys.stderr.isatty(), command=command_line())
+    for line in summary.warnings:
+        click.echo(f"avers: warning: {line}", err=True)
+    for error in summary.failed.values():
+        click.echo(f"avers: error: {error}", err=True)
+    if summary.failed:
+        click.echo(f"nothing written to {summary.folder.resolve()}")
+        click.echo(summary.line())
+        sys.exit(1)
+    count = len(summary.written)
+    click.echo(f"wrote {(summary.folder / 'avers_leak.lib').resolve()} with {count} cell{'' if count == 1 else 's'}, "
+               "avers_leak.json and report.md beside it")
+    click.echo(summary.line())

@@ -7,6 +7,8 @@ LIBRARY = "sky130_fd_sc_hd"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 ABSOLUTE_ZERO = -273.15                  # C
 TEMPERATURE_RANGE = (-40.0, 125.0)       # C, flagged as extrapolated outside
+NAMED_SUPPLY = 1.8                       # V, of a corner named by its process alone
+NAMED_TEMPERATURE = 25.0                 # C, of a corner named by its process alone
 
 
 class KitError(Exception):
@@ -145,6 +147,17 @@ def parse_corner_name(name: str) -> Corner:
         raise KitError(f"corner name '{name}' is not of the form tt_025C_1v80")
     temp = int(match.group(3)) * (-1 if match.group(2) else 1)
     return Corner(match.group(1), int(match.group(4)) + int(match.group(5)) / 100, temp)
+
+
+def named_corner(text: str) -> Corner:
+    """A corner the kit ships, by its name (tt_025C_1v80), or a process alone at 1.80 V and 25 C."""
+    if "_" not in text:
+        return Corner(check_process(text), NAMED_SUPPLY, NAMED_TEMPERATURE)
+    shipped = shipped_corners()
+    if text not in shipped:
+        raise KitError(f"corner '{text}' is not shipped by the kit; it ships {', '.join(shipped)}")
+    corner = parse_corner_name(text)
+    return Corner(corner.process, corner.vdd, float(corner.temp))
 
 
 # CELLS
