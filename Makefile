@@ -2,12 +2,13 @@ PYTHON ?= python3
 VENV = .venv
 AVERS = $(VENV)/bin/avers
 CORNER_TT = 1.8V,25C
+LEAK_LIB = build/leak/tt_025C_1v80/avers_leak.lib
 export TMPDIR ?= /tmp
 
 # Each stage prints its own time, from which the CI budget is kept
 timed = start=$$(date +%s); $(2) || exit $$?; echo "make: $(1) took $$(( $$(date +%s) - start )) s"
 
-.PHONY: setup demo lib sample bench unit signoff test clean
+.PHONY: setup demo lib leak sample bench unit signoff test clean
 
 setup: $(AVERS)
 
@@ -25,6 +26,15 @@ demo: setup
 lib: setup
 	@$(call timed,avers lib at tt_025C_1v80,$(AVERS) lib cells.txt --at $(CORNER_TT))
 
+# OpenSTA exits 0 after a warning or an error, so its output is searched for both
+leak: setup
+	@$(call timed,avers leak at tt_025C_1v80,$(AVERS) leak cells.txt --corner tt)
+	@AVERS_LIB=$(LEAK_LIB) sta -no_init -exit sta/read_liberty.tcl > build/leak/sta_read.log 2>&1; \
+	status=$$?; cat build/leak/sta_read.log; \
+	if [ $$status -ne 0 ] || grep -q -i -E "warning|error" build/leak/sta_read.log; then \
+	  echo "make: OpenSTA did not read $(LEAK_LIB) cleanly"; exit 1; fi; \
+	echo "make: OpenSTA read $(LEAK_LIB) with no warning"
+
 # The committed sample under libs/ is this build, copied as it is
 sample: lib
 	cp build/lib/tt_025C_1v80/avers.lib libs/tt_025C_1v80/avers.lib
@@ -40,7 +50,7 @@ unit: setup
 signoff:
 	@$(call timed,signoff run,signoff run signoff/avers.toml)
 
-test: unit lib signoff
+test: unit lib leak signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -1,13 +1,17 @@
 import functools
+import json
 import os
 from pathlib import Path
 
 import pytest
+from click.testing import CliRunner
 
 from avers import characterise, header, kit, netlist, spice
+from avers.cli import main
 
 CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 CORNER = kit.Corner("tt", 1.8, 25.0)
+CASES = Path(__file__).parent / "cases"
 
 
 @pytest.fixture(scope="module")
@@ -69,9 +73,14 @@ def device_current_sum(cell, path, state: dict, root: Path) -> dict[str, float]:
     return power
 
 
-def test_leakage_of_state_a_equals_the_sum_of_device_currents(product):
+@pytest.fixture(scope="module")
+def by_hand(product):
+    cell, path, _, root, _ = product
+    return device_current_sum(cell, path, {"A": 1}, root)
+
+
+def test_leakage_of_state_a_equals_the_sum_of_device_currents(product, by_hand):
     cell, path, totals, root, split = product
-    by_hand = device_current_sum(cell, path, {"A": 1}, root)
     assert totals["A"] == pytest.approx(sum(by_hand.values()), rel=0.01)
 
     # Most of this state's leakage is drawn from the nwell (VPB), and the split must say so
@@ -84,3 +93,15 @@ def test_every_state_has_a_positive_leakage(product):
     _, _, totals, _, _ = product
     assert set(totals) == {"A", "!A"}
     assert all(value > 0 for value in totals.values())
+
+
+def test_avers_leak_of_state_a_equals_the_sum_of_device_currents(product, by_hand):
+    _, _, _, root, _ = product
+    result = CliRunner().invoke(main, ["--jobs", "1", "--out", str(root), "leak", str(CASES / "cells_one.txt"),
+                                       "--corner", "tt"])
+    assert result.exit_code == 0, result.output
+    data = json.loads((root / "leak" / CORNER.name / "avers_leak.json").read_text())
+    states = {item["when"]: item for item in data["cells"][CELL]["states"]}
+    assert states["A"]["total_power"] == pytest.approx(sum(by_hand.values()), rel=0.01)
+    assert data["cells"][CELL]["cell_leakage_power"] == pytest.approx(
+        (states["A"]["total_power"] + states["!A"]["total_power"]) / 2, rel=1e-12)
