@@ -47,9 +47,12 @@ First review
      - high
      - One ``leakage_power`` group per state holding the total drawn from every source (rails, wells and
        inputs). The split per rail goes to ``avers.json`` only.
-     - ``tests/test_liberty.py``: OpenSTA's leakage of a one-cell design equals ``cell_leakage_power``.
+     - ``tests/test_leak.py``: OpenSTA reads the ``avers_leak.lib`` of isobufsrc_4 with A at a static
+       probability of 0.9 and SLEEP at 0.1, and its leakage equals the ``cell_leakage_power`` written with
+       ``--prob A=0.9,SLEEP=0.1`` within 1% and differs from the equal-probability value by more than 10%.
+       ``tests/test_liberty.py``: the same on made-up values, at equal probabilities and by duty.
        ``tests/test_leakage.py`` holds the total and its split to a second ``.op`` with an ammeter on
-       every device terminal, within 1%.
+       every device terminal, within 1%, through ``avers lib``'s steps and through ``avers leak``.
    * - R4
      - Isolation found as "an input that forces every output to a constant" marks an inverter and a
        NAND2 as isolation cells and cannot tell SLEEP from A in the symmetric cells.
@@ -101,8 +104,10 @@ First review
      - Attribution of leakage by ``.op`` drain current can never equal discovery's OFF devices.
      - medium
      - Blocking devices are those OFF with \|Vds\| above 0.1 V, and well currents are reported apart.
-     - Not built yet: the ``.op`` check of each state's blocking devices belongs to ``avers leak``, which is
-       pending (``brief:leak``).
+     - The per-device bound gave way to the path check of rows T2 and V1, which ``avers leak`` runs on every
+       state and path of every cell. ``tests/test_leak.py``: nand2_1 at tt. ``tests/test_leakage.py``:
+       ``avers leak`` on clkinvkapwr_2. ``make leak``: the six cells of the CI sample, with wells reported
+       apart from rails.
    * - R12
      - Refinement at 2% with no absolute term keeps adding points where a delay crosses zero.
      - medium
@@ -192,8 +197,9 @@ command and the inversion scan.
      - On each path, every transistor that discovery calls OFF must have its gate off in the ``.op``, and
        the OFF transistors of the path together hold at least 90% of the rail. \|Vds\| of each device is
        reported and never bounded.
-     - Not built yet: the ``.op`` check belongs to ``avers leak``, which is pending (``brief:leak``).
-       The planned cases are nand2_1 states 00 and 11 at tt.
+     - ``tests/test_leak.py``: nand2_1 at tt through ``avers leak``. In state 00 both NMOS are OFF and
+       together hold at least 90% of the rail while the lower one holds under 0.1 V, and in state 11 each
+       PMOS holds the rail. ``tests/test_blocking.py``: the limits of the path check (row V1).
    * - T3
      - With ss_n40C_1v60 left out at 12.1%, CI would stay red because a missed kit median fails CI.
      - none
@@ -221,3 +227,39 @@ command and the inversion scan.
        are placed where the difference is several times the run-to-run spread.
      - Not built yet: the inversion check is pending (``brief:inversion``). The planned test is a
        hand-made fit whose V* is off by more than its tolerance, which must fail.
+
+Review of the leakage command
+-----------------------------
+
+This case was found by running the path check of row T2 against ngspice on the cells of the brief.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - V1
+     - The rule of row T2 on isobufsrc_4 at tt (the kit's netlist, 1.8 V, 25 C, gmin 1e-15), state
+       A&SLEEP, path VPWR P2 P3 N2 VGND. The node a_27_297# between P2 (gate SLEEP, OFF) and P3 (gate
+       a_419_21# at 0 V, ON) sits at 0.389 V, so P2, the only OFF transistor of the path, holds 1.411 V,
+       78% of the rail, and ``avers leak`` fails on a correct discovery of a cell of the brief. P3 has
+       followed its source down to its threshold and carries only P2's leakage. nand2_1 state A=1 B=0 is
+       the same case on the NMOS side, with the stack node at 1.502 V and the OFF NMOS holding 83%.
+     - high
+     - The check runs per state and per path. Every transistor that discovery calls OFF has a gate drive
+       of at most 10% of the supply (NMOS: gate less the lower channel net, PMOS: the higher channel net
+       less the gate). Every transistor it calls ON has its gate within 10% of the supply of the rail
+       that turns it on (NMOS: the path's power rail, PMOS: its ground rail), which catches a transistor
+       called ON that is really off. The OFF transistors, together with the ON transistors whose gate
+       drive is under half the supply (followers), hold at least 90% of the path's rail voltage. The
+       share held by each and every transistor's \|Vds\| are reported, and no single transistor is
+       bounded. Every net's voltage comes from the same ``.op`` as the state's leakage.
+     - ``tests/test_blocking.py``: cases just past 10% gate drive (OFF and ON, NMOS and PMOS), half the
+       supply and 90% held, the measured isobufsrc_4 and nand2_1 figures, channel nets in either order,
+       the least held path in either order, and a missing or garbled voltage. ``tests/test_leak.py``:
+       nand2_1 state A=1 B=0 passes with its follower, and a failed check names the cell, state and path
+       and writes nothing. ``make leak`` runs the check on the six cells of the CI sample.

@@ -190,12 +190,15 @@ def leak_command(context, cells, named, at, process, prob, no_cache, workers, so
     given = leakage.parse_probabilities(prob) if prob is not None else {}
     corner = kit.named_corner(named) if named is not None else kit.parse_at(at, process or "tt")
     names = kit.read_cell_list(cells)
+    reference = characterise.reference_corner(corner)
+    click.echo(f"reference corner {reference} (header) for {corner.name}")
     extrapolation = kit.extrapolation(corner)
     if extrapolation:
         click.echo(f"avers: warning: {corner.name} is extrapolated: {extrapolation}", err=True)
     with lock.held(options["out"], command_line()):
         summary = leak.build(names, corner, options["source"], options["out"], options["workers"], given,
-                             use_cache=not no_cache, plain=not sys.stderr.isatty(), command=command_line())
+                             use_cache=not no_cache, plain=not sys.stderr.isatty(), command=command_line(),
+                             reference=reference)
     for line in summary.warnings:
         click.echo(f"avers: warning: {line}", err=True)
     for error in summary.failed.values():

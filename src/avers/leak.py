@@ -124,11 +124,12 @@ def assemble(cell: Cell, job: characterise.Job, figures: dict, probabilities: di
 # BUILD
 
 def build(names: list[str], corner: kit.Corner, source: str, out: Path, workers: int, given: dict[str, float],
-          use_cache: bool = True, plain: bool = False, command: str = "avers leak") -> Summary:
+          use_cache: bool = True, plain: bool = False, command: str = "avers leak",
+          reference: str | None = None) -> Summary:
     """Run and check every cell's leakage, and write the library, JSON and report only if all passed."""
     started = time.monotonic()
     out = Path(out)
-    reference = characterise.reference_corner(corner)
+    reference = reference or characterise.reference_corner(corner)
     hdr = header.read(reference)
     spice.ngspice_version()
 

@@ -11,7 +11,7 @@ for its header (units, thresholds, slew derate, driver waveform) and for each ce
 Two commands do all of it on a machine that has the tools below:
 
     make demo     # builds the venv, discovers two cells, writes build/lib/tt_025C_1v80/avers.lib for cells.txt
-    make test     # pytest, the library written afresh, signoff run, then the pending list
+    make test     # pytest, the library and the leakage library written afresh, signoff run, then the pending list
 
 `make test` is the command that CI runs (`.ci/run`, which installs `make` and `patch` first).
 
@@ -47,13 +47,16 @@ Every package that AVERS depends on is served by PyPI, liberty-parser included, 
 | `avers discover CELL` | prints the function, pins, pg_pins with pg_type, related power and ground pins, every arc with related_pin, timing_type and timing_sense, then the OFF transistors on each supply-to-ground path of every input state, each state's minimal leakage groups and the cell's groups (`--json` for JSON) |
 | `avers extract CELL` | Magic extraction of the kit's layout with coupling capacitance and no resistance, into `build/extracted/CELL.spice` with the kit's port order |
 | `avers lib cells.txt --at 1.8V,25C` | characterises the listed cells at one corner and writes `build/lib/<corner>/avers.lib` and `avers.json` |
+| `avers leak cells.txt --corner tt` | takes the leakage of every input state of the listed cells at one corner, checks each state's operating point against discovery, and writes `build/leak/<corner>/avers_leak.lib`, `avers_leak.json` and `report.md` |
 
 The options `--jobs N` (ngspice processes at once, default the cores), `--netlist extracted|kit`
 (default `extracted`) and `--out DIR` (default `build`) may stand before or after the command, and
 where both are given the one after the command is used. `lib` takes `--process` (default `tt`, and
 only a process the kit ships a Liberty of) and `--no-cache`, which runs every deck again and stores
-what it gives. `cells.txt` holds one full cell name a line, and `#` starts a comment. `avers
---version` prints the version.
+what it gives. `lib` and `leak` take `--prob A=0.9,SLEEP=0.1`, each input's probability of being 1
+(0.5 for a pin not named), which weights `cell_leakage_power`. A pin named applies to every listed
+cell that has it, and a pin that no listed cell has is an error. `cells.txt` holds one full cell name
+a line, and `#` starts a comment. `avers --version` prints the version.
 
 | exit status | meaning |
 |---|---|
@@ -73,7 +76,19 @@ queued jobs and kills the running ngspice processes. The workers and their ngspi
 with the avers process, `kill -9` included, because each is started with the kernel's parent-death
 signal.
 
-`avers leak`, `avers sweep` and `avers runtime` are not built yet. They stand on `signoff/pending`.
+`avers leak` takes its corner as `--corner`, either a corner the kit ships (`tt_025C_1v80`) or a
+process alone, which means that process at 1.80 V and 25 C (`--corner tt` is `tt_025C_1v80`). Any
+other point is given as `--at 1.55V,85C` with `--process`, as for `avers lib`. Each cell is one
+ngspice job with one model load, cached as `avers lib`'s jobs are, and it measures each state through
+the same code as `avers lib`. The library holds each cell's area, pg_pins, pins (direction, related
+power and ground pins, function, power_down_function, isolation and clock attributes), the latch
+group, one `leakage_power` group a state and `cell_leakage_power`, and no capacitance or timing.
+`avers_leak.json` and `report.md` give for each state its probability, the current drawn from each
+rail, well and input in pA, the total in the kit's leakage_power_unit (nW), the state's minimal
+groups and the path check's figures. A failed run or a failed path check is an error that names the
+cell, the state and the path, and then nothing is written.
+
+`avers sweep` and `avers runtime` are not built yet. They stand on `signoff/pending`.
 
 ## Limits of the written library
 
@@ -109,7 +124,25 @@ signal.
   states, numbered in transistor order. nand2_1 gives three: both PMOS, the NMOS gated by A and the NMOS
   gated by B.
 - `cell_leakage_power` is the sum over states of the state's probability times its leakage, with inputs
-  independent (section 2.1 of the lead paper). `avers lib` takes every input at a probability of 0.5.
+  independent (section 2.1 of the lead paper). Every input is taken at a probability of 0.5 unless
+  `--prob` gives it, and in a latch's holding states P(Q) is P(D).
+- Every leakage step echoes the voltage of every net of the cell (ports and inner nets) from its own
+  `.op`, keyed by the net's index because the extracted inner nets carry `#` in their names.
+  `avers leak` holds each state's operating point against discovery on every supply-to-ground path:
+  - every transistor that discovery calls OFF has a gate drive of at most 10% of the supply (NMOS:
+    gate less the lower channel net, PMOS: the higher channel net less the gate);
+  - every transistor it calls ON has its gate within 10% of the supply of the rail that turns it on
+    (NMOS: the path's power rail, PMOS: its ground rail);
+  - the OFF transistors, together with the ON ones whose gate drive is under half the supply, hold at
+    least 90% of the path's rail voltage.
+
+  The ON transistors under half the supply of gate drive are followers. An ON transistor in series with
+  an OFF one follows its source to within a threshold of its gate and carries only the OFF one's
+  leakage. In nand2_1 at tt (the kit's netlist), state A=1 B=0, the stack node sits at 1.50 V, so the
+  OFF NMOS holds 83% of the rail and the NMOS above it the remaining 0.30 V. No single transistor's
+  |Vds| is bounded: in state 00 the lower NMOS holds only the stack node, 0.048 V. The report gives
+  both shares and each transistor's |Vds|, and wells are reported apart from rails, because they carry
+  junction and GIDL current rather than channel current.
 - A storage loop among the stages is opened at one node, and that node's next value is tabulated over
   the inputs and its own held value. A loop whose next state is E&D | !E&Q (or the same with !E) is a
   latch with data_in D and enable E. Any other loop, a second loop, or an output that is not the stored
