@@ -187,8 +187,12 @@ command and the inversion scan.
      - Internal energy is the supply energy less leakage less C*V^2/2 on every output edge, as the kit
        defines it. Arc steps write every source current, the window stays open until the supply current
        is back near leakage, and input-pin power gets its own window.
-     - Not built yet: internal power is pending (``brief:leak``). The planned test integrates the KAPWR
-       current of a second run by hand (within 2%) and compares the kit's entry at that point (within 10%).
+     - ``tests/test_internal_power.py``: clkinvkapwr_2's rise and fall energy at 0.122474 ns and
+       0.0427662 pF against a hand integral of every supply current of a second run (within 2%), the
+       KAPWR current alone (rise within 2%, fall a listed miss, row V3), the kit's entries at 0.01 ns and
+       0.3955 pF (within 10%), and OpenSTA's internal power of one isobufsrc_4 against the tables.
+       ``tests/test_characterise.py``: C*V^2/2 taken off both edges and leakage over the window, by hand.
+       ``signoff run``, check ``arcs``: each pin's rise plus fall energy at tt_025C_1v80.
    * - T2
      - Blocking devices taken as OFF with \|Vds\| above 0.1 V. In nand2_1 state 00 the lower NMOS of the
        stack holds only the stack node (about 0.05 to 0.07 V), so a correct group fails the check, and
@@ -228,10 +232,12 @@ command and the inversion scan.
      - Not built yet: the inversion check is pending (``brief:inversion``). The planned test is a
        hand-made fit whose V* is off by more than its tolerance, which must fail.
 
-Review of the leakage command
------------------------------
+Review of the leakage command and internal power
+-------------------------------------------------
 
-This case was found by running the path check of row T2 against ngspice on the cells of the brief.
+V1 was found by running the path check of row T2 against ngspice on the cells of the brief. V2 to V5
+come from one reviewer who had only the requirements and the changed design, and who worked cases with
+small ngspice runs of the kit's netlists.
 
 .. list-table::
    :header-rows: 1
@@ -263,3 +269,53 @@ This case was found by running the path check of row T2 against ngspice on the c
        the least held path in either order, and a missing or garbled voltage. ``tests/test_leak.py``:
        nand2_1 state A=1 B=0 passes with its follower, and a failed check names the cell, state and path
        and writes nothing. ``make leak`` runs the check on the six cells of the CI sample.
+   * - V2
+     - A run that ends once the supply power is within 1% of its peak, with the peak read as the largest
+       positive power: the latch's D rising while it holds Q = 1 (tt, 0.01 ns, 0.5 fF) pushes charge back
+       into VPWR and VPB (-137.8 uW, -2.02 fJ), so the positive peak is 0.023 uW and a 7.6 nW settle after
+       the writing sequence keeps the end at 17% of it after four extensions.
+     - none
+     - No change for this case, because the peak was always taken of the absolute power. The rule now in
+       use (row V3) compares energy moved, the integral of the absolute power, so a negative edge energy
+       cannot stall it either.
+     - ``tests/test_measure.py``: a supply that takes energy back reads negative and passes. Every
+       ``avers lib`` build at tt_025C_1v80 writes the latch's D power from these steps.
+   * - V3
+     - A run that ends at 1% of the peak supply power leaves more than 2% of the energy uncounted where a
+       small current has a long tail. The latch's D fall to Q fall at ss_n40C_1v28 (0.01 ns, 0.5 fF) ends
+       at 0.85% of its 71.4 uW peak and counts 6.388 fJ of 6.547 fJ, and the latch's D falling while it
+       holds Q = 0 at tt (0.01 ns) ends at 0.06% of its peak with 3.3% uncounted.
+     - medium
+     - The power at a run's end is the mean over its last 10%, because the trapezoidal method rings in
+       source currents. The run has settled when that power held as long again, or the second half of
+       the run past the edge's start, adds at most 0.5% of the energy moved, or when that power is at
+       most 0.1% of the peak. The second half (the reviewer's convergence rule) and the last term are
+       needed by nodes charged by subthreshold current, whose current falls only as 1/t for tens of
+       nanoseconds. A run that has not settled is made twice as long past the edge's start, at most five
+       times, and then fails the step. The last term leaves the reviewer's second case open: a run that
+       ends at 0.06% of its peak with a 0.7 ns exponential tail still leaves about 3% uncounted.
+     - ``tests/test_measure.py``: a flat tail and a 1/t tail, each just either side of 0.5%, a long flat
+       tail either side of 0.1% of the peak, a tail that rings about zero, and garbled supplies. Every
+       ``avers lib`` build applies the rule to every arc and input-edge step, and the result lines count
+       the extensions. The ss_n40C_1v28 case is not run, because no ss corner is built yet.
+   * - V4
+     - An input pin's power as the mean over the states in which its edge moves no output. For the latch's
+       D at tt (0.01 ns) the rise plus fall energy is 0.099 fJ while it holds Q = 0 and 0.206 fJ while it
+       holds Q = 1, each a small difference of two terms near 2 fJ. The mean, 0.153 fJ, is 1.54 times a
+       direct run in the first state, past the factor of 1.35 within which the sign-off compares energy.
+     - medium
+     - An input pin gets one ``internal_power`` group for each state of the other pins in which its edge
+       moves no output, with that state as its ``when`` (``!SLEEP_B&Q`` and ``!SLEEP_B&!Q`` for D). An
+       edge that moves an output is counted once, in the output's group, so nothing is counted twice.
+     - ``tests/test_characterise.py``: unequal energies for the two stored bits and two edges stay apart.
+       ``tests/test_internal_power.py``: OpenSTA counts A's group of isobufsrc_4 only while SLEEP is high.
+       ``signoff run``, check ``arcs``: each input pin's energy in the state of its ``when``.
+   * - V5
+     - The path check of row V1 cannot see a path that discovery leaves out. A discovery that drops the
+       latch's ``special_nfet`` devices lists 24 paths instead of 48, and every listed path still passes.
+     - medium
+     - The netlist reader already refuses a device that it does not read, by name, so no device is dropped
+       on the way in. Discovery now also fails a cell in which any transistor lies on no supply-to-ground
+       path, so a transistor missing from the paths is an error, never a smaller set of groups.
+     - ``tests/test_discover.py``: a made-up inverter with an NMOS to a net that goes nowhere fails, and
+       the cells of the brief pass, and unsupported devices are refused by name.

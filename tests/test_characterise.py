@@ -296,31 +296,48 @@ def test_inverter_has_no_edge_that_moves_no_output(tmp_path):
     assert hidden_by_pin(jobs, cell) == {}
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_input_power_is_the_mean_over_states_in_either_order(order):
+def test_input_power_is_written_for_each_state_of_the_other_pins():
+    cell = discover.discover_kit(LATCH)
+    corner = kit.Corner("tt", 1.8, 25.0)
+    hdr = header.read("tt_025C_1v80")
+    grids = {("Q", "D"): SMALL_GRID, ("Q", "SLEEP_B"): SMALL_GRID}
+    steps = characterise.arc_steps(cell, corner, hdr, cell.arcs, grids, 0)
+    hidden = characterise.hidden_steps(cell, corner, hdr, "D", {"rise", "fall"}, SMALL_GRID, len(steps))
+    closing = characterise.hidden_steps(cell, corner, hdr, "SLEEP_B", {"rise"}, SMALL_GRID, len(steps) + len(hidden))
+    leakage_steps, figures = made_up_leakage(cell, corner, hdr, len(steps) + len(hidden) + len(closing))
+    figures.update({step.number: measure.Edge(50e-12, 40e-12, 1e-15, 1e-13, 1e-9) for step in steps})
+    figures.update({step.number: measure.HiddenEdge(2e-15, 1e-14, 1e-9) for step in closing})
+    # Unequal energies for the two stored bits and the two edges, which must not be mixed
+    energy = {("rise", 0): -0.020e-12, ("rise", 1): -0.021e-12, ("fall", 0): 0.022e-12, ("fall", 1): 0.024e-12}
+    for step in hidden:
+        keys = step.keys
+        figures[step.number] = measure.HiddenEdge(1e-15, energy[(keys["input_edge"], keys["state"]["Q"])], 1e-9)
+    job = characterise.Job("latch", cell.name, "", steps + hidden + closing + leakage_steps, "tt_025C_1v80")
+    model = characterise.assemble(cell, corner, [job], figures, grids)
+    index, groups = model.input_power["D"]
+    leaked = 4 * RAIL_LEAKAGE * 1e-9 / 1e-12
+    assert list(index) == list(SMALL_GRID[0])
+    tables = dict(groups)
+    assert set(tables) == {"!SLEEP_B&!Q", "!SLEEP_B&Q"}
+    assert tables["!SLEEP_B&!Q"]["rise_power"] == pytest.approx([-0.020 - leaked] * 2)
+    assert tables["!SLEEP_B&!Q"]["fall_power"] == pytest.approx([0.022 - leaked] * 2)
+    assert tables["!SLEEP_B&Q"]["rise_power"] == pytest.approx([-0.021 - leaked] * 2)
+    assert tables["!SLEEP_B&Q"]["fall_power"] == pytest.approx([0.024 - leaked] * 2)
+
+
+def test_an_input_edge_measured_twice_in_one_state_fails():
     cell = discover.discover_kit("sky130_fd_sc_hd__lpflow_isobufsrc_4")
     corner = kit.Corner("tt", 1.8, 25.0)
     hdr = header.read("tt_025C_1v80")
     grids = {("X", "A"): SMALL_GRID, ("X", "SLEEP"): SMALL_GRID}
     steps = characterise.arc_steps(cell, corner, hdr, cell.arcs, grids, 0)
     hidden = characterise.hidden_steps(cell, corner, hdr, "A", {"rise", "fall"}, SMALL_GRID, len(steps))
+    twin = characterise.Step("hidden", 1000, dict(hidden[0].keys), hidden[0].text, hidden[0].waveform)
     leakage_steps, figures = made_up_leakage(cell, corner, hdr, len(steps) + len(hidden))
     figures.update({step.number: measure.Edge(50e-12, 40e-12, 1e-15, 1e-13, 1e-9) for step in steps})
-    # Two copies of each A step, as if A's edge were hidden in two states, with unequal energies
-    copies = []
-    for offset, step in enumerate(hidden):
-        twin = characterise.Step("hidden", 1000 + offset, dict(step.keys), step.text, step.waveform)
-        copies.append(twin)
-        energies = [0.02e-12, 0.06e-12][::order]
-        figures[step.number] = measure.HiddenEdge(1e-15, energies[0], 1e-9)
-        figures[twin.number] = measure.HiddenEdge(1e-15, energies[1], 1e-9)
-    job = characterise.Job("isobufsrc", cell.name, "", steps + hidden + copies + leakage_steps, "tt_025C_1v80")
-    model = characterise.assemble(cell, corner, [job], figures, grids)
-    index, tables = model.input_power["A"]
-    leaked = 4 * RAIL_LEAKAGE * 1e-9 / 1e-12
-    assert list(index) == list(SMALL_GRID[0])
-    assert tables["rise_power"] == pytest.approx([0.04 - leaked] * 2)
-    assert tables["fall_power"] == pytest.approx([0.04 - leaked] * 2)
-    assert "SLEEP" not in model.input_power
+    figures.update({step.number: measure.HiddenEdge(1e-15, 1e-14, 1e-9) for step in hidden + [twin]})
+    job = characterise.Job("isobufsrc", cell.name, "", steps + hidden + [twin] + leakage_steps, "tt_025C_1v80")
+    with pytest.raises(characterise.CharacteriseError, match="measured twice"):
+        characterise.assemble(cell, corner, [job], figures, grids)
 
 

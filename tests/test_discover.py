@@ -387,6 +387,12 @@ def test_floating_node():
     assert "node Y is not static CMOS, neither pull-up nor pull-down conducts for A=0 B=1" in one_line(error)
 
 
+def test_transistor_on_no_supply_path():
+    with pytest.raises(ERRORS) as error:
+        madeup("deadend")
+    assert "transistor N2 (XN2, channel Y stub) lies on no supply-to-ground path" in one_line(error)
+
+
 def test_sleep_name_on_a_nand():
     with pytest.raises(ERRORS) as error:
         madeup("sleepnand")

@@ -105,13 +105,11 @@ def test_kit_entries_at_the_fastest_slew_and_largest_load(sample):
 
 
 def test_opensta_internal_power_of_one_cell_against_the_tables(tmp_path):
-    # One A transition every 100 ns moves X once, so each edge's energy counts at half that rate
     run = subprocess.run(["sta", "-no_init", "-exit", str(ROOT / "sta" / "internal_power_one_cell.tcl")], cwd=tmp_path,
                          env={"PATH": os.environ["PATH"], "AVERS_LIB": str(SAMPLE)}, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
-    assert "Warning" not in run.stdout + run.stderr
-    row = next(line for line in run.stdout.splitlines() if line.strip().endswith("u0"))
-    internal_watts = float(row.split()[0])
+    assert "Warning" not in run.stdout + run.stderr and "Error" not in run.stdout + run.stderr
+    moving, still = (float(line.split()[0]) for line in run.stdout.splitlines() if line.strip().endswith("u0"))
 
     isobuf = parse_liberty(SAMPLE.read_text()).get_group("cell", "sky130_fd_sc_hd__lpflow_isobufsrc_4")
     group = next(group for group in isobuf.get_group("pin", "X").get_groups("internal_power")
@@ -124,12 +122,14 @@ def test_opensta_internal_power_of_one_cell_against_the_tables(tmp_path):
         output.append(values[np.flatnonzero(np.isclose(index_1, 0.0531329))[0],
                              np.flatnonzero(np.isclose(index_2, 0.0112811))[0]])
     (pin_group,) = isobuf.get_group("pin", "A").get_groups("internal_power")
+    assert str(pin_group["when"]).strip('"') == "SLEEP"
     pin = []
     for name in ("rise_power", "fall_power"):
         table = pin_group.get_group(name)
         index_1 = np.ravel(table.get_array("index_1"))
         pin.append(np.ravel(table.get_array("values"))[np.flatnonzero(np.isclose(index_1, 0.0531329))[0]])
+
+    # One A edge every 100 ns: with SLEEP low each moves X, with SLEEP high only A's own group counts
     rate = 0.1 / 10e-9
-    by_hand = rate * (np.mean(output) + np.mean(pin)) * 1e-12
-    assert internal_watts == pytest.approx(by_hand, rel=0.01)
-    assert internal_watts > 0
+    assert moving == pytest.approx(rate * np.mean(output) * 1e-12, rel=0.01)
+    assert still == pytest.approx(rate * np.mean(pin) * 1e-12, rel=0.01)

@@ -38,8 +38,10 @@ def made_up_model(name):
     for pin in cell.inputs:
         model.max_transition[pin] = float(index_1[-1])
     if len(cell.inputs) > 1:
-        model.input_power[cell.inputs[0]] = (index_1, {"rise_power": 0.007 + 0.002 * index_1,
-                                                       "fall_power": 0.021 + 0.003 * index_1})
+        other = cell.inputs[1]
+        model.input_power[cell.inputs[0]] = (index_1, [
+            (other, {"rise_power": 0.007 + 0.002 * index_1, "fall_power": 0.021 + 0.003 * index_1}),
+            (f"!{other}", {"rise_power": 0.009 + 0.002 * index_1})])
     return model
 
 
@@ -93,10 +95,12 @@ def test_internal_power_reads_back(written):
         assert np.ravel(table.get_array("index_2")) == pytest.approx(models[0].timings[0].index_2)
     assert not inverter.get_group("pin", "A").get_groups("internal_power")
     isobuf = library.get_group("cell", ISOBUF)
-    (group,) = isobuf.get_group("pin", "A").get_groups("internal_power")
-    table = group.get_group("fall_power")
+    groups = isobuf.get_group("pin", "A").get_groups("internal_power")
+    assert [str(group["when"]).strip('"') for group in groups] == ["SLEEP", "!SLEEP"]
+    table = groups[0].get_group("fall_power")
     assert str(table.args[0]).strip('"') == "power_inputs_1"
-    assert np.ravel(table.get_array("values")) == pytest.approx(models[1].input_power["A"][1]["fall_power"])
+    assert np.ravel(table.get_array("values")) == pytest.approx(models[1].input_power["A"][1][0][1]["fall_power"])
+    assert not groups[1].get_groups("fall_power")
     assert not isobuf.get_group("pin", "SLEEP").get_groups("internal_power")
     templates = {str(group.args[0]).strip('"') for group in library.get_groups("power_lut_template")}
     assert templates == {"power_inputs_1", "power_outputs_1"}

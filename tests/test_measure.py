@@ -246,17 +246,62 @@ def test_energy_is_taken_from_the_start_of_the_measured_edge():
                                                                                         rel=0.01)
 
 
-# 36 fJ moved by the pulse; a tail of P watts from 40 to 100 ps, held 100 ps more, may add 0.5% of all that moved,
-# so P * 100 ps <= 0.005 * (36 fJ + P * 60 ps), which is P <= 1.805 uW, a current of 1.003 uA from 1.8 V
-@pytest.mark.parametrize("tail, fails", [(-0.98e-6, False), (-1.02e-6, True), (1.02e-6, True)])
+# 36 fJ moved by the pulse from 20 ps. A tail of P watts from 40 to 100 ps, held 100 ps more, adds
+# P * 100 ps, and over the second half past the edge (60 to 100 ps) it adds P * 40 ps. The looser of the
+# two, P * 40 ps <= 0.005 * (36 fJ + P * 60 ps), is P <= 4.534 uW, a current of 2.519 uA from 1.8 V.
+@pytest.mark.parametrize("tail, fails", [(-2.47e-6, False), (-2.57e-6, True), (2.57e-6, True)])
 def test_power_left_at_the_end_just_either_side_of_half_a_percent(tail, fails):
     time = np.linspace(0.0, 100e-12, 2001)
     supplies = [(VDD, pulse(time, 20e-12, 40e-12, -1e-3, tail))]
     if fails:
-        with pytest.raises(MeasureError, match="would add 0.5"):
-            measure.supply_energy(time, supplies)
+        with pytest.raises(MeasureError, match="has not settled"):
+            measure.supply_energy(time, supplies, edge_start=20e-12)
     else:
-        measure.supply_energy(time, supplies)
+        measure.supply_energy(time, supplies, edge_start=20e-12)
+
+
+def test_a_tail_held_as_long_again_decides_where_the_second_half_holds_the_edge():
+    # The edge fills the second half past its start, so only the tail's mean power can settle the run
+    time = np.linspace(0.0, 100e-12, 2001)
+    current = pulse(time, 60e-12, 90e-12, -1e-3, -1e-9)
+    assert measure.supply_energy(time, [(VDD, current)], edge_start=0.0) == pytest.approx(1.8 * 1e-3 * 30e-12,
+                                                                                          rel=0.01)
+
+
+@pytest.mark.parametrize("scale, fails", [(0.98, False), (1.02, True)])
+def test_a_tail_that_falls_as_one_over_t_just_either_side_of_half_a_percent(scale, fails):
+    # Held as long again such a tail never settles, so the second half past the edge decides. From 20 to
+    # 40 ps the pulse moves 36 fJ, and k / t from 40 to 100 ps adds k * ln(100 / 60) past the half at 60 ps.
+    # With the tail's own share of the energy moved, k * ln(100 / 60) <= 0.005 * (36 fJ + k * ln(100 / 40)).
+    time = np.linspace(0.0, 100e-12, 20001)
+    limit = 0.005 * 36e-15 / (np.log(100 / 60) - 0.005 * np.log(100 / 40))
+    power = np.where(time >= 40e-12, scale * limit / np.maximum(time, 40e-12), 0.0)
+    current = pulse(time, 20e-12, 40e-12, -1e-3) - power / VDD
+    if fails:
+        with pytest.raises(MeasureError, match="has not settled"):
+            measure.supply_energy(time, [(VDD, current)], edge_start=20e-12)
+    else:
+        measure.supply_energy(time, [(VDD, current)], edge_start=20e-12)
+
+
+@pytest.mark.parametrize("share, fails", [(0.0009, False), (0.0011, True)])
+def test_a_long_flat_tail_just_either_side_of_a_thousandth_of_the_peak(share, fails):
+    # Over 1 ns the flat tail adds far more than 0.5% either way, so only its level against the peak decides
+    time = np.linspace(0.0, 1e-9, 20001)
+    current = pulse(time, 20e-12, 40e-12, -1e-3, -share * 1e-3)
+    if fails:
+        with pytest.raises(MeasureError, match="has not settled"):
+            measure.supply_energy(time, [(VDD, current)], edge_start=20e-12)
+    else:
+        measure.supply_energy(time, [(VDD, current)], edge_start=20e-12)
+
+
+def test_a_tail_that_rings_about_zero_is_settled():
+    # The trapezoidal method rings in source currents, point by point about the settled value
+    time = np.linspace(0.0, 100e-12, 2001)
+    ringing = np.where(time >= 40e-12, 5e-6 * (-1.0) ** np.arange(len(time)), 0.0)
+    current = pulse(time, 20e-12, 40e-12, -1e-3) + ringing
+    assert measure.supply_energy(time, [(VDD, current)]) == pytest.approx(1.8 * 1e-3 * 20e-12, rel=0.01)
 
 
 def test_a_run_that_draws_nothing_has_no_energy():

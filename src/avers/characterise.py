@@ -62,7 +62,8 @@ class CellModel:
     max_transition: dict[str, float] = field(default_factory=dict)
     max_capacitance: dict[str, float] = field(default_factory=dict)
     constraints: list[ConstraintTable] = field(default_factory=list)
-    input_power: dict[str, tuple[np.ndarray, dict[str, np.ndarray]]] = field(default_factory=dict)  # pin -> (index_1, tables)
+    input_power: dict[str, tuple[np.ndarray, list[tuple[str, dict[str, np.ndarray]]]]] = field(
+        default_factory=dict)                           # pin -> (index_1, [(when, tables)])
     probabilities: dict[str, float] | None = None       # each input's probability of 1, 0.5 where not given
 
     @property
@@ -352,7 +353,9 @@ def settle(cell: Cell, corner: kit.Corner, window_start: float, edge_start: floa
              if voltage != 0]
     if not terms:
         raise CharacteriseError(f"{cell.name}: no rail is above 0 V to draw supply current from")
-    return spice.render("settle.sp", settled=spice.number(measure.SETTLED_SHARE), extensions=EXTENSIONS,
+    return spice.render("settle.sp", settled=spice.number(measure.SETTLED_SHARE),
+                        tail_share=spice.number(measure.TAIL_SHARE), relaxed=spice.number(measure.RELAXED_SHARE),
+                        extensions=EXTENSIONS,
                         supply_power=f"-({' + '.join(terms)})", window_start=spice.number(window_start),
                         edge_start=spice.number(edge_start),
                         tran_step=tran_step, tran_max=tran_max)
@@ -449,6 +452,7 @@ def arc_steps(cell: Cell, corner: kit.Corner, hdr, arcs, grids, first: int) -> l
                             currents=currents, rail_probes=rail_lets, rail_echo=rail_echo)
                         keys = {"arc": arc, "side": side, "input_edge": input_edge, "output_edge": output_edge,
                                 "row": row, "column": column, "slew": slew, "load": load, "start": start,
+                                "edge_start": ramp[1][0],
                                 "before": full_state(cell, before),
                                 "after": toggled(cell, full_state(cell, before), arc.related_pin)}
                         steps.append(Step("arc", number, keys, text, waveform))
@@ -532,7 +536,8 @@ def hidden_steps(cell: Cell, corner: kit.Corner, hdr, pin: str, moving: set[str]
                     source=_source(pin), extend=settle(cell, corner, start, ramp[1][0], step_size, step_size),
                     currents=currents, rail_probes=rail_lets, rail_echo=rail_echo)
                 keys = {"pin": pin, "input_edge": input_edge, "state": state, "slew": float(slew) * scale,
-                        "index": float(slew), "start": start, "before": state, "after": toggled(cell, state, pin),
+                        "index": float(slew), "start": start, "edge_start": ramp[1][0], "before": state,
+                        "after": toggled(cell, state, pin),
                         "capacitance": input_edge not in moving and slew == capacitance_at}
                 steps.append(Step("hidden", number, keys, text, waveform))
                 number += 1
@@ -605,13 +610,13 @@ def measure_job(job: Job, cell: Cell, corner: kit.Corner, result: spice.Result) 
                 keys = step.keys
                 figures[step.number] = measure.hidden_edge(
                     data[:, 0], data[:, 1], data[:, 2], keys["input_edge"], corner.vdd,
-                    _supplies(data, 3, rails), start=keys["start"])
+                    _supplies(data, 3, rails), start=keys["start"], edge_start=keys["edge_start"])
             else:
                 keys = step.keys
                 data = _columns(result.waveforms[step.waveform], 4, cell, keys["arc"].related_pin)
                 figures[step.number] = measure.edge(
                     data[:, 0], data[:, 1], data[:, 2], data[:, 3], keys["input_edge"], keys["output_edge"],
-                    corner.vdd, hdr, _supplies(data, 4, rails), start=keys["start"])
+                    corner.vdd, hdr, _supplies(data, 4, rails), start=keys["start"], edge_start=keys["edge_start"])
             if step.kind == "leakage" and cell.latch:
                 _check_latch_line(line, step, cell, corner)
         except (measure.MeasureError, KeyError, IndexError) as error:
@@ -745,15 +750,19 @@ def assemble(cell: Cell, corner: kit.Corner, jobs: list[Job], figures: dict, gri
         timings.append(Timing(arc.output, arc.related_pin, arc.timing_type, arc.timing_sense, new_1, new_2,
                               dict(zip(present, refined)), worst, power))
 
-    # Edges that move no output
+    # Edges that move no output, by the state of the other pins
     hidden = {}
     for step in steps:
         if step.kind != "hidden":
             continue
         keys = step.keys
         figure = figures[step.number]
-        hidden.setdefault(keys["pin"], {}).setdefault(keys["input_edge"], {}).setdefault(
-            keys["index"], []).append(internal(step, figure))
+        condition = cell.when({name: level for name, level in keys["state"].items() if name != keys["pin"]})
+        by_slew = hidden.setdefault(keys["pin"], {}).setdefault(condition, {}).setdefault(keys["input_edge"], {})
+        if keys["index"] in by_slew:
+            raise CharacteriseError(f"{cell.name}: {keys['pin']} {keys['input_edge']} is measured twice at slew "
+                                    f"{keys['index']} while {condition}")
+        by_slew[keys["index"]] = internal(step, figure)
         if keys["capacitance"]:
             value = abs(figure.charge) / corner.vdd / cap_unit
             capacitance[keys["pin"]][keys["input_edge"]] = max(capacitance[keys["pin"]][keys["input_edge"]], value)
@@ -763,15 +772,19 @@ def assemble(cell: Cell, corner: kit.Corner, jobs: list[Job], figures: dict, gri
             raise CharacteriseError(f"{cell.name}: pin {pin} has no capacitance measurement")
 
     model = CellModel(cell, kit.cell_area(cell.name), timings, capacitance, leakage)
-    for pin, edges in hidden.items():
-        index = np.array(sorted({point for by_slew in edges.values() for point in by_slew}))
-        pin_tables = {}
-        for input_edge, by_slew in edges.items():
-            if sorted(by_slew) != list(index):
-                raise CharacteriseError(f"{cell.name}: {pin} {input_edge} power is not measured at every slew")
-            # States are taken as equally likely, because Liberty keeps one table an input edge
-            pin_tables[f"{input_edge}_power"] = np.array([np.mean(by_slew[point]) for point in index])
-        model.input_power[pin] = (index, pin_tables)
+    for pin, conditions in hidden.items():
+        index = np.array(sorted({point for edges in conditions.values() for by_slew in edges.values()
+                                 for point in by_slew}))
+        groups = []
+        for condition, edges in conditions.items():
+            pin_tables = {}
+            for input_edge, by_slew in edges.items():
+                if sorted(by_slew) != list(index):
+                    raise CharacteriseError(f"{cell.name}: {pin} {input_edge} power while {condition} is not "
+                                            "measured at every slew")
+                pin_tables[f"{input_edge}_power"] = np.array([by_slew[point] for point in index])
+            groups.append((condition, pin_tables))
+        model.input_power[pin] = (index, groups)
 
     for output in cell.outputs:
         transitions = [np.max(timing.tables[name]) for timing in timings if timing.output == output

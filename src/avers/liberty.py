@@ -295,13 +295,16 @@ def _cell(model: CellModel, shipped: header.Header) -> list[str]:
         if cell.latch and pin == cell.latch.enable:
             lines.append(_attribute(12, "clock", "true"))
         if pin in model.input_power:
-            index, tables = model.input_power[pin]
+            index, groups = model.input_power[pin]
             template = power_template(shipped, INPUT_POWER)
-            lines.append("            internal_power () {")
-            for name in POWER_NAMES:
-                if name in tables:
-                    lines += _lookup(name, template, index, None, tables[name], 16)
-            lines.append("            }")
+            for condition, tables in groups:
+                lines.append("            internal_power () {")
+                if condition:
+                    lines.append(_attribute(16, "when", _quote(condition)))
+                for name in POWER_NAMES:
+                    if name in tables:
+                        lines += _lookup(name, template, index, None, tables[name], 16)
+                lines.append("            }")
         for table in model.constraints:
             if table.pin == pin:
                 lines += _constraint(table, 12)

@@ -9,6 +9,8 @@ ECHO_VOLT_TOLERANCE = 1e-6          # V
 MIN_SAMPLES_ON_EDGE = 20
 RAIL_FRACTION = 0.1                 # of the supply, between a node that must sit at a rail and that rail
 SETTLED_SHARE = 0.005               # of the energy moved, that the power at a run's end may add if held as long again
+TAIL_SHARE = 0.1                    # of a run, over which the power at its end is averaged
+RELAXED_SHARE = 1e-3                # of the peak supply power, under which a run's end counts as settled
 
 
 class MeasureError(Exception):
@@ -57,7 +59,7 @@ def at_rail(time, values, at: float, level: float, vdd: float, what: str):
 
 
 def edge(time, v_in, v_out, current, input_edge: str, output_edge: str, vdd: float, header: Header,
-         supplies: list[tuple[float, np.ndarray]], start: float = 0.0) -> Edge:
+         supplies: list[tuple[float, np.ndarray]], start: float = 0.0, edge_start: float | None = None) -> Edge:
     """Delay, transition and input charge of one transient, at the library's thresholds.
 
     The measured input edge begins at start, where the output must still sit at its first rail; any
@@ -83,17 +85,23 @@ def edge(time, v_in, v_out, current, input_edge: str, output_edge: str, vdd: flo
     at_rail(time, v_out, time[-1], high, vdd, "the output at the end of the run")
     window = time >= start
     charge = float(np.trapezoid(current[window], time[window]))
-    energy = supply_energy(time, supplies, start)
+    energy = supply_energy(time, supplies, start, edge_start)
     return Edge(t_out - t_in, transition, charge, energy, float(time[-1] - start))
 
 
-def supply_energy(time, supplies: list[tuple[float, np.ndarray]], start: float = 0.0) -> float:
+def supply_energy(time, supplies: list[tuple[float, np.ndarray]], start: float = 0.0,
+                  edge_start: float | None = None) -> float:
     """Energy drawn from the supply sources, each a (voltage, current) pair, from start to the end of the run (J).
 
     ngspice's current flows into a source's + node, so a source that delivers power reads negative. The
-    run must have ended once the supply current is back near leakage: the power at its end, held for as
-    long again as the run lasted from start, must add at most SETTLED_SHARE of the energy moved (the
-    integral of |power|), or part of the edge's energy is missing.
+    run must have ended once the supply current is back near leakage, or part of the edge's energy is
+    missing. One of three must hold, with the power at the end taken as its mean over the last
+    TAIL_SHARE of the run, because the trapezoidal method rings in source currents:
+    - that power, held for as long again as the run lasted from start, adds at most SETTLED_SHARE of
+      the energy moved (the integral of |power|);
+    - the second half of the run past edge_start added at most SETTLED_SHARE of it, which a node charged
+      by subthreshold current needs, because its current falls only as 1/t;
+    - that power is at most RELAXED_SHARE of the peak, where all that is left is such a relaxation.
     """
     window = time >= start
     if np.count_nonzero(window) < 2:
@@ -106,12 +114,22 @@ def supply_energy(time, supplies: list[tuple[float, np.ndarray]], start: float =
     if not np.all(np.isfinite(power)):
         raise MeasureError("the supply current is not finite")
     times = time[window]
+    end = float(times[-1])
+    edge_start = start if edge_start is None else edge_start
     moved = float(np.trapezoid(np.abs(power), times))
-    left = abs(float(power[-1])) * float(times[-1] - start)
-    if left > SETTLED_SHARE * moved:
-        share = left / moved if moved > 0 else float("inf")
-        raise MeasureError(f"the supply power at the end of the run, held as long again, would add {share:.2%} "
-                           f"of the energy moved, over {SETTLED_SHARE:.1%}")
+    parts = []
+    for first in (end - TAIL_SHARE * (end - start), (end + edge_start) / 2):
+        part = times >= first
+        if np.count_nonzero(part) < 2:
+            raise MeasureError(f"the run holds fewer than two time points after {first:.4g} s")
+        parts.append(abs(float(np.trapezoid(power[part], times[part]))))
+    held = parts[0] / TAIL_SHARE
+    mean = parts[0] / (TAIL_SHARE * (end - start))
+    peak = float(np.max(np.abs(power)))
+    if held > SETTLED_SHARE * moved and parts[1] > SETTLED_SHARE * moved and mean > RELAXED_SHARE * peak:
+        raise MeasureError(f"the supply current has not settled by the end of the run: the power at its end, "
+                           f"{mean / peak:.3%} of the peak, held as long again would add {held / moved:.2%} of "
+                           f"the energy moved, and the run's second half added {parts[1] / moved:.2%}")
     return float(np.trapezoid(power, times))
 
 
@@ -127,10 +145,10 @@ def input_charge(time, v_in, current, input_edge: str, vdd: float, start: float 
 
 
 def hidden_edge(time, v_in, current, input_edge: str, vdd: float, supplies: list[tuple[float, np.ndarray]],
-               start: float = 0.0) -> HiddenEdge:
+                start: float = 0.0, edge_start: float | None = None) -> HiddenEdge:
     """Input charge and supply energy of an input edge that moves no output."""
     charge = input_charge(time, v_in, current, input_edge, vdd, start)
-    return HiddenEdge(charge, supply_energy(time, supplies, start), float(time[-1] - start))
+    return HiddenEdge(charge, supply_energy(time, supplies, start, edge_start), float(time[-1] - start))
 
 
 def check_echo(line: dict, temp: float, rails: dict[str, float]):

@@ -339,6 +339,12 @@ def supply_paths(topology: Topology, limit: int = PATH_LIMIT) -> list[SupplyPath
                     raise TopologyError(f"{topology.cell}: more than {limit} supply-to-ground paths, "
                                         "the limit of the path search")
                 paths.append(SupplyPath(power, ground, tuple(key for _, _, key in path)))
+    # A transistor seen on no path would drop out of every state's groups and leakage check
+    listed = {name for path in paths for name in path.transistors}
+    for transistor in topology.transistors:
+        if transistor.name not in listed:
+            raise TopologyError(f"{topology.cell}: transistor {transistor.name} ({' '.join(transistor.devices)}, "
+                                f"channel {' '.join(transistor.channel)}) lies on no supply-to-ground path")
     rank = {transistor.name: index for index, transistor in enumerate(topology.transistors)}
     return sorted(paths, key=lambda path: (topology.ports.index(path.power), topology.ports.index(path.ground),
                                            [rank[name] for name in path.transistors]))

@@ -174,3 +174,10 @@ XP8 PB P VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 XN7 PB R_B m4 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XN8 m4 P VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 .ends
+
+* Inverter with an NMOS from Y to a net that goes nowhere, so that NMOS lies on no supply-to-ground path
+.subckt deadend A VGND VNB VPB VPWR Y
+XP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2 Y A stub VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends

@@ -93,9 +93,9 @@ cell, the state and the path, and then nothing is written.
 ## Limits of the written library
 
 - Leakage is written for every input state, and for each stored bit of a latch's holding states.
-- Internal power of an input pin is one table an input edge, without `when`, as the kit writes it. It
-  is the mean over the states in which that edge moves no output, so a state that is rare in a design
-  is weighted the same as a common one.
+- An input pin's `internal_power` holds only the edges that move no output, one group for each state of
+  the other pins with its `when` (A of isobufsrc_4 while `SLEEP`). The kit writes one table without
+  `when` instead. An edge that moves an output is counted once, in the output's group.
 - At enable slews of 0.5 and 1.5 ns the latch's min_pulse_width is shorter than the enable's full
   ramp, so the shortest pulse that still works is a clipped triangle. The kit's own figures there equal
   the ramp's duration.
@@ -198,14 +198,24 @@ cell, the state and the path, and then nothing is written.
   loads. `rise_power` and `fall_power` follow the output edge, on the grid of the arc's timing tables,
   and take the worst side state.
 - Every arc step writes the current of every rail and input source. Its run ends only once the supply
-  power is back within 1% of its peak. The measured run never stops before the input edge has ended
-  plus 20 ps, and where an internal node still draws current the run is made longer by half its length
-  past the edge's start, at most four times (`extended` in the result line). A run that still draws
-  more than 1% of its peak fails the step.
+  current is back near leakage. The power at the end is taken as the mean over the last 10% of the run,
+  because the trapezoidal method rings in source currents, and the run has settled when one of these
+  holds:
+  - that power, held for as long again as the run has lasted, would add at most 0.5% of the energy
+    moved (the integral of the absolute supply power);
+  - the second half of the run past the input edge's start added at most 0.5% of it;
+  - that power is at most 0.1% of the run's peak supply power.
+
+  The second and third are needed because a node charged by subthreshold current draws a current that
+  falls only as 1/t, for tens of nanoseconds (A of inputiso0n_1 rising while SLEEP_B is low). The
+  measured run never stops before the input edge has ended plus 20 ps, and a run that has not settled is
+  made twice as long past the edge's start, at most five times (`extended` in the result line). A run
+  that still has not settled fails the step.
 - An input edge that moves no output in a state (A of isobufsrc_4 while SLEEP is high, D of the latch
   while it holds) gets steps of its own at every slew of the pin's kit grid, one from each such state.
   A holding latch has its bit written first. Each run ends 200 ps after the input edge and is made
-  longer in the same way, and its supply energy less leakage gives the pin's `internal_power`.
+  longer in the same way, and its supply energy less leakage gives the pin's `internal_power` in that
+  state.
 - Leakage of a state is the total power drawn from every source (rails, wells and inputs) at
   `gmin=1e-15`. Liberty gets one `leakage_power` group a state. The split per rail is in `avers.json`.
 - An extracted netlist is written with its capacitors sorted by net pair and value, so two extractions
