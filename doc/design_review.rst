@@ -189,7 +189,8 @@ command and the inversion scan.
        is back near leakage, and input-pin power gets its own window.
      - ``tests/test_internal_power.py``: clkinvkapwr_2's rise and fall energy at 0.122474 ns and
        0.0427662 pF against a hand integral of every supply current of a second run (within 2%), the
-       KAPWR current alone (rise within 2%, fall a listed miss, row V3), the kit's entries at 0.01 ns and
+       KAPWR current alone (rise within 2%, and fall a listed miss at 2.1%, because the output PMOS's nwell
+       junction returns 1.46 fJ through VPB, which the definition counts as supply energy), the kit's entries at 0.01 ns and
        0.3955 pF (within 10%), and OpenSTA's internal power of one isobufsrc_4 against the tables.
        ``tests/test_characterise.py``: C*V^2/2 taken off both edges and leakage over the window, by hand.
        ``signoff run``, check ``arcs``: each pin's rise plus fall energy at tt_025C_1v80.
@@ -235,7 +236,7 @@ command and the inversion scan.
 Review of the leakage command and internal power
 -------------------------------------------------
 
-V1 was found by running the path check of row T2 against ngspice on the cells of the brief. V2 to V5
+V1 was found by running the path check of row T2 against ngspice on the six lpflow cells of ``cells.txt``. V2 to V5
 come from one reviewer who had only the requirements and the changed design, and who worked cases with
 small ngspice runs of the kit's netlists.
 
@@ -252,7 +253,7 @@ small ngspice runs of the kit's netlists.
      - The rule of row T2 on isobufsrc_4 at tt (the kit's netlist, 1.8 V, 25 C, gmin 1e-15), state
        A&SLEEP, path VPWR P2 P3 N2 VGND. The node a_27_297# between P2 (gate SLEEP, OFF) and P3 (gate
        a_419_21# at 0 V, ON) sits at 0.389 V, so P2, the only OFF transistor of the path, holds 1.411 V,
-       78% of the rail, and ``avers leak`` fails on a correct discovery of a cell of the brief. P3 has
+       78% of the rail, and ``avers leak`` fails on a correct discovery of one of the six lpflow cells. P3 has
        followed its source down to its threshold and carries only P2's leakage. nand2_1 state A=1 B=0 is
        the same case on the NMOS side, with the stack node at 1.502 V and the OFF NMOS holding 83%.
      - high
@@ -318,4 +319,4 @@ small ngspice runs of the kit's netlists.
        on the way in. Discovery now also fails a cell in which any transistor lies on no supply-to-ground
        path, so a transistor missing from the paths is an error, never a smaller set of groups.
      - ``tests/test_discover.py``: a made-up inverter with an NMOS to a net that goes nowhere fails, and
-       the cells of the brief pass, and unsupported devices are refused by name.
+       the six lpflow cells pass, and unsupported devices are refused by name.

@@ -78,6 +78,16 @@ def settings(context: click.Context, **given) -> dict:
     return merged
 
 
+def announce(corner: kit.Corner, taken: str) -> str:
+    """The reference corner, printed with what is taken from it, and a warning for an extrapolated corner."""
+    reference = characterise.reference_corner(corner)
+    click.echo(f"reference corner {reference} ({taken}) for {corner.name}")
+    extrapolation = kit.extrapolation(corner)
+    if extrapolation:
+        click.echo(f"avers: warning: {corner.name} is extrapolated: {extrapolation}", err=True)
+    return reference
+
+
 def command_line() -> str:
     return "avers " + " ".join(shlex.quote(word) for word in sys.argv[1:])
 
@@ -147,11 +157,7 @@ def lib_command(context, cells, at, process, prob, no_cache, workers, source, ou
     given = leakage.parse_probabilities(prob) if prob is not None else {}
     names = kit.read_cell_list(cells)
     corner = kit.parse_at(at, process)
-    reference = characterise.reference_corner(corner)
-    click.echo(f"reference corner {reference} (header and index grids) for {corner.name}")
-    extrapolation = kit.extrapolation(corner)
-    if extrapolation:
-        click.echo(f"avers: warning: {corner.name} is extrapolated: {extrapolation}", err=True)
+    reference = announce(corner, "header and index grids")
     with lock.held(options["out"], command_line()):
         summary = build.library(names, corner, options["source"], options["out"], options["workers"],
                                 use_cache=not no_cache, plain=not sys.stderr.isatty(), reference=reference,
@@ -190,11 +196,7 @@ def leak_command(context, cells, named, at, process, prob, no_cache, workers, so
     given = leakage.parse_probabilities(prob) if prob is not None else {}
     corner = kit.named_corner(named) if named is not None else kit.parse_at(at, process or "tt")
     names = kit.read_cell_list(cells)
-    reference = characterise.reference_corner(corner)
-    click.echo(f"reference corner {reference} (header) for {corner.name}")
-    extrapolation = kit.extrapolation(corner)
-    if extrapolation:
-        click.echo(f"avers: warning: {corner.name} is extrapolated: {extrapolation}", err=True)
+    reference = announce(corner, "header")
     with lock.held(options["out"], command_line()):
         summary = leak.build(names, corner, options["source"], options["out"], options["workers"], given,
                              use_cache=not no_cache, plain=not sys.stderr.isatty(), command=command_line(),
