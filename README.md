@@ -17,11 +17,12 @@ Two commands do all of it on a machine that has the tools below:
 
 The set-up needs the package registry (PyPI), because `make setup` builds `.venv` and installs AVERS
 and its packages into it with pip. `make demo` then characterises the six cells of `cells.txt` from
-their Magic extractions. On one core (`taskset -c 3 make demo` in a fresh clone, 2026-12-20) it
-took 347 s in all, and `avers lib` reported 321 s of that for its extractions and 31 ngspice jobs
-(the latch's constraint rounds among them). On a terminal a progress bar counts the ngspice jobs, and
-elsewhere a line is printed as each job ends. A second `make demo` in the same clone took 6 s, with
-every job served from the cache.
+their Magic extractions. On a terminal a progress bar counts the ngspice jobs, and elsewhere a line
+is printed as each job ends. In CI on two cores (`.ci/run` in a fresh clone at commit 19c64ad,
+2026-12-20), `make lib` took 1012 s for the extractions and 31 ngspice jobs, `make leak` 43 s, pytest
+398 s, `signoff run` 207 s, and the whole run 28 min 52 s. Most of the `make lib` time goes to
+internal power, whose runs must last until the supply current has settled (see Method). A second
+`make demo` in the same folder took 16 s, with every job served from the cache.
 
 `make bench` writes the sample again with `--no-cache` and prints each ngspice job's wall time, model
 load, the analysis time of its measured transients, how its windows were found and the ratio of wall
