@@ -2,41 +2,21 @@ import json
 import os
 import shutil
 import stat
-import subprocess
 from pathlib import Path
 
 import pytest
-from click.testing import CliRunner
 from liberty.parser import parse_liberty
 
 from avers import blocking, spice
-from avers.cli import main
+from test_cli import one_error_line, run
+from test_liberty import run_sta
 
 CASES = Path(__file__).parent / "cases"
-STA = Path(__file__).parent.parent / "sta"
 CELLS = CASES / "cells_leak.txt"
 NAND = "sky130_fd_sc_hd__nand2_1"
 ISOBUF = "sky130_fd_sc_hd__lpflow_isobufsrc_4"
 FOLDER = Path("leak") / "tt_025C_1v80"
 SUPPLY = 1.8
-
-
-def run(*arguments, env=None):
-    return CliRunner().invoke(main, list(arguments), env=env)
-
-
-def one_error_line(result):
-    assert result.exit_code == 1, result.output
-    lines = [line for line in result.stderr.splitlines() if line.strip()]
-    assert len(lines) == 1, result.stderr
-    assert lines[0].startswith("avers: error: ")
-    return lines[0]
-
-
-def run_sta(script, library, folder):
-    environment = dict(os.environ, AVERS_LIB=str(library))
-    return subprocess.run(["sta", "-no_init", "-exit", str(STA / script)], cwd=folder, env=environment,
-                          capture_output=True, text=True)
 
 
 @pytest.fixture(scope="module")

@@ -348,7 +348,7 @@ def latch_leakage_steps(cell: Cell, corner: kit.Corner, hdr, first: int) -> list
 
 def settle(cell: Cell, corner: kit.Corner, window_start: float, edge_start: float, tran_step: str,
            tran_max: str) -> str:
-    """Control lines that make a run longer until the supply power is back near its start."""
+    """Control lines that make a run longer, at most EXTENSIONS times, until its supply current has settled."""
     terms = [f"{spice.number(voltage)} * i(VRAIL_{rail})" for rail, voltage in rail_voltages(cell, corner).items()
              if voltage != 0]
     if not terms:
