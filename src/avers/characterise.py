@@ -403,61 +403,80 @@ def window(fields: dict, coarse_stop: float, points: list[tuple[int, float]] | N
 
 
 def arc_steps(cell: Cell, corner: kit.Corner, hdr, arcs, grids, first: int) -> list[Step]:
-    rails = rail_voltages(cell, corner)
-    cap_unit = header.capacitance_scale(hdr)
     steps = []
     number = first
     for arc in arcs:
-        currents = " ".join(f"i({source})" for source in current_sources(cell, arc.related_pin))
         index_1, index_2 = grids[(arc.output, arc.related_pin)]
         slews, loads = tables.dense_axis(index_1), tables.dense_axis(index_2)
         for side in arc.side_states:
             for input_edge in input_edges(arc.timing_type):
-                before = dict(side, **{arc.related_pin: 0 if input_edge == "rise" else 1})
-                after = dict(side, **{arc.related_pin: 1 if input_edge == "rise" else 0})
-                start, end = cell.evaluate(arc.output, before), cell.evaluate(arc.output, after)
-                if start == end:
-                    raise CharacteriseError(f"{cell.name}: {arc.related_pin} {input_edge} does not move "
-                                            f"{arc.output} in side state {cell.when(side)}")
-                output_edge = "rise" if end else "fall"
-                lower = hdr.threshold(f"slew_lower_threshold_pct_{output_edge}") * corner.vdd
-                upper = hdr.threshold(f"slew_upper_threshold_pct_{output_edge}") * corner.vdd
                 sweep = {}
-                writing = cell.latch is not None and arc.related_pin == cell.latch.enable
                 for row, slew in enumerate(slews):
                     for column, load in enumerate(loads):
-                        waveforms, start = write_sequence(cell, side, corner, hdr) if writing else ({}, 0.0)
-                        ramp = _shifted(_ramp(input_edge, slew, corner.vdd, hdr), start)
-                        waveforms[arc.related_pin] = waveforms.get(arc.related_pin, []) + ramp
-                        coarse_stop = ramp[-1][0] + max(2e-9, 20 * COARSE_OHMS * load * cap_unit)
-                        rail_lets, rail_echo = _probes({rail: f"mean(v({rail}))" for rail in rails}, "v")
-                        alters = _alters(cell, corner, before, hdr, waveforms=waveforms)
-                        alters.append(f"alter CLOAD_{arc.output} = {spice.number(load * cap_unit)}")
-                        fields = dict(output_node=arc.output, output_edge=output_edge,
-                                      lower_level=spice.number(lower), upper_level=spice.number(upper),
-                                      settle=spice.number(SETTLE), fine_step="0.01p", max_points=MAX_POINTS,
-                                      input_settled=spice.number(ramp[-1][0] + SETTLE),
-                                      extend=settle(cell, corner, start, ramp[1][0], "0.01p", "$avers_run_max"))
                         points = neighbours(row, column, slews, loads)
                         if points is not None:
                             points = [(sweep[position], weight) for position, weight in points]
                         sweep[(row, column)] = number
-                        waveform = f"step{number}.dat"
-                        text = spice.render(
-                            "arcs.sp", step=number, pin=arc.related_pin, input_edge=input_edge,
-                            output=arc.output, output_edge=output_edge, slew=spice.number(slew),
-                            load=spice.number(load), alters="\n".join(alters), temp=spice.number(corner.temp),
-                            window=window(fields, coarse_stop, points), waveform=waveform,
-                            input_node=arc.related_pin, output_node=arc.output, source=_source(arc.related_pin),
-                            currents=currents, rail_probes=rail_lets, rail_echo=rail_echo)
-                        keys = {"arc": arc, "side": side, "input_edge": input_edge, "output_edge": output_edge,
-                                "row": row, "column": column, "slew": slew, "load": load, "start": start,
-                                "edge_start": ramp[1][0],
-                                "before": full_state(cell, before),
-                                "after": toggled(cell, full_state(cell, before), arc.related_pin)}
-                        steps.append(Step("arc", number, keys, text, waveform))
+                        step = arc_step(cell, corner, hdr, arc, side, input_edge, slew, load, number, points)
+                        step.keys.update(row=row, column=column)
+                        steps.append(step)
                         number += 1
     return steps
+
+
+def output_edge_of(cell: Cell, arc, side: dict[str, int], input_edge: str) -> str:
+    before = dict(side, **{arc.related_pin: 0 if input_edge == "rise" else 1})
+    after = dict(side, **{arc.related_pin: 1 if input_edge == "rise" else 0})
+    start, end = cell.evaluate(arc.output, before), cell.evaluate(arc.output, after)
+    if start == end:
+        raise CharacteriseError(f"{cell.name}: {arc.related_pin} {input_edge} does not move "
+                                f"{arc.output} in side state {cell.when(side)}")
+    return "rise" if end else "fall"
+
+
+def arc_step(cell: Cell, corner: kit.Corner, hdr, arc, side: dict[str, int], input_edge: str, slew: float,
+             load: float, number: int, points: list[tuple[int, float]] | None, power: bool = True) -> Step:
+    """One transient of an arc at one slew and load; its window comes from the earlier steps in points.
+
+    Without power the step writes only the input, output and input source, and its run is not made
+    longer for the supply current to settle.
+    """
+    rails = rail_voltages(cell, corner)
+    cap_unit = header.capacitance_scale(hdr)
+    before = dict(side, **{arc.related_pin: 0 if input_edge == "rise" else 1})
+    output_edge = output_edge_of(cell, arc, side, input_edge)
+    lower = hdr.threshold(f"slew_lower_threshold_pct_{output_edge}") * corner.vdd
+    upper = hdr.threshold(f"slew_upper_threshold_pct_{output_edge}") * corner.vdd
+    writing = cell.latch is not None and arc.related_pin == cell.latch.enable
+    waveforms, start = write_sequence(cell, side, corner, hdr) if writing else ({}, 0.0)
+    ramp = _shifted(_ramp(input_edge, slew, corner.vdd, hdr), start)
+    waveforms[arc.related_pin] = waveforms.get(arc.related_pin, []) + ramp
+    coarse_stop = ramp[-1][0] + max(2e-9, 20 * COARSE_OHMS * load * cap_unit)
+    rail_lets, rail_echo = _probes({rail: f"mean(v({rail}))" for rail in rails}, "v")
+    alters = _alters(cell, corner, before, hdr, waveforms=waveforms)
+    alters.append(f"alter CLOAD_{arc.output} = {spice.number(load * cap_unit)}")
+    if power:
+        currents = " ".join(f"i({source})" for source in current_sources(cell, arc.related_pin))
+        extend = settle(cell, corner, start, ramp[1][0], "0.01p", "$avers_run_max")
+    else:
+        currents, extend = "", "set avers_extended = 0"
+    fields = dict(output_node=arc.output, output_edge=output_edge,
+                  lower_level=spice.number(lower), upper_level=spice.number(upper),
+                  settle=spice.number(SETTLE), fine_step="0.01p", max_points=MAX_POINTS,
+                  input_settled=spice.number(ramp[-1][0] + SETTLE), extend=extend)
+    waveform = f"step{number}.dat"
+    text = spice.render(
+        "arcs.sp", step=number, pin=arc.related_pin, input_edge=input_edge,
+        output=arc.output, output_edge=output_edge, slew=spice.number(slew),
+        load=spice.number(load), alters="\n".join(alters), temp=spice.number(corner.temp),
+        window=window(fields, coarse_stop, points), waveform=waveform,
+        input_node=arc.related_pin, output_node=arc.output, source=_source(arc.related_pin),
+        currents=currents, rail_probes=rail_lets, rail_echo=rail_echo)
+    keys = {"arc": arc, "side": side, "input_edge": input_edge, "output_edge": output_edge,
+            "slew": slew, "load": load, "start": start, "edge_start": ramp[1][0],
+            "before": full_state(cell, before),
+            "after": toggled(cell, full_state(cell, before), arc.related_pin)}
+    return Step("arc", number, keys, text, waveform)
 
 
 def capacitance_slew(index_1) -> float:
@@ -618,9 +637,9 @@ def measure_job(job: Job, cell: Cell, corner: kit.Corner, result: spice.Result) 
                     data[:, 0], data[:, 1], data[:, 2], data[:, 3], keys["input_edge"], keys["output_edge"],
                     corner.vdd, hdr, _supplies(data, 4, rails), start=keys["start"], edge_start=keys["edge_start"])
             if step.kind == "leakage" and cell.latch:
-                _check_latch_line(line, step, cell, corner)
+                check_latch_line(line, step, cell, corner)
         except (measure.MeasureError, KeyError, IndexError) as error:
-            raise CharacteriseError(f"{where} ({_describe(step)}): {error}") from None
+            raise CharacteriseError(f"{where} ({describe(step)}): {error}") from None
     return figures
 
 
@@ -637,7 +656,7 @@ def _supplies(data, first: int, rails: dict[str, float]) -> list[tuple[float, ob
     return [(voltage, data[:, first + offset]) for offset, voltage in enumerate(rails.values())]
 
 
-def _check_latch_line(line: dict, step: Step, cell: Cell, corner: kit.Corner):
+def check_latch_line(line: dict, step: Step, cell: Cell, corner: kit.Corner):
     state = step.keys["state"]
     low, high = output_rails(cell, corner, cell.latch.state)
     if step.keys["hold"]:
@@ -646,7 +665,7 @@ def _check_latch_line(line: dict, step: Step, cell: Cell, corner: kit.Corner):
     measure.check_state(line, outputs, inputs, high - low)
 
 
-def _describe(step: Step) -> str:
+def describe(step: Step) -> str:
     if step.kind == "leakage":
         return f"leakage, state {step.keys['state']}"
     if step.kind == "hidden":

@@ -58,12 +58,12 @@ def at_rail(time, values, at: float, level: float, vdd: float, what: str):
                            f"supply of {level:.4g} V")
 
 
-def edge(time, v_in, v_out, current, input_edge: str, output_edge: str, vdd: float, header: Header,
-         supplies: list[tuple[float, np.ndarray]], start: float = 0.0, edge_start: float | None = None) -> Edge:
-    """Delay, transition and input charge of one transient, at the library's thresholds.
+def timing(time, v_in, v_out, input_edge: str, output_edge: str, vdd: float, header: Header,
+           start: float = 0.0) -> tuple[float, float]:
+    """Delay and transition of one transient at the library's thresholds (s).
 
-    The measured input edge begins at start, where the output must still sit at its first rail; any
-    earlier part of the run (a latch's writing sequence) is left out of the charge.
+    The measured input edge begins at start, where the output must still sit at its first rail, and
+    the output must sit at its other rail at the end of the run.
     """
     input_level = header.threshold(f"input_threshold_pct_{input_edge}") * vdd
     output_level = header.threshold(f"output_threshold_pct_{output_edge}") * vdd
@@ -79,14 +79,23 @@ def edge(time, v_in, v_out, current, input_edge: str, output_edge: str, vdd: flo
     samples = np.count_nonzero((time >= first) & (time <= last))
     if samples < MIN_SAMPLES_ON_EDGE:
         raise MeasureError(f"only {samples} time points on the output edge, fewer than {MIN_SAMPLES_ON_EDGE}")
-    transition = (last - first) / header.slew_derate
     low, high = (0.0, vdd) if output_edge == "rise" else (vdd, 0.0)
     at_rail(time, v_out, start, low, vdd, "the output before its edge")
     at_rail(time, v_out, time[-1], high, vdd, "the output at the end of the run")
+    return t_out - t_in, (last - first) / header.slew_derate
+
+
+def edge(time, v_in, v_out, current, input_edge: str, output_edge: str, vdd: float, header: Header,
+         supplies: list[tuple[float, np.ndarray]], start: float = 0.0, edge_start: float | None = None) -> Edge:
+    """Delay, transition, input charge and supply energy of one transient.
+
+    Any part of the run before start (a latch's writing sequence) is left out of the charge.
+    """
+    delay, transition = timing(time, v_in, v_out, input_edge, output_edge, vdd, header, start)
     window = time >= start
     charge = float(np.trapezoid(current[window], time[window]))
     energy = supply_energy(time, supplies, start, edge_start)
-    return Edge(t_out - t_in, transition, charge, energy, float(time[-1] - start))
+    return Edge(delay, transition, charge, energy, float(time[-1] - start))
 
 
 def supply_energy(time, supplies: list[tuple[float, np.ndarray]], start: float = 0.0,
