@@ -1,0 +1,162 @@
+import numpy as np
+import pytest
+from matplotlib.figure import Figure
+
+from avers import report
+from avers.report import ReportError
+
+PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
+MISS = len(report.BIN_EDGES) - 1       # index of the "> 1" bin
+
+
+# BINS
+
+@pytest.mark.parametrize("ratio, expected", [
+    (0.0, 0),
+    (0.05, 0),
+    (0.1, 0),                  # an edge belongs to the bin below it
+    (0.1 + 1e-9, 1),
+    (0.5, 4),
+    (0.5 + 1e-9, 5),
+    (0.95, 9),
+    (1.0, 9),                  # exactly at the bound passes
+    (1.0 + 1e-9, MISS),
+    (7.0, MISS),
+])
+def test_ratio_lands_in_its_bin(ratio, expected):
+    counts = report.bin_counts([ratio])
+    assert counts[expected] == 1 and sum(counts) == 1
+
+
+def test_labels():
+    labels = report.bin_labels()
+    assert labels[0] == "0 to 0.1" and labels[9] == "0.9 to 1" and labels[10] == "> 1"
+    assert len(labels) == 11
+
+
+@pytest.mark.parametrize("bins", [[1.0], [0.0, 0.5, 0.5, 1.0], [1.0, 0.5], [0.0, float("nan")], "bins"])
+def test_bad_bin_edges(bins):
+    with pytest.raises(ReportError, match="bin edges"):
+        report.bin_counts([0.5], bins)
+
+
+# TEXT
+
+def test_text_by_hand():
+    text = report.histogram_text([0.05, 0.1, 0.15, 0.15, 0.15, 0.15, 1.0, 1.2], bins=[0.0, 0.1, 0.2, 1.0])
+    assert text == ("0 to 0.1    2  ####################\n"
+                    "0.1 to 0.2  4  ########################################\n"
+                    "0.2 to 1    1  ##########\n"
+                    "> 1         1  ##########\n")
+
+
+def test_miss_shows_in_the_last_bin():
+    lines = report.histogram_text([0.2, 0.3, 1.01]).splitlines()
+    assert len(lines) == 11
+    assert lines[-1] == "> 1         1  " + "#" * 40
+    assert lines[9] == "0.9 to 1    0"
+
+
+@pytest.mark.parametrize("ratios", [[0.05] * 100 + [1.5], [1.5] + [0.05] * 100])
+def test_largest_bin_sets_the_scale_in_either_order(ratios):
+    lines = report.histogram_text(ratios).splitlines()
+    assert lines[0].endswith("100  " + "#" * 40)
+    assert lines[-1].endswith("  1  #")            # a single point still shows
+
+
+@pytest.mark.parametrize("ratios", [[2.0, 2.0, 0.35], [0.35, 2.0, 2.0]])
+def test_largest_bin_last(ratios):
+    lines = report.histogram_text(ratios).splitlines()
+    assert lines[-1].endswith("2  " + "#" * 40)
+    assert lines[3].endswith("1  " + "#" * 20)
+
+
+def test_text_is_deterministic():
+    ratios = np.random.default_rng(3).uniform(0, 1.3, 500)
+    assert report.histogram_text(ratios) == report.histogram_text(ratios[::-1]) == report.histogram_text(list(ratios))
+
+
+@pytest.mark.parametrize("ratios, message", [
+    ([], "ratios holds no held-out ratio"),
+    (np.array([]), "ratios holds no held-out ratio"),
+    ([0.5, float("nan")], "ratios holds the ratio nan, which is not finite"),
+    ([float("inf"), 0.5], "ratios holds the ratio inf, which is not finite"),
+    ([0.5, -0.01], "ratios holds the ratio -0.01, below the first bin edge 0"),
+    (["0.5", "half"], "ratios holds a ratio that is not a number"),
+    ([0.5, None], "not finite"),
+])
+def test_empty_or_garbled_ratios(ratios, message):
+    with pytest.raises(ReportError, match=message) as error:
+        report.histogram_text(ratios)
+    assert "\n" not in str(error.value)
+
+
+# PICTURE
+
+GROUPS = {"delay": np.array([0.1, 0.2, 0.2, 1.2]), "slew": np.array([0.5, 0.9]), "leakage": np.array([0.0])}
+
+
+def test_png_is_written(tmp_path):
+    path = tmp_path / "histograms.png"
+    report.histogram_png(GROUPS, path)
+    assert path.read_bytes().startswith(PNG_SIGNATURE)
+    assert [item.name for item in tmp_path.iterdir()] == ["histograms.png"]
+
+
+def test_png_replaces_an_old_file(tmp_path):
+    path = tmp_path / "histograms.png"
+    path.write_text("old")
+    report.histogram_png({"delay": [0.3]}, str(path))
+    assert path.read_bytes().startswith(PNG_SIGNATURE)
+
+
+def test_failed_write_leaves_nothing(tmp_path, monkeypatch):
+    def broken(self, handle, **options):
+        handle.write(PNG_SIGNATURE)
+        raise OSError(28, "No space left on device")
+
+    monkeypatch.setattr(Figure, "savefig", broken)
+    path = tmp_path / "histograms.png"
+    with pytest.raises(ReportError, match=f"histogram {path} cannot be written: No space left on device"):
+        report.histogram_png(GROUPS, path)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_failed_write_keeps_the_old_file(tmp_path, monkeypatch):
+    monkeypatch.setattr(Figure, "savefig", lambda self, handle, **options: 1 / 0)
+    path = tmp_path / "histograms.png"
+    path.write_text("old")
+    with pytest.raises(ReportError, match="cannot be written: division by zero"):
+        report.histogram_png(GROUPS, path)
+    assert path.read_text() == "old"
+    assert [item.name for item in tmp_path.iterdir()] == ["histograms.png"]
+
+
+def test_path_that_is_a_folder(tmp_path):
+    path = tmp_path / "histograms.png"
+    path.mkdir()
+    with pytest.raises(ReportError, match=f"histogram {path} cannot be written") as error:
+        report.histogram_png(GROUPS, path)
+    assert "\n" not in str(error.value)
+    assert [item.name for item in tmp_path.iterdir()] == ["histograms.png"]
+    assert list(path.iterdir()) == []
+
+
+def test_missing_folder(tmp_path):
+    path = tmp_path / "missing" / "histograms.png"
+    with pytest.raises(ReportError, match=f"histogram {path} cannot be written"):
+        report.histogram_png(GROUPS, path)
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("groups, message", [
+    ({}, "no quantity to draw"),
+    ({"delay": [0.1], "slew": []}, "slew holds no held-out ratio"),
+    ({"delay": [0.1, np.nan], "slew": [0.2]}, "delay holds the ratio nan, which is not finite"),
+    ({"leakage": ["a"]}, "leakage holds a ratio that is not a number"),
+])
+def test_empty_or_garbled_groups(tmp_path, groups, message):
+    path = tmp_path / "histograms.png"
+    with pytest.raises(ReportError, match=f"histogram {path}.*{message}"):
+        report.histogram_png(groups, path)
+    assert list(tmp_path.iterdir()) == []
