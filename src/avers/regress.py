@@ -1,0 +1,400 @@
+import math
+import warnings
+from dataclasses import dataclass, field
+from typing import Callable
+
+import numpy as np
+from scipy.optimize import minimize
+from sklearn.compose import TransformedTargetRegressor
+from sklearn.gaussian_process import GaussianProcessRegressor
+from sklearn.gaussian_process.kernels import RBF, ConstantKernel, WhiteKernel
+from sklearn.linear_model import RidgeCV
+from sklearn.model_selection import KFold
+from sklearn.pipeline import Pipeline
+from sklearn.preprocessing import PolynomialFeatures, StandardScaler
+
+RELATIVE_LIMIT = 0.05                # of the direct value
+TIMING_FLOOR = 2e-12                 # s, least error a timing point is allowed
+LEAKAGE_FLOOR = 0.5e-12              # A, least error a state total is allowed
+CURRENT_FLOOR = 1e-15                # A, smallest |I| taken into log space
+KELVIN = 273.15                      # K at 0 C
+FOLDS = 5                            # cross-validation folds of the model choice
+TIE = 1e-9                           # ratio, scores closer than this are equal
+ALPHAS = tuple(10.0 ** np.arange(-8, 3))   # ridge penalties tried by RidgeCV, 1e-8 to 1e2
+TIMING_DEGREES = (2, 3, 4)
+LEAKAGE_DEGREES = (1, 2)
+RESTARTS = 0                         # GP optimizer runs from random hyperparameters, after the first
+NOISE_FLOOR = 1e-10                  # lower bound of the GP white-noise level (of normalised values)
+JITTER = 1e-6                        # added to the GP kernel diagonal (of normalised values)
+LENGTH_BOUNDS = (1e-2, 1e3)          # GP length scales, in standardised inputs
+SCALE_BOUNDS = (1e-3, 1e3)           # GP signal variance, of normalised values
+NOISE_BOUNDS = (NOISE_FLOOR, 1e-1)
+TIMING = "timing"                    # key of a timing target's one choice
+
+
+class RegressError(Exception):
+    """Points, values or rails that cannot be fitted or gated."""
+
+
+# INPUTS
+
+def _columns(points: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    """Supply in V and temperature in C of each point."""
+    return points[:, 0], points[:, 1]
+
+
+def _points(points, least: int = 1) -> np.ndarray:
+    array = np.asarray(points, dtype=float)
+    if array.ndim != 2 or array.shape[1] != 2:
+        raise RegressError(f"points have shape {array.shape}, not (n, 2) with columns supply and temperature")
+    if len(array) < least:
+        raise RegressError(f"{len(array)} points given, and at least {least} are needed")
+    if not np.isfinite(array).all():
+        raise RegressError("points hold a value that is not a finite number")
+    return array
+
+
+def _values(values, count: int, name: str) -> np.ndarray:
+    array = np.asarray(values, dtype=float)
+    if array.shape != (count,):
+        raise RegressError(f"{name} has shape {array.shape}, and there are {count} points")
+    if not np.isfinite(array).all():
+        raise RegressError(f"{name} holds a value that is not a finite number")
+    return array
+
+
+def _rails(rails, count: int) -> dict[str, np.ndarray]:
+    if not isinstance(rails, dict) or not rails:
+        raise RegressError("no rail currents given")
+    return {name: _values(values, count, f"rail {name}") for name, values in rails.items()}
+
+
+def timing_features(points: np.ndarray) -> np.ndarray:
+    supply, temperature = _columns(points)
+    return np.column_stack((supply, temperature))
+
+
+def leakage_features(points: np.ndarray) -> np.ndarray:
+    """Subthreshold terms (V, 1/T, V/T, log T) with T in kelvin."""
+    supply, temperature = _columns(points)
+    kelvin = temperature + KELVIN
+    if (kelvin <= 0).any():
+        raise RegressError(f"a temperature of {temperature.min()} C is at or below absolute zero")
+    return np.column_stack((supply, 1.0 / kelvin, supply / kelvin, np.log(kelvin)))
+
+
+# GATE RATIOS
+
+def ratio_timing(predicted, direct) -> np.ndarray:
+    direct = np.asarray(direct, dtype=float)
+    return np.abs(np.asarray(predicted) - direct) / np.maximum(RELATIVE_LIMIT * np.abs(direct), TIMING_FLOOR)
+
+
+def ratio_leakage(predicted_total, direct_total) -> np.ndarray:
+    direct_total = np.asarray(direct_total, dtype=float)
+    return (np.abs(np.asarray(predicted_total) - direct_total)
+            / np.maximum(RELATIVE_LIMIT * np.abs(direct_total), LEAKAGE_FLOOR))
+
+
+# OPTIMIZER
+
+class Lbfgs:
+    """L-BFGS-B as scikit-learn runs it for a GP, keeping the outcome of every run."""
+
+    def __init__(self):
+        self.runs: list[tuple[float, bool, str]] = []
+
+    def __call__(self, objective, theta, bounds):
+        result = minimize(objective, theta, method="L-BFGS-B", jac=True, bounds=bounds)
+        self.runs.append((float(result.fun), bool(result.success), str(result.message)))
+        return result.x, result.fun
+
+    def failure(self) -> str | None:
+        # The fit fails when the run whose theta the GP kept (least objective, the first of equals as its argmin
+        # takes it) reported success=False. A failed restart whose theta was dropped does not count.
+        if not self.runs:
+            return None
+        kept = min(range(len(self.runs)), key=lambda index: self.runs[index][0])
+        _, success, message = self.runs[kept]
+        if success:
+            return None
+        return f"L-BFGS-B run {kept + 1} of {len(self.runs)}, whose theta was kept, reported failure: {message}"
+
+
+# CANDIDATES
+
+@dataclass(frozen=True)
+class Candidate:
+    name: str
+    build: Callable[[int], object]              # seed -> unfitted estimator
+    parameters: Callable[[int], int]            # training points -> parameter count, for ties
+    check: Callable[[object], str | None] = lambda estimator: None   # fitted estimator -> failure text
+
+
+def ridge(degree: int, width: int) -> Candidate:
+    """RidgeCV on a polynomial of standardised inputs, with standardised values."""
+    def build(seed: int):
+        steps = Pipeline([("scale", StandardScaler()),
+                          ("terms", PolynomialFeatures(degree, include_bias=False)),
+                          ("ridge", RidgeCV(alphas=ALPHAS))])
+        return TransformedTargetRegressor(regressor=steps, transformer=StandardScaler())
+    terms = math.comb(width + degree, degree)
+    return Candidate(f"ridge{degree}", build, lambda count: terms)
+
+
+def _kernel(width: int):
+    return (ConstantKernel(1.0, SCALE_BOUNDS) * RBF(np.ones(width), LENGTH_BOUNDS)
+            + WhiteKernel(1e-5, NOISE_BOUNDS))
+
+
+def _gp_failure(estimator) -> str | None:
+    process = estimator[-1]
+    failure = process.optimizer.failure()
+    if failure:
+        return failure
+    likelihood = process.log_marginal_likelihood_value_
+    if not np.isfinite(likelihood):
+        return f"log-marginal-likelihood is {likelihood}"
+    return None
+
+
+def gaussian_process(width: int, optimizer: Callable[[], object] | None = None) -> Candidate:
+    """GP with one length scale an input, on standardised inputs.
+
+    optimizer makes a fresh callable for each fit. It must have failure(), as Lbfgs has.
+    """
+    def build(seed: int):
+        # The diagonal gets JITTER and not scikit-learn's 1e-10. With 1e-10 and noise-free values the
+        # log-marginal-likelihood carries enough roundoff that L-BFGS-B stalls in its line search and reports
+        # failure on most fits, which would put the GP out of nearly every choice.
+        process = GaussianProcessRegressor(_kernel(width), alpha=JITTER, optimizer=(optimizer or Lbfgs)(),
+                                           n_restarts_optimizer=RESTARTS, normalize_y=True, random_state=seed)
+        return Pipeline([("scale", StandardScaler()), ("gp", process)])
+    hyperparameters = len(_kernel(width).theta)
+    return Candidate("gp", build, lambda count: count + hyperparameters, _gp_failure)
+
+
+def timing_candidates() -> list[Candidate]:
+    return [ridge(degree, 2) for degree in TIMING_DEGREES] + [gaussian_process(2)]
+
+
+def leakage_candidates() -> list[Candidate]:
+    return [ridge(degree, 4) for degree in LEAKAGE_DEGREES] + [gaussian_process(4)]
+
+
+# MODELS
+
+def _back(fitted: np.ndarray, space: str, sign: float) -> np.ndarray:
+    if space == "log":
+        return sign * np.exp(fitted)
+    return fitted
+
+
+@dataclass
+class TimingModel:
+    estimator: object
+    name: str
+
+    def predict(self, points) -> np.ndarray:
+        """Delay or slew in s at each (V, T) point."""
+        return self.estimator.predict(timing_features(_points(points)))
+
+
+@dataclass
+class RailModel:
+    estimator: object
+    name: str
+    space: str                # "log" or "linear"
+    sign: float               # of the current, in log space
+
+    def predict(self, points) -> np.ndarray:
+        """Current in A drawn from the rail at each (V, T) point."""
+        return _back(self.estimator.predict(leakage_features(_points(points))), self.space, self.sign)
+
+
+@dataclass
+class StateModel:
+    rails: dict[str, RailModel]
+
+    def predict_rails(self, points) -> dict[str, np.ndarray]:
+        return {name: rail.predict(points) for name, rail in self.rails.items()}
+
+    def predict(self, points) -> np.ndarray:
+        """State total in A, the sum of its rails, at each (V, T) point."""
+        return sum(self.predict_rails(points).values())
+
+
+@dataclass
+class Choice:
+    chosen: str | None                      # None for a miss
+    scores: dict[str, float]                # largest out-of-fold ratio, inf for a failed fit
+    parameters: dict[str, int]
+    failures: dict[str, str] = field(default_factory=dict)
+    warnings: list[str] = field(default_factory=list)
+    space: str = "linear"
+    sign: float = 1.0
+
+
+@dataclass
+class Fitted:
+    kind: str                                           # "timing" or "leakage"
+    model: TimingModel | StateModel | None              # None for a miss
+    choices: dict[str, Choice]                          # TIMING for a timing target, else one a rail
+
+    @property
+    def miss(self) -> bool:
+        return self.model is None
+
+
+# MODEL CHOICE
+
+def choose(scores: dict[str, float], parameters: dict[str, int]) -> str | None:
+    """Candidate of least score, the one of fewest parameters among those within TIE of it."""
+    finite = {name: score for name, score in scores.items() if math.isfinite(score)}
+    if not finite:
+        return None
+    best = min(finite.values())
+    tied = [name for name, score in finite.items() if score <= best + TIE]
+    return min(tied, key=lambda name: parameters[name])
+
+
+def _fit_one(candidate: Candidate, features, targets, seed: int, notes: list[str]):
+    estimator = candidate.build(seed)
+    with warnings.catch_warnings(record=True) as caught:
+        warnings.simplefilter("always")
+        try:
+            estimator.fit(features, targets)
+        except np.linalg.LinAlgError as error:
+            return None, f"fit raised {error}"
+    for warning in caught:
+        text = f"{candidate.name}: {warning.message}"
+        if text not in notes:
+            notes.append(text)
+    failure = candidate.check(estimator)
+    return (None, failure) if failure else (estimator, None)
+
+
+def _select(candidates: list[Candidate], features, targets, seed: int,
+            back: Callable, ratios: Callable) -> tuple[object, Choice]:
+    """Score each candidate out of fold, then fit the chosen one on every training point."""
+    if len({candidate.name for candidate in candidates}) != len(candidates):
+        raise RegressError("two candidates share a name")
+    folds = list(KFold(FOLDS, shuffle=True, random_state=seed).split(features))
+    count = len(targets)
+    choice = Choice(None, {}, {candidate.name: candidate.parameters(count) for candidate in candidates})
+
+    for candidate in candidates:
+        predicted = np.empty(count)
+        for number, (train, test) in enumerate(folds, 1):
+            estimator, failure = _fit_one(candidate, features[train], targets[train], seed, choice.warnings)
+            if failure:
+                choice.failures[candidate.name] = f"fold {number}: {failure}"
+                break
+            predicted[test] = estimator.predict(features[test])
+        if candidate.name in choice.failures:
+            choice.scores[candidate.name] = math.inf
+            continue
+        with np.errstate(over="ignore", invalid="ignore"):
+            worst = float(np.max(ratios(back(predicted))))
+        choice.scores[candidate.name] = worst if math.isfinite(worst) else math.inf
+
+    name = choose(choice.scores, choice.parameters)
+    if name is None:
+        return None, choice
+    candidate = next(candidate for candidate in candidates if candidate.name == name)
+    estimator, failure = _fit_one(candidate, features, targets, seed, choice.warnings)
+    if failure:
+        choice.failures[name] = f"whole set: {failure}"
+        return None, choice
+    choice.chosen = name
+    return estimator, choice
+
+
+# FITS
+
+def fit_timing(points, values, seed: int, candidates: list[Candidate] | None = None) -> Fitted:
+    """Fit one delay or slew (s) over (V, T), choosing its model by cross-validation."""
+    points = _points(points, FOLDS)
+    values = _values(values, len(points), "values")
+    estimator, choice = _select(candidates or timing_candidates(), timing_features(points), values, seed,
+                                lambda predicted: predicted, lambda predicted: ratio_timing(predicted, values))
+    model = TimingModel(estimator, choice.chosen) if estimator is not None else None
+    return Fitted("timing", model, {TIMING: choice})
+
+
+def rail_space(values: np.ndarray) -> tuple[str, float]:
+    """Log space with the common sign of the values above CURRENT_FLOOR, or linear when that sign changes."""
+    above = values[np.abs(values) > CURRENT_FLOOR]
+    if (above > 0).any() and (above < 0).any():
+        return "linear", 1.0
+    return "log", -1.0 if (above < 0).any() else 1.0
+
+
+def fit_leakage(points, rails: dict, seed: int, candidates: list[Candidate] | None = None) -> Fitted:
+    """Fit each rail current (A) of one state over (V, T), each rail choosing its own model.
+
+    The state is a miss when any of its rails is.
+    """
+    points = _points(points, FOLDS)
+    rails = _rails(rails, len(points))
+    total = sum(rails.values())
+    features = leakage_features(points)
+    allowed = np.maximum(RELATIVE_LIMIT * np.abs(total), LEAKAGE_FLOOR)
+
+    choices, models = {}, {}
+    for name, values in rails.items():
+        space, sign = rail_space(values)
+        targets = np.log(np.maximum(np.abs(values), CURRENT_FLOOR)) if space == "log" else values
+
+        def back(fitted):
+            return _back(fitted, space, sign)
+
+        def ratios(predicted):
+            return np.abs(predicted - values) / allowed
+
+        estimator, choice = _select(candidates or leakage_candidates(), features, targets, seed, back, ratios)
+        choice.space, choice.sign = space, sign
+        choices[name] = choice
+        if estimator is not None:
+            models[name] = RailModel(estimator, choice.chosen, space, sign)
+
+    model = StateModel(models) if len(models) == len(rails) else None
+    return Fitted("leakage", model, choices)
+
+
+# HELD-OUT GATE
+
+@dataclass
+class Gate:
+    ratios: np.ndarray
+    worst: float
+    median: float
+    worst_point: np.ndarray      # (V, T)
+    predicted: float             # at the worst point, s or A (state total)
+    direct: float
+    passed: bool
+
+
+def held_out(fitted: Fitted, points, direct) -> Gate:
+    """Gate a fitted target on points it was not trained on.
+
+    direct holds the values in s for timing, or a dict of rail currents in A for leakage.
+    """
+    if fitted.model is None:
+        raise RegressError(f"the {fitted.kind} target is a miss and has no model to gate")
+    points = _points(points)
+    if fitted.kind == "timing":
+        direct = _values(direct, len(points), "direct values")
+        predicted = fitted.model.predict(points)
+        ratios = ratio_timing(predicted, direct)
+    else:
+        rails = _rails(direct, len(points))
+        if set(rails) != set(fitted.model.rails):
+            raise RegressError(f"direct rails {sorted(rails)} are not the fitted rails {sorted(fitted.model.rails)}")
+        direct = sum(rails.values())
+        predicted = fitted.model.predict(points)
+        ratios = ratio_leakage(predicted, direct)
+
+    worst = int(np.argmax(ratios))
+    return Gate(ratios, float(ratios[worst]), float(np.median(ratios)), points[worst].copy(),
+                float(predicted[worst]), float(direct[worst]), bool(ratios[worst] <= 1.0))
