@@ -3,12 +3,14 @@ VENV = .venv
 AVERS = $(VENV)/bin/avers
 CORNER_TT = 1.8V,25C
 LEAK_LIB = build/leak/tt_025C_1v80/avers_leak.lib
+SWEEP_ARGS = --vdd 1.4:1.95 --temp -40:125 --samples 40 --seed 7
+SWEEP = build/sweep/tt_1.4-1.95V_-40-125C_40s_seed7
 export TMPDIR ?= /tmp
 
 # Each stage prints its own time, from which the CI budget is kept
 timed = start=$$(date +%s); $(2) || exit $$?; echo "make: $(1) took $$(( $$(date +%s) - start )) s"
 
-.PHONY: setup demo lib leak sample bench unit signoff test clean
+.PHONY: setup demo lib leak sweep sweep-report sample bench unit signoff test clean
 
 setup: $(AVERS)
 
@@ -35,6 +37,18 @@ leak: setup
 	  echo "make: OpenSTA did not read $(LEAK_LIB) cleanly"; exit 1; fi; \
 	echo "make: OpenSTA read $(LEAK_LIB) with no warning"
 
+# The gate reads the sweep's models again, with the pending list and avers lib's table at the reference corner
+sweep: setup
+	@$(call timed,avers sweep,$(AVERS) sweep cells.txt $(SWEEP_ARGS))
+	@$(AVERS) gate $(SWEEP) --pending signoff/pending --lib build/lib/tt_025C_1v80/avers.lib > $(SWEEP)/gate.txt 2>&1; \
+	status=$$?; cat $(SWEEP)/gate.txt; exit $$status
+
+# The committed report is the sweep's own, with the gate's lines after it
+sweep-report: sweep
+	mkdir -p reports
+	{ cat $(SWEEP)/report.md; printf '\n## Gate\n\nMade by `avers gate` on the same folder.\n\n```\n'; \
+	  cat $(SWEEP)/gate.txt; printf '```\n'; } > reports/sweep.md
+
 # The committed sample under libs/ is this build, copied as it is
 sample: lib
 	cp build/lib/tt_025C_1v80/avers.lib libs/tt_025C_1v80/avers.lib
@@ -43,6 +57,8 @@ sample: lib
 bench: setup
 	$(AVERS) lib cells.txt --at $(CORNER_TT) --no-cache
 	$(VENV)/bin/python -m avers.bench build/lib/tt_025C_1v80/jobs.json
+	$(AVERS) sweep cells.txt $(SWEEP_ARGS) --no-cache
+	$(VENV)/bin/python -m avers.bench $(SWEEP)/jobs.json
 
 unit: setup
 	@$(call timed,pytest,$(VENV)/bin/python -m pytest -q)
@@ -50,7 +66,7 @@ unit: setup
 signoff:
 	@$(call timed,signoff run,signoff run signoff/avers.toml)
 
-test: unit lib leak signoff
+test: unit lib leak sweep signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

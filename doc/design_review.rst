@@ -70,9 +70,11 @@ First review
      - A log polynomial fit of clkinvkapwr_2 leakage misses by 58% at (1.40 V, 125 C), and zero or
        negative rail currents cannot be logged.
      - high
-     - Per-rail fits in log space on subthreshold features, linear fits for rails under 0.05 pA, the gate
-       on each state's total.
-     - Not built yet: the sweep is pending (``brief:sweep``).
+     - Per-rail fits in log space on subthreshold features (V, 1/T, V/T, log T), the gate on each state's
+       total, and box corners and edge midpoints in the training set. The rule for small rails was later
+       replaced by that of row U2.
+     - ``make sweep`` in CI gates both states of clkinvkapwr_2 at ten held-out points, four of them on the
+       box's edges. ``tests/test_regress.py``: a rail that reads exactly 0 at some points keeps its fit.
    * - R7
      - If the kit is 1.25 times ngspice, the best AVERS value is 16% from the kit, over the 10% median.
      - high
@@ -320,3 +322,69 @@ small ngspice runs of the kit's netlists.
        path, so a transistor missing from the paths is an error, never a smaller set of groups.
      - ``tests/test_discover.py``: a made-up inverter with an NMOS to a net that goes nowhere fails, and
        the six lpflow cells pass, and unsupported devices are refused by name.
+
+Review of the sweep
+-------------------
+
+U1 to U4 come from one reviewer who had the requirements and the rewritten sweep design, and who
+worked cases with small ngspice runs of the kit's netlists. W1 was found by running the sweep of
+``cells.txt`` with the brief's arguments.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - U1
+     - Timing fitted in log space. clkinvkapwr_2's A rise to Y fall at 1.5 ns and the smallest load runs
+       from +289 ps (1.40 V, -40 C) to -62 ps (1.95 V, -40 C), so 8 of the 40 training delays are
+       negative, the log fit stops on NaN and a relative score explodes near zero.
+     - high
+     - Timing is fitted in linear space on standardised (V, T) and values, and every score is the
+       gate's own, the error over 5% or 2 ps, whichever is larger.
+     - ``tests/test_regress.py``: a delay from +289 ps to -62 ps is fitted and passes the gate.
+       ``make sweep`` in CI gates clkinvkapwr_2 at sub-grid point (7, 1) with the other points.
+   * - U2
+     - isobufsrc_4 in state A=1 SLEEP=1 draws 152 pA from VPWR at (1.95 V, 125 C) and -3.5e-6 pA or
+       exactly 0 cold, so a rule that fits a rail linearly when its values change sign fits the state's
+       main rail in linear space, and every held-out total misses.
+     - high
+     - Each rail is fitted in log space of max(\|I\|, 1e-3 pA) with the sign of its values above that
+       floor, and linearly only when those values change sign.
+     - ``tests/test_regress.py``: the rail of the failing case keeps its log fit with a positive sign and
+       passes, and a rail whose values above the floor change sign is fitted linearly. ``make sweep``
+       gates isobufsrc_4's four states in CI.
+   * - U3
+     - Noise-free data drive the white-noise level to its bound, and scikit-learn warns
+       ConvergenceWarning on every Gaussian process fit, so a rule that a fit which does not converge
+       is a miss would leave out targets whose held-out error is a third of the bound.
+     - medium
+     - A fit fails only when the optimizer run whose hyperparameters are kept reports failure, or when the
+       log-marginal-likelihood is not finite. Warnings are recorded with the target. The white-noise floor
+       is 1e-10, and the held-out gate alone decides misses.
+     - ``tests/test_regress.py``: a bound warning is recorded and the target kept, and a forced optimizer
+       failure and an infinite likelihood are misses when the Gaussian process is the only candidate.
+   * - U4
+     - The cross-check against ``avers lib`` at (1.80 V, 25 C) could never run, because no sampled point
+       lands there and ``avers lib --at`` takes only whole 10 mV and whole degrees.
+     - medium
+     - The reference corner is one more named point in the sweep's jobs, used by neither fit nor gate.
+     - ``avers gate`` in ``make sweep`` compares every arc-edge's delay and slew at kit index (4, 4) with
+       ``avers lib``'s table within 0.1%. ``tests/test_sweep.py``: the comparison just inside and just
+       past 0.1%, and a library without the entry.
+   * - W1
+     - With scikit-learn's default diagonal of 1e-10 and noise-free values, L-BFGS-B stops in its line
+       search on roundoff and reports failure in most Gaussian process fits. In the first sweep of
+       ``cells.txt`` the chosen candidate then failed on the whole training set for 29 to 30 timing
+       targets, which were left out. Fitted by the next candidate, every one of them passes the gate
+       (all 382 targets of that sweep are within 0.22 of the bound after the fix).
+     - medium
+     - The Gaussian process adds 1e-6 to its kernel's diagonal (in normalised values), and a candidate
+       that fails on the whole training set is out of the choice, as one that fails a fold is, so the
+       next candidate by score is fitted. A target is a miss only when no candidate fits.
+     - ``tests/test_regress.py``: a candidate that passes every fold and fails on the whole set leaves the
+       choice to the next. ``make sweep`` in CI reports every target's failures in ``sweep.json``.

@@ -388,3 +388,29 @@ def test_garbled_gate_input_fails():
         regress.held_out(fitted, np.empty((0, 2)), {"VPWR": []})
     with pytest.raises(RegressError, match="miss"):
         regress.held_out(Fitted("timing", None, {}), GOOD, crossing_delay(GOOD))
+
+
+
+class Recording:
+    def __init__(self, inner):
+        self.inner = inner
+
+    def fit(self, features, targets):
+        self.count = len(targets)
+        self.inner.fit(features, targets)
+        return self
+
+    def predict(self, features):
+        return self.inner.predict(features)
+
+
+def test_u3_chosen_candidate_failing_on_the_whole_set_leaves_the_next():
+    train = box(40, 41)
+    ridge = regress.ridge(4, 2)
+    flaky = regress.Candidate("flaky", lambda seed: Recording(ridge.build(seed)), lambda count: 1,
+                              lambda estimator: "forced failure" if estimator.count == len(train) else None)
+    fitted = regress.fit_timing(train, crossing_delay(train), 0, [flaky, ridge])
+    choice = fitted.choices[regress.TIMING]
+    assert choice.scores["flaky"] == choice.scores["ridge4"]
+    assert choice.chosen == "ridge4" and not fitted.miss
+    assert choice.failures == {"flaky": "whole set: forced failure"}

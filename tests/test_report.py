@@ -160,3 +160,48 @@ def test_empty_or_garbled_groups(tmp_path, groups, message):
     with pytest.raises(ReportError, match=f"histogram {path}.*{message}"):
         report.histogram_png(groups, path)
     assert list(tmp_path.iterdir()) == []
+
+
+# SWEEP REPORT
+
+def _record(key, kind, ratios, predicted, direct, model="gp", written=True):
+    return {"key": key, "cell": "sky130_fd_sc_hd__lpflow_clkinvkapwr_2", "kind": kind, "models": {"timing": model},
+            "written": written, "miss": None if written else "held-out error 1.5 times the bound",
+            "held_out": {"worst": max(ratios), "median": float(np.median(ratios)), "ratios": ratios,
+                         "predicted": predicted, "direct": direct}}
+
+
+def _document(records):
+    check = {"cell": "sky130_fd_sc_hd__lpflow_clkinvkapwr_2", "arc_edge": "A-Y/fall", "vdd": 1.4, "temp": 125.0,
+             "previous_temp": -40.0, "delay": {"option_temp_s": 1e-10, "dot_temp_s": 1e-10, "difference": 0.0},
+             "slew": {"option_temp_s": 5e-11, "dot_temp_s": 5e-11, "difference": 0.0}}
+    return {"command": "avers sweep cells.txt", "commit": "abc", "process": "tt",
+            "box": {"vdd": [1.4, 1.95], "temp": [-40, 125]}, "samples": 40, "seed": 7,
+            "reference_corner": "tt_025C_1v80", "extrapolation": None,
+            "points": [{"role": "held"}] * 3, "cross_checks": {"temperature": check}, "targets": records}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_sweep_report_takes_the_worst_target_in_either_order(order):
+    small = _record("a", "delay", [0.1, 0.2, 0.3], 101e-12, 100e-12)
+    large = _record("b", "delay", [0.1, 0.9, 0.2], 109e-12, 100e-12, model="ridge4")
+    text = report.sweep_markdown(_document([small, large][::order]))
+    row = next(line for line in text.splitlines() if line.startswith("| lpflow_clkinvkapwr_2 | delay"))
+    assert "| 2 | 2 | 0.900 | 9 ps (9.00%) | 0.200 |" in row
+    assert "| gp | 1 | 0 |" in text and "| ridge4 | 1 | 0 |" in text
+    assert "Every target meets the bound" in text and text.count("```") == 2
+
+
+def test_sweep_report_lists_a_miss_and_its_histogram_bin():
+    miss = _record("c/leakage", "leakage", [0.2, 1.5, 0.1], 1.6e-12, 1e-12, written=False)
+    text = report.sweep_markdown(_document([miss]))
+    assert "- `c/leakage`: held-out error 1.5 times the bound" in text
+    assert "\n> 1         1  ####" in text
+    assert report.sweep_ratios(_document([miss]))["leakage"].tolist() == [0.2, 1.5, 0.1]
+
+
+def test_sweep_report_without_its_cross_check_fails():
+    document = _document([_record("a", "delay", [0.1], 1e-10, 1e-10)])
+    del document["cross_checks"]["temperature"]
+    with pytest.raises(KeyError):
+        report.sweep_markdown(document)

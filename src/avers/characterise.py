@@ -434,12 +434,20 @@ def output_edge_of(cell: Cell, arc, side: dict[str, int], input_edge: str) -> st
     return "rise" if end else "fall"
 
 
+def ramp_time(points: list[tuple[float, float]], level: float) -> float:
+    """First time a piecewise-linear waveform reaches level."""
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if min(v0, v1) <= level <= max(v0, v1) and v0 != v1:
+            return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    raise CharacteriseError(f"the input waveform never reaches {level:.4g} V")
+
+
 def arc_step(cell: Cell, corner: kit.Corner, hdr, arc, side: dict[str, int], input_edge: str, slew: float,
              load: float, number: int, points: list[tuple[int, float]] | None, power: bool = True) -> Step:
     """One transient of an arc at one slew and load; its window comes from the earlier steps in points.
 
-    Without power the step writes only the input, output and input source, and its run is not made
-    longer for the supply current to settle.
+    Without power the step writes only the input, output and input source, and its run need not outlast
+    the input's ramp nor wait for the supply current to settle.
     """
     rails = rail_voltages(cell, corner)
     cap_unit = header.capacitance_scale(hdr)
@@ -458,12 +466,16 @@ def arc_step(cell: Cell, corner: kit.Corner, hdr, arc, side: dict[str, int], inp
     if power:
         currents = " ".join(f"i({source})" for source in current_sources(cell, arc.related_pin))
         extend = settle(cell, corner, start, ramp[1][0], "0.01p", "$avers_run_max")
+        input_settled = ramp[-1][0] + SETTLE
     else:
+        # Timing alone needs the input's threshold inside the run, not its whole ramp
         currents, extend = "", "set avers_extended = 0"
+        threshold = hdr.threshold(f"input_threshold_pct_{input_edge}") * corner.vdd
+        input_settled = ramp_time(ramp, threshold) + SETTLE
     fields = dict(output_node=arc.output, output_edge=output_edge,
                   lower_level=spice.number(lower), upper_level=spice.number(upper),
                   settle=spice.number(SETTLE), fine_step="0.01p", max_points=MAX_POINTS,
-                  input_settled=spice.number(ramp[-1][0] + SETTLE), extend=extend)
+                  input_settled=spice.number(input_settled), extend=extend)
     waveform = f"step{number}.dat"
     text = spice.render(
         "arcs.sp", step=number, pin=arc.related_pin, input_edge=input_edge,

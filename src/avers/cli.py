@@ -5,13 +5,14 @@ from pathlib import Path
 
 import click
 
-from . import (blocking, build, characterise, discover, extract, header, jobs, kit, leak, leakage, liberty, lock,
-               logic, measure, netlist, spice, tables, topology)
+from . import (blocking, build, characterise, discover, extract, gate, header, jobs, kit, leak, leakage, liberty, lock,
+               logic, measure, netlist, regress, report, sample, spice, sweep, tables, topology)
 
 ERRORS = (kit.KitError, netlist.NetlistError, extract.ExtractError, spice.SpiceError, measure.MeasureError,
           tables.TableError, header.HeaderError, characterise.CharacteriseError, liberty.LibertyError,
           build.BuildError, discover.DiscoverError, logic.LogicError, topology.TopologyError, leakage.LeakageError,
-          lock.LockError, blocking.BlockingError, leak.LeakError)
+          lock.LockError, blocking.BlockingError, leak.LeakError, sample.SampleError, sweep.SweepError,
+          regress.RegressError, report.ReportError, gate.GateError)
 DEFAULTS = {"workers": None, "source": "extracted", "out": Path("build")}
 INTERRUPTED = 130
 
@@ -213,3 +214,57 @@ def leak_command(context, cells, named, at, process, prob, no_cache, workers, so
     click.echo(f"wrote {(summary.folder / 'avers_leak.lib').resolve()} with {count} cell{'' if count == 1 else 's'}, "
                "avers_leak.json and report.md beside it")
     click.echo(summary.line())
+
+
+@main.command("sweep")
+@click.argument("cells", type=click.Path(path_type=Path))
+@click.option("--vdd", default="1.4:1.95", show_default=True, help="supply range LO:HI in V")
+@click.option("--temp", default="-40:125", show_default=True, help="temperature range LO:HI in C")
+@click.option("--samples", type=int, default=40, show_default=True, help="training points, 16 to 400")
+@click.option("--seed", type=int, default=7, show_default=True, help="seed of the Latin hypercubes and folds")
+@click.option("--process", type=Process(), default="tt", show_default=True,
+              help="process of the kit's shipped corners")
+@click.option("--no-cache", is_flag=True, help="run every deck again, and store what it gives")
+@jobs_option
+@netlist_option
+@out_option
+@click.pass_context
+def sweep_command(context, cells, vdd, temp, samples, seed, process, no_cache, workers, source, out):
+    """Fit delay, slew and leakage of the CELLS list over supply and temperature, and gate the fits."""
+    options = settings(context, workers=workers, source=source, out=out)
+    box = sample.Box(sample.parse_range(vdd, "--vdd"), sample.parse_range(temp, "--temp"))
+    design = sample.design(box, samples, seed)
+    names = kit.read_cell_list(cells)
+    reference = sweep.centre_reference(design, process)
+    click.echo(f"reference corner {reference} (header and index grids) for the box's centre")
+    extrapolation = sweep.box_extrapolation(box)
+    if extrapolation:
+        click.echo(f"avers: warning: the box is extrapolated: {extrapolation}", err=True)
+    with lock.held(options["out"], command_line()):
+        summary = sweep.run(names, design, process, options["source"], options["out"], options["workers"],
+                            use_cache=not no_cache, plain=not sys.stderr.isatty(), command=command_line(),
+                            reference=reference)
+    for line in summary.warnings:
+        click.echo(f"avers: warning: {line}", err=True)
+    for key, reason in summary.misses:
+        click.echo(f"avers: warning: {key} left out: {reason}", err=True)
+    click.echo(f"wrote {summary.folder.resolve()}: sweep.json, models.joblib, report.md and histograms.png")
+    click.echo(summary.line())
+
+
+@main.command("gate")
+@click.argument("folder", type=click.Path(path_type=Path))
+@click.option("--pending", type=click.Path(path_type=Path), default=Path("signoff/pending"), show_default=True,
+              help="the pending list whose rows name the left-out targets")
+@click.option("--lib", "library", type=click.Path(path_type=Path), required=True,
+              help="avers lib's Liberty at the sweep's reference corner")
+def gate_command(folder, pending, library):
+    """Gate a sweep's written models at its held-out points again, and check its rows and cross-checks."""
+    outcome = gate.run(folder, pending, library)
+    for line in outcome.lines:
+        click.echo(line)
+    for problem in outcome.problems:
+        click.echo(f"avers: error: {problem}", err=True)
+    if outcome.problems:
+        _fail(f"the sweep in {folder} fails its gate with {len(outcome.problems)} problems")
+    click.echo(f"the sweep in {folder} passes its gate")

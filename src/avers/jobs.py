@@ -58,8 +58,10 @@ def _stop_workers(pool: ProcessPoolExecutor):
 
 
 def run_all(tasks: list[tuple[str, object, tuple]], workers: int, label: str, plain: bool = False,
-            cached=lambda value: False) -> dict:
+            cached=lambda value: False, lines: bool = True) -> dict:
     """Run (name, function, args) tasks in a process pool; returns name -> value or the exception raised.
+
+    Without a terminal a line is printed as each task ends, unless lines is false.
 
     An interrupt kills the workers, and with them their ngspice runs, and raises Interrupted.
     """
@@ -88,7 +90,7 @@ def run_all(tasks: list[tuple[str, object, tuple]], workers: int, label: str, pl
                 done += 1
                 note = f"{len(tasks) - done} left, {hits} from cache"
                 progress.update(bar, advance=1, note=note)
-                if plain:
+                if plain and lines:
                     # No terminal, so a plain line a job keeps a CI log readable
                     print(f"{label}: {name} {'failed' if isinstance(results[name], Exception) else 'done'}, {note}",
                           flush=True)

@@ -298,16 +298,17 @@ def _select(candidates: list[Candidate], features, targets, seed: int,
             worst = float(np.max(ratios(back(predicted))))
         choice.scores[candidate.name] = worst if math.isfinite(worst) else math.inf
 
-    name = choose(choice.scores, choice.parameters)
-    if name is None:
-        return None, choice
-    candidate = next(candidate for candidate in candidates if candidate.name == name)
-    estimator, failure = _fit_one(candidate, features, targets, seed, choice.warnings)
-    if failure:
+    # A candidate that then fails on the whole set is out of the choice, as one that failed a fold
+    scores = dict(choice.scores)
+    while (name := choose(scores, choice.parameters)) is not None:
+        candidate = next(candidate for candidate in candidates if candidate.name == name)
+        estimator, failure = _fit_one(candidate, features, targets, seed, choice.warnings)
+        if not failure:
+            choice.chosen = name
+            return estimator, choice
         choice.failures[name] = f"whole set: {failure}"
-        return None, choice
-    choice.chosen = name
-    return estimator, choice
+        scores[name] = math.inf
+    return None, choice
 
 
 # FITS

@@ -4,9 +4,6 @@ import tempfile
 from pathlib import Path
 
 import numpy as np
-from matplotlib.backends.backend_agg import FigureCanvasAgg
-from matplotlib.figure import Figure
-from matplotlib.ticker import MaxNLocator
 
 BIN_EDGES = tuple(round(0.1 * step, 1) for step in range(11))   # held-out error / bound
 BAR_WIDTH = 40                 # characters, of the largest count
@@ -86,6 +83,11 @@ def histogram_text(ratios, bins=BIN_EDGES) -> str:
 
 def histogram_png(groups: dict[str, np.ndarray], path, bins=BIN_EDGES):
     """One panel per quantity, in the order of groups, written whole or not at all."""
+    # Imported here, because matplotlib writes its cache under HOME when it is first loaded
+    from matplotlib.backends.backend_agg import FigureCanvasAgg
+    from matplotlib.figure import Figure
+    from matplotlib.ticker import MaxNLocator
+
     path = Path(path)
     if not groups:
         raise ReportError(f"histogram {path}: no quantity to draw")
@@ -122,3 +124,98 @@ def histogram_png(groups: dict[str, np.ndarray], path, bins=BIN_EDGES):
     finally:
         if temporary is not None:
             temporary.unlink(missing_ok=True)
+
+
+# SWEEP REPORT
+
+QUANTITIES = ("delay", "slew", "leakage")
+UNITS = {"delay": (1e-12, "ps"), "slew": (1e-12, "ps"), "leakage": (1e-12, "pA")}
+
+
+def sweep_ratios(document: dict) -> dict[str, np.ndarray]:
+    """Every held-out ratio of the gated targets, by quantity."""
+    groups = {}
+    for record in document["targets"]:
+        if record["held_out"] is not None:
+            groups.setdefault(record["kind"], []).extend(record["held_out"]["ratios"])
+    return {quantity: np.array(groups[quantity]) for quantity in QUANTITIES if quantity in groups}
+
+
+def _table(rows: list[tuple]) -> list[str]:
+    lines = ["| " + " | ".join(rows[0]) + " |", "|" + "---|" * len(rows[0])]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows[1:]]
+    return lines
+
+
+def sweep_markdown(document: dict) -> str:
+    box = document["box"]
+    points = document["points"]
+    held = sum(point["role"] == "held" for point in points)
+    lines = [f"# Sweep over supply and temperature", "",
+             f"Made by `{document['command']}` at commit {document['commit']}.", "",
+             f"The box is {box['vdd'][0]:g} to {box['vdd'][1]:g} V and {box['temp'][0]:g} to {box['temp'][1]:g} C at "
+             f"process {document['process']}. The fits saw {document['samples']} training points (seed "
+             f"{document['seed']}); {held} held-out points of an independent hypercube gate them. The reference "
+             f"corner is {document['reference_corner']}."]
+    if document.get("extrapolation"):
+        lines += ["", f"The box is extrapolated: {document['extrapolation']}."]
+
+    # Errors by cell and quantity
+    rows = [("cell", "quantity", "targets", "written", "worst / bound", "worst error", "median / bound")]
+    by_group = {}
+    for record in document["targets"]:
+        by_group.setdefault((record["cell"], record["kind"]), []).append(record)
+    for (cell, quantity), records in sorted(by_group.items(), key=lambda item: (item[0][0], QUANTITIES.index(item[0][1]))):
+        gated = [record for record in records if record["held_out"] is not None]
+        written = sum(record["written"] for record in records)
+        if gated:
+            worst = max(gated, key=lambda record: record["held_out"]["worst"])["held_out"]
+            ratios = np.concatenate([record["held_out"]["ratios"] for record in gated])
+            scale, unit = UNITS[quantity]
+            error = abs(worst["predicted"] - worst["direct"]) / scale
+            relative = abs(worst["predicted"] - worst["direct"]) / abs(worst["direct"]) if worst["direct"] else math.inf
+            rows.append((cell.removeprefix("sky130_fd_sc_hd__"), quantity, len(records), written,
+                         f"{worst['worst']:.3f}", f"{error:.3g} {unit} ({relative:.2%})", f"{np.median(ratios):.3f}"))
+        else:
+            rows.append((cell.removeprefix("sky130_fd_sc_hd__"), quantity, len(records), written, "no fit", "", ""))
+    lines += ["", "## Held-out errors", "",
+              "An error is a ratio to the bound: 5% or 2 ps for timing, 5% or 0.5 pA for a state's total leakage, "
+              "whichever is larger. Above 1 is a miss.", ""] + _table(rows)
+
+    # Models
+    counts = {}
+    for record in document["targets"]:
+        for part, model in record["models"].items():
+            kind = "leakage rails" if record["kind"] == "leakage" else "timing targets"
+            counts.setdefault(model or "none (miss)", {}).setdefault(kind, 0)
+            counts[model or "none (miss)"][kind] += 1
+    rows = [("model", "timing targets", "leakage rails")]
+    rows += [(name, found.get("timing targets", 0), found.get("leakage rails", 0)) for name, found in sorted(counts.items())]
+    lines += ["", "## Models chosen", "", "Each target's model is chosen by 5-fold cross-validation on the training "
+              "points alone.", ""] + _table(rows)
+
+    # Misses
+    misses = [record for record in document["targets"] if not record["written"]]
+    lines += ["", "## Left out", ""]
+    if misses:
+        lines += [f"- `{record['key']}`: {record['miss']}" for record in misses]
+    else:
+        lines += ["Every target meets the bound at every held-out point, so every model is written."]
+
+    # Cross-check
+    check = document["cross_checks"]["temperature"]
+    lines += ["", "## Temperature set in the loop", "",
+              f"{check['cell'].removeprefix('sky130_fd_sc_hd__')} {check['arc_edge']} at {check['vdd']:g} V and "
+              f"{check['temp']:g} C, run after a step at {check['previous_temp']:g} C with its temperature set by "
+              "`option temp`, against a separate ngspice process whose deck sets `.temp`:", ""]
+    rows = [("quantity", "option temp", ".temp", "difference")]
+    rows += [(quantity, f"{check[quantity]['option_temp_s'] * 1e12:.4f} ps", f"{check[quantity]['dot_temp_s'] * 1e12:.4f} ps",
+              f"{check[quantity]['difference']:.4%}") for quantity in ("delay", "slew")]
+    lines += _table(rows)
+
+    # Histograms
+    lines += ["", "## Histograms", ""]
+    for quantity, ratios in sweep_ratios(document).items():
+        lines += [f"{quantity} ({len(ratios)} held-out points, error / bound):", "", "```",
+                  histogram_text(ratios).rstrip("\n"), "```", ""]
+    return "\n".join(lines).rstrip("\n") + "\n"

@@ -37,7 +37,7 @@ time to load plus measured time. It is a benchmark and gates nothing.
 | sky130A PDK at `$PDK_ROOT` | netlists, layouts, LEF, the shipped Liberty header and the device models (`libs.tech/combined`) |
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
 | OpenSTA (`sta`) | reads the written Liberty in the tests, through the scripts in `sta/` |
-| Python 3.11 | networkx, sympy, numpy, scipy, scikit-learn, liberty-parser, click, rich |
+| Python 3.11 | networkx, sympy, numpy, scipy, scikit-learn, joblib, threadpoolctl, matplotlib, liberty-parser, click, rich |
 
 Every package that AVERS depends on is served by PyPI, liberty-parser included, so none is replaced.
 
@@ -49,6 +49,8 @@ Every package that AVERS depends on is served by PyPI, liberty-parser included, 
 | `avers extract CELL` | Magic extraction of the kit's layout with coupling capacitance and no resistance, into `build/extracted/CELL.spice` with the kit's port order |
 | `avers lib cells.txt --at 1.8V,25C` | characterises the listed cells at one corner and writes `build/lib/<corner>/avers.lib` and `avers.json` |
 | `avers leak cells.txt --corner tt` | takes the leakage of every input state of the listed cells at one corner, checks each state's operating point against discovery, and writes `build/leak/<corner>/avers_leak.lib`, `avers_leak.json` and `report.md` |
+| `avers sweep cells.txt --vdd 1.4:1.95 --temp -40:125 --samples 40 --seed 7` | runs the listed cells' arcs and leaking states over a box of supply and temperature, fits each target with scikit-learn, gates the fits at held-out points and writes `build/sweep/<box>/` |
+| `avers gate build/sweep/<box> --lib LIB` | gates a sweep's written models again at its held-out points, holds its left-out targets to `signoff/pending` (`--pending`) and checks both cross-checks |
 
 The options `--jobs N` (ngspice processes at once, default the cores), `--netlist extracted|kit`
 (default `extracted`) and `--out DIR` (default `build`) may stand before or after the command, and
@@ -89,7 +91,8 @@ rail, well and input in pA, the total in the kit's leakage_power_unit (nW), the 
 groups and the path check's figures. A failed run or a failed path check is an error that names the
 cell, the state and the path, and then nothing is written.
 
-`avers sweep` and `avers runtime` are not built yet. They stand on `signoff/pending`.
+`avers runtime` is not built yet, and the crossover supply of `avers sweep` is not reported yet. Both
+stand on `signoff/pending`.
 
 ## Limits of the written library
 
@@ -113,6 +116,65 @@ cell, the state and the path, and then nothing is written.
   the row `brief:proof:mapping` stays.
 
       yosys -p "read_verilog tests/cases/small_logic.v; synth -top small_logic; abc -liberty libs/tt_025C_1v80/avers.lib; stat"
+
+## Sweep
+
+`avers sweep` samples a box of supply and temperature at one process (`--process`, default `tt`).
+The training set holds the box's four corners, its four edge midpoints and Latin hypercube points
+seeded by `--seed`, `--samples` in all (16 to 400). The held-out set is max(10, samples/4) points of
+a second hypercube seeded by seed + 1000, four of them moved onto the box's edges. Points are rounded
+to 1 mV and 0.1 C, and two equal points are an error. The reference corner is found by `avers lib`'s
+rule at the box's centre (tt_025C_1v80 for the defaults) and gives the header and the grids. When the
+box holds it, it is run as one more point that neither fits nor gates anything. A box that reaches
+outside 1.28 to 1.95 V or -40 to 125 C is swept and flagged as extrapolated.
+
+The targets are:
+
+| target | where | value |
+|---|---|---|
+| delay, slew | each arc and output edge, at kit index 1, 4 and 7 of index_1 and of index_2 (nine points) | s, as in `avers lib`'s tables |
+| leakage | each input state (each stored bit of a latch's holding states) | current drawn from each rail above 0 V, sign kept; the state's total is their sum |
+
+Setup, hold and pulse width are not swept. The steps are `avers lib`'s own decks, with rails,
+inputs, load and `option temp` set in each step, its echoed temperature and rails checked, and its
+window predicted from the sub-grid's earlier points. A sweep step writes no supply currents, so its
+run stops once the output edge has settled and the input has crossed its threshold. A job holds one
+input pin (or the leakage) of one cell over a block of at most 480 transients, and loads the models
+once.
+
+Each target is fitted on its own over (V, T), on the training points alone:
+
+- Timing is fitted in linear space on standardised (V, T) and values, because a delay can be
+  negative. The candidates are ridge on a polynomial of degree 2, 3 or 4 (`RidgeCV`) and a Gaussian
+  process (constant times an anisotropic RBF plus white noise with a floor of 1e-10, normalised
+  values, 1e-6 on the kernel's diagonal, no restarts, a fixed seed).
+- Leakage is fitted rail by rail on (V, 1/T, V/T, log T), T in kelvin, in log space of
+  max(|I|, 1e-3 pA) with the sign of the rail's values above that floor, or in linear space where
+  those values change sign. The candidates are ridge of degree 1 or 2 and the same Gaussian process.
+- The model is chosen by shuffled 5-fold cross-validation scored by the gate's own measure, the
+  smallest largest out-of-fold error winning and a tie (within 1e-9) going to fewer parameters. A fit
+  fails only when the optimizer run that it keeps reports failure or its log-likelihood is not finite,
+  and a failed candidate is out of the choice. ConvergenceWarnings are recorded with the target.
+
+The gate compares each fitted target with the direct run at every held-out point. Timing must be
+within 5% or 2 ps and a state's total leakage within 5% or 0.5 pA, whichever is larger, the
+specification's bound for points that a fit never saw. A target that misses is left out of
+`models.joblib` and must stand on `signoff/pending` as `brief:sweep:CELL/ARC/EDGE/QUANTITY` or
+`brief:sweep:CELL/STATE/leakage` with its error. `avers gate` fails on a written target that misses,
+on a left-out target without its row, on a row whose target passes and on either cross-check:
+
+- the sweep's run at the reference corner against `avers lib`'s table at kit index (4, 4) of every
+  arc and edge, delay and slew, within 0.1%;
+- one transient whose temperature is set by `option temp` after a step at another temperature,
+  against a separate ngspice process whose deck sets `.temp`, within 0.1%.
+
+The sweep writes `sweep.json` (box, seed, every point, the reference corner, and for every target
+its values, model, cross-validation scores, failures, warnings and held-out worst, median and worst
+point), `models.joblib`, `report.md` with a text histogram of held-out errors per quantity,
+`histograms.png` with the same, and `jobs.json` for `make bench`. All are written in a side folder
+that then takes the output folder's place. `make sweep` runs the brief's command on `cells.txt` and
+then `avers gate`, and `make sweep-report` copies the report and the gate's lines to
+`reports/sweep.md`.
 
 ## Method
 
