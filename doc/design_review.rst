@@ -328,7 +328,7 @@ Review of the sweep
 
 U1 to U4 come from one reviewer who had the requirements and the rewritten sweep design, and who
 worked cases with small ngspice runs of the kit's netlists. W1 was found by running the sweep of
-``cells.txt`` with the brief's arguments.
+``cells.txt`` over the default box with 40 samples and seed 7.
 
 .. list-table::
    :header-rows: 1

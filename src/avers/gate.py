@@ -1,4 +1,5 @@
 import json
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -7,10 +8,9 @@ import numpy as np
 from liberty.parser import parse_liberty
 
 from . import header, regress
+from .sweep import CENTRE, CROSS_CHECK_TOLERANCE as TOLERANCE
 
 ROW = "brief:sweep"              # locked row of the pending list, narrowed to one row a left-out target
-TOLERANCE = 1e-3                 # of the value, for both cross-checks by second simulation
-CENTRE = (4, 4)                  # kit index position compared with avers lib
 TABLES = {("delay", "rise"): "cell_rise", ("delay", "fall"): "cell_fall",
           ("slew", "rise"): "rise_transition", ("slew", "fall"): "fall_transition"}
 
@@ -125,6 +125,10 @@ def pending_rows(document: dict, rows: dict[str, str]) -> Outcome:
 
 # CROSS-CHECKS
 
+def _difference(value: float, reference: float) -> float:
+    return abs(value - reference) / abs(reference) if reference else math.inf
+
+
 def temperature(document: dict) -> Outcome:
     outcome = Outcome()
     check = document["cross_checks"].get("temperature")
@@ -132,7 +136,7 @@ def temperature(document: dict) -> Outcome:
         raise GateError("sweep.json holds no option temp cross-check")
     for quantity in ("delay", "slew"):
         figure = check[quantity]
-        difference = abs(figure["option_temp_s"] - figure["dot_temp_s"]) / abs(figure["dot_temp_s"])
+        difference = _difference(figure["option_temp_s"], figure["dot_temp_s"])
         line = (f"option temp against .temp, {check['cell']} {check['arc_edge']} {quantity} at {check['vdd']:g} V, "
                 f"{check['temp']:g} C: {figure['option_temp_s'] * 1e12:.4f} ps against "
                 f"{figure['dot_temp_s'] * 1e12:.4f} ps, {difference:.3%}")
@@ -166,7 +170,7 @@ def library(document: dict, path: Path) -> Outcome:
         at = (float(index_1[CENTRE[0] - 1]), float(index_2[CENTRE[1] - 1]))
         value = table_value(parsed, record["cell"], output, related_pin, table_name, at) * time_unit
         swept = record["values"]["reference"]
-        difference = abs(swept - value) / abs(value)
+        difference = _difference(swept, value)
         line = (f"{record['key']}: sweep {swept * 1e12:.4f} ps, avers lib {table_name} {value * 1e12:.4f} ps, "
                 f"{difference:.3%}")
         outcome.lines.append(line)

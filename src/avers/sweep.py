@@ -20,6 +20,7 @@ CENTRE = (4, 4)                  # kit index position of the inversion and cross
 ARC_STEPS_PER_JOB = 480          # transients of one job, so a pin's samples are split among the cores
 LEAKAGE_STEPS_PER_JOB = 400      # operating points of one job
 REFERENCE = "reference"          # name of the point at the reference corner
+CROSS_CHECK_TOLERANCE = 1e-3     # of the value, for both cross-checks by second simulation
 
 
 class SweepError(Exception):
@@ -87,7 +88,7 @@ def points(design, reference: str) -> list[Point]:
 # PLAN
 
 def arc_edges(cell: Cell) -> list[ArcEdge]:
-    """Every (arc, side state, input edge) with the output edge it makes; two alike are told apart by state."""
+    """Every (arc, side state, input edge) with the output edge it makes; an arc may make each output edge once."""
     found = []
     for arc in cell.arcs:
         for side in arc.side_states:
@@ -256,8 +257,6 @@ def _put(values: dict, name: str, value: float, key: str):
 
 # OPTION TEMP AGAINST .TEMP
 
-TEMPERATURE_TOLERANCE = 1e-3     # of the value, between a step set by option temp and a deck set by .temp
-
 
 def temperature_jobs(cell: Cell, netlist_path: Path, sweep_points: list[Point], process: str, reference: str,
                      root: Path) -> tuple[characterise.Job, characterise.Job]:
@@ -293,18 +292,18 @@ def temperature_jobs(cell: Cell, netlist_path: Path, sweep_points: list[Point], 
 
 def temperature_check(loop_job: characterise.Job, deck_job: characterise.Job, loop_figures: dict,
                       deck_figures: dict) -> dict:
-    """The looped step's delay and transition against the lone deck's, each within TEMPERATURE_TOLERANCE."""
+    """The looped step's delay and transition against the lone deck's, each within CROSS_CHECK_TOLERANCE."""
     looped, alone = loop_job.steps[-1], deck_job.steps[-1]
     point = looped.keys["point"]
     check = {"cell": loop_job.cell, "arc_edge": looped.keys["edge"].label, "position": list(looped.keys["position"]),
              "point": point.name, "vdd": point.vdd, "temp": point.temp,
-             "previous_temp": loop_job.steps[0].keys["point"].temp, "tolerance": TEMPERATURE_TOLERANCE}
+             "previous_temp": loop_job.steps[0].keys["point"].temp, "tolerance": CROSS_CHECK_TOLERANCE}
     passed = True
     for quantity, loop_value, deck_value in zip(("delay", "slew"), loop_figures[looped.number],
                                                 deck_figures[alone.number]):
-        difference = abs(loop_value - deck_value) / abs(deck_value)
+        difference = abs(loop_value - deck_value) / abs(deck_value) if deck_value else math.inf
         check[quantity] = {"option_temp_s": loop_value, "dot_temp_s": deck_value, "difference": difference}
-        passed = passed and difference <= TEMPERATURE_TOLERANCE
+        passed = passed and difference <= CROSS_CHECK_TOLERANCE
     check["passed"] = passed
     return check
 

@@ -172,8 +172,8 @@ The sweep writes `sweep.json` (box, seed, every point, the reference corner, and
 its values, model, cross-validation scores, failures, warnings and held-out worst, median and worst
 point), `models.joblib`, `report.md` with a text histogram of held-out errors per quantity,
 `histograms.png` with the same, and `jobs.json` for `make bench`. All are written in a side folder
-that then takes the output folder's place. `make sweep` runs the brief's command on `cells.txt` and
-then `avers gate`, and `make sweep-report` copies the report and the gate's lines to
+that then takes the output folder's place. `make sweep` sweeps `cells.txt` over the default box with 40 samples and
+seed 7, then runs `avers gate`, and `make sweep-report` copies the report and the gate's lines to
 `reports/sweep.md`.
 
 ## Method
