@@ -17,7 +17,7 @@ from .discover import Cell
 
 SUBGRID = (1, 4, 7)              # kit index positions swept on each axis, counted from 1
 CENTRE = (4, 4)                  # kit index position of the inversion and cross-check point
-ARC_STEPS_PER_JOB = 480          # transients of one job, so a pin's samples are split among the cores
+ARC_STEPS_PER_JOB = 960          # transients of one job; a pin of 51 points and two edges is one job
 LEAKAGE_STEPS_PER_JOB = 400      # operating points of one job
 REFERENCE = "reference"          # name of the point at the reference corner
 CROSS_CHECK_TOLERANCE = 1e-3     # of the value, for both cross-checks by second simulation

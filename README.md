@@ -139,7 +139,7 @@ Setup, hold and pulse width are not swept. The steps are `avers lib`'s own decks
 inputs, load and `option temp` set in each step, its echoed temperature and rails checked, and its
 window predicted from the sub-grid's earlier points. A sweep step writes no supply currents, so its
 run stops once the output edge has settled and the input has crossed its threshold. A job holds one
-input pin (or the leakage) of one cell over a block of at most 480 transients, and loads the models
+input pin (or the leakage) of one cell over a block of at most 960 transients, and loads the models
 once.
 
 Each target is fitted on its own over (V, T), on the training points alone:
