@@ -327,8 +327,8 @@ Review of the sweep
 -------------------
 
 U1 to U4 come from one reviewer who had the requirements and the rewritten sweep design, and who
-worked cases with small ngspice runs of the kit's netlists. W1 was found by running the sweep of
-``cells.txt`` over the default box with 40 samples and seed 7.
+worked cases with small ngspice runs of the kit's netlists. W1 and W2 were found by running the sweep
+of ``cells.txt`` over the default box with 40 samples and seed 7.
 
 .. list-table::
    :header-rows: 1
@@ -388,3 +388,18 @@ worked cases with small ngspice runs of the kit's netlists. W1 was found by runn
        next candidate by score is fitted. A target is a miss only when no candidate fits.
      - ``tests/test_regress.py``: a candidate that passes every fold and fails on the whole set leaves the
        choice to the next. ``make sweep`` in CI reports every target's failures in ``sweep.json``.
+   * - W2
+     - On two cores the sweep's 10305 transients at ``avers lib``'s time step of 1/60 of the output edge
+       took 1439 s in CI at commit 13c48d2, and the whole CI run 60 min 25 s, past the 60 minutes that
+       CI is allowed. Another CI run shared the machine's other cores for that run's first half hour. The slowest steps are those at 1.5 ns input slew and the smallest load, whose
+       fine steps run for the nanosecond before a fast output edge. The run folders also kept every
+       step's waveform, 1.5 GB, which each planted fault's copy of the project then copied.
+     - high
+     - A sweep step runs at most 1/30 of its output edge and keeps the check of at least 20 points on
+       the edge. In runs of the reference corner and eight training points of all six cells this
+       halved the analysis time (333 s to 172 s summed over jobs) and moved no delay or slew by more
+       than 0.45% (5.7 ps), against the gate's 5%. Jobs are started longest first, and a run folder
+       keeps only its deck and log once its result is cached.
+     - ``avers gate`` holds the sweep to ``avers lib`` at kit index (4, 4) of every arc and edge within
+       0.1% (0.047% at most in those runs). ``tests/test_spice.py``: a stored run keeps no waveform
+       file and a failed one keeps it. ``tests/test_sweep.py``: the sweep's steps use the coarser limit.

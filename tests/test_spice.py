@@ -89,6 +89,15 @@ def test_measurement_is_applied_again_on_every_read(in_tmp):
     assert len(list((in_tmp / "build" / "cache").iterdir())) == 1
 
 
+def test_stored_run_keeps_its_deck_and_log_but_not_its_waveforms(in_tmp):
+    spice.run(RC_DECK, "rc", ["wave.dat"], half_time(0.5), root=in_tmp / "build")
+    run_dir = in_tmp / "build" / "runs" / "rc"
+    assert sorted(path.name for path in run_dir.iterdir()) == [".spiceinit", "deck.sp", "ngspice.out"]
+    with pytest.raises(measure.MeasureError):
+        spice.run(RC_DECK, "rc", ["wave.dat"], half_time(2.0), root=in_tmp / "build", use_cache=False)
+    assert (run_dir / "wave.dat").is_file()
+
+
 def test_run_whose_check_fails_is_not_stored(in_tmp):
     with pytest.raises(measure.MeasureError):
         spice.run(RC_DECK, "rc", ["wave.dat"], half_time(2.0), root=in_tmp / "build")

@@ -21,6 +21,7 @@ INSTANCE = "xdut"             # the cell's instance in bench.sp, as ngspice name
 WRITE_STEP = 10e-12           # s, largest time step of a leakage step's writing transient
 EXTENSIONS = 5                # times a run may be made longer until its supply current has settled
 MAX_POINTS = 200_000          # time steps of a predicted measured run, past which the prediction is taken as failed
+EDGE_POINTS = 60              # largest time step of a measured run, as a fraction of its output edge
 HIDDEN_STEP = 0.1e-12         # s, least time step bound of a step that moves no output
 
 
@@ -443,7 +444,8 @@ def ramp_time(points: list[tuple[float, float]], level: float) -> float:
 
 
 def arc_step(cell: Cell, corner: kit.Corner, hdr, arc, side: dict[str, int], input_edge: str, slew: float,
-             load: float, number: int, points: list[tuple[int, float]] | None, power: bool = True) -> Step:
+             load: float, number: int, points: list[tuple[int, float]] | None, power: bool = True,
+             edge_points: int = EDGE_POINTS) -> Step:
     """One transient of an arc at one slew and load; its window comes from the earlier steps in points.
 
     Without power the step writes only the input, output and input source, and its run need not outlast
@@ -475,7 +477,7 @@ def arc_step(cell: Cell, corner: kit.Corner, hdr, arc, side: dict[str, int], inp
     fields = dict(output_node=arc.output, output_edge=output_edge,
                   lower_level=spice.number(lower), upper_level=spice.number(upper),
                   settle=spice.number(SETTLE), fine_step="0.01p", max_points=MAX_POINTS,
-                  input_settled=spice.number(input_settled), extend=extend)
+                  input_settled=spice.number(input_settled), extend=extend, edge_points=edge_points)
     waveform = f"step{number}.dat"
     text = spice.render(
         "arcs.sp", step=number, pin=arc.related_pin, input_edge=input_edge,

@@ -157,6 +157,7 @@ def run(deck: str, job: str, waveforms: list[str], check, root: Path = Path("bui
 
     check(result) measures the raw result and raises on anything it cannot use, and its value is
     returned. A result is stored only after check has passed, and check runs again on every read.
+    The waveform files of a stored run are removed from its run folder; a run that fails keeps them.
     An entry that cannot be read or fails check is moved to build/cache/damaged/ and the deck is run
     again. use_cache=False skips the read but still stores the fresh result.
     """
@@ -187,6 +188,10 @@ def run(deck: str, job: str, waveforms: list[str], check, root: Path = Path("bui
         raise
     result.set_aside = set_aside
     _store(entry, result)
+
+    # The stored entry holds the waveforms, so the run folder keeps only its deck and log
+    for name in waveforms:
+        (run_dir / name).unlink(missing_ok=True)
     return result, value
 
 

@@ -21,6 +21,7 @@ ARC_STEPS_PER_JOB = 960          # transients of one job; a pin of 51 points and
 LEAKAGE_STEPS_PER_JOB = 400      # operating points of one job
 REFERENCE = "reference"          # name of the point at the reference corner
 CROSS_CHECK_TOLERANCE = 1e-3     # of the value, for both cross-checks by second simulation
+EDGE_POINTS = 30                 # largest time step of a measured run, as a fraction of its output edge
 
 
 class SweepError(Exception):
@@ -167,7 +168,7 @@ def edge_steps(cell: Cell, point: Point, process: str, hdr, shipped, edge: ArcEd
             number = first + len(steps)
             numbers[(row, column)] = number
             step = characterise.arc_step(cell, corner, hdr, arc, edge.side, edge.input_edge, slew, load, number,
-                                         neighbours, power=False)
+                                         neighbours, power=False, edge_points=EDGE_POINTS)
             step.keys.update(point=point, edge=edge, position=position)
             steps.append(step)
     return steps
@@ -406,7 +407,12 @@ def run(cells: list[str], design, process: str, source: str, out: Path, workers:
         if len(plans) == 1:
             checks = temperature_jobs(cell, path, sweep_points, process, reference, out)
     every_job = {job.name: job for job in list(checks) + [job for cell_jobs in plans.values() for job in cell_jobs]}
-    tasks = [(name, run_job, (job, loaded[job.cell], process, out, use_cache)) for name, job in every_job.items()]
+
+    # Longest jobs first, so that no core is left with a long job at the end
+    def cost(job):
+        return sum(1.0 if step.kind == "arc" else 0.1 for step in job.steps) * len(loaded[job.cell].devices)
+    order = sorted(every_job.values(), key=cost, reverse=True)
+    tasks = [(job.name, run_job, (job, loaded[job.cell], process, out, use_cache)) for job in order]
     results = jobs.run_all(tasks, workers, "ngspice sweep", plain=plain, cached=lambda value: value[1].cached)
 
     failed = [f"{name}: {value}" for name, value in results.items() if isinstance(value, Exception)]

@@ -138,7 +138,10 @@ The targets are:
 Setup, hold and pulse width are not swept. The steps are `avers lib`'s own decks, with rails,
 inputs, load and `option temp` set in each step, its echoed temperature and rails checked, and its
 window predicted from the sub-grid's earlier points. A sweep step writes no supply currents, so its
-run stops once the output edge has settled and the input has crossed its threshold. A job holds one
+run stops once the output edge has settled and the input has crossed its threshold. Its time step is
+at most 1/30 of the output edge, half as fine as `avers lib`'s, because the sweep did not fit in CI's
+hour at 1/60 (row W2 of the design review). In runs of the reference corner and eight training
+points of the six cells, this moved no delay or slew by more than 0.45% (5.7 ps). A job holds one
 input pin (or the leakage) of one cell over a block of at most 960 transients, and loads the models
 once.
 
@@ -232,7 +235,7 @@ seed 7, then runs `avers gate`, and `make sweep-report` copies the report and th
   voltages, and a line that differs from its state fails the step.
 - Each cell runs as one ngspice job for each related pin, with the models loaded once. The first job
   also takes the leakage of every input state. Decks are templates under `src/avers/decks/`.
-- The measured transient of an arc step runs at a time step of a sixtieth of the output edge. The
+- The measured transient of an arc step runs at a time step of at most a sixtieth of the output edge. The
   edge's times are extrapolated from two earlier points of the same slew row or load column (the first
   three points of each sweep run a coarse transient to find them). Where the measured run leaves fewer
   than 20 points on the edge, or a tail shorter than twice the edge, the step falls back to a coarse
