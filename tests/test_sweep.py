@@ -348,3 +348,11 @@ def test_box_outside_the_kit_is_flagged():
 
 def test_folder_name_follows_the_box(design):
     assert sweep.folder_name(design, "tt") == "tt_1.4-1.95V_-40-125C_16s_seed7"
+
+
+def test_later_errors_are_caught_once_loaded():
+    from avers import cli, gate as gate_module, regress as regress_module, report, sample as sample_module
+    caught = cli.errors()
+    for error in (sample_module.SampleError, sweep.SweepError, regress_module.RegressError, report.ReportError,
+                  gate_module.GateError):
+        assert error in caught

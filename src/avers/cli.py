@@ -5,14 +5,16 @@ from pathlib import Path
 
 import click
 
-from . import (blocking, build, characterise, discover, extract, gate, header, jobs, kit, leak, leakage, liberty, lock,
-               logic, measure, netlist, regress, report, sample, spice, sweep, tables, topology)
+from . import (blocking, build, characterise, discover, extract, header, jobs, kit, leak, leakage, liberty, lock,
+               logic, measure, netlist, spice, tables, topology)
 
 ERRORS = (kit.KitError, netlist.NetlistError, extract.ExtractError, spice.SpiceError, measure.MeasureError,
           tables.TableError, header.HeaderError, characterise.CharacteriseError, liberty.LibertyError,
           build.BuildError, discover.DiscoverError, logic.LogicError, topology.TopologyError, leakage.LeakageError,
-          lock.LockError, blocking.BlockingError, leak.LeakError, sample.SampleError, sweep.SweepError,
-          regress.RegressError, report.ReportError, gate.GateError)
+          lock.LockError, blocking.BlockingError, leak.LeakError)
+# Errors of modules that the sweep and gate commands import when they run, because scikit-learn is slow to load
+LATER_ERRORS = (("sample", "SampleError"), ("sweep", "SweepError"), ("regress", "RegressError"),
+                ("report", "ReportError"), ("gate", "GateError"))
 DEFAULTS = {"workers": None, "source": "extracted", "out": Path("build")}
 INTERRUPTED = 130
 
@@ -33,7 +35,7 @@ class Command(click.Group):
     def invoke(self, context):
         try:
             return super().invoke(context)
-        except ERRORS as error:
+        except errors() as error:
             _fail(str(error))
         except jobs.Interrupted as interrupt:
             click.echo(f"avers: {interrupt}, and nothing was written", err=True)
@@ -46,6 +48,12 @@ class Command(click.Group):
         except OSError as error:
             where = f": {error.filename}" if error.filename else ""
             _fail(f"{error.strerror or error}{where}")
+
+
+def errors() -> tuple[type, ...]:
+    loaded = [getattr(sys.modules[f"avers.{module}"], name) for module, name in LATER_ERRORS
+              if f"avers.{module}" in sys.modules]
+    return ERRORS + tuple(loaded)
 
 
 def _fail(message: str):
@@ -231,6 +239,7 @@ def leak_command(context, cells, named, at, process, prob, no_cache, workers, so
 @click.pass_context
 def sweep_command(context, cells, vdd, temp, samples, seed, process, no_cache, workers, source, out):
     """Fit delay, slew and leakage of the CELLS list over supply and temperature, and gate the fits."""
+    from . import sample, sweep
     options = settings(context, workers=workers, source=source, out=out)
     box = sample.Box(sample.parse_range(vdd, "--vdd"), sample.parse_range(temp, "--temp"))
     design = sample.design(box, samples, seed)
@@ -260,6 +269,7 @@ def sweep_command(context, cells, vdd, temp, samples, seed, process, no_cache, w
               help="avers lib's Liberty at the sweep's reference corner")
 def gate_command(folder, pending, library):
     """Gate a sweep's written models at its held-out points again, and check its rows and cross-checks."""
+    from . import gate
     outcome = gate.run(folder, pending, library)
     for line in outcome.lines:
         click.echo(line)
