@@ -11,7 +11,7 @@ for its header (units, thresholds, slew derate, driver waveform) and for each ce
 Two commands do all of it on a machine that has the tools below:
 
     make demo     # builds the venv, discovers two cells, writes build/lib/tt_025C_1v80/avers.lib for cells.txt
-    make test     # pytest, the library and the leakage library written afresh, signoff run, then the pending list
+    make test     # pytest, the library, the leakage library and the sweep written afresh, signoff run, then the pending list
 
 `make test` is the command that CI runs (`.ci/run`, which installs `make` and `patch` first).
 
