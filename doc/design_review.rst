@@ -396,10 +396,10 @@ of ``cells.txt`` over the default box with 40 samples and seed 7.
        step's waveform, 1.5 GB, which each planted fault's copy of the project then copied.
      - high
      - A sweep step runs at most 1/30 of its output edge and keeps the check of at least 20 points on
-       the edge. In runs of the reference corner and eight training points of all six cells this
-       halved the analysis time (333 s to 172 s summed over jobs) and moved no delay or slew by more
-       than 0.45% (5.7 ps), against the gate's 5%. Jobs are started longest first, and a run folder
+       the edge. The sweep's jobs for the reference corner and eight training points of all six cells,
+       run at both limits on the tree of commit aee4eab, took 172 s of analysis against 333 s and
+       differed by at most 0.45% (5.7 ps) in any delay or slew, against the gate's 5%. Jobs are started longest first, and a run folder
        keeps only its deck and log once its result is cached.
      - ``avers gate`` holds the sweep to ``avers lib`` at kit index (4, 4) of every arc and edge within
-       0.1% (0.047% at most in those runs). ``tests/test_spice.py``: a stored run keeps no waveform
+       0.1% (0.047% at most in CI at commit 9e87b60, where the sweep took 937 s and CI 42 min 17 s). ``tests/test_spice.py``: a stored run keeps no waveform
        file and a failed one keeps it. ``tests/test_sweep.py``: the sweep's steps use the coarser limit.

@@ -18,15 +18,16 @@ Two commands do all of it on a machine that has the tools below:
 The set-up needs the package registry (PyPI), because `make setup` builds `.venv` and installs AVERS
 and its packages into it with pip. `make demo` then characterises the six cells of `cells.txt` from
 their Magic extractions. On a terminal a progress bar counts the ngspice jobs, and elsewhere a line
-is printed as each job ends. In CI on two cores (`.ci/run` in a fresh clone at commit 19c64ad,
-2026-12-20), `make lib` took 1012 s for the extractions and 31 ngspice jobs, `make leak` 43 s, pytest
-398 s, `signoff run` 207 s, and the whole run 28 min 52 s. Most of the `make lib` time goes to
-internal power, whose runs must last until the supply current has settled (see Method). A second
-`make demo` in the same folder took 16 s, with every job served from the cache.
+is printed as each job ends. In CI on two cores (`.ci/run` in a fresh clone at commit 9e87b60,
+2026-12-20), `make lib` took 883 s for the extractions and 31 ngspice jobs, `make leak` 41 s, pytest
+442 s, `avers sweep` 937 s for 18 ngspice jobs and 382 fits (181 s of fits), `signoff run` 129 s, and
+the whole run 42 min 17 s. Most of the `make lib` time goes to internal power, whose runs must last
+until the supply current has settled (see Method). A second `make demo` in the same folder took 16 s,
+with every job served from the cache.
 
-`make bench` writes the sample again with `--no-cache` and prints each ngspice job's wall time, model
-load, the analysis time of its measured transients, how its windows were found and the ratio of wall
-time to load plus measured time. It is a benchmark and gates nothing.
+`make bench` writes the sample and the sweep again with `--no-cache` and prints each ngspice job's
+wall time, model load, the analysis time of its measured transients, how its windows were found and
+the ratio of wall time to load plus measured time. It is a benchmark and gates nothing.
 
 ## Tools
 
@@ -140,8 +141,9 @@ inputs, load and `option temp` set in each step, its echoed temperature and rail
 window predicted from the sub-grid's earlier points. A sweep step writes no supply currents, so its
 run stops once the output edge has settled and the input has crossed its threshold. Its time step is
 at most 1/30 of the output edge, half as fine as `avers lib`'s, because the sweep did not fit in CI's
-hour at 1/60 (row W2 of the design review). In runs of the reference corner and eight training
-points of the six cells, this moved no delay or slew by more than 0.45% (5.7 ps). A job holds one
+hour at 1/60 (row W2 of the design review). The sweep's jobs for the reference corner and eight
+training points of the six cells, run at both limits on the tree of commit aee4eab, differed by at
+most 0.45% (5.7 ps) in any delay or slew. A job holds one
 input pin (or the leakage) of one cell over a block of at most 960 transients, and loads the models
 once.
 
