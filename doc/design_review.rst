@@ -397,7 +397,7 @@ of ``cells.txt`` over the default box with 40 samples and seed 7.
      - high
      - A sweep step runs at most 1/30 of its output edge and keeps the check of at least 20 points on
        the edge. The sweep's jobs for the reference corner and eight training points of all six cells,
-       run at both limits on the tree of commit aee4eab, took 172 s of analysis against 333 s and
+       run at both limits on the tree that became commit aee4eab, took 172 s of analysis against 333 s and
        differed by at most 0.45% (5.7 ps) in any delay or slew, against the gate's 5%. Jobs are started longest first, and a run folder
        keeps only its deck and log once its result is cached.
      - ``avers gate`` holds the sweep to ``avers lib`` at kit index (4, 4) of every arc and edge within

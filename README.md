@@ -142,7 +142,7 @@ window predicted from the sub-grid's earlier points. A sweep step writes no supp
 run stops once the output edge has settled and the input has crossed its threshold. Its time step is
 at most 1/30 of the output edge, half as fine as `avers lib`'s, because the sweep did not fit in CI's
 hour at 1/60 (row W2 of the design review). The sweep's jobs for the reference corner and eight
-training points of the six cells, run at both limits on the tree of commit aee4eab, differed by at
+training points of the six cells, run at both limits on the tree that became commit aee4eab, differed by at
 most 0.45% (5.7 ps) in any delay or slew. A job holds one
 input pin (or the leakage) of one cell over a block of at most 960 transients, and loads the models
 once.
