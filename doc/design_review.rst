@@ -328,7 +328,9 @@ Review of the sweep
 
 U1 to U4 come from one reviewer who had the requirements and the rewritten sweep design, and who
 worked cases with small ngspice runs of the kit's netlists. W1 and W2 were found by running the sweep
-of ``cells.txt`` over the default box with 40 samples and seed 7.
+of ``cells.txt`` over the default box with 40 samples and seed 7. W3 and W4 come from a second
+reviewer, who had the requirements and the changed design of W1 and W2 and worked cases with small
+ngspice runs of the kit's inv_1 and buf_1.
 
 .. list-table::
    :header-rows: 1
@@ -403,3 +405,21 @@ of ``cells.txt`` over the default box with 40 samples and seed 7.
      - ``avers gate`` holds the sweep to ``avers lib`` at kit index (4, 4) of every arc and edge within
        0.1% (0.047% at most in CI at commit 9e87b60, where the sweep took 937 s and CI 42 min 17 s). ``tests/test_spice.py``: a stored run keeps no waveform
        file and a failed one keeps it. ``tests/test_sweep.py``: the sweep's steps use the coarser limit.
+   * - W3
+     - At 1/30 of the predicted edge, a run is still accepted with 20 points on its edge when the
+       prediction was up to 1.875 times too wide. inv_1 with its input falling (20 to 80% output edge
+       103.3 ps, at slew 0.1224 ns and 0.0091 pF) then reads a slew 0.109% from a run at 1/60, past the
+       0.1% of the cross-check against ``avers lib``, although no requirement is broken. The centre
+       point of the sub-grid always runs from a predicted window.
+     - medium
+     - Not fixed yet. The planned fix is to accept a sweep run only with at least 25 points on its edge,
+       which kept every case the reviewer tried within 0.061%. Until then the cross-check fails loudly
+       on such a run, and in CI at commit 9e87b60 it passed at 0.047% at most.
+     - ``avers gate`` in ``make sweep``: the cross-check at kit index (4, 4) of all 20 arc-edges.
+   * - W4
+     - The cache key held the deck, every file it includes and the ngspice version, but not the
+       ``.spiceinit`` that every run reads, so a change to it would have served runs made under the
+       old one.
+     - low
+     - The key also holds the ``.spiceinit`` text.
+     - ``tests/test_spice.py``: a changed ``.spiceinit`` gives another key.

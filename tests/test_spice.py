@@ -71,6 +71,13 @@ def test_change_in_a_file_reached_through_lib_and_include_misses(tmp_path):
     assert spice.cache_key(deck, tmp_path) != first
 
 
+def test_changed_spiceinit_misses(tmp_path, monkeypatch):
+    deck = "* title\n.end\n"
+    first = spice.cache_key(deck, tmp_path)
+    monkeypatch.setattr(spice, "SPICEINIT", spice.SPICEINIT + "set ngbehavior=ps\n")
+    assert spice.cache_key(deck, tmp_path) != first
+
+
 def test_missing_included_file_fails(tmp_path):
     deck = model_tree(tmp_path)
     (tmp_path / "models" / "sub" / "deeper.spice").unlink()

@@ -91,13 +91,15 @@ def _reached_files(text: str, base: Path, seen: set[Path]):
 
 
 def cache_key(deck: str, base: Path) -> str:
-    """SHA-256 of the deck, every file it reaches through .lib and .include, and the ngspice version."""
+    """SHA-256 of the deck, every file it reaches through .lib and .include, the ngspice version and the
+    .spiceinit that every run reads."""
     digest = hashlib.sha256()
     digest.update(deck.encode())
     # Contents only, so the same deck in a copied project keeps its key
     for path in _reached_files(deck, Path(base), set()):
         digest.update(path.read_bytes())
     digest.update(ngspice_version().encode())
+    digest.update(SPICEINIT.encode())
     return digest.hexdigest()
 
 
