@@ -101,7 +101,9 @@ First review
      - medium
      - The fault is to run the gate on points that the fit did not see, as the project's own command on the
        copied build.
-     - Not built yet: the sweep and its fault are pending (``brief:sweep``, ``brief:fault:vt-swapped``).
+     - ``signoff run``, check ``faults``: ``vt_swapped`` applies ``tests/faults/vt_swapped.patch`` and runs
+       ``avers gate`` on the copied sweep, whose stored models then miss at the held-out points, with
+       nothing simulated again.
    * - R11
      - Attribution of leakage by ``.op`` drain current can never equal discovery's OFF devices.
      - medium
@@ -152,7 +154,12 @@ These cases were found by reading the plan and the specification.
      - high
      - For "none in range", direct runs at T = 0 and 50 C at both ends and the middle of the supply range
        must agree with the reported sign, and the fit is scanned in V for more than one root.
-     - Not built yet: the rule is written into the pending row ``brief:inversion``.
+     - ``tests/test_inversion.py``: planted fits with one root, two roots, none in range of either sign,
+       roots at and just inside or past each end of the range, and a slope that only touches zero; a
+       none-in-range check with a wrong sign at each of its three supplies, and one with an undecided
+       middle. ``make sweep`` in CI: every arc-edge of ``cells.txt`` is scanned at nine sub-grid points,
+       and each of the 17 with no crossover at the centre is run directly at both ends and the middle
+       of 1.4 to 1.95 V; ``avers gate`` scans again and plays every check again.
    * - S3
      - A cache that keeps result lines but not waveforms cannot measure delay and slew again on a read, so a
        copied build either simulates again or serves old delays after a change to the measurement.
@@ -232,8 +239,12 @@ command and the inversion scan.
      - Direct runs with one fixed time step and window at both temperatures bracket V* by bisection. The
        fit's V* is accepted within its held-out error on the difference over the slope, and sign checks
        are placed where the difference is several times the run-to-run spread.
-     - Not built yet: the inversion check is pending (``brief:inversion``). The planned test is a
-       hand-made fit whose V* is off by more than its tolerance, which must fail.
+     - ``tests/test_inversion.py``: a planted fit 5 mV off the direct crossover with a 10 mV tolerance
+       passes and one 10.1 mV off fails, a direct sign that differs from the fit fails, differences at
+       exactly and just past three times their spread, an undecided middle that ends the bisection, and
+       the finer direct sweep with its crossing in its last interval. ``make sweep`` in CI: the direct
+       checks of the three crossovers at the centre and one finer direct sweep, where every spread was
+       at most 0.023 ps against differences of 0.41 ps and more.
 
 Review of the leakage command and internal power
 -------------------------------------------------

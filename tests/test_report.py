@@ -178,7 +178,40 @@ def _document(records):
     return {"command": "avers sweep cells.txt", "commit": "abc", "process": "tt",
             "box": {"vdd": [1.4, 1.95], "temp": [-40, 125]}, "samples": 40, "seed": 7,
             "reference_corner": "tt_025C_1v80", "extrapolation": None,
-            "points": [{"role": "held"}] * 3, "cross_checks": {"temperature": check}, "targets": records}
+            "points": [{"role": "held"}] * 3, "cross_checks": {"temperature": check}, "targets": records,
+            "inversion": _inversion()}
+
+
+def _inversion():
+    subgrid = [{"position": [row, column], "key": f"c/A-Y/fall/delay_{row}_{column}", "roots": [], "sign": "+"}
+               for row in (1, 4, 7) for column in (1, 4, 7)]
+    subgrid[4].update(roots=[{"vdd": 1.7741, "below": "-", "above": "+"}], sign=None)
+    check = {"kind": "root", "name": "root 0", "fitted_vdd": 1.7741, "span": [1.7241, 1.8241],
+             "fitted_secant_vdd": 1.7745, "direct_vdd": 1.7718, "tolerance": 0.0049, "problems": [], "passed": True}
+    entry = {"cell": "sky130_fd_sc_hd__lpflow_clkbufkapwr_8", "arc_edge": "A-X/rise", "key": "c/A-X/rise",
+             "subgrid": subgrid, "checks": [check], "problems": [], "passed": True,
+             "measured": [{"vdd": 1.7241, "third_s": -0.456e-12, "half_s": -0.4561e-12, "whole_s": -0.4558e-12},
+                          {"vdd": 1.8241, "third_s": 0.415e-12, "half_s": 0.415e-12, "whole_s": 0.415e-12}]}
+    hand = {"key": "c/A-X/rise", "fitted_vdd": 1.7745, "direct_vdd": 1.7718, "tolerance": 0.0049,
+            "supplies": [1.6741 + 0.01 * step for step in range(21)], "problems": [], "passed": True}
+    return {"scan_temp": 25.0, "half_step": 1.0, "scan_step": 0.005, "check_temps": [0.0, 50.0],
+            "check_offset": 0.05, "bisections": 4, "spread_factor": 3.0, "position": [4, 4],
+            "arc_edges": [entry], "hand_check": hand}
+
+
+def test_inversion_section_names_each_crossover_and_its_direct_runs():
+    text = report.sweep_markdown(_document([_record("a", "delay", [0.1], 1e-10, 1e-10)]))
+    row = next(line for line in text.splitlines() if line.startswith("| lpflow_clkbufkapwr_8 | A-X/rise | 1.774 V"))
+    assert "-0.456 ps at 1.7241 V (spread 0.000); +0.415 ps at 1.8241 V (spread 0.000)" in row
+    assert row.endswith("| 1.7745 V | 1.7718 V | 4.9 mV | pass |")
+    assert "| lpflow_clkbufkapwr_8 | A-X/rise | none (+) | none (+) | none (+) | none (+) | 1.774 V (- to +) |" in text
+    assert "Its sign change lies at 1.7718 V, against the fit's 1.7745 V and a tolerance of 4.9 mV: pass." in text
+
+
+def test_inversion_section_says_why_it_is_missing():
+    document = _document([_record("a", "delay", [0.1], 1e-10, 1e-10)])
+    document["inversion"] = {"skipped": "the box's temperatures, 60 to 125 C, do not hold 0 to 50 C"}
+    assert "No crossover is reported: the box's temperatures, 60 to 125 C" in report.sweep_markdown(document)
 
 
 @pytest.mark.parametrize("order", [1, -1])

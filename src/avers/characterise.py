@@ -390,9 +390,14 @@ def _extrapolated(name: str, points: list[tuple[int, float]]) -> str:
     return " ".join(terms).removeprefix("+ ")
 
 
-def window(fields: dict, coarse_stop: float, points: list[tuple[int, float]] | None) -> str:
-    """Control lines that find the measured run's window and run it."""
+def window(fields: dict, coarse_stop: float, points: list[tuple[int, float]] | None,
+           fixed: tuple[float, float] | None = None) -> str:
+    """Control lines that find the measured run's window and run it, or run the fixed (stop, step) given."""
     measured = spice.render("measured.sp", samples=measure.MIN_SAMPLES_ON_EDGE, **fields)
+    if fixed is not None:
+        stop, step_size = fixed
+        return spice.render("window_fixed.sp", stop=spice.number(stop), step_size=spice.number(step_size),
+                            measured=measured)
     coarse = dict(fields, coarse_step="1p", coarse_stop=spice.number(coarse_stop),
                   coarse_max=spice.number(coarse_stop / 200), measured=measured)
     if points is None:
@@ -445,11 +450,12 @@ def ramp_time(points: list[tuple[float, float]], level: float) -> float:
 
 def arc_step(cell: Cell, corner: kit.Corner, hdr, arc, side: dict[str, int], input_edge: str, slew: float,
              load: float, number: int, points: list[tuple[int, float]] | None, power: bool = True,
-             edge_points: int = EDGE_POINTS) -> Step:
+             edge_points: int = EDGE_POINTS, fixed: tuple[float, float] | None = None) -> Step:
     """One transient of an arc at one slew and load; its window comes from the earlier steps in points.
 
     Without power the step writes only the input, output and input source, and its run need not outlast
-    the input's ramp nor wait for the supply current to settle.
+    the input's ramp nor wait for the supply current to settle. fixed, a (stop, largest step) pair in s,
+    takes the place of a found window.
     """
     rails = rail_voltages(cell, corner)
     cap_unit = header.capacitance_scale(hdr)
@@ -483,7 +489,7 @@ def arc_step(cell: Cell, corner: kit.Corner, hdr, arc, side: dict[str, int], inp
         "arcs.sp", step=number, pin=arc.related_pin, input_edge=input_edge,
         output=arc.output, output_edge=output_edge, slew=spice.number(slew),
         load=spice.number(load), alters="\n".join(alters), temp=spice.number(corner.temp),
-        window=window(fields, coarse_stop, points), waveform=waveform,
+        window=window(fields, coarse_stop, points, fixed), waveform=waveform,
         input_node=arc.related_pin, output_node=arc.output, source=_source(arc.related_pin),
         currents=currents, rail_probes=rail_lets, rail_echo=rail_echo)
     keys = {"arc": arc, "side": side, "input_edge": input_edge, "output_edge": output_edge,
@@ -491,6 +497,15 @@ def arc_step(cell: Cell, corner: kit.Corner, hdr, arc, side: dict[str, int], inp
             "before": full_state(cell, before),
             "after": toggled(cell, full_state(cell, before), arc.related_pin)}
     return Step("arc", number, keys, text, waveform)
+
+
+def input_crossing(cell: Cell, corner: kit.Corner, hdr, arc, side: dict[str, int], input_edge: str,
+                   slew: float) -> float:
+    """Time at which an arc step's measured input edge crosses its threshold (s)."""
+    writing = cell.latch is not None and arc.related_pin == cell.latch.enable
+    start = write_sequence(cell, side, corner, hdr)[1] if writing else 0.0
+    ramp = _shifted(_ramp(input_edge, slew, corner.vdd, hdr), start)
+    return ramp_time(ramp, hdr.threshold(f"input_threshold_pct_{input_edge}") * corner.vdd)
 
 
 def capacitance_slew(index_1) -> float:
@@ -706,9 +721,9 @@ def window_counts(job: Job, result: spice.Result) -> dict[str, int]:
     for line in result.lines:
         if line.get("kind") == "arc" and int(line["step"]) in arcs:
             window = line.get("window", "coarse")
-            if window not in counts:
+            if window not in counts and window != "fixed":
                 raise CharacteriseError(f"{job.name} step {line['step']}: unknown window '{window}'")
-            counts[window] += 1
+            counts[window] = counts.get(window, 0) + 1
     return counts
 
 

@@ -14,7 +14,8 @@ ERRORS = (kit.KitError, netlist.NetlistError, extract.ExtractError, spice.SpiceE
           lock.LockError, blocking.BlockingError, leak.LeakError)
 # Errors of modules that the sweep and gate commands import when they run, because scikit-learn is slow to load
 LATER_ERRORS = (("sample", "SampleError"), ("sweep", "SweepError"), ("regress", "RegressError"),
-                ("report", "ReportError"), ("gate", "GateError"))
+                ("report", "ReportError"), ("gate", "GateError"), ("inversion", "InversionError"),
+                ("predict", "PredictError"))
 DEFAULTS = {"workers": None, "source": "extracted", "out": Path("build")}
 INTERRUPTED = 130
 
@@ -257,6 +258,8 @@ def sweep_command(context, cells, vdd, temp, samples, seed, process, no_cache, w
         click.echo(f"avers: warning: {line}", err=True)
     for key, reason in summary.misses:
         click.echo(f"avers: warning: {key} left out: {reason}", err=True)
+    for line in summary.inversion_problems:
+        click.echo(f"avers: warning: crossover check fails: {line}", err=True)
     click.echo(f"wrote {summary.folder.resolve()}: sweep.json, models.joblib, report.md and histograms.png")
     click.echo(summary.line())
 
@@ -278,3 +281,17 @@ def gate_command(folder, pending, library):
     if outcome.problems:
         _fail(f"the sweep in {folder} fails its gate with {len(outcome.problems)} problems")
     click.echo(f"the sweep in {folder} passes its gate")
+
+
+@main.command("predict")
+@click.argument("folder", type=click.Path(path_type=Path))
+@click.option("--at", "at", required=True, help="supply and temperature, e.g. 1.55V,85C")
+@click.option("--json", "as_json", is_flag=True, help="print JSON")
+def predict_command(folder, at, as_json):
+    """Print every fitted target of a sweep at one supply and temperature."""
+    from . import predict
+    vdd, temp = kit.parse_point(at, "point")
+    prediction = predict.predict(folder, vdd, temp)
+    if prediction["extrapolated"]:
+        click.echo(f"avers: warning: {vdd:g} V, {temp:g} C is extrapolated: {prediction['extrapolation']}", err=True)
+    click.echo(json.dumps(prediction, indent=1) if as_json else predict.text(prediction))

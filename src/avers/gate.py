@@ -7,7 +7,7 @@ import joblib
 import numpy as np
 from liberty.parser import parse_liberty
 
-from . import header, regress
+from . import header, inversion, regress, sample, sweep
 from .sweep import CENTRE, CROSS_CHECK_TOLERANCE as TOLERANCE
 
 ROW = "brief:sweep"              # locked row of the pending list, narrowed to one row a left-out target
@@ -123,6 +123,63 @@ def pending_rows(document: dict, rows: dict[str, str]) -> Outcome:
     return outcome
 
 
+# CROSSOVERS
+
+HAND_ROW = "finer-sweep"         # item of the inversion row that stands for the finer direct sweep
+
+
+def crossovers(document: dict, models: dict, rows: dict[str, str]) -> Outcome:
+    """Crossovers scanned again and direct checks played again; each failing check needs its own narrowed row."""
+    outcome = Outcome()
+    part = document.get("inversion")
+    if part is None:
+        raise GateError("sweep.json holds no crossover record")
+    if part.get("skipped"):
+        outcome.problems.append(f"no crossover is reported: {part['skipped']}")
+        return outcome
+    try:
+        held = [sweep.Point(point["name"], point["role"], point["vdd"], point["temp"]) for point in document["points"]
+                if point["role"] == "held"]
+        box = sample.Box(document["box"]["vdd"], document["box"]["temp"])
+        outcome.problems += inversion.replay(part, models, document["targets"], held, box)
+        entries = {entry["key"]: entry for entry in part["arc_edges"]}
+        hand = part["hand_check"]
+        failing = {key for key, entry in entries.items() if not entry["passed"]}
+        if not hand["passed"]:
+            failing.add(HAND_ROW)
+    except (KeyError, TypeError, ValueError, inversion.InversionError, regress.RegressError,
+            sample.SampleError) as error:
+        raise GateError(f"the crossover record cannot be read: {type(error).__name__} {error}") from None
+
+    row = inversion.ROW
+    if row in rows:
+        outcome.problems.append(f"the pending list still holds '{row}'; narrow it to one row a failing check")
+    for key in sorted(failing):
+        if f"{row}:{key}" not in rows:
+            outcome.problems.append(f"the crossover check of {key} fails, and the pending list has no row '{row}:{key}'")
+    for name in sorted(rows):
+        if not name.startswith(f"{row}:"):
+            continue
+        key = name[len(row) + 1:]
+        if key not in entries and key != HAND_ROW:
+            outcome.problems.append(f"pending row '{name}' names no arc-edge of this sweep")
+        elif key not in failing:
+            outcome.problems.append(f"pending row '{name}' stands for a check that passes; drop it")
+
+    roots = sum(check["kind"] == "root" for entry in entries.values() for check in entry["checks"])
+    passed = sum(entry["passed"] for entry in entries.values())
+    outcome.lines.append(f"crossovers: {len(entries)} arc-edges scanned again, {roots} crossovers at the sub-grid "
+                         f"centre, {passed} of {len(entries)} direct checks pass")
+    if "key" in hand:
+        found = f"{hand['direct_vdd']:.4f} V" if hand["direct_vdd"] is not None else "no single crossing"
+        outcome.lines.append(f"finer direct sweep at {hand['key']}: {found} against the fit's "
+                             f"{hand['fitted_vdd']:.4f} V, tolerance {hand['tolerance'] * 1e3:.1f} mV, "
+                             f"{'pass' if hand['passed'] else 'fail'}")
+    else:
+        outcome.lines.append(f"finer direct sweep not run: {'; '.join(hand['problems'])}")
+    return outcome
+
+
 # CROSS-CHECKS
 
 def _difference(value: float, reference: float) -> float:
@@ -211,8 +268,9 @@ def table_value(library_group, cell: str, output: str, related_pin: str, table_n
 def run(folder: Path, pending: Path, library_path: Path) -> Outcome:
     document, models = load(folder)
     outcome = Outcome()
-    parts = [held_out(document, models), pending_rows(document, read_pending(pending)), temperature(document),
-             library(document, library_path)]
+    rows = read_pending(pending)
+    parts = [held_out(document, models), pending_rows(document, rows), crossovers(document, models, rows),
+             temperature(document), library(document, library_path)]
     for part in parts:
         outcome.lines += part.lines
         outcome.problems += part.problems

@@ -107,24 +107,30 @@ class Corner:
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)"
 
 
-def parse_at(text: str, process: str = "tt") -> Corner:
-    """Read a corner given as '1.55V,85C'."""
+def parse_point(text: str, what: str = "corner") -> tuple[float, float]:
+    """Read a supply and temperature given as '1.55V,85C', as (V, C)."""
     match = re.fullmatch(rf"\s*({NUMBER})\s*V\s*,\s*({NUMBER})\s*C\s*", text, re.IGNORECASE)
     if not match:
-        raise KitError(f"corner '{text}' is not of the form 1.55V,85C")
+        raise KitError(f"{what} '{text}' is not of the form 1.55V,85C")
     vdd, temp = float(match.group(1)), float(match.group(2))
     if vdd <= 0:
-        raise KitError(f"corner '{text}': supply {match.group(1)} V must be above 0 V")
+        raise KitError(f"{what} '{text}': supply {match.group(1)} V must be above 0 V")
     if temp <= ABSOLUTE_ZERO:
-        raise KitError(f"corner '{text}': temperature {match.group(2)} C must be above absolute zero, "
+        raise KitError(f"{what} '{text}': temperature {match.group(2)} C must be above absolute zero, "
                        f"{ABSOLUTE_ZERO:g} C")
+    return vdd, temp
+
+
+def parse_at(text: str, process: str = "tt") -> Corner:
+    """Read a corner given as '1.55V,85C'."""
+    vdd, temp = parse_point(text)
 
     # The corner's name (tt_025C_1v80) names its build folder and library, so it must be exact
     if abs(vdd * 100 - round(vdd * 100)) > 1e-6:
-        raise KitError(f"corner '{text}': supply {match.group(1)} V must be a whole number of 10 mV, "
+        raise KitError(f"corner '{text}': supply {vdd:.10g} V must be a whole number of 10 mV, "
                        f"which a corner name can hold")
     if abs(temp - round(temp)) > 1e-6:
-        raise KitError(f"corner '{text}': temperature {match.group(2)} C must be a whole number of degrees, "
+        raise KitError(f"corner '{text}': temperature {temp:.10g} C must be a whole number of degrees, "
                        f"which a corner name can hold")
     return Corner(check_process(process), vdd, temp)
 

@@ -213,9 +213,124 @@ def sweep_markdown(document: dict) -> str:
               f"{check[quantity]['difference']:.4%}") for quantity in ("delay", "slew")]
     lines += _table(rows)
 
+    lines += inversion_markdown(document["inversion"])
+
     # Histograms
     lines += ["", "## Histograms", ""]
     for quantity, ratios in sweep_ratios(document).items():
         lines += [f"{quantity} ({len(ratios)} held-out points, error / bound):", "", "```",
                   histogram_text(ratios).rstrip("\n"), "```", ""]
     return "\n".join(lines).rstrip("\n") + "\n"
+
+
+# INVERSION
+
+def _short(cell: str) -> str:
+    return cell.removeprefix("sky130_fd_sc_hd__")
+
+
+def _crossing_text(item: dict) -> str:
+    if item.get("roots") is None:
+        return "no model"
+    if not item["roots"]:
+        return f"none ({item['sign']})"
+    return ", ".join(f"{root['vdd']:.3f} V ({root['below']} to {root['above']})" for root in item["roots"])
+
+
+def _measured_text(entry: dict, supplies: list[float]) -> str:
+    measured = {round(item["vdd"], 4): item for item in entry["measured"]}
+    parts = []
+    for vdd in supplies:
+        item = measured.get(round(vdd, 4))
+        if item is not None:
+            spread = max(abs(item["third_s"] - item["half_s"]), abs(item["third_s"] - item["whole_s"]))
+            parts.append(f"{item['third_s'] * 1e12:+.3f} ps at {vdd:g} V (spread {spread * 1e12:.3f})")
+    return "; ".join(parts)
+
+
+def inversion_markdown(document: dict) -> list[str]:
+    lines = ["", "## Temperature inversion", ""]
+    if document.get("skipped"):
+        return lines + [f"No crossover is reported: {document['skipped']}."]
+    cold, hot = document["check_temps"]
+    lines += [f"d(delay)/dT is taken from each arc-edge's fitted delay at {document['scan_temp']:g} C by a central "
+              f"difference of {document['half_step']:g} C, scanned over the box's supplies in "
+              f"{document['scan_step'] * 1e3:g} mV steps, with each sign change refined by brentq. A sign of + means "
+              "that the arc is slower hot. At the sub-grid centre the fitted crossover is checked by direct runs at "
+              f"{document['check_offset']:g} V either side of it, each the delay at {hot:g} C less that at {cold:g} C "
+              "with one window and time step at both temperatures, taken at a third of the largest step. The spread "
+              "is its largest change at half and at the whole of that step, and a sign counts only past "
+              f"{document['spread_factor']:g} times its spread. Up to {document['bisections']} bisections then "
+              "bracket the direct crossover, which is held to the crossing of the fit's own difference. An "
+              "arc-edge with no crossover is checked at both ends and the middle of the supply range.", ""]
+    rows = [("cell", "arc-edge", "crossover at the centre", "direct differences", "fit's difference crosses",
+             "direct crossover", "tolerance", "result")]
+    for entry in document["arc_edges"]:
+        middle = next(item for item in entry["subgrid"] if tuple(item["position"]) == tuple(document["position"]))
+        secant, direct, tolerance, supplies = [], [], [], []
+        for check in entry["checks"]:
+            if check["kind"] == "root":
+                supplies += check["span"]
+                if check.get("direct_vdd") is not None:
+                    secant.append(f"{check['fitted_secant_vdd']:.4f} V")
+                    direct.append(f"{check['direct_vdd']:.4f} V")
+                    tolerance.append(f"{check['tolerance'] * 1e3:.1f} mV")
+            else:
+                supplies += check["supplies"]
+        rows.append((_short(entry["cell"]), entry["arc_edge"], _crossing_text(middle), _measured_text(entry, supplies),
+                     ", ".join(secant), ", ".join(direct), ", ".join(tolerance), "pass" if entry["passed"] else "FAIL"))
+    lines += _table(rows)
+
+    failing = [(entry["key"], problem) for entry in document["arc_edges"] for problem in entry["problems"]]
+    if failing:
+        lines += ["", "Failing checks:", ""] + [f"- `{key}`: {problem}" for key, problem in failing]
+
+    positions = [tuple(item["position"]) for item in document["arc_edges"][0]["subgrid"]] if document["arc_edges"] else []
+    rows = [("cell", "arc-edge") + tuple(f"{row},{column}" for row, column in positions)]
+    for entry in document["arc_edges"]:
+        rows.append((_short(entry["cell"]), entry["arc_edge"]) + tuple(_crossing_text(item) for item in entry["subgrid"]))
+    lines += ["", "Crossover at every sub-grid point (kit index_1 and index_2 positions), from the fitted models "
+              "alone:", ""] + _table(rows)
+
+    hand = document["hand_check"]
+    lines += ["", "### Finer direct sweep", ""]
+    if "key" in hand:
+        found = f"{hand['direct_vdd']:.4f} V" if hand["direct_vdd"] is not None else "no single crossing"
+        lines += [f"`{hand['key']}`: the difference was run directly at {len(hand['supplies'])} supplies from "
+                  f"{hand['supplies'][0]:g} to {hand['supplies'][-1]:g} V. Its sign change lies at {found}, against "
+                  f"the fit's {hand['fitted_vdd']:.4f} V and a tolerance of {hand['tolerance'] * 1e3:.1f} mV: "
+                  f"{'pass' if hand['passed'] else 'FAIL'}."]
+    else:
+        lines += [f"Not run: {'; '.join(hand['problems'])}."]
+    return lines
+
+
+def slope_png(curves: dict[tuple[int, int], tuple[np.ndarray, np.ndarray]], centre: tuple[int, int],
+              roots: list[float], title: str, path):
+    """d(delay)/dT against supply at each sub-grid point, the centre drawn bold with its crossovers marked."""
+    from matplotlib.backends.backend_agg import FigureCanvasAgg
+    from matplotlib.figure import Figure
+
+    path = Path(path)
+    if not curves:
+        raise ReportError(f"slope plot {path}: no curve to draw")
+    figure = Figure(figsize=(PANEL_SIZE[0], PANEL_SIZE[1] * 1.6), layout="constrained")
+    FigureCanvasAgg(figure)
+    axes = figure.subplots()
+    for position, (supplies, slopes) in sorted(curves.items()):
+        bold = position == centre
+        axes.plot(supplies, np.asarray(slopes) * 1e15, color=PASS_COLOUR if bold else "0.6",
+                  linewidth=2.0 if bold else 0.8, label=f"index {position[0]},{position[1]}" if bold else None)
+    for vdd in roots:
+        axes.axvline(vdd, color=MISS_COLOUR, linewidth=0.8, linestyle="--")
+    axes.axhline(0.0, color="black", linewidth=0.6)
+    axes.set_title(title, fontsize="medium")
+    axes.set_xlabel("supply (V)")
+    axes.set_ylabel("d(delay)/dT (fs/C)")
+    axes.legend(loc="best", fontsize="small")
+    try:
+        figure.savefig(path, format="png", dpi=RESOLUTION)
+    except Exception as error:
+        reason = error.strerror if isinstance(error, OSError) and error.strerror else str(error)
+        raise ReportError(f"slope plot {path} cannot be written: {(reason.splitlines() or [type(error).__name__])[0]}") \
+            from None

@@ -209,3 +209,21 @@ def design(box: Box, samples: int = SAMPLES, seed: int = SEED) -> Design:
     training.setflags(write=False)
     held_out.setflags(write=False)
     return Design(box, samples, seed, training, held_out)
+
+
+def point_extrapolation(box: Box, vdd: float, temp: float, supply_range: tuple[float, float],
+                        temperature_range: tuple[float, float] = TEMPERATURE_RANGE) -> str:
+    """Why a prediction at (vdd, temp) is extrapolated, or an empty string. supply_range is kit.supply_range()."""
+    reasons = []
+    vdd, temp = round(vdd, 6), round(temp, 6)
+    if not round(box.vdd[0], 6) <= vdd <= round(box.vdd[1], 6):
+        reasons.append(f"supply {vdd:.10g} V is outside the sweep's box, {box.vdd[0]:g} to {box.vdd[1]:g} V")
+    if not round(box.temp[0], 6) <= temp <= round(box.temp[1], 6):
+        reasons.append(f"temperature {temp:.10g} C is outside the sweep's box, {box.temp[0]:g} to {box.temp[1]:g} C")
+    low, high = supply_range
+    if not round(low, 6) <= vdd <= round(high, 6):
+        reasons.append(f"supply {vdd:.10g} V is outside the kit's corners, {low:g} to {high:g} V")
+    low, high = temperature_range
+    if not low <= temp <= high:
+        reasons.append(f"temperature {temp:.10g} C is outside {low:g} to {high:g} C")
+    return "; ".join(reasons)

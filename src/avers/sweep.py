@@ -375,6 +375,7 @@ class Summary:
     analysis_seconds: float = 0.0
     fit_seconds: float = 0.0
     warnings: list[str] = field(default_factory=list)
+    inversion_problems: list[str] = field(default_factory=list)
 
     def line(self) -> str:
         text = (f"simulated {self.simulated_jobs} ngspice jobs, took {self.cached_jobs} from the cache "
@@ -399,10 +400,10 @@ def run(cells: list[str], design, process: str, source: str, out: Path, workers:
     sweep_points = points(design, reference)
     summary = Summary(out / "sweep" / folder_name(design, process))
 
-    loaded, plans = {}, {}
+    loaded, plans, paths = {}, {}, {}
     for name in cells:
         cell, path = characterise.load_cell(name, source, out)
-        loaded[name] = cell
+        loaded[name], paths[name] = cell, path
         plans[name] = plan(cell, path, sweep_points, process, reference, out)
         if len(plans) == 1:
             checks = temperature_jobs(cell, path, sweep_points, process, reference, out)
@@ -460,6 +461,12 @@ def run(cells: list[str], design, process: str, source: str, out: Path, workers:
             summary.misses.append((key, record["miss"]))
     summary.targets, summary.written = len(targets), len(models)
 
+    # Imported here, because it takes this module's own parts
+    from . import inversion
+    crossovers = inversion.run(loaded, paths, models, target_records, design.box, held, process, reference, out,
+                               workers, use_cache, plain, summary, records)
+    summary.inversion_problems = inversion.problems(crossovers)
+
     document = {
         "command": command, "commit": commit(), "process": process,
         "box": {"vdd": list(design.box.vdd), "temp": list(design.box.temp)},
@@ -469,8 +476,9 @@ def run(cells: list[str], design, process: str, source: str, out: Path, workers:
                    for point in sweep_points],
         "cross_checks": {"temperature": temperature},
         "targets": target_records,
+        "inversion": crossovers,
     }
-    write(summary.folder, document, models, records)
+    write(summary.folder, document, models, records, design.box)
     summary.wall_seconds = time.monotonic() - started
     return summary
 
@@ -498,9 +506,10 @@ def commit() -> str:
 
 # OUTPUT
 
-def write(folder: Path, document: dict, models: dict, records: list[dict]):
-    """sweep.json, the models, report.md, the histograms and the job times, written in a side folder that then
-    takes folder's place."""
+def write(folder: Path, document: dict, models: dict, records: list[dict], box: sample.Box):
+    """sweep.json, the models, report.md, the histograms, the slope plots and the job times, written in a side
+    folder that then takes folder's place."""
+    from . import inversion
     folder = Path(folder)
     folder.parent.mkdir(parents=True, exist_ok=True)
     side = folder.with_name(f".{folder.name}.{os.getpid()}.tmp")
@@ -512,6 +521,7 @@ def write(folder: Path, document: dict, models: dict, records: list[dict]):
         joblib.dump(models, side / "models.joblib")
         (side / "report.md").write_text(report.sweep_markdown(document))
         report.histogram_png(report.sweep_ratios(document), side / "histograms.png")
+        inversion.plot(side / "inversion", document["inversion"], models, box)
         if folder.exists():
             shutil.rmtree(folder)
         side.rename(folder)

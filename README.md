@@ -51,7 +51,8 @@ Every package that AVERS depends on is served by PyPI, liberty-parser included, 
 | `avers lib cells.txt --at 1.8V,25C` | characterises the listed cells at one corner and writes `build/lib/<corner>/avers.lib` and `avers.json` |
 | `avers leak cells.txt --corner tt` | takes the leakage of every input state of the listed cells at one corner, checks each state's operating point against discovery, and writes `build/leak/<corner>/avers_leak.lib`, `avers_leak.json` and `report.md` |
 | `avers sweep cells.txt --vdd 1.4:1.95 --temp -40:125 --samples 40 --seed 7` | runs the listed cells' arcs and leaking states over a box of supply and temperature, fits each target with scikit-learn, gates the fits at held-out points and writes `build/sweep/<box>/` |
-| `avers gate build/sweep/<box> --lib LIB` | gates a sweep's written models again at its held-out points, holds its left-out targets to `signoff/pending` (`--pending`) and checks both cross-checks |
+| `avers gate build/sweep/<box> --lib LIB` | gates a sweep's written models again at its held-out points, scans its crossovers again and replays their direct checks, holds its left-out targets and failing checks to `signoff/pending` (`--pending`) and checks both cross-checks |
+| `avers predict build/sweep/<box> --at 1.55V,85C` | prints every written target of a sweep at one supply and temperature, flagged where it is extrapolated (`--json` for JSON) |
 
 The options `--jobs N` (ngspice processes at once, default the cores), `--netlist extracted|kit`
 (default `extracted`) and `--out DIR` (default `build`) may stand before or after the command, and
@@ -92,8 +93,7 @@ rail, well and input in pA, the total in the kit's leakage_power_unit (nW), the 
 groups and the path check's figures. A failed run or a failed path check is an error that names the
 cell, the state and the path, and then nothing is written.
 
-`avers runtime` is not built yet, and the crossover supply of `avers sweep` is not reported yet. Both
-stand on `signoff/pending`.
+`avers runtime` is not built yet and stands on `signoff/pending`.
 
 ## Limits of the written library
 
@@ -173,13 +173,69 @@ on a left-out target without its row, on a row whose target passes and on either
 - one transient whose temperature is set by `option temp` after a step at another temperature,
   against a separate ngspice process whose deck sets `.temp`, within 0.1%.
 
+`avers gate` also scans every crossover again from the stored models and plays every direct check of
+the next section again on its recorded runs, and fails where either differs from `sweep.json`. A
+failing check must stand on `signoff/pending` as `brief:inversion:CELL/ARC/EDGE` (the finer direct
+sweep as `brief:inversion:finer-sweep`) with its figures.
+
 The sweep writes `sweep.json` (box, seed, every point, the reference corner, and for every target
 its values, model, cross-validation scores, failures, warnings and held-out worst, median and worst
 point), `models.joblib`, `report.md` with a text histogram of held-out errors per quantity,
-`histograms.png` with the same, and `jobs.json` for `make bench`. All are written in a side folder
+`histograms.png` with the same, `inversion/` with a plot of d(delay)/dT against supply for each
+arc-edge, and `jobs.json` for `make bench`. All are written in a side folder
 that then takes the output folder's place. `make sweep` sweeps `cells.txt` over the default box with 40 samples and
 seed 7, then runs `avers gate`, and `make sweep-report` copies the report and the gate's lines to
 `reports/sweep.md`.
+
+## Temperature inversion
+
+At low supply a cell's delay falls as it warms, because the threshold voltage drops faster than the
+mobility, and at high supply it rises. `avers sweep` reports, for each arc-edge, the supply V* at
+which d(delay)/dT changes sign, and checks it against direct runs.
+
+- d(delay)/dT is taken from the fitted delay at 25 C by a central difference of +-1 C. It is scanned
+  over the box's supplies in 5 mV steps, and every sign change is refined by `scipy.optimize.brentq`
+  (to 1 uV). A zero on a scanned supply is a root where the signs on its two sides differ or where it
+  lies at an end of the range. An arc-edge with no sign change is reported as "none" with its sign.
+  A sign of + means that the arc is slower hot.
+- V* is reported at each of the nine sub-grid points, because it moves with slew and load, and
+  checked at the centre (kit index 4, 4).
+- A direct difference is the delay at 50 C less the delay at 0 C, from two transients with one window
+  and one time step. The window and step come from the fitted delay and slew at both temperatures, so
+  the two share them: the run lasts the larger delay plus eight output edges past the input's
+  threshold, at a step of a sixtieth of the shorter edge, halved for the measured figure. The same pair
+  at the unhalved step gives the spread, and a difference decides a sign only where it is more than
+  three times its spread. An undecided sign fails its check.
+- For each V* at the centre, direct differences at V* - 0.05 V and V* + 0.05 V must each show the
+  fit's sign there, and the two must differ. Up to four bisections on V then bracket the direct
+  crossover, ending early at a middle whose sign is undecided, and the direct V* is interpolated
+  linearly in the last bracket. The fitted V* is accepted within twice the fit's worst held-out
+  error of that delay (an error on each of the two delays) over the direct slope of the difference.
+- An arc-edge with no crossover at the centre must show its reported sign in direct runs at both ends
+  and the middle of the box's supplies.
+- The first crossover that passes its check is run again as a finer direct sweep, 21 supplies 10 mV
+  apart around the fitted V*. Its one sign change, interpolated linearly, must lie within the same
+  tolerance of the fitted V*.
+- The direct runs go in rounds, one ngspice job for each cell a round, and are cached as every other
+  run is. A box that does not hold 0 to 50 C reports no crossover and fails `avers gate`.
+
+In the sweep of `cells.txt` at seed 7 (`avers sweep cells.txt --vdd 1.4:1.95 --temp -40:125
+--samples 40 --seed 7`, run at commit COMMIT), three of the 20 arc-edges have a crossover at the
+centre, and the other 17 keep one sign over the box. Every direct check passed, with every spread
+at or under 0.023 ps.
+
+| arc-edge at kit index (4, 4) | fitted V* | direct at V* - 0.05 V | direct at V* + 0.05 V | direct V* | tolerance |
+|---|---|---|---|---|---|
+| clkbufkapwr_8 A-X/rise | 1.7741 V | -0.456 ps | +0.415 ps | 1.7718 V | 4.9 mV |
+| inputisolatch_1 D-Q/rise | 1.7704 V | -0.966 ps | +0.829 ps | 1.7679 V | 6.5 mV |
+| inputisolatch_1 SLEEP_B-Q/rise | 1.7990 V | -2.591 ps | +0.436 ps | 1.8315 V | 116.0 mV |
+
+The finer direct sweep of clkbufkapwr_8 A-X/rise put its sign change at 1.7718 V. The full table,
+with the crossovers at the other sub-grid points, is in `reports/sweep.md`.
+
+`avers predict` evaluates the written models at one point. A point outside the sweep's box, outside
+-40 to 125 C or outside the kit's supplies (1.28 to 1.95 V) is flagged: one warning line naming each
+reason, and `extrapolated` with its `extrapolation` in the JSON.
 
 ## Method
 
