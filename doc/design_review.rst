@@ -434,3 +434,71 @@ ngspice runs of the kit's inv_1 and buf_1.
      - low
      - The key also holds the ``.spiceinit`` text.
      - ``tests/test_spice.py``: a changed ``.spiceinit`` gives another key.
+
+Review of the inversion check
+-----------------------------
+
+One reviewer had the requirements and the inversion design as first built, and worked cases on the
+sweep of ``cells.txt`` at seed 7 with small ngspice runs of the extracted netlists at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - Z1
+     - The spread was the change in the 0 to 50 C difference between steps of h and h/2, whose grids are
+       nested, so the two agree far more closely than the real numerical error. clkbufkapwr_8 A-X/rise
+       at kit index (4, 4) and 1.7722 V gives +0.00372 ps at h/2 and +0.00370 ps at h (a spread of
+       1.8e-5 ps, so the sign counts as +), and -0.00041 ps at h/3. Over h/3 to h/32 the difference at
+       1.7741 V moves by 0.005 ps against a recorded spread of 8.5e-6 ps.
+     - medium
+     - The figure is taken at h/3, and the spread is its larger change at h/2 and at h. The step of a
+       third shares only every third grid point with the other two.
+     - ``tests/test_inversion.py``: the reviewer's case at 1.7722 V is undecided, cases exactly at and
+       just past three times the spread from either step, and the larger change in either order.
+       ``make sweep`` in CI runs every direct difference at three steps.
+   * - Z2
+     - The tolerance on V* (twice the worst held-out delay error over the direct slope) can exceed the
+       50 mV of the sign checks, and then the comparison cannot fail. inputisolatch_1 SLEEP_B-Q/rise at
+       kit index (4, 4) has a tolerance of 116 mV, and its direct crossover lies 32.5 mV from the fitted
+       one.
+     - medium
+     - No change. Where the tolerance is wider than the sign checks, those checks bound the direct
+       crossover to within 50 mV of the fit's, and they must pass. The tolerance is the fit's own error
+       on the difference by its held-out gate, and an error taken from the direct runs themselves would
+       agree with the offset by construction. The report gives the fit's crossing, the direct crossover
+       and the tolerance side by side, so a wide tolerance is in plain view.
+     - The inversion table of ``reports/sweep.md``, from ``make sweep``.
+   * - Z3
+     - The fitted V* is the root of d(delay)/dT at 25 C, and the direct V* the root of the 0 to 50 C
+       difference. In the seed-7 models the two differ by up to 5.9 mV, and inputisolatch_1 D-Q/fall at
+       kit index (1, 7) fails its check against direct answers equal to its own model (1.2 mV against a
+       tolerance of 0.9 mV).
+     - medium
+     - The direct crossover is held to the fit's own crossing of the 0 to 50 C difference (brentq between
+       the two sign checks), and both that crossing and the d(delay)/dT root are reported.
+     - ``tests/test_inversion.py``: a fit with a (T - 25)^3 term, whose two roots lie 5 mV apart, passes
+       against direct answers equal to its own difference.
+   * - Z4
+     - A crossover near an end of the box is checked outside it: clkbufkapwr_8 A-X/rise at kit index
+       (7, 1) has a root at 1.9472 V, so its sign checks would run at 1.9972 V and the finer sweep up to
+       2.0472 V, where the expected sign and the window come from extrapolated models.
+     - low
+     - Sign checks and the finer sweep stay inside the box. A crossover on the box's edge leaves no room
+       for a check on its outer side and fails.
+     - ``tests/test_inversion.py``: roots 10 mV inside either end ask for no supply outside the box, and
+       a root at 1.95 V fails.
+   * - Z5
+     - Two crossovers less than 0.1 V apart always fail, because each one's sign checks reach past the
+       other (1.70 and 1.73 V with direct answers equal to the fit: "sign + on both sides").
+     - low
+     - The sign checks and the finer sweep of a root reach at most halfway to the next root.
+     - ``tests/test_inversion.py``: roots at 1.70 and 1.73 V pass, with checks at 1.65, 1.715 and 1.78 V.
+
+The same review noted that the finer direct sweep runs ngspice again at supplies that the root check
+also ran, so it is a denser run of the same simulator and netlist, not an independent one.

@@ -530,3 +530,33 @@ def test_direct_steps_need_both_models(cell):
     with pytest.raises(InversionError, match="no fitted model .*slew_4_4"):
         inversion.direct_steps(cell[0], edge, 1.7, models, "tt", header.read("tt_025C_1v80"),
                                header.cell("tt_025C_1v80", CELL), 0)
+
+
+def test_crossover_on_the_box_edge_fails_in_a_run_without_asking_for_runs(monkeypatch, cell):
+    slopes = {"A-Y/fall": lambda v: 1e-15 * (v - 1.95), "A-Y/rise": lambda v: -1e-15 * (v + 1.0)}
+    document, _, rounds = run_planted(monkeypatch, cell, slopes, {"A-Y/fall": 1.95, "A-Y/rise": None}, held_points())
+    assert rounds[0] == [("A-Y/rise", 1.4), ("A-Y/rise", 1.675), ("A-Y/rise", 1.95)]
+    fall = next(entry for entry in document["arc_edges"] if entry["arc_edge"] == "A-Y/fall")
+    assert not fall["passed"] and "no room for a sign check" in fall["problems"][0]
+
+
+def test_checks_that_end_in_different_rounds_keep_the_order_of_their_roots(monkeypatch, cell):
+    # The first root's sign checks fail at once, the second's are bisected, so the second ends later
+    slopes = {"A-Y/fall": lambda v: 1e-13 * (v - 1.50) * (v - 1.80), "A-Y/rise": lambda v: -1e-15 * (v + 1.0)}
+    held = held_points()
+    models = planted_models(cell[0], slopes)
+
+    def simulate(requests, *arguments):
+        found = {}
+        for request in requests:
+            value = 20e-12 * (request.vdd - 1.803) if request.edge.label == "A-Y/fall" else -5e-12
+            found[(request.cell, request.edge.label, request.vdd)] = same(request.vdd, value)
+        return found
+
+    monkeypatch.setattr(inversion, "simulate", simulate)
+    document = inversion.run({CELL: cell[0]}, {CELL: cell[1]}, models, planted_records(models, held), BOX, held,
+                             "tt", "tt_025C_1v80", None, 1, True, True, sweep.Summary(None), [])
+    fall = next(entry for entry in document["arc_edges"] if entry["arc_edge"] == "A-Y/fall")
+    assert [check["name"] for check in fall["checks"]] == ["root 0", "root 1"]
+    assert [check["passed"] for check in fall["checks"]] == [False, True]
+    assert inversion.replay(document, models, planted_records(models, held), held, BOX) == []

@@ -238,3 +238,14 @@ def test_sweep_report_without_its_cross_check_fails():
     del document["cross_checks"]["temperature"]
     with pytest.raises(KeyError):
         report.sweep_markdown(document)
+
+
+def test_slope_plot_is_written_and_an_empty_one_fails(tmp_path):
+    supplies = np.linspace(1.4, 1.95, 12)
+    curves = {(4, 4): (supplies, (supplies - 1.7) * 1e-13), (1, 1): (supplies, -(supplies + 1) * 1e-12)}
+    path = tmp_path / "slope.png"
+    report.slope_png(curves, (4, 4), [1.7], "c A-Y/fall", path)
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    with pytest.raises(ReportError, match="no curve to draw"):
+        report.slope_png({}, (4, 4), [], "c A-Y/fall", tmp_path / "empty.png")
+    assert not (tmp_path / "empty.png").exists()

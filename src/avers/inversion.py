@@ -484,8 +484,13 @@ def run(loaded: dict, paths: dict, models: dict, target_records: list[dict], box
         if centre(entry)["roots"] is None:
             entry["problems"] = [f"no written delay model at the sub-grid centre, so no crossover to check"]
             continue
-        for description, check in make_checks(entry, models, values_of, held, box):
-            active.append((entry, description, check, next(check)))
+        checks = make_checks(entry, models, values_of, held, box)
+        entry["order"] = [description for description, _ in checks]
+        for description, check in checks:
+            try:
+                active.append((entry, description, check, next(check)))
+            except StopIteration as stop:
+                entry["checks"].append(dict(stop.value, name=description))
     number = 0
     while active:
         requests = {(entry["cell"], entry["arc_edge"], vdd): Request(entry["cell"], entry["edge"], vdd)
@@ -522,8 +527,11 @@ def run(loaded: dict, paths: dict, models: dict, target_records: list[dict], box
         hand = {"passed": False, "problems": ["no crossover at a sub-grid centre passed its direct check, so the "
                                               "finer direct sweep has none to run at"]}
 
+    # Checks end in different rounds, so they are put back in the order of their roots
     for entry in entries:
         entry.pop("edge")
+        order = entry.pop("order", [])
+        entry["checks"].sort(key=lambda check: order.index(check["name"]))
         entry["measured"] = [answer.to_json() for _, answer in sorted(entry["measured"].items())]
         entry.setdefault("problems", [])
         entry["problems"] += [f"{check['name']}: {problem}" for check in entry["checks"] for problem in check["problems"]]

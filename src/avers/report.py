@@ -314,20 +314,26 @@ def slope_png(curves: dict[tuple[int, int], tuple[np.ndarray, np.ndarray]], cent
     path = Path(path)
     if not curves:
         raise ReportError(f"slope plot {path}: no curve to draw")
-    figure = Figure(figsize=(PANEL_SIZE[0], PANEL_SIZE[1] * 1.6), layout="constrained")
+    # The centre gets a panel of its own, because the largest slews dwarf it on a shared axis
+    figure = Figure(figsize=(PANEL_SIZE[0], PANEL_SIZE[1] * 2.2), layout="constrained")
     FigureCanvasAgg(figure)
-    axes = figure.subplots()
+    alone, every = figure.subplots(2, 1, sharex=True)
     for position, (supplies, slopes) in sorted(curves.items()):
         bold = position == centre
-        axes.plot(supplies, np.asarray(slopes) * 1e15, color=PASS_COLOUR if bold else "0.6",
-                  linewidth=2.0 if bold else 0.8, label=f"index {position[0]},{position[1]}" if bold else None)
-    for vdd in roots:
-        axes.axvline(vdd, color=MISS_COLOUR, linewidth=0.8, linestyle="--")
-    axes.axhline(0.0, color="black", linewidth=0.6)
-    axes.set_title(title, fontsize="medium")
-    axes.set_xlabel("supply (V)")
-    axes.set_ylabel("d(delay)/dT (fs/C)")
-    axes.legend(loc="best", fontsize="small")
+        label = f"index {position[0]},{position[1]}"
+        every.plot(supplies, np.asarray(slopes) * 1e15, color=PASS_COLOUR if bold else "0.6",
+                   linewidth=2.0 if bold else 0.8, label=label if bold else None)
+        if bold:
+            alone.plot(supplies, np.asarray(slopes) * 1e15, color=PASS_COLOUR, linewidth=2.0, label=label)
+    for axes in (alone, every):
+        for vdd in roots:
+            axes.axvline(vdd, color=MISS_COLOUR, linewidth=0.8, linestyle="--")
+        axes.axhline(0.0, color="black", linewidth=0.6)
+        axes.set_ylabel("d(delay)/dT (fs/C)")
+        axes.legend(loc="best", fontsize="small")
+    alone.set_title(title, fontsize="medium")
+    every.set_title("every sub-grid point", fontsize="small")
+    every.set_xlabel("supply (V)")
     try:
         figure.savefig(path, format="png", dpi=RESOLUTION)
     except Exception as error:

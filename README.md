@@ -203,19 +203,25 @@ which d(delay)/dT changes sign, and checks it against direct runs.
 - A direct difference is the delay at 50 C less the delay at 0 C, from two transients with one window
   and one time step. The window and step come from the fitted delay and slew at both temperatures, so
   the two share them: the run lasts the larger delay plus eight output edges past the input's
-  threshold, at a step of a sixtieth of the shorter edge, halved for the measured figure. The same pair
-  at the unhalved step gives the spread, and a difference decides a sign only where it is more than
-  three times its spread. An undecided sign fails its check.
+  threshold, and its largest step is a sixtieth of the shorter edge. The figure is taken at a third of
+  that step. The spread is its larger change at half and at the whole of the step, because the steps
+  of a half and a whole share grid points and agree more closely than the real numerical error (row
+  Z1 of the design review). A difference decides a sign only where it is more than three times its
+  spread, and an undecided sign fails its check.
 - For each V* at the centre, direct differences at V* - 0.05 V and V* + 0.05 V must each show the
-  fit's sign there, and the two must differ. Up to four bisections on V then bracket the direct
-  crossover, ending early at a middle whose sign is undecided, and the direct V* is interpolated
-  linearly in the last bracket. The fitted V* is accepted within twice the fit's worst held-out
-  error of that delay (an error on each of the two delays) over the direct slope of the difference.
+  fit's sign there, and the two must differ. The two supplies stay inside the box and short of
+  halfway to a neighbouring crossover. Up to four bisections on V then bracket the direct crossover,
+  ending early at a middle whose sign is undecided, and the direct V* is interpolated linearly in the
+  last bracket. The direct runs give the 0 to 50 C difference, whose crossing lies a few mV from the
+  d(delay)/dT root, so the direct V* is held to the fit's own crossing of that difference. It is
+  accepted within twice the fit's worst held-out error of that delay (an error on each of the two
+  delays) over the direct slope of the difference.
 - An arc-edge with no crossover at the centre must show its reported sign in direct runs at both ends
-  and the middle of the box's supplies.
-- The first crossover that passes its check is run again as a finer direct sweep, 21 supplies 10 mV
-  apart around the fitted V*. Its one sign change, interpolated linearly, must lie within the same
-  tolerance of the fitted V*.
+  and the middle of the box's supplies. A crossover on the box's edge cannot be checked and fails.
+- The first crossover that passes its check is run again as a finer direct sweep, up to 21 supplies
+  10 mV apart around the fit's crossing, within the same bounds as the sign checks. Its one sign
+  change, interpolated linearly, must lie within the same tolerance. It runs the same simulator and
+  netlist again, more densely.
 - The direct runs go in rounds, one ngspice job for each cell a round, and are cached as every other
   run is. A box that does not hold 0 to 50 C reports no crossover and fails `avers gate`.
 
