@@ -243,8 +243,8 @@ command and the inversion scan.
        passes and one 10.1 mV off fails, a direct sign that differs from the fit fails, differences at
        exactly and just past three times their spread, an undecided middle that ends the bisection, and
        the finer direct sweep with its crossing in its last interval. ``make sweep`` in CI: the direct
-       checks of the three crossovers at the centre and one finer direct sweep, where every spread was
-       at most 0.023 ps against differences of 0.41 ps and more.
+       checks of the three crossovers at the centre and one finer direct sweep. At commit 8a1ddc3 every
+       spread was at most 0.023 ps, and every difference at a sign check 0.41 ps or more.
 
 Review of the leakage command and internal power
 -------------------------------------------------

@@ -18,10 +18,10 @@ Two commands do all of it on a machine that has the tools below:
 The set-up needs the package registry (PyPI), because `make setup` builds `.venv` and installs AVERS
 and its packages into it with pip. `make demo` then characterises the six cells of `cells.txt` from
 their Magic extractions. On a terminal a progress bar counts the ngspice jobs, and elsewhere a line
-is printed as each job ends. In CI on two cores (`.ci/run` in a fresh clone at commit 9e87b60,
-2026-12-20), `make lib` took 883 s for the extractions and 31 ngspice jobs, `make leak` 41 s, pytest
-442 s, `avers sweep` 937 s for 18 ngspice jobs and 382 fits (181 s of fits), `signoff run` 129 s, and
-the whole run 42 min 17 s. Most of the `make lib` time goes to internal power, whose runs must last
+is printed as each job ends. In CI on two cores (`.ci/run` in a fresh clone at commit 8a1ddc3,
+2026-12-20), `make lib` took 790 s for the extractions and 31 ngspice jobs, `make leak` 25 s, pytest
+421 s, `avers sweep` 738 s for 33 ngspice jobs (15 of them the direct runs of the crossover checks)
+and 382 fits (131 s of fits), `signoff run` 106 s, and the whole run 36 min 32 s. Most of the `make lib` time goes to internal power, whose runs must last
 until the supply current has settled (see Method). A second `make demo` in the same folder took 16 s,
 with every job served from the cache.
 
@@ -225,19 +225,21 @@ which d(delay)/dT changes sign, and checks it against direct runs.
 - The direct runs go in rounds, one ngspice job for each cell a round, and are cached as every other
   run is. A box that does not hold 0 to 50 C reports no crossover and fails `avers gate`.
 
-In the sweep of `cells.txt` at seed 7 (`avers sweep cells.txt --vdd 1.4:1.95 --temp -40:125
---samples 40 --seed 7`, run at commit COMMIT), three of the 20 arc-edges have a crossover at the
-centre, and the other 17 keep one sign over the box. Every direct check passed, with every spread
-at or under 0.023 ps.
+In CI at commit 8a1ddc3 (`make sweep`, which runs `avers sweep cells.txt --vdd 1.4:1.95 --temp
+-40:125 --samples 40 --seed 7`), three of the 20 arc-edges had a crossover at the centre, and the
+other 17 kept one sign over the box. Every direct check passed. The largest spread of the 69 direct
+differences was 0.023 ps, and the smallest difference at a sign check was 0.41 ps.
 
-| arc-edge at kit index (4, 4) | fitted V* | direct at V* - 0.05 V | direct at V* + 0.05 V | direct V* | tolerance |
-|---|---|---|---|---|---|
-| clkbufkapwr_8 A-X/rise | 1.7741 V | -0.456 ps | +0.415 ps | 1.7718 V | 4.9 mV |
-| inputisolatch_1 D-Q/rise | 1.7704 V | -0.966 ps | +0.829 ps | 1.7679 V | 6.5 mV |
-| inputisolatch_1 SLEEP_B-Q/rise | 1.7990 V | -2.591 ps | +0.436 ps | 1.8315 V | 116.0 mV |
+| arc-edge at kit index (4, 4) | d(delay)/dT root | fit's 0 to 50 C crossing | direct at the lower check | direct at the upper check | direct crossover | tolerance |
+|---|---|---|---|---|---|---|
+| clkbufkapwr_8 A-X/rise | 1.7741 V | 1.7738 V | -0.459 ps at 1.7241 V | +0.412 ps at 1.8241 V | 1.7723 V | 4.9 mV |
+| inputisolatch_1 D-Q/rise | 1.7704 V | 1.7702 V | -0.966 ps at 1.7204 V | +0.829 ps at 1.8204 V | 1.7679 V | 6.5 mV |
+| inputisolatch_1 SLEEP_B-Q/rise | 1.7990 V | 1.8036 V | -2.590 ps at 1.749 V | +0.436 ps at 1.849 V | 1.8315 V | 116.0 mV |
 
-The finer direct sweep of clkbufkapwr_8 A-X/rise put its sign change at 1.7718 V. The full table,
-with the crossovers at the other sub-grid points, is in `reports/sweep.md`.
+The finer direct sweep of clkbufkapwr_8 A-X/rise (21 supplies from 1.6738 to 1.8738 V) put its sign
+change at 1.7723 V. The full table, with the crossovers at the other sub-grid points, is in
+`reports/sweep.md`. The tolerance of SLEEP_B-Q/rise is wider than the sign checks, which then bound
+its direct crossover (row Z2 of the design review).
 
 `avers predict` evaluates the written models at one point. A point outside the sweep's box, outside
 -40 to 125 C or outside the kit's supplies (1.28 to 1.95 V) is flagged: one warning line naming each

@@ -1,6 +1,6 @@
 # Sweep over supply and temperature
 
-Made by `avers sweep cells.txt --vdd 1.4:1.95 --temp -40:125 --samples 40 --seed 7` at commit 9e87b6058e97.
+Made by `avers sweep cells.txt --vdd 1.4:1.95 --temp -40:125 --samples 40 --seed 7` at commit 8a1ddc3a739d.
 
 The box is 1.4 to 1.95 V and -40 to 125 C at process tt. The fits saw 40 training points (seed 7); 10 held-out points of an independent hypercube gate them. The reference corner is tt_025C_1v80.
 
@@ -53,6 +53,62 @@ lpflow_inputiso1p_1 A-X/rise at 1.4 V and 125 C, run after a step at -40 C with 
 |---|---|---|---|
 | delay | 232.3593 ps | 232.3593 ps | 0.0000% |
 | slew | 160.8147 ps | 160.8147 ps | 0.0000% |
+
+## Temperature inversion
+
+d(delay)/dT is taken from each arc-edge's fitted delay at 25 C by a central difference of 1 C, scanned over the box's supplies in 5 mV steps, with each sign change refined by brentq. A sign of + means that the arc is slower hot. At the sub-grid centre the fitted crossover is checked by direct runs at 0.05 V either side of it, each the delay at 50 C less that at 0 C with one window and time step at both temperatures, taken at a third of the largest step. The spread is its largest change at half and at the whole of that step, and a sign counts only past 3 times its spread. Up to 4 bisections then bracket the direct crossover, which is held to the crossing of the fit's own difference. An arc-edge with no crossover is checked at both ends and the middle of the supply range.
+
+| cell | arc-edge | crossover at the centre | direct differences | fit's difference crosses | direct crossover | tolerance | result |
+|---|---|---|---|---|---|---|---|
+| lpflow_inputiso1p_1 | A-X/rise | none (-) | -28.153 ps at 1.4 V (spread 0.001); -7.920 ps at 1.675 V (spread 0.001); -2.795 ps at 1.95 V (spread 0.000) |  |  |  | pass |
+| lpflow_inputiso1p_1 | A-X/fall | none (-) | -56.669 ps at 1.4 V (spread 0.017); -13.028 ps at 1.675 V (spread 0.007); -3.009 ps at 1.95 V (spread 0.004) |  |  |  | pass |
+| lpflow_inputiso1p_1 | SLEEP-X/rise | none (-) | -27.362 ps at 1.4 V (spread 0.001); -7.274 ps at 1.675 V (spread 0.001); -2.309 ps at 1.95 V (spread 0.001) |  |  |  | pass |
+| lpflow_inputiso1p_1 | SLEEP-X/fall | none (-) | -59.493 ps at 1.4 V (spread 0.022); -13.946 ps at 1.675 V (spread 0.011); -4.014 ps at 1.95 V (spread 0.005) |  |  |  | pass |
+| lpflow_inputiso0n_1 | A-X/rise | none (-) | -26.120 ps at 1.4 V (spread 0.002); -5.704 ps at 1.675 V (spread 0.002); -0.738 ps at 1.95 V (spread 0.001) |  |  |  | pass |
+| lpflow_inputiso0n_1 | A-X/fall | none (-) | -23.799 ps at 1.4 V (spread 0.020); -5.340 ps at 1.675 V (spread 0.005); -1.040 ps at 1.95 V (spread 0.000) |  |  |  | pass |
+| lpflow_inputiso0n_1 | SLEEP_B-X/rise | none (-) | -26.175 ps at 1.4 V (spread 0.003); -5.855 ps at 1.675 V (spread 0.000); -1.232 ps at 1.95 V (spread 0.001) |  |  |  | pass |
+| lpflow_inputiso0n_1 | SLEEP_B-X/fall | none (-) | -26.977 ps at 1.4 V (spread 0.021); -6.151 ps at 1.675 V (spread 0.001); -1.378 ps at 1.95 V (spread 0.001) |  |  |  | pass |
+| lpflow_isobufsrc_4 | A-X/rise | none (-) | -29.347 ps at 1.4 V (spread 0.000); -6.450 ps at 1.675 V (spread 0.001); -0.895 ps at 1.95 V (spread 0.001) |  |  |  | pass |
+| lpflow_isobufsrc_4 | A-X/fall | none (-) | -35.642 ps at 1.4 V (spread 0.006); -11.238 ps at 1.675 V (spread 0.001); -5.380 ps at 1.95 V (spread 0.001) |  |  |  | pass |
+| lpflow_isobufsrc_4 | SLEEP-X/fall | none (+) | +1.076 ps at 1.4 V (spread 0.000); +1.321 ps at 1.675 V (spread 0.000); +1.643 ps at 1.95 V (spread 0.001) |  |  |  | pass |
+| lpflow_isobufsrc_4 | SLEEP-X/rise | none (-) | -39.164 ps at 1.4 V (spread 0.005); -14.128 ps at 1.675 V (spread 0.001); -7.881 ps at 1.95 V (spread 0.000) |  |  |  | pass |
+| lpflow_clkbufkapwr_8 | A-X/rise | 1.774 V (- to +) | -0.459 ps at 1.7241 V (spread 0.002); +0.412 ps at 1.8241 V (spread 0.003) | 1.7738 V | 1.7723 V | 4.9 mV | pass |
+| lpflow_clkbufkapwr_8 | A-X/fall | none (-) | -30.777 ps at 1.4 V (spread 0.009); -9.741 ps at 1.675 V (spread 0.004); -4.745 ps at 1.95 V (spread 0.003) |  |  |  | pass |
+| lpflow_clkinvkapwr_2 | A-Y/fall | none (+) | +1.294 ps at 1.4 V (spread 0.001); +1.750 ps at 1.675 V (spread 0.001); +2.450 ps at 1.95 V (spread 0.000) |  |  |  | pass |
+| lpflow_clkinvkapwr_2 | A-Y/rise | none (-) | -19.685 ps at 1.4 V (spread 0.001); -8.632 ps at 1.675 V (spread 0.001); -6.202 ps at 1.95 V (spread 0.000) |  |  |  | pass |
+| lpflow_inputisolatch_1 | D-Q/rise | 1.770 V (- to +) | -0.966 ps at 1.7204 V (spread 0.000); +0.829 ps at 1.8204 V (spread 0.001) | 1.7702 V | 1.7679 V | 6.5 mV | pass |
+| lpflow_inputisolatch_1 | D-Q/fall | none (-) | -88.220 ps at 1.4 V (spread 0.002); -23.179 ps at 1.675 V (spread 0.001); -8.702 ps at 1.95 V (spread 0.001) |  |  |  | pass |
+| lpflow_inputisolatch_1 | SLEEP_B-Q/rise | 1.799 V (- to +) | -2.590 ps at 1.749 V (spread 0.002); +0.436 ps at 1.849 V (spread 0.001) | 1.8036 V | 1.8315 V | 116.0 mV | pass |
+| lpflow_inputisolatch_1 | SLEEP_B-Q/fall | none (-) | -71.630 ps at 1.4 V (spread 0.023); -13.647 ps at 1.675 V (spread 0.003); -1.086 ps at 1.95 V (spread 0.003) |  |  |  | pass |
+
+Crossover at every sub-grid point (kit index_1 and index_2 positions), from the fitted models alone:
+
+| cell | arc-edge | 1,1 | 1,4 | 1,7 | 4,1 | 4,4 | 4,7 | 7,1 | 7,4 | 7,7 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| lpflow_inputiso1p_1 | A-X/rise | 1.695 V (- to +) | none (-) | none (-) | none (-) | none (-) | none (-) | none (-) | none (-) | none (-) |
+| lpflow_inputiso1p_1 | A-X/fall | none (-) | none (-) | 1.455 V (- to +) | none (-) | none (-) | 1.469 V (- to +) | none (-) | none (-) | none (-) |
+| lpflow_inputiso1p_1 | SLEEP-X/rise | 1.629 V (- to +) | none (-) | none (-) | 1.874 V (- to +) | none (-) | none (-) | none (-) | none (-) | none (-) |
+| lpflow_inputiso1p_1 | SLEEP-X/fall | none (-) | 1.943 V (- to +) | 1.460 V (- to +) | none (-) | none (-) | 1.472 V (- to +) | none (-) | none (-) | none (-) |
+| lpflow_inputiso0n_1 | A-X/rise | 1.562 V (- to +) | 1.889 V (- to +) | none (-) | 1.774 V (- to +) | none (-) | none (-) | none (-) | none (-) | none (-) |
+| lpflow_inputiso0n_1 | A-X/fall | none (-) | 1.739 V (- to +) | none (+) | none (-) | none (-) | none (+) | none (-) | none (-) | none (-) |
+| lpflow_inputiso0n_1 | SLEEP_B-X/rise | 1.536 V (- to +) | 1.819 V (- to +) | none (-) | 1.824 V (- to +) | none (-) | none (-) | none (-) | none (-) | none (-) |
+| lpflow_inputiso0n_1 | SLEEP_B-X/fall | none (-) | 1.808 V (- to +) | none (+) | none (-) | none (-) | none (+) | none (-) | none (-) | none (-) |
+| lpflow_isobufsrc_4 | A-X/rise | 1.661 V (- to +) | 1.941 V (- to +) | none (-) | 1.824 V (- to +) | none (-) | none (-) | none (-) | none (-) | none (-) |
+| lpflow_isobufsrc_4 | A-X/fall | none (-) | none (-) | 1.538 V (- to +) | none (-) | none (-) | 1.606 V (- to +) | none (-) | none (-) | none (-) |
+| lpflow_isobufsrc_4 | SLEEP-X/fall | none (+) | none (+) | none (+) | none (+) | none (+) | none (+) | 1.813 V (- to +) | 1.866 V (- to +) | 1.511 V (- to +) |
+| lpflow_isobufsrc_4 | SLEEP-X/rise | none (-) | none (-) | none (-) | none (-) | none (-) | none (-) | none (-) | none (-) | none (-) |
+| lpflow_clkbufkapwr_8 | A-X/rise | 1.530 V (- to +) | 1.614 V (- to +) | none (-) | 1.760 V (- to +) | 1.774 V (- to +) | none (-) | 1.947 V (- to +) | none (-) | none (-) |
+| lpflow_clkbufkapwr_8 | A-X/fall | none (-) | none (-) | none (+) | none (-) | none (-) | none (+) | none (-) | none (-) | none (-) |
+| lpflow_clkinvkapwr_2 | A-Y/fall | none (+) | none (+) | none (+) | 1.785 V (- to +) | none (+) | none (+) | 1.719 V (- to +) | 1.830 V (- to +) | none (+) |
+| lpflow_clkinvkapwr_2 | A-Y/rise | none (-) | none (-) | none (-) | none (-) | none (-) | none (-) | none (-) | none (-) | none (-) |
+| lpflow_inputisolatch_1 | D-Q/rise | 1.463 V (- to +) | 1.636 V (- to +) | none (-) | 1.581 V (- to +) | 1.770 V (- to +) | none (-) | none (-) | none (-) | none (-) |
+| lpflow_inputisolatch_1 | D-Q/fall | none (-) | none (-) | 1.541 V (- to +) | none (-) | none (-) | 1.569 V (- to +) | none (-) | none (-) | none (-) |
+| lpflow_inputisolatch_1 | SLEEP_B-Q/rise | 1.674 V (- to +) | 1.780 V (- to +) | none (-) | 1.734 V (- to +) | 1.799 V (- to +) | none (-) | none (-) | none (-) | none (-) |
+| lpflow_inputisolatch_1 | SLEEP_B-Q/fall | none (-) | none (-) | 1.505 V (- to +) | none (-) | none (-) | 1.511 V (- to +) | none (-) | none (-) | 1.702 V (- to +) |
+
+### Finer direct sweep
+
+`sky130_fd_sc_hd__lpflow_clkbufkapwr_8/A-X/rise`: the difference was run directly at 21 supplies from 1.6738 to 1.8738 V. Its sign change lies at 1.7723 V, against the fit's 1.7738 V and a tolerance of 4.9 mV: pass.
 
 ## Histograms
 
@@ -111,6 +167,8 @@ Made by `avers gate` on the same folder.
 ```
 held-out gate: 382 written targets gated again at 10 points, 0 problems
 pending list: 0 left-out targets, 0 problems
+crossovers: 20 arc-edges scanned again, 3 crossovers at the sub-grid centre, 20 of 20 direct checks pass
+finer direct sweep at sky130_fd_sc_hd__lpflow_clkbufkapwr_8/A-X/rise: 1.7723 V against the fit's 1.7738 V, tolerance 4.9 mV, pass
 option temp against .temp, sky130_fd_sc_hd__lpflow_inputiso1p_1 A-X/rise delay at 1.4 V, 125 C: 232.3593 ps against 232.3593 ps, 0.000%
 option temp against .temp, sky130_fd_sc_hd__lpflow_inputiso1p_1 A-X/rise slew at 1.4 V, 125 C: 160.8147 ps against 160.8147 ps, 0.000%
 sky130_fd_sc_hd__lpflow_inputiso1p_1/A-X/rise/delay_4_4: sweep 162.8215 ps, avers lib cell_rise 162.8025 ps, 0.012%
