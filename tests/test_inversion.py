@@ -560,3 +560,29 @@ def test_checks_that_end_in_different_rounds_keep_the_order_of_their_roots(monke
     assert [check["name"] for check in fall["checks"]] == ["root 0", "root 1"]
     assert [check["passed"] for check in fall["checks"]] == [False, True]
     assert inversion.replay(document, models, planted_records(models, held), held, BOX) == []
+
+
+def test_finer_sweep_takes_the_first_passing_root_even_when_a_later_one_ends_first(monkeypatch, cell):
+    # Both roots pass; the second ends at its first middle (exactly zero, so undecided), the first after four
+    slopes = {"A-Y/fall": lambda v: 1e-13 * (v - 1.50) * (v - 1.80), "A-Y/rise": lambda v: -1e-15 * (v + 1.0)}
+    held = held_points()
+    models = planted_models(cell[0], slopes)
+
+    def simulate(requests, *arguments):
+        found = {}
+        for request in requests:
+            vdd = request.vdd
+            if request.edge.label == "A-Y/fall":
+                value = -20e-12 * (vdd - 1.503) if vdd < 1.65 else 20e-12 * (vdd - 1.80)
+            else:
+                value = -5e-12
+            found[(request.cell, request.edge.label, vdd)] = same(vdd, value)
+        return found
+
+    monkeypatch.setattr(inversion, "simulate", simulate)
+    document = inversion.run({CELL: cell[0]}, {CELL: cell[1]}, models, planted_records(models, held), BOX, held,
+                             "tt", "tt_025C_1v80", None, 1, True, True, sweep.Summary(None), [])
+    fall = next(entry for entry in document["arc_edges"] if entry["arc_edge"] == "A-Y/fall")
+    assert [(check["name"], check["passed"]) for check in fall["checks"]] == [("root 0", True), ("root 1", True)]
+    assert document["hand_check"]["fitted_vdd"] == pytest.approx(fall["checks"][0]["fitted_secant_vdd"])
+    assert inversion.replay(document, models, planted_records(models, held), held, BOX) == []

@@ -482,7 +482,7 @@ def run(loaded: dict, paths: dict, models: dict, target_records: list[dict], box
         entry["checks"] = []
         entry["measured"] = {}
         if centre(entry)["roots"] is None:
-            entry["problems"] = [f"no written delay model at the sub-grid centre, so no crossover to check"]
+            entry["problems"] = ["no written delay model at the sub-grid centre, so no crossover to check"]
             continue
         checks = make_checks(entry, models, values_of, held, box)
         entry["order"] = [description for description, _ in checks]
@@ -508,6 +508,11 @@ def run(loaded: dict, paths: dict, models: dict, target_records: list[dict], box
                 entry["checks"].append(dict(stop.value, name=description))
         active = still
 
+    # Checks end in different rounds, so they are put back in the order of their roots
+    for entry in entries:
+        order = entry.pop("order", [])
+        entry["checks"].sort(key=lambda check: order.index(check["name"]))
+
     hand = None
     first = next(((entry, check) for entry in entries for check in entry["checks"]
                   if check["kind"] == "root" and check["passed"]), None)
@@ -527,11 +532,8 @@ def run(loaded: dict, paths: dict, models: dict, target_records: list[dict], box
         hand = {"passed": False, "problems": ["no crossover at a sub-grid centre passed its direct check, so the "
                                               "finer direct sweep has none to run at"]}
 
-    # Checks end in different rounds, so they are put back in the order of their roots
     for entry in entries:
         entry.pop("edge")
-        order = entry.pop("order", [])
-        entry["checks"].sort(key=lambda check: order.index(check["name"]))
         entry["measured"] = [answer.to_json() for _, answer in sorted(entry["measured"].items())]
         entry.setdefault("problems", [])
         entry["problems"] += [f"{check['name']}: {problem}" for check in entry["checks"] for problem in check["problems"]]

@@ -3,8 +3,7 @@ from pathlib import Path
 import numpy as np
 
 from . import gate, kit, sample
-
-UNITS = {"delay": (1e-12, "ps"), "slew": (1e-12, "ps"), "leakage": (1e-12, "pA")}
+from .report import UNITS
 
 
 class PredictError(Exception):
