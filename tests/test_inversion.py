@@ -327,19 +327,26 @@ def planted_records(models, held):
     return [{"key": key, "kind": "delay", "values": values} for key in models if "/delay_" in key]
 
 
-def run_planted(monkeypatch, cell, slopes, direct_roots, held):
-    """inversion.run with ngspice replaced by differences that cross zero at direct_roots[label]."""
+def crossing_at(direct_roots):
+    """Direct differences of 20 ps/V that cross zero at direct_roots[label], or -5 ps where that is None."""
+    def value(label, vdd):
+        crossing = direct_roots[label]
+        return 20e-12 * (vdd - crossing) if crossing is not None else -5e-12
+    return value
+
+
+def run_planted(monkeypatch, cell, slopes, direct, held):
+    """inversion.run with ngspice replaced by planted differences: direct maps each arc-edge label to the
+    supply where its difference crosses zero, or is a function of (label, vdd) giving the difference."""
     models = planted_models(cell[0], slopes)
+    value = direct if callable(direct) else crossing_at(direct)
     rounds = []
 
     def simulate(requests, *arguments):
         rounds.append(sorted((request.edge.label, request.vdd) for request in requests))
-        found = {}
-        for request in requests:
-            crossing = direct_roots[request.edge.label]
-            value = 20e-12 * (request.vdd - crossing) if crossing is not None else -5e-12
-            found[(request.cell, request.edge.label, request.vdd)] = same(request.vdd, value)
-        return found
+        return {(request.cell, request.edge.label, request.vdd): same(request.vdd, value(request.edge.label,
+                                                                                           request.vdd))
+                for request in requests}
 
     monkeypatch.setattr(inversion, "simulate", simulate)
     document = inversion.run({CELL: cell[0]}, {CELL: cell[1]}, models, planted_records(models, held), BOX, held,
@@ -544,18 +551,7 @@ def test_checks_that_end_in_different_rounds_keep_the_order_of_their_roots(monke
     # The first root's sign checks fail at once, the second's are bisected, so the second ends later
     slopes = {"A-Y/fall": lambda v: 1e-13 * (v - 1.50) * (v - 1.80), "A-Y/rise": lambda v: -1e-15 * (v + 1.0)}
     held = held_points()
-    models = planted_models(cell[0], slopes)
-
-    def simulate(requests, *arguments):
-        found = {}
-        for request in requests:
-            value = 20e-12 * (request.vdd - 1.803) if request.edge.label == "A-Y/fall" else -5e-12
-            found[(request.cell, request.edge.label, request.vdd)] = same(request.vdd, value)
-        return found
-
-    monkeypatch.setattr(inversion, "simulate", simulate)
-    document = inversion.run({CELL: cell[0]}, {CELL: cell[1]}, models, planted_records(models, held), BOX, held,
-                             "tt", "tt_025C_1v80", None, 1, True, True, sweep.Summary(None), [])
+    document, models, _ = run_planted(monkeypatch, cell, slopes, {"A-Y/fall": 1.803, "A-Y/rise": None}, held)
     fall = next(entry for entry in document["arc_edges"] if entry["arc_edge"] == "A-Y/fall")
     assert [check["name"] for check in fall["checks"]] == ["root 0", "root 1"]
     assert [check["passed"] for check in fall["checks"]] == [False, True]
@@ -566,22 +562,13 @@ def test_finer_sweep_takes_the_first_passing_root_even_when_a_later_one_ends_fir
     # Both roots pass; the second ends at its first middle (exactly zero, so undecided), the first after four
     slopes = {"A-Y/fall": lambda v: 1e-13 * (v - 1.50) * (v - 1.80), "A-Y/rise": lambda v: -1e-15 * (v + 1.0)}
     held = held_points()
-    models = planted_models(cell[0], slopes)
 
-    def simulate(requests, *arguments):
-        found = {}
-        for request in requests:
-            vdd = request.vdd
-            if request.edge.label == "A-Y/fall":
-                value = -20e-12 * (vdd - 1.503) if vdd < 1.65 else 20e-12 * (vdd - 1.80)
-            else:
-                value = -5e-12
-            found[(request.cell, request.edge.label, vdd)] = same(vdd, value)
-        return found
+    def value(label, vdd):
+        if label != "A-Y/fall":
+            return -5e-12
+        return -20e-12 * (vdd - 1.503) if vdd < 1.65 else 20e-12 * (vdd - 1.80)
 
-    monkeypatch.setattr(inversion, "simulate", simulate)
-    document = inversion.run({CELL: cell[0]}, {CELL: cell[1]}, models, planted_records(models, held), BOX, held,
-                             "tt", "tt_025C_1v80", None, 1, True, True, sweep.Summary(None), [])
+    document, models, _ = run_planted(monkeypatch, cell, slopes, value, held)
     fall = next(entry for entry in document["arc_edges"] if entry["arc_edge"] == "A-Y/fall")
     assert [(check["name"], check["passed"]) for check in fall["checks"]] == [("root 0", True), ("root 1", True)]
     assert document["hand_check"]["fitted_vdd"] == pytest.approx(fall["checks"][0]["fitted_secant_vdd"])
