@@ -90,7 +90,7 @@ def test_internal_power_reads_back(written):
     assert [str(group["related_pin"]).strip('"') for group in groups] == ["A"]
     for name in ("rise_power", "fall_power"):
         table = groups[0].get_group(name)
-        assert str(table.args[0]).strip('"') == "power_outputs_1"
+        assert str(table.args[0]).strip('"') == "avers_power_4x3"
         assert table.get_array("values") == pytest.approx(models[0].timings[0].power[name], rel=1e-6)
         assert np.ravel(table.get_array("index_2")) == pytest.approx(models[0].timings[0].index_2)
     assert not inverter.get_group("pin", "A").get_groups("internal_power")
@@ -98,12 +98,94 @@ def test_internal_power_reads_back(written):
     groups = isobuf.get_group("pin", "A").get_groups("internal_power")
     assert [str(group["when"]).strip('"') for group in groups] == ["SLEEP", "!SLEEP"]
     table = groups[0].get_group("fall_power")
-    assert str(table.args[0]).strip('"') == "power_inputs_1"
+    assert str(table.args[0]).strip('"') == "avers_power_4"
     assert np.ravel(table.get_array("values")) == pytest.approx(models[1].input_power["A"][1][0][1]["fall_power"])
     assert not groups[1].get_groups("fall_power")
     assert not isobuf.get_group("pin", "SLEEP").get_groups("internal_power")
     templates = {str(group.args[0]).strip('"') for group in library.get_groups("power_lut_template")}
-    assert templates == {"power_inputs_1", "power_outputs_1"}
+    assert templates == {"avers_power_4", "avers_power_4x3"}
+
+
+def kit_grid_model(name, rows):
+    """The made-up model on the kit's 7x7 power grid, with rows slews in its first table."""
+    model = made_up_model(name)
+    index_2 = np.linspace(0.0005, 0.2, 7)
+    for number, timing in enumerate(model.timings):
+        index_1 = np.geomspace(0.01, 1.5, rows if number == 0 else 7)
+        shape = (len(index_1), len(index_2))
+        values = np.arange(1.0, 1.0 + shape[0] * shape[1]).reshape(shape) * 1e-3
+        model.timings[number] = characterise.Timing(
+            timing.output, timing.related_pin, timing.timing_type, timing.timing_sense, index_1, index_2,
+            {table_name: values for table_name in liberty.TABLE_NAMES},
+            power={"rise_power": values, "fall_power": -values})
+    for pin, (_, groups) in list(model.input_power.items()):
+        model.input_power[pin] = (np.geomspace(0.01, 1.5, 7),
+                                  [(when, {name: np.linspace(0.001, 0.007, 7) for name in tables})
+                                   for when, tables in groups])
+    return model
+
+
+def power_templates(text):
+    library = parse_liberty(text)
+    return {str(group.args[0]).strip('"'): (len(str(group["index_1"][0]).split(",")),
+                                             len(str(group["index_2"][0]).split(",")) if group.get("index_2") else None)
+            for group in library.get_groups("power_lut_template")}
+
+
+def test_refined_power_table_names_a_template_of_its_own_size():
+    models = [kit_grid_model(INVERTER, 7), kit_grid_model(ISOBUF, 9)]
+    text = liberty.text(CORNER, header.read("tt_025C_1v80"), models, "avers lib test")
+    templates = power_templates(text)
+    assert templates == {"power_inputs_1": (7, None), "power_outputs_1": (7, 7), "avers_power_9x7": (9, 7)}
+    library = parse_liberty(text)
+    for cell in library.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            for group in pin.get_groups("internal_power"):
+                for table in group.groups:
+                    rows = len(str(table["index_1"][0]).split(","))
+                    columns = len(str(table["index_2"][0]).split(",")) if table.get("index_2") else None
+                    assert templates[str(table.args[0]).strip('"')] == (rows, columns)
+
+
+def test_table_under_a_template_of_another_size_is_refused():
+    text = liberty.text(CORNER, header.read("tt_025C_1v80"), [kit_grid_model(ISOBUF, 9)], "avers lib test")
+    mismatched = text.replace('rise_power ("avers_power_9x7")', 'rise_power ("power_outputs_1")', 1)
+    assert mismatched != text
+    with pytest.raises(liberty.LibertyError, match=r"holds 9x7 points under the 7x7 template power_outputs_1"):
+        liberty.check_templates(mismatched)
+
+
+def test_writer_refuses_a_library_whose_power_table_outruns_its_template(monkeypatch, tmp_path):
+    monkeypatch.setattr(liberty, "power_table_template", lambda shipped, variables, *indices: liberty.power_template(
+        shipped, variables))
+    path = tmp_path / "avers.lib"
+    with pytest.raises(liberty.LibertyError, match="refused before writing"):
+        liberty.write(path, liberty.text(CORNER, header.read("tt_025C_1v80"), [kit_grid_model(ISOBUF, 9)], "test"))
+    assert not path.exists()
+
+
+@pytest.mark.parametrize("change, message", [
+    (('rise_power ("avers_power_4x3")', 'rise_power ("nokit_power")'), "names no defined template"),
+    (('rise_power ("avers_power_4x3")', 'rise_power ("avers_power_4")'), "holds 4x3 points under the 4 template"),
+    (("library (", "library ((("), "does not parse"),
+])
+def test_damaged_templates_are_refused(written, change, message):
+    text = written[0].read_text()
+    damaged = text.replace(*change, 1)
+    assert damaged != text
+    with pytest.raises(liberty.LibertyError, match=message):
+        liberty.check_templates(damaged)
+
+
+def test_table_with_too_few_values_is_refused(written):
+    text = written[0].read_text()
+    start = text.index('rise_power ("avers_power_4x3")')
+    values = text.index("values (", start)
+    row_end = text.index(",", values)
+    damaged = text[:values] + "values (\"0.5" + text[row_end:]
+    damaged = damaged.replace('values ("0.5, ', 'values ("', 1)
+    with pytest.raises(liberty.LibertyError, match="values for 4x3 points"):
+        liberty.check_templates(damaged)
 
 
 def test_opensta_reads_internal_power_without_warning(written, tmp_path):
@@ -225,6 +307,7 @@ def test_close_index_points_stay_apart(index_name, close):
     setattr(timing, index_name, axis)
     shape = (len(timing.index_1), len(timing.index_2))
     timing.tables = {name: np.resize(table, shape) for name, table in timing.tables.items()}
+    timing.power = {name: np.resize(table, shape) for name, table in timing.power.items()}
     written = parse_liberty(liberty.text(CORNER, header.read("tt_025C_1v80"), [model], "avers lib test"))
     table = written.get_group("cell", INVERTER).get_group("pin", "Y").get_groups("timing")[0].get_group("cell_rise")
     assert np.array_equal(np.ravel(table.get_array(index_name)), axis)

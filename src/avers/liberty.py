@@ -3,6 +3,7 @@ import os
 from pathlib import Path
 
 import numpy as np
+from liberty.parser import parse_liberty
 
 from . import header, kit
 from .characterise import CellModel
@@ -83,6 +84,10 @@ def template_name(rows: int, columns: int) -> str:
     return f"avers_delay_{rows}x{columns}"
 
 
+def power_template_name(rows: int, columns: int | None) -> str:
+    return f"avers_power_{rows}" if columns is None else f"avers_power_{rows}x{columns}"
+
+
 def constraint_template_name(rows: int, columns: int | None) -> str:
     return f"avers_constraint_{rows}" if columns is None else f"avers_constraint_{rows}x{columns}"
 
@@ -149,16 +154,30 @@ def _header(corner: kit.Corner, shipped, models: list[CellModel], command: str, 
     lines.append("        values (" + ", \\\n            ".join(rows) + ");")
     lines.append("    }")
 
-    # Power templates, copied from the shipped header digit for digit
+    # Power templates, the shipped ones copied digit for digit, then one of its own size for each refined table
+    own = []
     for name in _power_templates(shipped, models):
-        template = hdr.get_group("power_lut_template", name)
+        if name in _shipped_power_names(shipped):
+            template = hdr.get_group("power_lut_template", name)
+            lines.append(f"    power_lut_template ({_quote(name)}) {{")
+            for key in ("variable_1", "variable_2"):
+                if template.get(key) is not None:
+                    lines.append(_attribute(8, key, str(template.get(key)).strip('"')))
+            for key in ("index_1", "index_2"):
+                if template.get(key) is not None:
+                    lines.append(f"        {key} ({_quote(str(template.get(key)[0]).strip(chr(34)))});")
+            lines.append("    }")
+        else:
+            own.append(name)
+    for name in own:
+        rows_count, columns_count = _power_shape(name)
+        variables = INPUT_POWER if columns_count is None else OUTPUT_POWER
         lines.append(f"    power_lut_template ({_quote(name)}) {{")
-        for key in ("variable_1", "variable_2"):
-            if template.get(key) is not None:
-                lines.append(_attribute(8, key, str(template.get(key)).strip('"')))
-        for key in ("index_1", "index_2"):
-            if template.get(key) is not None:
-                lines.append(f"        {key} ({_quote(str(template.get(key)[0]).strip(chr(34)))});")
+        for key, variable in zip(("variable_1", "variable_2"), variables):
+            lines.append(_attribute(8, key, variable))
+        lines.append(f"        index_1 ({_quote(_index(range(1, rows_count + 1)))});")
+        if columns_count is not None:
+            lines.append(f"        index_2 ({_quote(_index(range(1, columns_count + 1)))});")
         lines.append("    }")
 
     sizes = sorted({(len(timing.index_1), len(timing.index_2)) for model in models for timing in model.timings})
@@ -203,13 +222,52 @@ OUTPUT_POWER = ("input_transition_time", "total_output_net_capacitance")
 INPUT_POWER = ("input_transition_time",)
 
 
+def _shipped_power_names(shipped: header.Header) -> set[str]:
+    return {str(group.args[0]).strip('"') for group in shipped.group.get_groups("power_lut_template")}
+
+
+def _template_shape(group) -> tuple[int, int | None]:
+    sizes = []
+    for key in ("index_1", "index_2"):
+        value = group.get(key)
+        sizes.append(None if value is None else len(str(value[0]).strip('"').split(",")))
+    return sizes[0], sizes[1]
+
+
+def _power_shape(name: str) -> tuple[int, int | None]:
+    sizes = name.removeprefix("avers_power_").split("x")
+    return int(sizes[0]), int(sizes[1]) if len(sizes) > 1 else None
+
+
+def power_table_template(shipped: header.Header, variables: tuple[str, ...], index_1, index_2=None) -> str:
+    """The shipped power template where the table has its size, else a template of the table's own size.
+
+    ABC's Liberty reader aborts on a table whose indices outrun its template, while OpenSTA reads it
+    without a word, so a refined table never names the shipped template.
+    """
+    name = power_template(shipped, variables)
+    shape = (len(index_1), None if index_2 is None else len(index_2))
+    if _template_shape(shipped.group.get_group("power_lut_template", name)) == shape:
+        return name
+    return power_template_name(*shape)
+
+
 def _power_templates(shipped: header.Header, models: list[CellModel]) -> list[str]:
     names = []
-    if any(timing.power for model in models for timing in model.timings):
-        names.append(power_template(shipped, OUTPUT_POWER))
-    if any(model.input_power for model in models):
-        names.append(power_template(shipped, INPUT_POWER))
-    return names
+    for model in models:
+        for timing in model.timings:
+            if timing.power:
+                names.append(power_table_template(shipped, OUTPUT_POWER, timing.index_1, timing.index_2))
+        for index, _ in model.input_power.values():
+            names.append(power_table_template(shipped, INPUT_POWER, index))
+    shipped_names = _shipped_power_names(shipped)
+
+    def order(name):
+        if name in shipped_names:
+            return 0, name, (0, 0)
+        rows_count, columns_count = _power_shape(name)
+        return 1, "", (rows_count, columns_count or 0)
+    return sorted(dict.fromkeys(names), key=order)
 
 
 def _lookup(name: str, template: str, index_1, index_2, values, indent: int) -> list[str]:
@@ -296,7 +354,7 @@ def _cell(model: CellModel, shipped: header.Header) -> list[str]:
             lines.append(_attribute(12, "clock", "true"))
         if pin in model.input_power:
             index, groups = model.input_power[pin]
-            template = power_template(shipped, INPUT_POWER)
+            template = power_table_template(shipped, INPUT_POWER, index)
             for condition, tables in groups:
                 lines.append("            internal_power () {")
                 if condition:
@@ -323,7 +381,7 @@ def _cell(model: CellModel, shipped: header.Header) -> list[str]:
         for timing in model.timings:
             if timing.output != output or not timing.power:
                 continue
-            template = power_template(shipped, OUTPUT_POWER)
+            template = power_table_template(shipped, OUTPUT_POWER, timing.index_1, timing.index_2)
             lines += ["            internal_power () {",
                       _attribute(16, "related_pin", _quote(timing.related_pin))]
             for name in POWER_NAMES:
@@ -356,7 +414,67 @@ def text(corner: kit.Corner, shipped: header.Header, models: list[CellModel], co
         lines.append("")
         lines += _cell(model, shipped)
     lines.append("}")
-    return "\n".join(lines) + "\n"
+    content = "\n".join(lines) + "\n"
+    check_templates(content)
+    return content
+
+
+# TEMPLATE CHECK
+
+TEMPLATE_GROUPS = ("lu_table_template", "power_lut_template")
+
+
+def _sizes(group, key: str) -> int | None:
+    value = group.get(key)
+    if value is None:
+        return None
+    return len([item for item in str(value[0]).strip('"').split(",") if item.strip()])
+
+
+def _tables(group, path: str):
+    for child in group.groups:
+        where = f"{path}/{child.group_name}({', '.join(str(arg).strip(chr(34)) for arg in child.args)})"
+        if child.group_name in TABLE_NAMES + CONSTRAINT_NAMES + POWER_NAMES:
+            yield where, child
+        else:
+            yield from _tables(child, where)
+
+
+def check_templates(content: str):
+    """Every table must name a template defined in the library, with the same number of axes and points."""
+    try:
+        library = parse_liberty(content)
+    except Exception as error:
+        raise LibertyError(f"the library does not parse: {' '.join(str(error).split())[:200]}") from None
+    templates = {}
+    for kind in TEMPLATE_GROUPS:
+        for group in library.get_groups(kind):
+            templates[str(group.args[0]).strip('"')] = (_sizes(group, "index_1"), _sizes(group, "index_2"))
+    problems = []
+    for where, table in _tables(library, ""):
+        name = str(table.args[0]).strip('"') if table.args else ""
+        if name not in templates:
+            problems.append(f"{where} names no defined template")
+            continue
+        expected = templates[name]
+        found = tuple(expected[axis] if _sizes(table, key) is None else _sizes(table, key)
+                      for axis, key in enumerate(("index_1", "index_2")))
+        if found != expected:
+            problems.append(f"{where} holds {_shape_text(found)} points under the {_shape_text(expected)} "
+                            f"template {name}")
+            continue
+        values = table.get("values")
+        count = 0 if values is None else sum(len([item for item in str(row).strip('"').split(",") if item.strip()])
+                                              for row in values)
+        if count != found[0] * (found[1] or 1):
+            problems.append(f"{where} holds {count} values for {_shape_text(found)} points")
+    if problems:
+        more = f" and {len(problems) - 1} more" if len(problems) > 1 else ""
+        raise LibertyError(f"refused before writing: {problems[0]}{more}")
+
+
+def _shape_text(shape: tuple[int | None, int | None]) -> str:
+    return str(shape[0]) if shape[1] is None else f"{shape[0]}x{shape[1]}"
 
 
 def write(path: Path, content: str):
