@@ -10,7 +10,7 @@ export TMPDIR ?= /tmp
 # Each stage prints its own time, from which the CI budget is kept
 timed = start=$$(date +%s); $(2) || exit $$?; echo "make: $(1) took $$(( $$(date +%s) - start )) s"
 
-.PHONY: setup demo lib leak sweep sweep-report sample bench unit signoff test clean
+.PHONY: setup demo lib leak sweep sweep-report sample bench unit map signoff test clean
 
 setup: $(AVERS)
 
@@ -63,10 +63,19 @@ bench: setup
 unit: setup
 	@$(call timed,pytest,$(VENV)/bin/python -m pytest -q)
 
+# Both designs of tests/cases onto every Liberty written under build/lib and committed under libs
+map: setup
+	@libraries=""; \
+	for library in build/lib/*/avers.lib libs/*/avers.lib; do \
+	  if [ -f "$$library" ]; then libraries="$$libraries $$library"; fi; \
+	done; \
+	if [ -z "$$libraries" ]; then echo "make: no avers.lib under build/lib or libs to map onto"; exit 1; fi; \
+	$(call timed,yosys mapping,$(VENV)/bin/python -m avers.mapping $$libraries)
+
 signoff:
 	@$(call timed,signoff run,signoff run signoff/avers.toml)
 
-test: unit lib leak sweep signoff
+test: unit lib leak sweep map signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
