@@ -423,10 +423,12 @@ ngspice runs of the kit's inv_1 and buf_1.
        0.1% of the cross-check against ``avers lib``, although no requirement is broken. The centre
        point of the sub-grid always runs from a predicted window.
      - medium
-     - Not fixed yet. The planned fix is to accept a sweep run only with at least 25 points on its edge,
-       which kept every case the reviewer tried within 0.061%. Until then the cross-check fails loudly
-       on such a run, and in CI at commit 9e87b60 it passed at 0.047% at most.
-     - ``avers gate`` in ``make sweep``: the cross-check at kit index (4, 4) of all 20 arc-edges.
+     - A sweep run, the crossover checks' direct runs included, is accepted only with at least 25 points
+       on its output edge, which kept every case the reviewer tried within 0.061%. A predicted run with
+       fewer runs again from a coarse run.
+     - ``tests/test_measure.py``: 24 and 25 points against the limit of 25, 19 and 24 against 20.
+       ``tests/test_sweep.py``: the sweep's steps ask for 25 points. ``avers gate`` in ``make sweep``: the
+       cross-check at kit index (4, 4) of all 20 arc-edges.
    * - W4
      - The cache key held the deck, every file it includes and the ngspice version, but not the
        ``.spiceinit`` that every run reads, so a change to it would have served runs made under the
@@ -502,3 +504,62 @@ sweep of ``cells.txt`` at seed 7 with small ngspice runs of the extracted netlis
 
 The same review noted that the finer direct sweep runs ngspice again at supplies that the root check
 also ran, so it is a denser run of the same simulator and netlist, not an independent one.
+
+Review of run length and mapping
+--------------------------------
+
+One review ran Yosys on the committed sample and timed ``avers lib`` on two cores in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - X1
+     - Yosys ``abc -liberty`` on the committed tt_025C_1v80 sample aborts (``sclLiberty.c:1255``
+       assertion, ABC status 6). Sixteen refined power tables hold 9x7 to 10x10 indices under the 7x7
+       template ``power_outputs_1``, and every cell has one. OpenSTA reads the file without a word.
+     - high
+     - A refined power table names a ``power_lut_template`` of its own size, and the writer parses every
+       library before writing it and refuses one whose table does not match its template.
+     - ``tests/test_liberty.py``: a 9x7 table gets ``avers_power_9x7`` while a 7x7 one keeps the kit's
+       template, a 9x7 table under the 7x7 template and a two-axis table under a one-axis template are
+       refused, and nothing is written. ``tests/test_mapping.py`` and ``make map`` in CI: both designs
+       map onto the committed sample.
+   * - X4
+     - ``avers lib`` took 723 to 883 s for six cells on two cores, against 170 s for five before
+       internal power, because a run that had not settled was run again from t = 0 at twice the length.
+       About half of the arc steps were run again once, and some three times.
+     - medium
+     - A step runs one transient, halted by ``stop when`` at its predicted length and resumed until its
+       supply current has settled, so nothing runs twice. CI writes one corner afresh. A coarser step
+       past the output edge was not tried. The largest step is an argument of the ``tran`` command,
+       ngspice's source (``traninit.c``) takes it from there again at every resume, and no command
+       changes it in between.
+     - ``tests/test_run_length.py``: a step resumed from a short first stop matches one transient of the
+       same length within 1e-4 in energy, delay and slew, and a step that has not settled by its last
+       stop is an error naming it. ``tests/test_internal_power.py``: both edges of a step run this way
+       agree with a longer deck of their own within 1%. ``make bench`` before and after.
+   * - X5
+     - The listed mapping script had no ``dfflibmap``, so the latch was left as ``$_DLATCH_P_`` while
+       Yosys exited 0, and Yosys prints ``Latch inferred for signal`` for every RTL latch, so a rule that
+       every warning fails could never pass the latch design.
+     - medium
+     - ``synth/map.ys`` runs ``dfflibmap -liberty``. That warning is let through for the latch design's
+       own named signal only, and ABC's note that a network without flip-flops is combinational is let
+       through by its exact text.
+     - ``tests/test_mapping.py``: the latch maps onto inputisolatch_1, a ``$_DLATCH_P_`` left in
+       ``stat`` fails, a latch warning for another signal fails, a library of the buffer alone fails with
+       its reason. ``make map`` in CI.
+
+While the resumed runs were built, the deck and the measurement were found to disagree on whether a
+run had settled. The deck integrated the supply power times a step at the tail's start, which adds
+half an interval there, while the measurement integrates over the points at or after it. On a tail
+that rings about zero the two differ by a factor of two, so clkinvkapwr_2 at tt_100C_1v80 (A rising,
+0.282311 ns, 0.0005 pF) stopped in the deck and failed in the measurement, and the cell was left out.
+The deck now takes each part as a difference of one running integral at the same points, and that
+step is resumed once and written.

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from avers import characterise, header, kit
+from avers import characterise, header, kit, spice
 
 ROOT = Path(__file__).parent.parent
 SAMPLE = ROOT / "libs" / "tt_025C_1v80" / "avers.lib"
@@ -91,6 +91,29 @@ def test_energy_against_a_hand_integral_of_every_supply_current(sample, second_r
 def test_energy_against_a_hand_integral_of_the_kapwr_current(sample, second_run, output_edge):
     by_hand = hand_figure(second_run[output_edge]["KAPWR"])
     assert entry(sample, f"{output_edge}_power", SLEW, LOAD) == pytest.approx(by_hand, rel=0.02)
+
+
+@pytest.fixture(scope="module")
+def stepped(tmp_path_factory):
+    """Energy of both output edges from arc steps as avers lib runs them, each window found by a coarse run."""
+    root = tmp_path_factory.mktemp("build")
+    cell, path = characterise.load_cell(CELL, "extracted", root)
+    hdr = header.read("tt_025C_1v80")
+    arc = next(arc for arc in cell.arcs if arc.related_pin == "A")
+    steps = [characterise.arc_step(cell, CORNER, hdr, arc, arc.side_states[0], edge, SLEW, LOAD, number, None)
+             for number, edge in enumerate(("fall", "rise"))]
+    deck = characterise.bench(cell, CORNER, path, root / "runs" / "stepped", "energy test", steps, "tt_025C_1v80")
+    job = characterise.Job("stepped", cell.name, deck, steps, "tt_025C_1v80")
+    result, figures = spice.run(deck, job.name, job.waveforms,
+                                lambda result: characterise.measure_job(job, cell, CORNER, result), root=root,
+                                use_cache=False)
+    return {step.keys["output_edge"]: figures[step.number].energy for step in steps}
+
+
+@pytest.mark.parametrize("output_edge", ["rise", "fall"])
+def test_resumed_arc_step_against_the_longer_deck(stepped, second_run, output_edge):
+    by_hand = hand_figure(sum(second_run[output_edge].values()))
+    assert hand_figure(stepped[output_edge]) == pytest.approx(by_hand, rel=0.01)
 
 
 def test_kit_entries_at_the_fastest_slew_and_largest_load(sample):

@@ -82,6 +82,28 @@ def test_edge_with_too_few_points_fails(shipped):
         measure.edge(time, v_in, v_out, np.zeros(5), "rise", "fall", VDD, shipped, still(time))
 
 
+def edge_with_points(count):
+    """A falling output from 30 to 70 ps with exactly count time points between its 80% and 20% crossings."""
+    time = np.concatenate([[0.0, 10e-12, 20e-12, 30e-12], np.linspace(38.5e-12, 61.5e-12, count),
+                           [70e-12, 80e-12, 90e-12, 100e-12]])
+    v_in = np.clip((time - 10e-12) / 20e-12, 0.0, 1.0) * VDD
+    v_out = VDD - np.clip((time - 30e-12) / 40e-12, 0.0, 1.0) * VDD
+    return time, v_in, v_out
+
+
+@pytest.mark.parametrize("count, needed, fails", [(24, 25, True), (25, 25, False), (24, 20, False),
+                                                  (19, 20, True)])
+def test_points_on_the_edge_just_either_side_of_the_limit(shipped, count, needed, fails):
+    time, v_in, v_out = edge_with_points(count)
+    if fails:
+        with pytest.raises(MeasureError, match=f"only {count} time points on the output edge, fewer than {needed}"):
+            measure.timing(time, v_in, v_out, "rise", "fall", VDD, shipped, edge_samples=needed)
+    else:
+        delay, transition = measure.timing(time, v_in, v_out, "rise", "fall", VDD, shipped, edge_samples=needed)
+        assert delay == pytest.approx(50e-12 - 20e-12)
+        assert transition == pytest.approx(0.6 * 40e-12)
+
+
 def test_charge_is_the_integral_of_current(shipped):
     time, v_in = ramp(10e-12, 40e-12, rising=True, count=2001)
     _, v_out = ramp(30e-12, 70e-12, rising=False, count=2001)

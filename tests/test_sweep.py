@@ -57,6 +57,7 @@ def test_plan_steps_every_point_and_subgrid_position(planned):
         assert f"alter VRAIL_KAPWR = {spice.number(point.vdd)}" in step.text
         assert "i(VRAIL_" not in step.text
         assert f"avers_width / {sweep.EDGE_POINTS}\n" in step.text and sweep.EDGE_POINTS < characterise.EDGE_POINTS
+        assert f"(avers_samples gt {sweep.EDGE_SAMPLES} - 0.5)" in step.text and step.keys["edge_samples"] == 25
     leakage = [step for job in jobs for step in job.steps if step.kind == "leakage"]
     assert len(leakage) == 2 * len(cell.states)
 

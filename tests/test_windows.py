@@ -55,13 +55,49 @@ AVERS kind=arc step=3 window=fallback
 
 
 def test_timings_count_only_the_last_run_of_each_step():
-    load, measured = spice.timings(STDOUT)
-    assert load == pytest.approx(10.0)
-    assert measured == pytest.approx(0.5 + 0.75)
+    spent = spice.timings(STDOUT)
+    assert spent.load == pytest.approx(10.0)
+    assert spent.measured == pytest.approx(0.5 + 0.75)
 
 
 def test_timings_without_load_lines_give_no_load():
-    assert spice.timings("AVERS kind=arc step=1\n")[0] is None
+    assert spice.timings("AVERS kind=arc step=1\n").load is None
+
+
+MARKED = """Netlist loading time= 9.5
+Transient analysis time = 0
+Transient analysis time = 0.5
+avers-timing coarse
+Transient analysis time = 0.5
+Transient analysis time = 1.5
+AVERS kind=arc step=2 window=coarse
+Transient analysis time = 1.5
+Transient analysis time = 3.5
+avers-timing thrown-away
+Transient analysis time = 3.5
+Transient analysis time = 3.75
+avers-timing coarse
+Transient analysis time = 3.75
+Transient analysis time = 5.0
+AVERS kind=arc step=3 window=fallback
+"""
+
+
+def test_timings_part_coarse_and_thrown_away_runs_from_measured_ones():
+    spent = spice.timings(MARKED)
+    assert (spent.measured, spent.coarse, spent.thrown) == pytest.approx((1.0 + 1.25, 0.5 + 0.25, 2.0))
+
+
+@pytest.mark.parametrize("mark", ["avers-timing", "avers-timing measured", "avers-timing wasted",
+                                  "avers-timing coarse extra"])
+def test_unreadable_timing_mark_fails(mark):
+    with pytest.raises(spice.SpiceError, match="cannot be read"):
+        spice.timings(f"Transient analysis time = 0\nTransient analysis time = 1\n{mark}\n")
+
+
+def test_timing_mark_without_its_readings_fails():
+    with pytest.raises(spice.SpiceError, match="without two transient time readings"):
+        spice.timings("Transient analysis time = 1\navers-timing coarse\n")
 
 
 def test_an_unknown_window_fails_the_job():
@@ -79,8 +115,8 @@ def arc_step():
 # BENCH RECORD
 
 def record(**changes):
-    entry = {"job": "job-A", "cached": False, "wall_s": 13.0, "load_s": 9.0, "measured_s": 1.0,
-             "analysis_s": 2.0, "windows": {"coarse": 3, "predicted": 20, "fallback": 1}}
+    entry = {"job": "job-A", "cached": False, "wall_s": 13.0, "load_s": 9.0, "measured_s": 1.0, "coarse_s": 0.5,
+             "thrown_s": 0.0, "analysis_s": 2.0, "windows": {"coarse": 3, "predicted": 20, "fallback": 1}}
     entry.update(changes)
     return entry
 
@@ -90,14 +126,16 @@ def test_bench_prints_the_ratio_and_names_jobs_over_the_target(tmp_path):
     path.write_text(json.dumps([record(wall_s=13.1), record(job="job-B", wall_s=13.0)]))
     text = bench.table(bench.read(path))
     assert "1.31" in text and "1.30" in text
-    assert text.splitlines()[-1].endswith("target: job-A")
+    assert text.splitlines()[-2].endswith("target: job-A")
 
 
 @pytest.mark.parametrize("content, message", [
     (None, "does not exist"),
     ("{not json", "is not JSON"),
     ("[]", "holds no job"),
-    ('[{"job": "x"}]', "without job, wall_s or windows"),
+    ('[{"job": "x"}]', "without job, windows or one of"),
+    ('[{"job": "x", "windows": {}, "wall_s": 1, "measured_s": 1, "coarse_s": 0, "cached": false, "load_s": 1}]',
+     "thrown_s"),
 ])
 def test_a_missing_or_garbled_jobs_record_fails(tmp_path, content, message):
     path = tmp_path / "jobs.json"
@@ -105,6 +143,20 @@ def test_a_missing_or_garbled_jobs_record_fails(tmp_path, content, message):
         path.write_text(content)
     with pytest.raises(bench.BenchError, match=message):
         bench.read(path)
+
+
+@pytest.mark.parametrize("thrown, verdict", [(0.0998, "within"), (0.1002, "over")])
+def test_thrown_away_analysis_just_either_side_of_five_percent(tmp_path, thrown, verdict):
+    # 1.0 measured, 0.5 coarse and 0.5 + thrown over two jobs: 0.1 s is 5% of 2.0 s
+    path = tmp_path / "jobs.json"
+    path.write_text(json.dumps([record(thrown_s=thrown), record(job="job-B", measured_s=0.5 - thrown, coarse_s=0.0)]))
+    text = bench.table(bench.read(path))
+    assert f"{verdict} the 5% target" in text.splitlines()[-1]
+
+
+def test_thrown_away_share_counts_both_jobs_in_either_order():
+    first, second = record(thrown_s=0.3), record(job="job-B", thrown_s=0.0, measured_s=2.0)
+    assert bench.thrown_share([first, second]) == bench.thrown_share([second, first]) == pytest.approx(0.3 / 4.3)
 
 
 def test_a_cached_job_has_no_timing(tmp_path):

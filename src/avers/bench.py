@@ -3,6 +3,8 @@ import sys
 from pathlib import Path
 
 TARGET_RATIO = 1.3    # wall time over model load plus measured transients
+THROWN_SHARE = 0.05   # of the analysis, spent in runs whose results are thrown away
+TIMES = ("wall_s", "load_s", "measured_s", "coarse_s", "thrown_s")
 
 
 class BenchError(Exception):
@@ -21,9 +23,11 @@ def read(path: Path) -> list[dict]:
         raise BenchError(f"jobs record {path} holds no job")
     for record in records:
         try:
-            float(record["wall_s"]), record["job"], dict(record["windows"])
+            record["job"], dict(record["windows"])
+            [float(record[key]) for key in ("wall_s", "measured_s", "coarse_s", "thrown_s")]
         except (KeyError, TypeError, ValueError):
-            raise BenchError(f"jobs record {path} has an entry without job, wall_s or windows: {record}") from None
+            raise BenchError(f"jobs record {path} has an entry without job, windows or one of "
+                             f"wall_s, measured_s, coarse_s and thrown_s: {record}") from None
         if record["cached"]:
             raise BenchError(f"{record['job']} was served from the cache, so it has no timing; run with --no-cache")
         if record["load_s"] is None:
@@ -35,23 +39,32 @@ def ratio(record: dict) -> float:
     return record["wall_s"] / (record["load_s"] + record["measured_s"])
 
 
+def thrown_share(records: list[dict]) -> float:
+    """Analysis of rejected runs over all transient analysis, coarse runs included."""
+    analysis = sum(record["measured_s"] + record["coarse_s"] + record["thrown_s"] for record in records)
+    return sum(record["thrown_s"] for record in records) / analysis if analysis > 0 else 0.0
+
+
 def table(records: list[dict]) -> str:
-    rows = [("job", "wall s", "load s", "measured s", "coarse", "predicted", "fallback", "ratio")]
+    rows = [("job", "wall s", "load s", "measured s", "coarse s", "thrown s", "coarse", "predicted", "fallback",
+             "ratio")]
     for record in records:
         windows = record["windows"]
-        rows.append((record["job"], f"{record['wall_s']:.1f}", f"{record['load_s']:.1f}",
-                     f"{record['measured_s']:.1f}", str(windows.get("coarse", 0)), str(windows.get("predicted", 0)),
-                     str(windows.get("fallback", 0)), f"{ratio(record):.2f}"))
-    total = {key: sum(record[key] for record in records) for key in ("wall_s", "load_s", "measured_s")}
+        rows.append((record["job"], *(f"{record[key]:.1f}" for key in TIMES),
+                     *(str(windows.get(key, 0)) for key in ("coarse", "predicted", "fallback")), f"{ratio(record):.2f}"))
+    total = {key: sum(record[key] for record in records) for key in TIMES}
     counts = {key: sum(record["windows"].get(key, 0) for record in records) for key in ("coarse", "predicted", "fallback")}
-    rows.append(("total", f"{total['wall_s']:.1f}", f"{total['load_s']:.1f}", f"{total['measured_s']:.1f}",
-                 str(counts["coarse"]), str(counts["predicted"]), str(counts["fallback"]),
+    rows.append(("total", *(f"{total[key]:.1f}" for key in TIMES), *(str(count) for count in counts.values()),
                  f"{total['wall_s'] / (total['load_s'] + total['measured_s']):.2f}"))
     widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
     lines = ["  ".join(cell.ljust(width) if column == 0 else cell.rjust(width)
                        for column, (cell, width) in enumerate(zip(row, widths))) for row in rows]
     over = [record["job"] for record in records if ratio(record) > TARGET_RATIO]
     lines.append(f"jobs over the {TARGET_RATIO} ratio target: {', '.join(over) if over else 'none'}")
+    share = thrown_share(records)
+    verdict = "over" if share > THROWN_SHARE else "within"
+    lines.append(f"analysis in runs thrown away: {total['thrown_s']:.1f} s, {share:.2%} of the transient analysis, "
+                 f"{verdict} the {THROWN_SHARE:.0%} target; coarse runs that find a window: {total['coarse_s']:.1f} s")
     return "\n".join(lines)
 
 

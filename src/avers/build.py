@@ -87,7 +87,7 @@ def library(cells: list[str], corner: kit.Corner, source: str, out: Path, worker
                 break
             job_figures, result, windows = value
             figures.update(job_figures)
-            summary.jobs.append(job_record(job.name, result, windows))
+            summary.jobs.append(result.record(job.name, windows))
             summary.warnings += result.set_aside
             if result.cached:
                 summary.cached_jobs += 1
@@ -137,12 +137,6 @@ def _cached(value) -> bool:
     if isinstance(value, constraint.Result):
         return value.cached
     return value[1].cached
-
-
-def job_record(name: str, result, windows: dict) -> dict:
-    """One ngspice job's timing, as make bench prints it."""
-    return {"job": name, "cached": result.cached, "wall_s": result.wall_seconds, "load_s": result.load_seconds,
-            "measured_s": result.measured_seconds, "analysis_s": result.analysis_seconds, "windows": windows}
 
 
 def report(corner: kit.Corner, models, failed: dict, reference: str, checks: dict | None = None) -> dict:

@@ -19,7 +19,9 @@ RAIL_VOLTAGE = {"primary_power": "vdd", "backup_power": "vdd", "nwell": "vdd",
                 "primary_ground": 0.0, "pwell": 0.0}
 INSTANCE = "xdut"             # the cell's instance in bench.sp, as ngspice names it
 WRITE_STEP = 10e-12           # s, largest time step of a leakage step's writing transient
-EXTENSIONS = 5                # times a run may be made longer until its supply current has settled
+EXTENSIONS = 20               # times a run may be resumed until its supply current has settled
+GROWTH = 2 ** 0.25            # of a run's length past its edge's start, from one stop to the next
+FINE_STEP = "0.01p"           # tran step argument of a measured run
 MAX_POINTS = 200_000          # time steps of a predicted measured run, past which the prediction is taken as failed
 EDGE_POINTS = 60              # largest time step of a measured run, as a fraction of its output edge
 HIDDEN_STEP = 0.1e-12         # s, least time step bound of a step that moves no output
@@ -349,14 +351,14 @@ def latch_leakage_steps(cell: Cell, corner: kit.Corner, hdr, first: int) -> list
 
 def settle(cell: Cell, corner: kit.Corner, window_start: float, edge_start: float, tran_step: str,
            tran_max: str) -> str:
-    """Control lines that make a run longer, at most EXTENSIONS times, until its supply current has settled."""
+    """One run from $avers_run_stop, halted and resumed at most EXTENSIONS times until its supply current has settled."""
     terms = [f"{spice.number(voltage)} * i(VRAIL_{rail})" for rail, voltage in rail_voltages(cell, corner).items()
              if voltage != 0]
     if not terms:
         raise CharacteriseError(f"{cell.name}: no rail is above 0 V to draw supply current from")
     return spice.render("settle.sp", settled=spice.number(measure.SETTLED_SHARE),
                         tail_share=spice.number(measure.TAIL_SHARE), relaxed=spice.number(measure.RELAXED_SHARE),
-                        extensions=EXTENSIONS,
+                        extensions=EXTENSIONS, growth=spice.number(GROWTH),
                         supply_power=f"-({' + '.join(terms)})", window_start=spice.number(window_start),
                         edge_start=spice.number(edge_start),
                         tran_step=tran_step, tran_max=tran_max)
@@ -393,19 +395,20 @@ def _extrapolated(name: str, points: list[tuple[int, float]]) -> str:
 def window(fields: dict, coarse_stop: float, points: list[tuple[int, float]] | None,
            fixed: tuple[float, float] | None = None) -> str:
     """Control lines that find the measured run's window and run it, or run the fixed (stop, step) given."""
-    measured = spice.render("measured.sp", samples=measure.MIN_SAMPLES_ON_EDGE, **fields)
+    measured = spice.render("measured.sp", **fields)
     if fixed is not None:
         stop, step_size = fixed
         return spice.render("window_fixed.sp", stop=spice.number(stop), step_size=spice.number(step_size),
                             measured=measured)
-    coarse = dict(fields, coarse_step="1p", coarse_stop=spice.number(coarse_stop),
+    coarse = dict(fields, coarse_step="1p", coarse_stop=spice.number(coarse_stop), timing_mark=spice.TIMING_MARK,
                   coarse_max=spice.number(coarse_stop / 200), measured=measured)
     if points is None:
         return spice.render("window_coarse.sp", window="coarse", **coarse)
     return spice.render(
         "window_predicted.sp", neighbours=", ".join(f"step {number}" for number, _ in points),
         lower_time=_extrapolated("lo", points), upper_time=_extrapolated("hi", points),
-        measured=measured, fallback=spice.render("window_coarse.sp", window="fallback", **coarse), **fields)
+        measured=measured, fallback=spice.render("window_coarse.sp", window="fallback", **coarse),
+        timing_mark=spice.TIMING_MARK, **fields)
 
 
 def arc_steps(cell: Cell, corner: kit.Corner, hdr, arcs, grids, first: int) -> list[Step]:
@@ -450,7 +453,8 @@ def ramp_time(points: list[tuple[float, float]], level: float) -> float:
 
 def arc_step(cell: Cell, corner: kit.Corner, hdr, arc, side: dict[str, int], input_edge: str, slew: float,
              load: float, number: int, points: list[tuple[int, float]] | None, power: bool = True,
-             edge_points: int = EDGE_POINTS, fixed: tuple[float, float] | None = None) -> Step:
+             edge_points: int = EDGE_POINTS, fixed: tuple[float, float] | None = None,
+             edge_samples: int = measure.MIN_SAMPLES_ON_EDGE) -> Step:
     """One transient of an arc at one slew and load; its window comes from the earlier steps in points.
 
     Without power the step writes only the input, output and input source, and its run need not outlast
@@ -473,17 +477,19 @@ def arc_step(cell: Cell, corner: kit.Corner, hdr, arc, side: dict[str, int], inp
     alters.append(f"alter CLOAD_{arc.output} = {spice.number(load * cap_unit)}")
     if power:
         currents = " ".join(f"i({source})" for source in current_sources(cell, arc.related_pin))
-        extend = settle(cell, corner, start, ramp[1][0], "0.01p", "$avers_run_max")
+        run = settle(cell, corner, start, ramp[1][0], FINE_STEP, "$avers_run_max")
         input_settled = ramp[-1][0] + SETTLE
     else:
         # Timing alone needs the input's threshold inside the run, not its whole ramp
-        currents, extend = "", "set avers_extended = 0"
+        currents = ""
+        run = f"tran {FINE_STEP} $avers_run_stop 0 $avers_run_max\nset avers_extended = 0"
         threshold = hdr.threshold(f"input_threshold_pct_{input_edge}") * corner.vdd
         input_settled = ramp_time(ramp, threshold) + SETTLE
     fields = dict(output_node=arc.output, output_edge=output_edge,
                   lower_level=spice.number(lower), upper_level=spice.number(upper),
-                  settle=spice.number(SETTLE), fine_step="0.01p", max_points=MAX_POINTS,
-                  input_settled=spice.number(input_settled), extend=extend, edge_points=edge_points)
+                  settle=spice.number(SETTLE), max_points=MAX_POINTS,
+                  input_settled=spice.number(input_settled), run=run, edge_points=edge_points,
+                  samples=edge_samples)
     waveform = f"step{number}.dat"
     text = spice.render(
         "arcs.sp", step=number, pin=arc.related_pin, input_edge=input_edge,
@@ -493,7 +499,7 @@ def arc_step(cell: Cell, corner: kit.Corner, hdr, arc, side: dict[str, int], inp
         input_node=arc.related_pin, output_node=arc.output, source=_source(arc.related_pin),
         currents=currents, rail_probes=rail_lets, rail_echo=rail_echo)
     keys = {"arc": arc, "side": side, "input_edge": input_edge, "output_edge": output_edge,
-            "slew": slew, "load": load, "start": start, "edge_start": ramp[1][0],
+            "slew": slew, "load": load, "start": start, "edge_start": ramp[1][0], "edge_samples": edge_samples,
             "before": full_state(cell, before),
             "after": toggled(cell, full_state(cell, before), arc.related_pin)}
     return Step("arc", number, keys, text, waveform)
@@ -581,7 +587,7 @@ def hidden_steps(cell: Cell, corner: kit.Corner, hdr, pin: str, moving: set[str]
                     "hidden.sp", step=number, pin=pin, input_edge=input_edge, slew=spice.number(slew),
                     state=cell.when(state), alters="\n".join(alters), temp=spice.number(corner.temp),
                     step_size=step_size, stop=spice.number(ramp[-1][0] + HIDDEN_SETTLE), waveform=waveform,
-                    source=_source(pin), extend=settle(cell, corner, start, ramp[1][0], step_size, step_size),
+                    source=_source(pin), run=settle(cell, corner, start, ramp[1][0], step_size, step_size),
                     currents=currents, rail_probes=rail_lets, rail_echo=rail_echo)
                 keys = {"pin": pin, "input_edge": input_edge, "state": state, "slew": float(slew) * scale,
                         "index": float(slew), "start": start, "edge_start": ramp[1][0], "before": state,
@@ -708,9 +714,7 @@ def describe(step: Step) -> str:
 def run_job(job: Job, cell: Cell, corner: kit.Corner, root: Path, use_cache: bool):
     check = functools.partial(measure_job, job, cell, corner)
     result, figures = spice.run(job.deck, job.name, job.waveforms, check, root=root, use_cache=use_cache)
-    light = spice.Result([], cached=result.cached, analysis_seconds=result.analysis_seconds,
-                         wall_seconds=result.wall_seconds, load_seconds=result.load_seconds,
-                         measured_seconds=result.measured_seconds, set_aside=result.set_aside)
+    light = result.light()
     return figures, light, window_counts(job, result)
 
 

@@ -499,10 +499,7 @@ def _run(plan: Plan, name: str, trials: list[tuple[Point, float | None]], known:
     check = functools.partial(_measure, plan, name, steps, known)
     result, (outcomes, found) = spice.run(deck, name, [step.waveform for step in steps], check,
                                           root=plan.root, use_cache=plan.use_cache)
-    # The keys of build.job_record, so that make bench reads these jobs too
-    records.append({"job": name, "cached": result.cached, "wall_s": result.wall_seconds, "load_s": result.load_seconds,
-                    "measured_s": result.measured_seconds, "analysis_s": result.analysis_seconds, "windows": {},
-                    "trials": len(steps), "set_aside": list(result.set_aside)})
+    records.append(dict(result.record(name, {}), trials=len(steps), set_aside=list(result.set_aside)))
     return outcomes, found
 
 

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from . import build, characterise, header, jobs, kit, report, sample, sweep
+from . import characterise, header, jobs, kit, report, sample, sweep
 from .discover import Cell
 
 SCAN_TEMP = 25.0              # C, where d(delay)/dT is taken
@@ -358,7 +358,8 @@ def direct_steps(cell: Cell, edge: sweep.ArcEdge, vdd: float, models: dict, proc
         for temp in CHECK_TEMPS:
             point = sweep.Point(f"inversion-{vdd:.4f}V-{temp:g}C-{tag}", "inversion", vdd, temp)
             step = characterise.arc_step(cell, point.corner(process), hdr, arc, edge.side, edge.input_edge, slew,
-                                         load, first + len(steps), None, power=False, fixed=(stop, step_size))
+                                         load, first + len(steps), None, power=False, fixed=(stop, step_size),
+                                         edge_samples=sweep.EDGE_SAMPLES)
             step.keys.update(point=point, edge=edge, position=sweep.CENTRE, tag=tag)
             steps.append(step)
     return steps
@@ -399,7 +400,7 @@ def simulate(requests: list[Request], loaded: dict, paths: dict, models: dict, p
                                f"first: {failed[0]}")
     found = {}
     for name, (figures, result, windows) in results.items():
-        records.append(build.job_record(name, result, windows))
+        records.append(result.record(name, windows))
         summary.steps += sum(len(group) for group in planned[name].values())
         if result.cached:
             summary.cached_jobs += 1

@@ -59,7 +59,7 @@ def at_rail(time, values, at: float, level: float, vdd: float, what: str):
 
 
 def timing(time, v_in, v_out, input_edge: str, output_edge: str, vdd: float, header: Header,
-           start: float = 0.0) -> tuple[float, float]:
+           start: float = 0.0, edge_samples: int = MIN_SAMPLES_ON_EDGE) -> tuple[float, float]:
     """Delay and transition of one transient at the library's thresholds (s).
 
     The measured input edge begins at start, where the output must still sit at its first rail, and
@@ -77,8 +77,8 @@ def timing(time, v_in, v_out, input_edge: str, output_edge: str, vdd: float, hea
 
     first, last = sorted((t_lower, t_upper))
     samples = np.count_nonzero((time >= first) & (time <= last))
-    if samples < MIN_SAMPLES_ON_EDGE:
-        raise MeasureError(f"only {samples} time points on the output edge, fewer than {MIN_SAMPLES_ON_EDGE}")
+    if samples < edge_samples:
+        raise MeasureError(f"only {samples} time points on the output edge, fewer than {edge_samples}")
     low, high = (0.0, vdd) if output_edge == "rise" else (vdd, 0.0)
     at_rail(time, v_out, start, low, vdd, "the output before its edge")
     at_rail(time, v_out, time[-1], high, vdd, "the output at the end of the run")

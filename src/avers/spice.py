@@ -1,3 +1,4 @@
+import dataclasses
 import functools
 import hashlib
 import io
@@ -25,6 +26,7 @@ TRAN_TIME = re.compile(r"^Transient analysis time\s*=\s*([0-9.eE+-]+)")
 INCLUDE = re.compile(r"^[ \t]*\.(include|inc|lib(?=[ \t]+\S+[ \t]+\S))[ \t]+(\"[^\"]+\"|'[^']+'|\S+)",
                      re.IGNORECASE | re.MULTILINE)
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
+TIMING_MARK = "avers-timing"      # echoed after a run that measures nothing, with the run's use
 
 
 class SpiceError(Exception):
@@ -40,7 +42,19 @@ class Result:
     wall_seconds: float = 0.0
     load_seconds: float | None = None       # netlist and model load
     measured_seconds: float = 0.0           # analysis time of the measured transients only
+    coarse_seconds: float = 0.0             # analysis time of the coarse runs that find a window
+    thrown_seconds: float = 0.0             # analysis time of measured runs rejected and run again
     set_aside: list[str] = field(default_factory=list)  # one warning line per damaged cache entry
+
+    def light(self) -> "Result":
+        """The same run's timing and cache facts, without its lines and waveforms."""
+        return dataclasses.replace(self, lines=[], waveforms={})
+
+    def record(self, name: str, windows: dict) -> dict:
+        """One job's timing, as make bench reads it."""
+        return {"job": name, "cached": self.cached, "wall_s": self.wall_seconds, "load_s": self.load_seconds,
+                "measured_s": self.measured_seconds, "coarse_s": self.coarse_seconds,
+                "thrown_s": self.thrown_seconds, "analysis_s": self.analysis_seconds, "windows": windows}
 
 
 # DECKS
@@ -227,27 +241,48 @@ def _simulate(deck: str, run_dir: Path, waveforms: list[str]) -> Result:
         data[name] = _read_waveform(path)
     times = ANALYSIS_TIME.findall(completed.stdout)
     result = Result(lines, data, analysis_seconds=float(times[-1]) if times else None, wall_seconds=wall)
-    result.load_seconds, result.measured_seconds = timings(completed.stdout)
+    spent = timings(completed.stdout)
+    result.load_seconds, result.measured_seconds = spent.load, spent.measured
+    result.coarse_seconds, result.thrown_seconds = spent.coarse, spent.thrown
     return result
 
 
-def timings(stdout: str) -> tuple[float | None, float]:
-    """Model load, and the summed analysis time of measured transients.
+@dataclass(frozen=True)
+class Timings:
+    load: float | None
+    measured: float
+    coarse: float = 0.0
+    thrown: float = 0.0
 
-    ngspice's transient time only accumulates, so each step reads it just before and just after its
-    measured run; the last two readings before a result line bracket that step's measured transient.
+
+def timings(stdout: str) -> Timings:
+    """Model load, and the summed analysis time of measured, coarse and thrown-away transients.
+
+    ngspice's transient time only accumulates, so each run is bracketed by two readings. The last two
+    readings before a result line bracket that step's measured run, and the last two before a timing
+    mark bracket a run that the mark names.
     """
     load = [float(match.group(1)) for match in map(LOAD_TIME.match, stdout.splitlines()) if match]
-    measured, readings = 0.0, []
+    spent = {"measured": 0.0, "coarse": 0.0, "thrown-away": 0.0}
+    readings = []
     for text in stdout.splitlines():
         match = TRAN_TIME.match(text)
         if match:
             readings.append(float(match.group(1)))
+            continue
+        words = text.split()
+        if words and words[0] == TIMING_MARK:
+            if len(words) != 2 or words[1] not in spent or words[1] == "measured":
+                raise SpiceError(f"ngspice printed a timing mark that cannot be read: {text.strip()}")
+            if len(readings) < 2:
+                raise SpiceError(f"ngspice printed '{text.strip()}' without two transient time readings before it")
+            spent[words[1]] += readings[-1] - readings[-2]
+            readings = readings[-1:]
         elif RESULT.match(text):
             if len(readings) >= 2:
-                measured += readings[-1] - readings[-2]
+                spent["measured"] += readings[-1] - readings[-2]
             readings = []
-    return (sum(load) if load else None), measured
+    return Timings(sum(load) if load else None, spent["measured"], spent["coarse"], spent["thrown-away"])
 
 
 # CACHE ENTRIES

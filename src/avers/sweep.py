@@ -12,7 +12,7 @@ import joblib
 import numpy as np
 import threadpoolctl
 
-from . import build, characterise, header, jobs, kit, measure, regress, report, sample, spice
+from . import characterise, header, jobs, kit, measure, regress, report, sample, spice
 from .discover import Cell
 
 SUBGRID = (1, 4, 7)              # kit index positions swept on each axis, counted from 1
@@ -22,6 +22,7 @@ LEAKAGE_STEPS_PER_JOB = 400      # operating points of one job
 REFERENCE = "reference"          # name of the point at the reference corner
 CROSS_CHECK_TOLERANCE = 1e-3     # of the value, for both cross-checks by second simulation
 EDGE_POINTS = 30                 # largest time step of a measured run, as a fraction of its output edge
+EDGE_SAMPLES = 25                # time points a run needs on its output edge, as it steps at 1/30 of a prediction
 
 
 class SweepError(Exception):
@@ -168,7 +169,8 @@ def edge_steps(cell: Cell, point: Point, process: str, hdr, shipped, edge: ArcEd
             number = first + len(steps)
             numbers[(row, column)] = number
             step = characterise.arc_step(cell, corner, hdr, arc, edge.side, edge.input_edge, slew, load, number,
-                                         neighbours, power=False, edge_points=EDGE_POINTS)
+                                         neighbours, power=False, edge_points=EDGE_POINTS,
+                                         edge_samples=EDGE_SAMPLES)
             step.keys.update(point=point, edge=edge, position=position)
             steps.append(step)
     return steps
@@ -207,7 +209,8 @@ def measure_job(job: characterise.Job, cell: Cell, process: str, result: spice.R
                     raise measure.MeasureError(f"the waveform has {data.shape[-1]} columns, not 4")
                 keys = step.keys
                 figures[step.number] = measure.timing(data[:, 0], data[:, 1], data[:, 2], keys["input_edge"],
-                                                      keys["output_edge"], corner.vdd, hdr, start=keys["start"])
+                                                      keys["output_edge"], corner.vdd, hdr, start=keys["start"],
+                                                      edge_samples=keys["edge_samples"])
             else:
                 live = [rail for rail, voltage in rails.items() if voltage != 0]
                 figures[step.number] = measure.source_currents(line, live)
@@ -221,9 +224,7 @@ def measure_job(job: characterise.Job, cell: Cell, process: str, result: spice.R
 def run_job(job: characterise.Job, cell: Cell, process: str, root: Path, use_cache: bool):
     check = functools.partial(measure_job, job, cell, process)
     result, figures = spice.run(job.deck, job.name, job.waveforms, check, root=root, use_cache=use_cache)
-    light = spice.Result([], cached=result.cached, analysis_seconds=result.analysis_seconds,
-                         wall_seconds=result.wall_seconds, load_seconds=result.load_seconds,
-                         measured_seconds=result.measured_seconds, set_aside=result.set_aside)
+    light = result.light()
     return figures, light, characterise.window_counts(job, result)
 
 
@@ -422,7 +423,7 @@ def run(cells: list[str], design, process: str, source: str, out: Path, workers:
                          f"{sorted(failed)[0]}")
     records = []
     for name, (figures, result, windows) in results.items():
-        records.append(build.job_record(name, result, windows))
+        records.append(result.record(name, windows))
         summary.warnings += result.set_aside
         summary.steps += len(every_job[name].steps)
         if result.cached:

@@ -2,8 +2,9 @@
 ${alters}
 option temp=${temp}
 set avers_run_stop = ${stop}
-tran ${step_size} $$avers_run_stop 0 ${step_size}
-${extend}
+rusage trantime
+${run}
+rusage trantime
 wrdata ${waveform} v(${pin}) i(${source}) ${currents}
 let avers_temp_run = mean(v(avers_temp))
 ${rail_probes}

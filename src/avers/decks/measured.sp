@@ -1,8 +1,7 @@
 set avers_run_stop = "$$&avers_stop"
 set avers_run_max = "$$&avers_max"
 rusage trantime
-tran ${fine_step} $$avers_run_stop 0 $$avers_run_max
-${extend}
+${run}
 rusage trantime
 
 * Edge times, and whether the run holds enough points on the edge and a settled tail

@@ -1,25 +1,45 @@
-* An internal node can still draw supply current after the edge, so the run is made twice as long past
-* the edge's start until it has settled. The power at its end is the mean over its last ${tail_share} from
-* ${window_start} s, because the trapezoidal method rings in source currents. The run has settled when that
-* power held as long again, or the second half of the run past the edge's start, adds at most ${settled}
-* of the energy moved, or when that power is at most ${relaxed} of its peak. The second half is needed by
-* a node charged by subthreshold current, whose current falls only as 1/t.
+* The run is halted at its predicted stop and resumed until its supply current has settled, so no part
+* of it runs twice. Each stop lies ${growth} times as far past the edge's start as the one before, and the
+* last is the run's own end. The power at a stop is the mean over the last ${tail_share} of the run from
+* ${window_start} s, because the trapezoidal method rings in source currents. The run has settled when
+* that power held as long again, or the second half of the run past the edge's start, adds at most
+* ${settled} of the energy moved, or when that power is at most ${relaxed} of its peak. The second half is
+* needed by a node charged by subthreshold current, whose current falls only as 1/t.
+let avers_first = $$avers_run_stop
+let avers_final = ${edge_start} + ${growth} ^ ${extensions} * (avers_first - ${edge_start})
+set avers_final_text = "$$&avers_final"
+stop when time > $$avers_run_stop
+tran ${tran_step} $$avers_final_text 0 ${tran_max}
 set avers_extended = 0
 repeat ${extensions}
+let avers_points = length(time)
+let avers_end = time[avers_points - 1]
 let avers_supply = ${supply_power}
-let avers_moved = integ(abs(avers_supply) * (time ge ${window_start}))
-let avers_limit = ${settled} * avers_moved[length(avers_moved) - 1]
-let avers_from = $$avers_run_stop - ${tail_share} * ($$avers_run_stop - ${window_start})
-let avers_recent = integ(avers_supply * (time ge avers_from))
-let avers_last = abs(avers_recent[length(avers_recent) - 1])
-let avers_half = integ(avers_supply * (time ge ($$avers_run_stop + ${edge_start}) / 2))
+let avers_energy = integ(avers_supply)
+let avers_absolute = integ(abs(avers_supply))
+
+* Each part is integrated over the points at or after its start, as the measurement does. A product
+* with a step would add half an interval at the start, which decides a tail that rings about zero.
+let avers_first_point = avers_points - floor(avers_points * mean(time ge ${window_start}) + 0.5)
+let avers_moved = avers_absolute[avers_points - 1] - avers_absolute[avers_first_point]
+let avers_limit = ${settled} * avers_moved
+let avers_from = avers_end - ${tail_share} * (avers_end - ${window_start})
+let avers_tail_point = avers_points - floor(avers_points * mean(time ge avers_from) + 0.5)
+let avers_last = abs(avers_energy[avers_points - 1] - avers_energy[avers_tail_point])
+let avers_half_point = avers_points - floor(avers_points * mean(time ge (avers_end + ${edge_start}) / 2) + 0.5)
+let avers_half = abs(avers_energy[avers_points - 1] - avers_energy[avers_half_point])
 let avers_peak = vecmax(abs(avers_supply) * (time ge ${window_start}))
-if (avers_last le ${tail_share} * avers_limit) or (abs(avers_half[length(avers_half) - 1]) le avers_limit) or (avers_last le ${relaxed} * avers_peak * ($$avers_run_stop - avers_from))
+if (avers_last le ${tail_share} * avers_limit) or (avers_half le avers_limit) or (avers_last le ${relaxed} * avers_peak * (avers_end - avers_from))
 break
 end
-let avers_next = 2 * $$avers_run_stop - ${edge_start}
-set avers_run_stop = "$$&avers_next"
 let avers_count = $$avers_extended + 1
 set avers_extended = "$$&avers_count"
-tran ${tran_step} $$avers_run_stop 0 ${tran_max}
+let avers_next = ${edge_start} + ${growth} ^ avers_count * (avers_first - ${edge_start})
+set avers_run_stop = "$$&avers_next"
+delete all
+if avers_count lt ${extensions}
+stop when time > $$avers_run_stop
 end
+resume
+end
+delete all

@@ -1,6 +1,9 @@
 * Coarse run only to find the output edge, so the measured run can step at most 1/${edge_points} of it
 set avers_window = ${window}
+rusage trantime
 tran ${coarse_step} ${coarse_stop} 0 ${coarse_max}
+rusage trantime
+echo "${timing_mark} coarse"
 let avers_lo = -1
 let avers_hi = -1
 meas tran avers_lo when v(${output_node})=${lower_level} ${output_edge}=last

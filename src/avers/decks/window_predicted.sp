@@ -14,6 +14,9 @@ end
 let avers_ok = 0
 if (avers_lo gt 0) and (avers_hi gt 0) and (avers_width gt 0) and (avers_stop le ${max_points} * avers_max)
 ${measured}
+if avers_ok eq 0
+echo "${timing_mark} thrown-away"
+end
 end
 
 * A prediction that leaves too few points on the edge, or too short a tail, is run again from a coarse run

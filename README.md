@@ -26,8 +26,11 @@ until the supply current has settled (see Method). A second `make demo` in the s
 with every job served from the cache.
 
 `make bench` writes the sample and the sweep again with `--no-cache` and prints each ngspice job's
-wall time, model load, the analysis time of its measured transients, how its windows were found and
-the ratio of wall time to load plus measured time. It is a benchmark and gates nothing.
+wall time, model load, the analysis time of its measured transients, of its coarse runs that find a
+window and of the runs thrown away (a predicted run with too few points on its edge, run again after
+a coarse run), how its windows were found and the ratio of wall time to load plus measured time. Its
+last line gives the thrown-away analysis as a share of all transient analysis, against a target of
+5%. It is a benchmark and gates nothing.
 
 ## Tools
 
@@ -38,6 +41,7 @@ the ratio of wall time to load plus measured time. It is a benchmark and gates n
 | sky130A PDK at `$PDK_ROOT` | netlists, layouts, LEF, the shipped Liberty header and the device models (`libs.tech/combined`) |
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
 | OpenSTA (`sta`) | reads the written Liberty in the tests, through the scripts in `sta/` |
+| Yosys 0.69 | maps the designs of `tests/cases/` onto every written and committed Liberty (`synth/map.ys`) |
 | Python 3.11 | networkx, sympy, numpy, scipy, scikit-learn, joblib, threadpoolctl, matplotlib, liberty-parser, click, rich |
 
 Every package that AVERS depends on is served by PyPI, liberty-parser included, so none is replaced.
@@ -52,6 +56,7 @@ Every package that AVERS depends on is served by PyPI, liberty-parser included, 
 | `avers leak cells.txt --corner tt` | takes the leakage of every input state of the listed cells at one corner, checks each state's operating point against discovery, and writes `build/leak/<corner>/avers_leak.lib`, `avers_leak.json` and `report.md` |
 | `avers sweep cells.txt --vdd 1.4:1.95 --temp -40:125 --samples 40 --seed 7` | runs the listed cells' arcs and leaking states over a box of supply and temperature, fits each target with scikit-learn, gates the fits at held-out points and writes `build/sweep/<box>/` |
 | `avers gate build/sweep/<box> --lib LIB` | gates a sweep's written models again at its held-out points, scans its crossovers again and replays their direct checks, holds its left-out targets and failing checks to `signoff/pending` (`--pending`) and checks both cross-checks |
+| `python -m avers.mapping LIB...` (`make map`) | maps the adder and the latch design of `tests/cases/` onto each Liberty with Yosys and judges the log |
 | `avers predict build/sweep/<box> --at 1.55V,85C` | prints every written target of a sweep at one supply and temperature, flagged where it is extrapolated (`--json` for JSON) |
 
 The options `--jobs N` (ngspice processes at once, default the cores), `--netlist extracted|kit`
@@ -109,14 +114,33 @@ cell, the state and the path, and then nothing is written.
 - At enable slews of 0.5 and 1.5 ns the latch's min_pulse_width is shorter than the enable's full
   ramp, so the shortest pulse that still works is a clipped triangle. The kit's own figures there equal
   the ramp's duration.
-- Yosys reads the written library. ABC's `read_lib` refuses a library of fewer than three cell
-  classes, so a library of one or two cell functions cannot be mapped onto (the one-cell library of
-  `tests/cases/cells_one.txt` gives `Library with only 1 cell classes cannot be used`). Yosys 0.69
-  maps the small combinational design `tests/cases/small_logic.v` onto the six-cell sample with
-  the command below, using the isolation cells and the inverter. CI does not check mapping yet, so
-  the row `brief:proof:mapping` stays.
+- ABC's `read_lib` refuses a library of fewer than three cell classes, so a library of one or two
+  cell functions cannot be mapped onto (the one-cell library of `tests/cases/cells_one.txt` gives
+  `Library with only 1 cell classes cannot be used`).
 
-      yosys -p "read_verilog tests/cases/small_logic.v; synth -top small_logic; abc -liberty libs/tt_025C_1v80/avers.lib; stat"
+## Mapping
+
+Yosys maps two designs of our own onto every Liberty that CI writes (`build/lib/*/avers.lib`) and
+every one committed under `libs/`. `tests/cases/adder_mux.v` is a four-bit adder with a 2-to-1 mux,
+and `tests/cases/hold_latch.v` a latch on `q` that is transparent while `en` is high. `make map` runs
+`synth/map.ys` through `python -m avers.mapping` once for each design and Liberty, in a run folder
+under `build/map/` that keeps the filled script, the log and the mapped netlist. The script reads the
+Liberty with `read_liberty -lib`, then runs `synth`, `dfflibmap`, `abc`, `opt_clean`, `stat` and
+`write_verilog`.
+
+Before Yosys runs, the cell functions are checked for functional completeness by Post's criterion,
+and the latch design also needs a cell with a latch group. A library that fails is named with the
+reason ("monotone and preserves 0 and 1, so it cannot make an inverter"). A run fails on a Yosys
+error, a non-zero exit, a missing `stat` section, a `$_` cell left unmapped or a warning. Two
+warnings are let through by their exact text: `Latch inferred for signal` for the latch design's own
+`q`, which Yosys prints for every RTL latch, and ABC's `The network is combinational`, which ABC's
+script prints for every design without flip-flops. The latch must map onto the library's latch cell
+(inputisolatch_1).
+
+A refined power table names a `power_lut_template` of its own size (`avers_power_9x7`), as the delay
+tables do. ABC's Liberty reader aborts on a table whose indices outrun its template, while OpenSTA
+reads it without a word, so the writer parses every library it writes and refuses one whose table
+does not match its template's axes and points.
 
 ## Sweep
 
@@ -141,7 +165,8 @@ inputs, load and `option temp` set in each step, its echoed temperature and rail
 window predicted from the sub-grid's earlier points. A sweep step writes no supply currents, so its
 run stops once the output edge has settled and the input has crossed its threshold. Its time step is
 at most 1/30 of the output edge, half as fine as `avers lib`'s, because the sweep did not fit in CI's
-hour at 1/60 (row W2 of the design review). The sweep's jobs for the reference corner and eight
+hour at 1/60 (row W2 of the design review), and a run is accepted only with at least 25 points on its
+output edge (20 in `avers lib`). The sweep's jobs for the reference corner and eight
 training points of the six cells, run at both limits on the tree that became commit aee4eab, differed by at
 most 0.45% (5.7 ps) in any delay or slew. A job holds one
 input pin (or the leakage) of one cell over a block of at most 960 transients, and loads the models
@@ -345,9 +370,13 @@ reason, and `extrapolated` with its `extrapolation` in the JSON.
 
   The second and third are needed because a node charged by subthreshold current draws a current that
   falls only as 1/t, for tens of nanoseconds (A of inputiso0n_1 rising while SLEEP_B is low). The
-  measured run never stops before the input edge has ended plus 20 ps, and a run that has not settled is
-  made twice as long past the edge's start, at most five times (`extended` in the result line). A run
-  that still has not settled fails the step.
+  measured run never stops before the input edge has ended plus 20 ps. Each step runs one transient
+  whose stop time is 32 times its predicted length past the edge's start. `stop when time > T` halts it
+  at the predicted length, and where the current has not settled the stop moves on by a factor of
+  2^(1/4) and the same transient goes on with `resume`, at most 20 times (`extended` in the result
+  line). No part of a run is simulated twice. A run that has not settled by its last stop fails the
+  step. The deck decides where to stop with the same integrals as the measurement, each taken over
+  the points at or after its start.
 - An input edge that moves no output in a state (A of isobufsrc_4 while SLEEP is high, D of the latch
   while it holds) gets steps of its own at every slew of the pin's kit grid, one from each such state.
   A holding latch has its bit written first. Each run ends 200 ps after the input edge and is made
