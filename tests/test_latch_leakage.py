@@ -1,3 +1,4 @@
+import dataclasses
 import functools
 import os
 import re
@@ -165,16 +166,26 @@ def test_unforged_lines_pass(product):
 
 # DECKS
 
-def test_hold_steps_write_the_bit_and_transparent_steps_do_not():
-    cell = discover.discover_kit(LATCH)
-    steps = characterise.leakage_steps(cell, CORNER, header.read(REFERENCE), 0)
+def latch_steps(cell=None, corner=CORNER, first=0):
+    return characterise.leakage_steps(cell or discover.discover_kit(LATCH), corner, header.read(REFERENCE), first)
+
+
+def test_first_hold_step_of_each_bit_writes_it():
+    steps = latch_steps()
     assert [step.keys["hold"] for step in steps] == [True, True, False, True, True, False]
+    assert [step.written_by for step in steps] == [0, 1, None, 0, 1, None]
     for step in steps:
-        hold = step.keys["hold"]
-        assert ("tran " in step.text) == hold
-        assert ("\nreset\n" in step.text) == hold
+        writes = step.written_by == step.number
+        assert ("\ntran " in step.text) == writes
+        assert ("\nreset\n" in step.text) == writes
         assert step.text.count("\nop\n") == 1
         assert "v_Q=$&avers_v_Q" in step.text and "v_D=$&avers_v_D" in step.text
+        if step.keys["hold"] and not writes:
+            writer = steps[step.written_by]
+            assert writer.keys["state"]["Q"] == step.keys["state"]["Q"]
+            assert f"* Stored bit written by step {writer.number}, " in step.text
+            assert f"end_a_476_47#=$avers_end_{writer.number}_0" in step.text
+
     # Reset comes before the alters, the temperature and the .op
     text = steps[1].text
     assert text.index("alterparam avers_store_1") < text.index("\nreset\n") < text.rindex("alter VRAIL_VPWR") \
@@ -182,7 +193,53 @@ def test_hold_steps_write_the_bit_and_transparent_steps_do_not():
     # The write opens the latch with D at the stored bit 1, then D moves to 0
     assert "alter @VPIN_D[pwl] = [ 0 1.8 4e-10 1.8 4.1e-10 1.8 4.18333333e-10 0.9 4.26666667e-10 0 ]" in text
     assert "alter @VPIN_SLEEP_B[pwl] = [ 0 1.8 1e-11 1.8 1.83333333e-11 0.9 2.6666667e-11 0 ]" in text
-    assert "tran 1e-11 8e-10 0 1e-11" in text
+    assert "rusage trantime\ntran 1e-11 8e-10 0 1e-11\nrusage trantime\n" in text
+
+
+def test_one_write_and_reset_for_each_bit_of_a_corner(tmp_path):
+    cell = discover.discover_kit(LATCH)
+    steps = latch_steps(cell)
+    deck = characterise.bench(cell, CORNER, tmp_path / "x.spice", tmp_path / "runs" / "x", "leakage", steps, REFERENCE)
+    assert deck.count("\ntran ") == 2 and deck.count("\nreset\n") == 2
+
+    # Each bit's hold steps run together, its writer first
+    order = [step.number for step in characterise.deck_order(steps)]
+    assert order == [0, 3, 1, 4, 2, 5]
+    assert [deck.index(f"* step {number}:") for number in order] == sorted(deck.index(f"* step {number}:")
+                                                                          for number in order)
+
+
+def test_each_corner_writes_each_bit_once():
+    hot = kit.Corner("tt", 1.4, 125.0)
+    steps = latch_steps(corner=CORNER) + latch_steps(corner=hot, first=6)
+    assert "".join(step.text for step in steps).count("\nreset\n") == 4
+    assert [step.written_by for step in steps] == [0, 1, None, 0, 1, None, 6, 7, None, 6, 7, None]
+    assert [step.number for step in characterise.deck_order(steps)] == [0, 3, 1, 4, 2, 5, 6, 9, 7, 10, 8, 11]
+
+
+def test_alternating_bits_still_write_each_bit_once():
+    cell = discover.discover_kit(LATCH)
+    holds = [state for state in cell.states if not cell.latch.transparent(state)]
+    transparent = [state for state in cell.states if state not in holds]
+    steps = latch_steps(dataclasses.replace(cell, states=transparent + holds[::-1]))
+    assert [step.keys["state"]["Q"] for step in steps[2:]] == [1, 0, 1, 0]
+    assert sum("\nreset\n" in step.text for step in steps) == 2
+    ordered = characterise.deck_order(steps)
+    assert [step.number for step in ordered] == [0, 1, 2, 4, 3, 5]
+    assert [step.written_by for step in ordered[2:]] == [2, 2, 3, 3]
+
+
+def test_hold_step_without_its_write_is_an_error(tmp_path):
+    cell = discover.discover_kit(LATCH)
+    steps = [step for step in latch_steps(cell) if step.number != 0]
+    with pytest.raises(characterise.CharacteriseError, match="step 3 holds the bit of step 0, which is not"):
+        characterise.bench(cell, CORNER, tmp_path / "x.spice", tmp_path / "runs" / "x", "leakage", steps, REFERENCE)
+
+
+def test_writing_transients_count_as_measured(product):
+    _, _, _, job, result, _, _ = product
+    assert result.measured_seconds > 0
+    assert job.deck.count("rusage trantime") == 4
 
 
 def test_nodesets_only_in_a_deck_with_a_hold_step(tmp_path):

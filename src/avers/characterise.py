@@ -86,6 +86,7 @@ class Step:
     keys: dict
     text: str
     waveform: str | None = None
+    written_by: int | None = None  # step that wrote a latch hold step's stored bit
 
 
 @dataclass
@@ -157,7 +158,7 @@ def bench(cell: Cell, corner: kit.Corner, netlist_path: Path, run_dir: Path, pur
         loads="\n".join(f"CLOAD_{pin} {pin} 0 0" for pin in cell.outputs),
         storage=_storage_lines(cell, corner, steps),
         ports=" ".join(cell.ports),
-        steps="\n\n".join(step.text for step in steps),
+        steps="\n\n".join(step.text for step in deck_order(steps)),
     )
 
 
@@ -310,11 +311,17 @@ def _write_alters(cell: Cell, corner: kit.Corner, state: dict[str, int], hdr) ->
 
 
 def latch_leakage_steps(cell: Cell, corner: kit.Corner, hdr, first: int) -> list[Step]:
-    """One .op for each state. A holding state's stored bit is first written by a transient, then kept by nodesets."""
+    """One .op for each state, in the order of cell.states.
+
+    A hold state's .op takes nodesets at the end values of a transient that wrote its stored bit. The first
+    hold step of each bit writes it, and the other hold steps of that bit take the same nodesets, so
+    deck_order runs them straight after their writer.
+    """
     latch = cell.latch
     rails = rail_voltages(cell, corner)
     nodes = list(latch.nodes)
     net_lets, net_echo = _net_probes(cell)
+    writers = {}
     steps = []
     for offset, state in enumerate(cell.states):
         number = first + offset
@@ -325,26 +332,63 @@ def latch_leakage_steps(cell: Cell, corner: kit.Corner, hdr, first: int) -> list
         sources = {rail: f"i(VRAIL_{rail})" for rail in rails}
         sources.update({pin: f"i({_source(pin)})" for pin in cell.inputs})
         current_lets, current_echo = _probes(sources, "i")
+        writer = writers.setdefault(state[latch.state], number) if hold else None
         write, written_echo = "", ""
+        if writer == number:
+            write = _write(cell, corner, state, hdr, number)
+        elif hold:
+            write = f"* Stored bit written by step {writer}, and held by the nodesets of its reset\n"
         if hold:
-            ends = [f"let avers_end_{index} = v({INSTANCE}.{node})[length(time) - 1]\n"
-                    f'set avers_end_{index} = "$&avers_end_{index}"' for index, node in enumerate(nodes)]
-            write_alters, settled = _write_alters(cell, corner, state, hdr)
-            write = spice.render(
-                "latch_write.sp", alters="\n".join(write_alters),
-                temp=spice.number(corner.temp), write_step=spice.number(WRITE_STEP),
-                write_stop=spice.number(settled), end_probes="\n".join(ends),
-                alterparams="\n".join(f"alterparam {_store_param(index)} = $avers_end_{index}"
-                                       for index in range(len(nodes))))
-            written_echo = "".join(f" end_{node}=$avers_end_{index}" for index, node in enumerate(nodes))
+            written_echo = "".join(f" end_{node}=${_end_variable(writer, index)}" for index, node in enumerate(nodes))
         alters = _alters(cell, corner, state, hdr) + [f"alter CLOAD_{pin} = 0" for pin in cell.outputs]
         text = spice.render(
             "leakage_latch.sp", step=number, state=cell.when(state), write=write, alters="\n".join(alters),
             temp=spice.number(corner.temp), voltage_probes=voltage_lets, current_probes=current_lets,
             net_probes=net_lets, voltage_echo=voltage_echo, current_echo=current_echo, net_echo=net_echo,
             written_echo=written_echo)
-        steps.append(Step("leakage", number, {"state": state, "hold": hold}, text))
+        steps.append(Step("leakage", number, {"state": state, "hold": hold}, text, written_by=writer))
     return steps
+
+
+def _end_variable(writer: int, index: int) -> str:
+    return f"avers_end_{writer}_{index}"
+
+
+def _write(cell: Cell, corner: kit.Corner, state: dict[str, int], hdr, number: int) -> str:
+    """Control lines that write the state's bit and set the nodesets' params to the storage nodes' end values."""
+    nodes = list(cell.latch.nodes)
+    ends = [f"let {_end_variable(number, index)} = v({INSTANCE}.{node})[length(time) - 1]\n"
+            f'set {_end_variable(number, index)} = "$&{_end_variable(number, index)}"'
+            for index, node in enumerate(nodes)]
+    write_alters, settled = _write_alters(cell, corner, state, hdr)
+    return spice.render(
+        "latch_write.sp", alters="\n".join(write_alters),
+        temp=spice.number(corner.temp), write_step=spice.number(WRITE_STEP),
+        write_stop=spice.number(settled), end_probes="\n".join(ends),
+        alterparams="\n".join(f"alterparam {_store_param(index)} = ${_end_variable(number, index)}"
+                               for index in range(len(nodes))))
+
+
+def deck_order(steps: list[Step]) -> list[Step]:
+    """Steps in the order the deck runs them.
+
+    A latch hold step that takes another step's write is moved to run straight after that step, because
+    the next write and reset replace the nodesets. A hold step whose writer is not in the list is an error.
+    """
+    writers = {step.number for step in steps if step.written_by == step.number}
+    followers = {}
+    for step in steps:
+        if step.written_by is None or step.written_by == step.number:
+            continue
+        if step.written_by not in writers:
+            raise CharacteriseError(f"step {step.number} holds the bit of step {step.written_by}, "
+                                    "which is not a writing step of the same deck")
+        followers.setdefault(step.written_by, []).append(step)
+    ordered = []
+    for step in steps:
+        if step.written_by is None or step.written_by == step.number:
+            ordered += [step] + followers.get(step.number, [])
+    return ordered
 
 
 def settle(cell: Cell, corner: kit.Corner, window_start: float, edge_start: float, tran_step: str,

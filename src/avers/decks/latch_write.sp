@@ -1,7 +1,9 @@
 * Stored bit written with the latch open, then held while D moves to its level
 ${alters}
 option temp=${temp}
+rusage trantime
 tran ${write_step} ${write_stop} 0 ${write_step}
+rusage trantime
 ${end_probes}
 
 * The end values reach the nodesets through their params, which take effect only at reset. Reset also
