@@ -22,8 +22,9 @@ First review
      - ``option temp`` followed by ``reset`` in a control loop: ngspice 45 reloads the circuit, so every
        step runs at 27 C with the netlist's sources, and a temperature sweep fits noise.
      - high
-     - No ``reset`` in the decks. Each step alters its rails, inputs and load, then sets ``option temp``,
-       then runs. Every result line echoes the temperature (a B-source on ``temper``) and every rail
+     - No ``reset`` in an arc step. Each step alters its rails, inputs and load, then sets ``option temp``,
+       then runs. A latch's holding state resets after writing its bit, and then sets every source and
+       the temperature again. Every result line echoes the temperature (a B-source on ``temper``) and every rail
        voltage, and a line that differs from its step's keys fails the step.
      - ``tests/test_characterise.py``: one deck steps the inverter through two temperatures and two
        supplies, the echoes match and the delay moves. ``tests/test_measure.py`` rejects forged lines.

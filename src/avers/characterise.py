@@ -21,6 +21,8 @@ INSTANCE = "xdut"             # the cell's instance in bench.sp, as ngspice name
 WRITE_STEP = 10e-12           # s, largest time step of a leakage step's writing transient
 EXTENSIONS = 20               # times a run may be resumed until its supply current has settled
 GROWTH = 2 ** 0.25            # of a run's length past its edge's start, from one stop to the next
+TAIL_WIDTHS = 4               # output edges that a timing run's predicted stop leaves after the edge
+SETTLED_TAIL_WIDTHS = 2       # the same for a run that is resumed until its tail is long enough
 FINE_STEP = "0.01p"           # tran step argument of a measured run
 MAX_POINTS = 200_000          # time steps of a predicted measured run, past which the prediction is taken as failed
 EDGE_POINTS = 60              # largest time step of a measured run, as a fraction of its output edge
@@ -394,8 +396,12 @@ def deck_order(steps: list[Step]) -> list[Step]:
 
 
 def settle(cell: Cell, corner: kit.Corner, window_start: float, edge_start: float, tran_step: str,
-           tran_max: str) -> str:
-    """One run from $avers_run_stop, halted and resumed at most EXTENSIONS times until its supply current has settled."""
+           tran_max: str, edge: dict | None = None) -> str:
+    """One run from $avers_run_stop, halted and resumed at most EXTENSIONS times until its supply current has settled.
+
+    edge holds the measured run's fields of a step with an output edge, whose tail must then be long
+    enough as well.
+    """
     terms = [f"{spice.number(voltage)} * i(VRAIL_{rail})" for rail, voltage in rail_voltages(cell, corner).items()
              if voltage != 0]
     if not terms:
@@ -403,6 +409,7 @@ def settle(cell: Cell, corner: kit.Corner, window_start: float, edge_start: floa
     return spice.render("settle.sp", settled=spice.number(measure.SETTLED_SHARE),
                         tail_share=spice.number(measure.TAIL_SHARE), relaxed=spice.number(measure.RELAXED_SHARE),
                         extensions=EXTENSIONS, growth=spice.number(GROWTH),
+                        edge_tail="let avers_tail_ok = 1" if edge is None else spice.render("settle_edge.sp", **edge),
                         supply_power=f"-({' + '.join(terms)})", window_start=spice.number(window_start),
                         edge_start=spice.number(edge_start),
                         tran_step=tran_step, tran_max=tran_max)
@@ -519,21 +526,22 @@ def arc_step(cell: Cell, corner: kit.Corner, hdr, arc, side: dict[str, int], inp
     rail_lets, rail_echo = _probes({rail: f"mean(v({rail}))" for rail in rails}, "v")
     alters = _alters(cell, corner, before, hdr, waveforms=waveforms)
     alters.append(f"alter CLOAD_{arc.output} = {spice.number(load * cap_unit)}")
+    edge = dict(output_node=arc.output, output_edge=output_edge, lower_level=spice.number(lower),
+                upper_level=spice.number(upper), settle=spice.number(SETTLE))
     if power:
         currents = " ".join(f"i({source})" for source in current_sources(cell, arc.related_pin))
-        run = settle(cell, corner, start, ramp[1][0], FINE_STEP, "$avers_run_max")
+        run = settle(cell, corner, start, ramp[1][0], FINE_STEP, "$avers_run_max", edge)
         input_settled = ramp[-1][0] + SETTLE
+        tail_widths = SETTLED_TAIL_WIDTHS
     else:
         # Timing alone needs the input's threshold inside the run, not its whole ramp
         currents = ""
         run = f"tran {FINE_STEP} $avers_run_stop 0 $avers_run_max\nset avers_extended = 0"
         threshold = hdr.threshold(f"input_threshold_pct_{input_edge}") * corner.vdd
         input_settled = ramp_time(ramp, threshold) + SETTLE
-    fields = dict(output_node=arc.output, output_edge=output_edge,
-                  lower_level=spice.number(lower), upper_level=spice.number(upper),
-                  settle=spice.number(SETTLE), max_points=MAX_POINTS,
-                  input_settled=spice.number(input_settled), run=run, edge_points=edge_points,
-                  samples=edge_samples)
+        tail_widths = TAIL_WIDTHS
+    fields = dict(edge, max_points=MAX_POINTS, input_settled=spice.number(input_settled), run=run,
+                  edge_points=edge_points, samples=edge_samples, tail_widths=tail_widths)
     waveform = f"step{number}.dat"
     text = spice.render(
         "arcs.sp", step=number, pin=arc.related_pin, input_edge=input_edge,

@@ -19,6 +19,7 @@ CLOAD_Y Y 0 0
 
 XDUT A KAPWR VGND VNB VPB VPWR Y sky130_fd_sc_hd__lpflow_clkinvkapwr_2
 BTEMP avers_temp 0 V=temper
+BTIME avers_time 0 V=time
 
 .control
 set wr_singlescale

@@ -19,6 +19,7 @@ CLOAD_X X 0 0
 
 XDUT A SLEEP VGND VNB VPB VPWR X sky130_fd_sc_hd__lpflow_isobufsrc_4
 BTEMP avers_temp 0 V=temper
+BTIME avers_time 0 V=time
 
 .control
 set wr_singlescale

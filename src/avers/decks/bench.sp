@@ -15,6 +15,7 @@ ${loads}${storage}
 
 XDUT ${ports} ${cell}
 BTEMP avers_temp 0 V=temper
+BTIME avers_time 0 V=time
 
 .control
 set wr_singlescale

@@ -10,3 +10,8 @@ ${end_probes}
 * restores the netlist's sources and temperature, so every alter and the temperature follow it.
 ${alterparams}
 reset
+
+* Reset parses the netlist again, which the job counts as model load
+rusage netloadtime
+rusage netparsetime
+rusage netpreptime

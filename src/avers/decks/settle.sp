@@ -5,10 +5,12 @@
 * that power held as long again, or the second half of the run past the edge's start, adds at most
 * ${settled} of the energy moved, or when that power is at most ${relaxed} of its peak. The second half is
 * needed by a node charged by subthreshold current, whose current falls only as 1/t.
+* The stop watches avers_time, a node that follows time, because a stop on time itself also sets a
+* breakpoint, after which ngspice cuts its step to a tenth and its order to one.
 let avers_first = $$avers_run_stop
 let avers_final = ${edge_start} + ${growth} ^ ${extensions} * (avers_first - ${edge_start})
 set avers_final_text = "$$&avers_final"
-stop when time > $$avers_run_stop
+stop when v(avers_time) > $$avers_run_stop
 tran ${tran_step} $$avers_final_text 0 ${tran_max}
 set avers_extended = 0
 repeat ${extensions}
@@ -29,7 +31,8 @@ let avers_last = abs(avers_energy[avers_points - 1] - avers_energy[avers_tail_po
 let avers_half_point = avers_points - floor(avers_points * mean(time ge (avers_end + ${edge_start}) / 2) + 0.5)
 let avers_half = abs(avers_energy[avers_points - 1] - avers_energy[avers_half_point])
 let avers_peak = vecmax(abs(avers_supply) * (time ge ${window_start}))
-if (avers_last le ${tail_share} * avers_limit) or (avers_half le avers_limit) or (avers_last le ${relaxed} * avers_peak * (avers_end - avers_from))
+${edge_tail}
+if ((avers_last le ${tail_share} * avers_limit) or (avers_half le avers_limit) or (avers_last le ${relaxed} * avers_peak * (avers_end - avers_from))) and (avers_tail_ok gt 0)
 break
 end
 let avers_count = $$avers_extended + 1
@@ -38,7 +41,7 @@ let avers_next = ${edge_start} + ${growth} ^ avers_count * (avers_first - ${edge
 set avers_run_stop = "$$&avers_next"
 delete all
 if avers_count lt ${extensions}
-stop when time > $$avers_run_stop
+stop when v(avers_time) > $$avers_run_stop
 end
 resume
 end

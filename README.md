@@ -114,6 +114,13 @@ cell, the state and the path, and then nothing is written.
 - At enable slews of 0.5 and 1.5 ns the latch's min_pulse_width is shorter than the enable's full
   ramp, so the shortest pulse that still works is a clipped triangle. The kit's own figures there equal
   the ramp's duration.
+- A holding state's `.op` is converged only to ngspice's default `abstol` of 1e-12 A, while the latch's
+  rail currents there lie between 1e-13 and 1e-10 A. Started from the end values of a different write,
+  the same state's figures moved by up to 7.4e-4 of the total and 1.1e-3 on one rail at the sweep's far
+  corners, and by 2.4e-5 at tt_025C_1v80. A run at `reltol=1e-6`, `abstol=1e-16` and `vntol=1e-9` gave
+  one value for both starts, 4e-3 from either default result at 1.4 V and 125 C. The leakage of the
+  holding states is therefore known to a few parts in a thousand, and the tolerances are not yet
+  tightened.
 - ABC's `read_lib` refuses a library of fewer than three cell classes, so a library of one or two
   cell functions cannot be mapped onto (the one-cell library of `tests/cases/cells_one.txt` gives
   `Library with only 1 cell classes cannot be used`).
@@ -319,11 +326,14 @@ reason, and `extrapolated` with its `extrapolation` in the JSON.
 - A latch's stored bit is written by a transient and never assumed. The latch opens with D at the bit,
   closes, and then D moves to the state's level, each with the kit's fastest edge and 400 ps apart. An
   enable-to-Q step runs this sequence before its measured edge, and Q must still sit at the stored rail
-  when that edge starts. A holding state's leakage is an `.op` after the same sequence, with `.nodeset`
-  on both storage nodes at the transient's end values. ngspice takes the new values through `alterparam`
-  and `reset`, and because `reset` also restores the netlist's sources and temperature, every source and
-  the temperature are set again after it. Every latch leakage line carries v(Q) and the input-pin
-  voltages, and a line that differs from its state fails the step.
+  when that edge starts. A holding state's leakage is an `.op` with `.nodeset` on both storage nodes at
+  the end values of such a sequence. ngspice takes the new values through `alterparam` and `reset`, and
+  because `reset` also restores the netlist's sources and temperature, every source and the temperature
+  are set again after it. Each stored bit is written once a corner: the first holding state of the bit
+  runs the sequence, and the other follows it at once on the same nodesets with only its sources set
+  again, although its own D ends at the other level. A reset parses the netlist again, and `make bench`
+  counts that as model load. Every latch leakage line carries v(Q) and the input-pin voltages, and a line
+  that differs from its state fails the step.
 - Each cell runs as one ngspice job for each related pin, with the models loaded once. The first job
   also takes the leakage of every input state. Decks are templates under `src/avers/decks/`.
 - The measured transient of an arc step runs at a time step of at most a sixtieth of the output edge. The
@@ -372,11 +382,12 @@ reason, and `extrapolated` with its `extrapolation` in the JSON.
   falls only as 1/t, for tens of nanoseconds (A of inputiso0n_1 rising while SLEEP_B is low). The
   measured run never stops before the input edge has ended plus 20 ps. Each step runs one transient
   whose stop time is 32 times its predicted length past the edge's start. `stop when time > T` halts it
-  at the predicted length, and where the current has not settled the stop moves on by a factor of
-  2^(1/4) and the same transient goes on with `resume`, at most 20 times (`extended` in the result
-  line). No part of a run is simulated twice. A run that has not settled by its last stop fails the
-  step. The deck decides where to stop with the same integrals as the measurement, each taken over
-  the points at or after its start.
+  at the predicted length, which leaves two output edges and 20 ps after the predicted edge (four in a
+  run without energy). Where the current has not settled, or the measured edge has less than two of
+  its widths and 20 ps after it, the stop moves on by a factor of 2^(1/4) and the same transient goes
+  on with `resume`, at most 20 times (`extended` in the result line). No part of a run is simulated
+  twice. A run that has not settled by its last stop fails the step. The deck decides where to stop
+  with the same integrals as the measurement, each taken over the points at or after its start.
 - An input edge that moves no output in a state (A of isobufsrc_4 while SLEEP is high, D of the latch
   while it holds) gets steps of its own at every slew of the pin's kit grid, one from each such state.
   A holding latch has its bit written first. Each run ends 200 ps after the input edge and is made
