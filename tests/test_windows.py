@@ -185,13 +185,21 @@ def windows(tmp_path_factory):
                         and step.keys["input_edge"] == "rise") for row in (1, 3))
     short.text = plant(short.text, "1e-15", "2e-15")
     wide.text = plant(wide.text, "1e-12", "5e-9")
-    steps = predicted + coarse + [short, wide]
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(characterise, "neighbours", lambda *arguments: None)
+        again = characterise.arc_steps(cell, corner, hdr, cell.arcs, grids, 3 * len(predicted))
+    coarse_wide = next(step for step in again if (step.keys["row"], step.keys["column"], step.keys["input_edge"])
+                       == (2, 2, "rise"))
+    coarse_wide.text = coarse_wide.text.replace("let avers_width = abs(avers_hi - avers_lo)",
+                                                "let avers_width = 4 * abs(avers_hi - avers_lo)", 1)
+    steps = predicted + coarse + [short, wide, coarse_wide]
     job = characterise.Job("windows", INVERTER, characterise.bench(cell, corner, path, root / "runs" / "windows",
                                                                    "window test", steps, "tt_025C_1v80"), steps, "tt_025C_1v80")
     result, figures = spice.run(job.deck, job.name, job.waveforms,
                                 lambda result: characterise.measure_job(job, cell, corner, result),
                                 root=root, use_cache=False)
-    return predicted, coarse, (short, wide), result, figures
+    output = (root / "runs" / "windows" / "ngspice.out").read_text().splitlines()
+    return predicted, coarse, (short, wide, coarse_wide, output), result, figures
 
 
 def plant(text: str, lower: str, upper: str) -> str:
@@ -222,6 +230,21 @@ def test_predicted_windows_match_coarse_runs(windows):
         one, two = figures[first.number], figures[second.number]
         assert one.delay == pytest.approx(two.delay, rel=SECOND_RUN_TOLERANCE)
         assert one.transition == pytest.approx(two.transition, rel=SECOND_RUN_TOLERANCE)
+
+
+def test_a_coarse_window_with_too_few_points_runs_once_more_from_its_own_edge(windows):
+    predicted, coarse, planted, result, figures = windows
+    step, output = planted[2], planted[3]
+    assert window_of(result, step) == "coarse"
+    end = next(index for index, line in enumerate(output) if line.startswith(f"AVERS kind=arc step={step.number} "))
+    start = max(index for index, line in enumerate(output[:end]) if line.startswith("AVERS "))
+    assert [line for line in output[start:end] if line.startswith(spice.TIMING_MARK)] == [
+        f"{spice.TIMING_MARK} coarse", f"{spice.TIMING_MARK} thrown-away"]
+    same = next(other for other in coarse if (other.keys["row"], other.keys["column"], other.keys["input_edge"])
+                == (2, 2, "rise"))
+    assert figures[step.number].delay == pytest.approx(figures[same.number].delay, rel=SECOND_RUN_TOLERANCE)
+    assert figures[step.number].transition == pytest.approx(figures[same.number].transition,
+                                                            rel=SECOND_RUN_TOLERANCE)
 
 
 @pytest.mark.parametrize("which", [0, 1], ids=["tail too short", "too few points on the edge"])

@@ -447,6 +447,7 @@ def window(fields: dict, coarse_stop: float, points: list[tuple[int, float]] | N
            fixed: tuple[float, float] | None = None) -> str:
     """Control lines that find the measured run's window and run it, or run the fixed (stop, step) given."""
     measured = spice.render("measured.sp", **fields)
+    fields = dict(fields, window_stop=spice.render("window_stop.sp", **fields).rstrip("\n"))
     if fixed is not None:
         stop, step_size = fixed
         return spice.render("window_fixed.sp", stop=spice.number(stop), step_size=spice.number(step_size),

@@ -43,7 +43,7 @@ class Result:
     load_seconds: float | None = None       # netlist and model load
     measured_seconds: float = 0.0           # analysis time of the measured transients only
     coarse_seconds: float = 0.0             # analysis time of the coarse runs that find a window
-    thrown_seconds: float = 0.0             # analysis time of measured runs rejected and run again
+    thrown_seconds: float = 0.0             # analysis time of measured runs given up and run again
     set_aside: list[str] = field(default_factory=list)  # one warning line per damaged cache entry
 
     def light(self) -> "Result":

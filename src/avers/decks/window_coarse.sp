@@ -8,11 +8,17 @@ let avers_lo = -1
 let avers_hi = -1
 meas tran avers_lo when v(${output_node})=${lower_level} ${output_edge}=last
 meas tran avers_hi when v(${output_node})=${upper_level} ${output_edge}=last
-let avers_width = abs(avers_hi - avers_lo)
-let avers_max = avers_width / ${edge_points}
-let avers_stop = (avers_hi + avers_lo + avers_width) / 2 + ${tail_widths} * avers_width + ${settle}
-* The supply current settles only after the input edge has ended, so the run never stops before that
-if avers_stop lt ${input_settled}
-let avers_stop = ${input_settled}
-end
+${window_stop}
 ${measured}
+
+* A run with too few points on its edge, or too short a tail, runs once more from its own edge times
+if (avers_ok eq 0) and (avers_mlo gt 0) and (avers_mhi gt 0)
+echo "${timing_mark} thrown-away"
+set avers_rerun_lo = "$$&avers_mlo"
+set avers_rerun_hi = "$$&avers_mhi"
+destroy all
+let avers_lo = $$avers_rerun_lo
+let avers_hi = $$avers_rerun_hi
+${window_stop}
+${measured}
+end

@@ -27,8 +27,8 @@ with every job served from the cache.
 
 `make bench` writes the sample and the sweep again with `--no-cache` and prints each ngspice job's
 wall time, model load, the analysis time of its measured transients, of its coarse runs that find a
-window and of the runs thrown away (a predicted run with too few points on its edge, run again after
-a coarse run), how its windows were found and the ratio of wall time to load plus measured time. Its
+window and of the runs thrown away (a run with too few points on its edge or too short a tail, run
+again), how its windows were found and the ratio of wall time to load plus measured time. Its
 last line gives the thrown-away analysis as a share of all transient analysis, against a target of
 5%. It is a benchmark and gates nothing.
 
@@ -340,7 +340,9 @@ reason, and `extrapolated` with its `extrapolation` in the JSON.
   edge's times are extrapolated from two earlier points of the same slew row or load column (the first
   three points of each sweep run a coarse transient to find them). Where the measured run leaves fewer
   than 20 points on the edge, or a tail shorter than twice the edge, the step falls back to a coarse
-  transient and runs again, and the fallback is counted. Every step ends with `destroy all`, because
+  transient and runs again, and the fallback is counted. A run placed by a coarse transient that still
+  falls short runs once more, placed by its own edge times. `make bench` counts every run given up in
+  this way as thrown away. Every step ends with `destroy all`, because
   ngspice slows with every plot it holds. Delay and slew are measured in numpy at the header's
   thresholds, with the input edge taken from the header's `normalized_driver_waveform`.
 - The table of each arc is simulated on the kit's grid with every midpoint added. A midpoint is kept
