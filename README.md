@@ -11,19 +11,20 @@ for its header (units, thresholds, slew derate, driver waveform) and for each ce
 Two commands do all of it on a machine that has the tools below:
 
     make demo     # builds the venv, discovers two cells, writes build/lib/tt_025C_1v80/avers.lib for cells.txt
-    make test     # pytest, the library, the leakage library and the sweep written afresh, signoff run, then the pending list
+    make test     # pytest, the library, the leakage library and the sweep written afresh, the mapping, signoff run, then the pending list
 
 `make test` is the command that CI runs (`.ci/run`, which installs `make` and `patch` first).
 
 The set-up needs the package registry (PyPI), because `make setup` builds `.venv` and installs AVERS
 and its packages into it with pip. `make demo` then characterises the six cells of `cells.txt` from
 their Magic extractions. On a terminal a progress bar counts the ngspice jobs, and elsewhere a line
-is printed as each job ends. In CI on two cores (`.ci/run` in a fresh clone at commit 8a1ddc3,
-2026-12-20), `make lib` took 790 s for the extractions and 31 ngspice jobs, `make leak` 25 s, pytest
-421 s, `avers sweep` 738 s for 33 ngspice jobs (15 of them the direct runs of the crossover checks)
-and 382 fits (131 s of fits), `signoff run` 106 s, and the whole run 36 min 32 s. Most of the `make lib` time goes to internal power, whose runs must last
-until the supply current has settled (see Method). A second `make demo` in the same folder took 16 s,
-with every job served from the cache.
+is printed as each job ends. In CI on two cores (`.ci/run` in a fresh clone at commit 38b5c37,
+2026-12-20), `make lib` took 507 s for the extractions and 31 ngspice jobs, `make leak` 31 s, pytest
+306 s, `avers sweep` 869 s for 33 ngspice jobs (15 of them the direct runs of the crossover checks)
+and 382 fits (125 s of fits), `make map` 3 s, `signoff run` 96 s, and the whole run 31 min 38 s.
+Most of the `make lib` time goes to internal power, whose runs must last until the supply current
+has settled (see Method). A second `make demo` in the same folder took 16 s, with every job served
+from the cache.
 
 `make bench` writes the sample and the sweep again with `--no-cache` and prints each ngspice job's
 wall time, model load, the analysis time of its measured transients, of its coarse runs that find a

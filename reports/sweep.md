@@ -1,6 +1,6 @@
 # Sweep over supply and temperature
 
-Made by `avers sweep cells.txt --vdd 1.4:1.95 --temp -40:125 --samples 40 --seed 7` at commit 8a1ddc3a739d.
+Made by `avers sweep cells.txt --vdd 1.4:1.95 --temp -40:125 --samples 40 --seed 7` at commit 38b5c3799cf0.
 
 The box is 1.4 to 1.95 V and -40 to 125 C at process tt. The fits saw 40 training points (seed 7); 10 held-out points of an independent hypercube gate them. The reference corner is tt_025C_1v80.
 
@@ -11,10 +11,10 @@ An error is a ratio to the bound: 5% or 2 ps for timing, 5% or 0.5 pA for a stat
 | cell | quantity | targets | written | worst / bound | worst error | median / bound |
 |---|---|---|---|---|---|---|
 | lpflow_clkbufkapwr_8 | delay | 18 | 18 | 0.182 | 2.45 ps (0.91%) | 0.002 |
-| lpflow_clkbufkapwr_8 | slew | 18 | 18 | 0.056 | 0.112 ps (0.49%) | 0.003 |
+| lpflow_clkbufkapwr_8 | slew | 18 | 18 | 0.068 | 0.15 ps (0.34%) | 0.004 |
 | lpflow_clkbufkapwr_8 | leakage | 2 | 2 | 0.255 | 0.386 pA (1.28%) | 0.005 |
-| lpflow_clkinvkapwr_2 | delay | 18 | 18 | 0.175 | 8.23 ps (0.88%) | 0.003 |
-| lpflow_clkinvkapwr_2 | slew | 18 | 18 | 0.146 | 10.1 ps (0.73%) | 0.002 |
+| lpflow_clkinvkapwr_2 | delay | 18 | 18 | 0.602 | 1.2 ps (4.07%) | 0.003 |
+| lpflow_clkinvkapwr_2 | slew | 18 | 18 | 0.053 | 0.106 ps (0.31%) | 0.002 |
 | lpflow_clkinvkapwr_2 | leakage | 2 | 2 | 0.510 | 0.289 pA (2.55%) | 0.005 |
 | lpflow_inputiso0n_1 | delay | 36 | 36 | 0.178 | 12 ps (0.89%) | 0.003 |
 | lpflow_inputiso0n_1 | slew | 36 | 36 | 0.165 | 0.917 ps (0.82%) | 0.003 |
@@ -22,7 +22,7 @@ An error is a ratio to the bound: 5% or 2 ps for timing, 5% or 0.5 pA for a stat
 | lpflow_inputiso1p_1 | delay | 36 | 36 | 0.181 | 12.2 ps (0.90%) | 0.005 |
 | lpflow_inputiso1p_1 | slew | 36 | 36 | 0.171 | 14.4 ps (0.85%) | 0.004 |
 | lpflow_inputiso1p_1 | leakage | 4 | 4 | 0.307 | 0.154 pA (2.71%) | 0.014 |
-| lpflow_inputisolatch_1 | delay | 36 | 36 | 0.164 | 10.6 ps (0.82%) | 0.005 |
+| lpflow_inputisolatch_1 | delay | 36 | 36 | 0.164 | 10.6 ps (0.82%) | 0.004 |
 | lpflow_inputisolatch_1 | slew | 36 | 36 | 0.206 | 0.973 ps (1.03%) | 0.005 |
 | lpflow_inputisolatch_1 | leakage | 6 | 6 | 0.511 | 0.256 pA (2.75%) | 0.033 |
 | lpflow_isobufsrc_4 | delay | 36 | 36 | 0.224 | 10.9 ps (1.12%) | 0.003 |
@@ -35,11 +35,11 @@ Each target's model is chosen by 5-fold cross-validation on the training points 
 
 | model | timing targets | leakage rails |
 |---|---|---|
-| gp | 208 | 43 |
+| gp | 206 | 43 |
 | ridge1 | 0 | 5 |
 | ridge2 | 9 | 0 |
 | ridge3 | 10 | 0 |
-| ridge4 | 133 | 0 |
+| ridge4 | 135 | 0 |
 
 ## Left out
 
@@ -99,12 +99,12 @@ Crossover at every sub-grid point (kit index_1 and index_2 positions), from the 
 | lpflow_isobufsrc_4 | SLEEP-X/rise | none (-) | none (-) | none (-) | none (-) | none (-) | none (-) | none (-) | none (-) | none (-) |
 | lpflow_clkbufkapwr_8 | A-X/rise | 1.530 V (- to +) | 1.614 V (- to +) | none (-) | 1.760 V (- to +) | 1.774 V (- to +) | none (-) | 1.947 V (- to +) | none (-) | none (-) |
 | lpflow_clkbufkapwr_8 | A-X/fall | none (-) | none (-) | none (+) | none (-) | none (-) | none (+) | none (-) | none (-) | none (-) |
-| lpflow_clkinvkapwr_2 | A-Y/fall | none (+) | none (+) | none (+) | 1.785 V (- to +) | none (+) | none (+) | 1.719 V (- to +) | 1.830 V (- to +) | none (+) |
+| lpflow_clkinvkapwr_2 | A-Y/fall | none (+) | none (+) | none (+) | 1.785 V (- to +) | none (+) | none (+) | 1.729 V (- to +) | 1.830 V (- to +) | none (+) |
 | lpflow_clkinvkapwr_2 | A-Y/rise | none (-) | none (-) | none (-) | none (-) | none (-) | none (-) | none (-) | none (-) | none (-) |
 | lpflow_inputisolatch_1 | D-Q/rise | 1.463 V (- to +) | 1.636 V (- to +) | none (-) | 1.581 V (- to +) | 1.770 V (- to +) | none (-) | none (-) | none (-) | none (-) |
-| lpflow_inputisolatch_1 | D-Q/fall | none (-) | none (-) | 1.541 V (- to +) | none (-) | none (-) | 1.569 V (- to +) | none (-) | none (-) | none (-) |
+| lpflow_inputisolatch_1 | D-Q/fall | none (-) | none (-) | 1.542 V (- to +) | none (-) | none (-) | 1.578 V (- to +) | none (-) | none (-) | none (-) |
 | lpflow_inputisolatch_1 | SLEEP_B-Q/rise | 1.674 V (- to +) | 1.780 V (- to +) | none (-) | 1.734 V (- to +) | 1.799 V (- to +) | none (-) | none (-) | none (-) | none (-) |
-| lpflow_inputisolatch_1 | SLEEP_B-Q/fall | none (-) | none (-) | 1.505 V (- to +) | none (-) | none (-) | 1.511 V (- to +) | none (-) | none (-) | 1.702 V (- to +) |
+| lpflow_inputisolatch_1 | SLEEP_B-Q/fall | none (-) | none (-) | 1.508 V (- to +) | none (-) | none (-) | 1.510 V (- to +) | none (-) | none (-) | 1.677 V (- to +) |
 
 ### Finer direct sweep
 
@@ -115,13 +115,13 @@ Crossover at every sub-grid point (kit index_1 and index_2 positions), from the 
 delay (1800 held-out points, error / bound):
 
 ```
-0 to 0.1    1716  ########################################
+0 to 0.1    1714  ########################################
 0.1 to 0.2    80  ##
 0.2 to 0.3     4  #
 0.3 to 0.4     0
 0.4 to 0.5     0
-0.5 to 0.6     0
-0.6 to 0.7     0
+0.5 to 0.6     1  #
+0.6 to 0.7     1  #
 0.7 to 0.8     0
 0.8 to 0.9     0
 0.9 to 1       0
@@ -131,8 +131,8 @@ delay (1800 held-out points, error / bound):
 slew (1800 held-out points, error / bound):
 
 ```
-0 to 0.1    1714  ########################################
-0.1 to 0.2    83  ##
+0 to 0.1    1715  ########################################
+0.1 to 0.2    82  ##
 0.2 to 0.3     3  #
 0.3 to 0.4     0
 0.4 to 0.5     0
@@ -197,8 +197,8 @@ sky130_fd_sc_hd__lpflow_isobufsrc_4/SLEEP-X/rise/delay_4_4: sweep 148.8578 ps, a
 sky130_fd_sc_hd__lpflow_isobufsrc_4/SLEEP-X/rise/slew_4_4: sweep 95.9446 ps, avers lib rise_transition 95.9222 ps, 0.023%
 sky130_fd_sc_hd__lpflow_clkbufkapwr_8/A-X/rise/delay_4_4: sweep 152.1173 ps, avers lib cell_rise 152.1147 ps, 0.002%
 sky130_fd_sc_hd__lpflow_clkbufkapwr_8/A-X/rise/slew_4_4: sweep 47.3641 ps, avers lib rise_transition 47.3612 ps, 0.006%
-sky130_fd_sc_hd__lpflow_clkbufkapwr_8/A-X/fall/delay_4_4: sweep 182.5791 ps, avers lib cell_fall 182.5798 ps, 0.000%
-sky130_fd_sc_hd__lpflow_clkbufkapwr_8/A-X/fall/slew_4_4: sweep 41.0966 ps, avers lib fall_transition 41.0830 ps, 0.033%
+sky130_fd_sc_hd__lpflow_clkbufkapwr_8/A-X/fall/delay_4_4: sweep 182.5790 ps, avers lib cell_fall 182.5798 ps, 0.000%
+sky130_fd_sc_hd__lpflow_clkbufkapwr_8/A-X/fall/slew_4_4: sweep 41.0962 ps, avers lib fall_transition 41.0830 ps, 0.032%
 sky130_fd_sc_hd__lpflow_clkinvkapwr_2/A-Y/fall/delay_4_4: sweep 95.4796 ps, avers lib cell_fall 95.4854 ps, 0.006%
 sky130_fd_sc_hd__lpflow_clkinvkapwr_2/A-Y/fall/slew_4_4: sweep 65.5092 ps, avers lib fall_transition 65.4784 ps, 0.047%
 sky130_fd_sc_hd__lpflow_clkinvkapwr_2/A-Y/rise/delay_4_4: sweep 103.1703 ps, avers lib cell_rise 103.1708 ps, 0.000%
