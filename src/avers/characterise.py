@@ -723,7 +723,8 @@ def measure_job(job: Job, cell: Cell, corner: kit.Corner, result: spice.Result) 
                 data = _columns(result.waveforms[step.waveform], 4, cell, keys["arc"].related_pin)
                 figures[step.number] = measure.edge(
                     data[:, 0], data[:, 1], data[:, 2], data[:, 3], keys["input_edge"], keys["output_edge"],
-                    corner.vdd, hdr, _supplies(data, 4, rails), start=keys["start"], edge_start=keys["edge_start"])
+                    corner.vdd, hdr, _supplies(data, 4, rails), start=keys["start"], edge_start=keys["edge_start"],
+                    edge_samples=keys["edge_samples"])
             if step.kind == "leakage" and cell.latch:
                 check_latch_line(line, step, cell, corner)
         except (measure.MeasureError, KeyError, IndexError) as error:

@@ -3,7 +3,7 @@ import os
 from pathlib import Path
 
 import numpy as np
-from liberty.parser import parse_liberty
+from liberty.parser import LibertyParserError, parse_liberty
 
 from . import header, kit
 from .characterise import CellModel
@@ -155,9 +155,9 @@ def _header(corner: kit.Corner, shipped, models: list[CellModel], command: str, 
     lines.append("    }")
 
     # Power templates, the shipped ones copied digit for digit, then one of its own size for each refined table
-    own = []
+    own, shipped_names = [], _shipped_power_names(shipped)
     for name in _power_templates(shipped, models):
-        if name in _shipped_power_names(shipped):
+        if name in shipped_names:
             template = hdr.get_group("power_lut_template", name)
             lines.append(f"    power_lut_template ({_quote(name)}) {{")
             for key in ("variable_1", "variable_2"):
@@ -226,12 +226,8 @@ def _shipped_power_names(shipped: header.Header) -> set[str]:
     return {str(group.args[0]).strip('"') for group in shipped.group.get_groups("power_lut_template")}
 
 
-def _template_shape(group) -> tuple[int, int | None]:
-    sizes = []
-    for key in ("index_1", "index_2"):
-        value = group.get(key)
-        sizes.append(None if value is None else len(str(value[0]).strip('"').split(",")))
-    return sizes[0], sizes[1]
+def _template_shape(group) -> tuple[int | None, int | None]:
+    return _sizes(group, "index_1"), _sizes(group, "index_2")
 
 
 def _power_shape(name: str) -> tuple[int, int | None]:
@@ -444,12 +440,12 @@ def check_templates(content: str):
     """Every table must name a template defined in the library, with the same number of axes and points."""
     try:
         library = parse_liberty(content)
-    except Exception as error:
+    except LibertyParserError as error:
         raise LibertyError(f"the library does not parse: {' '.join(str(error).split())[:200]}") from None
     templates = {}
     for kind in TEMPLATE_GROUPS:
         for group in library.get_groups(kind):
-            templates[str(group.args[0]).strip('"')] = (_sizes(group, "index_1"), _sizes(group, "index_2"))
+            templates[str(group.args[0]).strip('"')] = _template_shape(group)
     problems = []
     for where, table in _tables(library, ""):
         name = str(table.args[0]).strip('"') if table.args else ""

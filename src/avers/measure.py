@@ -86,12 +86,13 @@ def timing(time, v_in, v_out, input_edge: str, output_edge: str, vdd: float, hea
 
 
 def edge(time, v_in, v_out, current, input_edge: str, output_edge: str, vdd: float, header: Header,
-         supplies: list[tuple[float, np.ndarray]], start: float = 0.0, edge_start: float | None = None) -> Edge:
+         supplies: list[tuple[float, np.ndarray]], start: float = 0.0, edge_start: float | None = None,
+         edge_samples: int = MIN_SAMPLES_ON_EDGE) -> Edge:
     """Delay, transition, input charge and supply energy of one transient.
 
     Any part of the run before start (a latch's writing sequence) is left out of the charge.
     """
-    delay, transition = timing(time, v_in, v_out, input_edge, output_edge, vdd, header, start)
+    delay, transition = timing(time, v_in, v_out, input_edge, output_edge, vdd, header, start, edge_samples)
     window = time >= start
     charge = float(np.trapezoid(current[window], time[window]))
     energy = supply_energy(time, supplies, start, edge_start)
