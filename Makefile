@@ -5,12 +5,13 @@ CORNER_TT = 1.8V,25C
 LEAK_LIB = build/leak/tt_025C_1v80/avers_leak.lib
 SWEEP_ARGS = --vdd 1.4:1.95 --temp -40:125 --samples 40 --seed 7
 SWEEP = build/sweep/tt_1.4-1.95V_-40-125C_40s_seed7
+SWEEP_ALL = build/all/sweep/tt_1.4-1.95V_-40-125C_40s_seed7
 export TMPDIR ?= /tmp
 
 # Each stage prints its own time, from which the CI budget is kept
 timed = start=$$(date +%s); $(2) || exit $$?; echo "make: $(1) took $$(( $$(date +%s) - start )) s"
 
-.PHONY: setup demo lib leak sweep sweep-report sample bench unit map signoff test clean
+.PHONY: setup demo lib leak sweep sweep-all sweep-report sample bench unit map signoff test clean
 
 setup: $(AVERS)
 
@@ -37,17 +38,23 @@ leak: setup
 	  echo "make: OpenSTA did not read $(LEAK_LIB) cleanly"; exit 1; fi; \
 	echo "make: OpenSTA read $(LEAK_LIB) with no warning"
 
-# The gate reads the sweep's models again, with the pending list and avers lib's table at the reference corner
+# The gate reads the sweep's models again, with the pending list and avers lib's table at the reference corner.
+# CI sweeps the three cells of cells-ci.txt; sweep-all sweeps every cell in a folder of its own.
 sweep: setup
-	@$(call timed,avers sweep,$(AVERS) sweep cells.txt $(SWEEP_ARGS))
+	@$(call timed,avers sweep,$(AVERS) sweep cells-ci.txt $(SWEEP_ARGS))
 	@$(AVERS) gate $(SWEEP) --pending signoff/pending --lib build/lib/tt_025C_1v80/avers.lib > $(SWEEP)/gate.txt 2>&1; \
 	status=$$?; cat $(SWEEP)/gate.txt; exit $$status
 
-# The committed report is the sweep's own, with the gate's lines after it
-sweep-report: sweep
+sweep-all: lib
+	@$(call timed,avers sweep of cells.txt,$(AVERS) sweep cells.txt $(SWEEP_ARGS) --out build/all)
+	@$(AVERS) gate $(SWEEP_ALL) --pending signoff/pending --lib build/lib/tt_025C_1v80/avers.lib > $(SWEEP_ALL)/gate.txt 2>&1; \
+	status=$$?; cat $(SWEEP_ALL)/gate.txt; exit $$status
+
+# The committed report is the six-cell sweep's own, with the gate's lines after it
+sweep-report: sweep-all
 	mkdir -p reports
-	{ cat $(SWEEP)/report.md; printf '\n## Gate\n\nMade by `avers gate` on the same folder.\n\n```\n'; \
-	  cat $(SWEEP)/gate.txt; printf '```\n'; } > reports/sweep.md
+	{ cat $(SWEEP_ALL)/report.md; printf '\n## Gate\n\nMade by `avers gate` on the same folder.\n\n```\n'; \
+	  cat $(SWEEP_ALL)/gate.txt; printf '```\n'; } > reports/sweep.md
 
 # The committed sample under libs/ is this build, copied as it is
 sample: lib

@@ -179,7 +179,24 @@ def _document(records):
             "box": {"vdd": [1.4, 1.95], "temp": [-40, 125]}, "samples": 40, "seed": 7,
             "reference_corner": "tt_025C_1v80", "extrapolation": None,
             "points": [{"role": "held"}] * 3, "cross_checks": {"temperature": check}, "targets": records,
-            "inversion": _inversion()}
+            "rounds": _rounds(), "inversion": _inversion()}
+
+
+def _largest(disagreement, flagged, target="c/A-Y/fall/delay_7_1"):
+    return {"disagreement": disagreement, "target": target, "vdd": 1.94, "temp": 121.3, "flagged_targets": flagged}
+
+
+def _rounds():
+    first = {"round": 1, "points": [{"vdd": 1.942, "temp": -36.6, "disagreement": 1.3},
+                                    {"vdd": 1.402, "temp": 123.3, "disagreement": 0.9}],
+             "before": _largest(1.3, 4), "after": _largest(0.61, 1)}
+    second = {"round": 2, "points": [{"vdd": 1.7, "temp": 110.0, "disagreement": 0.61}],
+              "before": _largest(0.61, 1), "after": _largest(0.2, 0)}
+    return {"limit": 4, "threshold": 0.5, "points_per_round": 8, "spacing": 0.05, "pool": {"size": 1000, "seed": 2007},
+            "cells": {"sky130_fd_sc_hd__lpflow_clkinvkapwr_2": {"first": _largest(1.3, 4), "rounds": [first, second],
+                                                                "stopped": "within half of the bound"},
+                      "sky130_fd_sc_hd__lpflow_isobufsrc_4": {"first": _largest(0.3, 0, "c/!A&SLEEP/leakage"),
+                                                              "rounds": [], "stopped": "within half of the bound"}}}
 
 
 def _inversion():
@@ -231,6 +248,16 @@ def test_sweep_report_lists_a_miss_and_its_histogram_bin():
     assert "- `c/leakage`: held-out error 1.5 times the bound" in text
     assert "\n> 1         1  ####" in text
     assert report.sweep_ratios(_document([miss]))["leakage"].tolist() == [0.2, 1.5, 0.1]
+
+
+def test_sweep_report_gives_each_round_before_and_after():
+    text = report.sweep_markdown(_document([_record("a", "delay", [0.1], 1e-10, 1e-10)]))
+    assert ("| lpflow_clkinvkapwr_2 | 1.300 (A-Y/fall/delay_7_1 at 1.940 V, 121.3 C) | 2 | 3 | "
+            "0.200 (A-Y/fall/delay_7_1 at 1.940 V, 121.3 C) | within half of the bound |") in text
+    assert "| lpflow_isobufsrc_4 | 0.300 (!A&SLEEP/leakage at 1.940 V, 121.3 C) | 0 | 0 |" in text
+    assert ("lpflow_clkinvkapwr_2 round 1: largest disagreement 1.300 before, 0.610 after (1 targets still over "
+            "0.5). Points: (1.942 V, -36.6 C), (1.402 V, 123.3 C).") in text
+    assert "lpflow_clkinvkapwr_2 round 2: largest disagreement 0.610 before, 0.200 after" in text
 
 
 def test_sweep_report_without_its_cross_check_fails():

@@ -31,7 +31,8 @@ def test_another_seed_gives_other_points():
     first, second = sample.design(BOX, 40, 7), sample.design(BOX, 40, 8)
     assert np.array_equal(first.training[:8], second.training[:8])
     assert not np.any(np.all(first.training[8:] == second.training[8:], axis=1))
-    assert not np.any(np.all(first.held_out[4:] == second.held_out[4:], axis=1))
+    assert not np.any(np.all(first.held_out[8:] == second.held_out[8:], axis=1))
+    assert not np.any(np.all(first.pool == second.pool, axis=1))
 
 
 @pytest.mark.parametrize("samples", [16, 40, 400])
@@ -39,16 +40,23 @@ def test_held_out_and_training_are_disjoint(samples):
     design = sample.design(BOX, samples, 7)
     training = {tuple(point) for point in design.training}
     held_out = {tuple(point) for point in design.held_out}
+    pool = {tuple(point) for point in design.pool}
     assert len(training) == samples and len(held_out) == len(design.held_out)
     assert not training & held_out
+    assert not pool & (training | held_out) and len(design.pool) == sample.POOL_SIZE
+    assert all(sample.inside(BOX, v, t) for v, t in design.pool)
 
 
 # EDGES, CORNERS AND COUNTS
 
+EIGHT_ON_EDGES = [(0, "V lo"), (1, "V lo"), (2, "V hi"), (3, "V hi"), (4, "T lo"), (5, "T lo"), (6, "T hi"),
+                  (7, "T hi")]
+
+
 @pytest.mark.parametrize("samples, seed", [(16, 7), (40, 7), (40, 8), (400, 7)])
-def test_four_held_out_points_on_the_edges(samples, seed):
+def test_eight_held_out_points_on_the_edges(samples, seed):
     design = sample.design(BOX, samples, seed)
-    assert on_edges(design.held_out, BOX) == [(0, "V lo"), (1, "V hi"), (2, "T lo"), (3, "T hi")]
+    assert on_edges(design.held_out, BOX) == EIGHT_ON_EDGES
 
 
 def test_hypercube_points_are_kept_off_the_edges(monkeypatch):
@@ -59,7 +67,7 @@ def test_hypercube_points_are_kept_off_the_edges(monkeypatch):
         def random(self, count):
             if self.held_out:
                 rows = self.table[::-1][:count].copy()
-                rows[4:8] = [(0.0, 0.3), (1.0, 0.4), (0.6, 0.00001), (0.7, 0.99999)]
+                rows[8:12] = [(0.0, 0.3), (1.0, 0.4), (0.6, 0.00001), (0.7, 0.99999)]
             else:
                 rows = self.table[:count].copy()
                 rows[0:4] = [(0.0, 0.2), (1.0, 0.5), (0.3, 0.0), (0.4, 1.0)]
@@ -67,10 +75,10 @@ def test_hypercube_points_are_kept_off_the_edges(monkeypatch):
 
     monkeypatch.setattr(sample.qmc, "LatinHypercube", Edgy)
     design = sample.design(BOX, 40, 7)
-    assert on_edges(design.held_out, BOX) == [(0, "V lo"), (1, "V hi"), (2, "T lo"), (3, "T hi")]
+    assert on_edges(design.held_out, BOX) == EIGHT_ON_EDGES
     assert all(index < 8 for index, _ in on_edges(design.training, BOX))
     assert design.training[8:12].tolist() == [[1.401, -7.0], [1.949, 42.5], [1.565, -39.9], [1.62, 124.9]]
-    assert design.held_out[4:8].tolist() == [[1.401, 9.5], [1.949, 26.0], [1.73, -39.9], [1.785, 124.9]]
+    assert design.held_out[8:12].tolist() == [[1.401, 9.5], [1.949, 26.0], [1.73, -39.9], [1.785, 124.9]]
 
 
 def test_corners_and_midpoints_come_first():
@@ -81,7 +89,7 @@ def test_corners_and_midpoints_come_first():
     assert all(index < 8 for index, _ in on_edges(design.training, BOX))
 
 
-@pytest.mark.parametrize("samples, held_out", [(16, 10), (40, 10), (41, 11), (44, 11), (45, 12), (400, 100)])
+@pytest.mark.parametrize("samples, held_out", [(16, 20), (40, 20), (41, 21), (42, 21), (43, 22), (400, 200)])
 def test_counts(samples, held_out):
     design = sample.design(BOX, samples, 7)
     assert design.training.shape == (samples, 2)
@@ -103,10 +111,10 @@ def test_names_are_stable_and_unique():
     design = sample.design(BOX, 40, 7)
     names = [name for name, _, _ in design.points()]
     assert names[0] == "train-000" and names[39] == "train-039" and names[40] == "held-000"
-    assert len(set(names)) == len(names) == 50
+    assert len(set(names)) == len(names) == 60
     assert sample.point_name("train", 7) == "train-007"
     assert sample.point_name("held", 3) == "held-003"
-    assert design.points()[41] == ("held-001", 1.95, float(design.held_out[1, 1]))
+    assert design.points()[42] == ("held-002", 1.95, float(design.held_out[2, 1]))
     with pytest.raises(SampleError, match="point kind 'test'"):
         sample.point_name("test", 1)
 
@@ -202,9 +210,11 @@ def test_box_too_narrow(vdd, temp, message):
         sample.design(Box(vdd, temp))
 
 
-def test_box_two_steps_wide_repeats_a_midpoint():
-    # Every hypercube supply is 1.801 V, the midpoint, so the held-out point moved to T lo lands on train-004
-    with pytest.raises(SampleError, match="points train-004 and held-002 are both at 1.801 V, -40.0 C"):
+def test_box_two_steps_wide_has_no_room_for_the_held_out_points():
+    # Every hypercube supply is 1.801 V, the midpoint, so the held-out point moved to T lo lands on train-004,
+    # and one millivolt either way is a training corner
+    with pytest.raises(SampleError, match="the box 1.8 to 1.802 V, -40 to 125 C is too small to hold this many "
+                                          "distinct points"):
         sample.design(Box((1.8, 1.802), (-40.0, 125.0)))
 
 
@@ -261,10 +271,26 @@ def test_repeated_point_within_the_training_set(monkeypatch):
     assert "\n" not in str(error.value)
 
 
-def test_repeated_point_between_the_sets(monkeypatch):
+def test_held_out_points_on_training_points_move_one_millivolt(monkeypatch):
+    # Both sets draw the same table, so held-008 onwards fall on train-016 onwards
     monkeypatch.setattr(sample.qmc, "LatinHypercube", RepeatingHypercube)
-    with pytest.raises(SampleError, match="points train-012 and held-004 are both at 1.465 V, 102.3 C"):
-        sample.design(BOX, 40, 7)
+    design = sample.design(BOX, 40, 7)
+    assert np.allclose(design.held_out[8:] - design.training[16:28], [0.001, 0.0], rtol=0, atol=1e-9)
+    assert not {tuple(point) for point in design.held_out} & {tuple(point) for point in design.training}
+
+
+def test_a_seed_whose_held_out_point_fell_on_a_training_point():
+    # At seed 70 held-003 lands on the V hi midpoint; on a supply edge it moves in temperature to stay there
+    design = sample.design(BOX, 40, 70)
+    assert design.training[7].tolist() == [1.95, 42.5]
+    assert design.held_out[3].tolist() == [1.95, 42.6]
+
+
+def test_a_seed_whose_candidate_fell_on_a_training_point():
+    # At seed 44 the candidate pool's point 461 lands on train-014
+    design = sample.design(BOX, 40, 44)
+    assert design.training[14].tolist() == [1.652, 93.9]
+    assert design.pool[461].tolist() == [1.653, 93.9]
 
 
 # EXTRAPOLATION AND THE REFERENCE CORNER

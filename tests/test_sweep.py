@@ -24,11 +24,12 @@ def planned(design):
 
 # POINTS AND JOBS
 
-def test_reference_point_only_inside_the_box(design):
+def test_reference_point_inside_the_box_or_not(design):
     names = [point.name for point in sweep.points(design, REFERENCE)]
-    assert names[-1] == sweep.REFERENCE and len(names) == 16 + 10 + 1
+    assert names[-1] == sweep.REFERENCE and len(names) == 16 + 20 + 1
     outside = sample.design(sample.Box((1.4, 1.75), (-40.0, 125.0)), 16, 7)
-    assert sweep.REFERENCE not in [point.name for point in sweep.points(outside, REFERENCE)]
+    last = sweep.points(outside, REFERENCE)[-1]
+    assert (last.name, last.role, last.vdd, last.temp) == (sweep.REFERENCE, sweep.REFERENCE, 1.8, 25.0)
 
 
 def test_blocks_share_the_points():

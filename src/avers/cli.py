@@ -14,6 +14,7 @@ ERRORS = (kit.KitError, netlist.NetlistError, extract.ExtractError, spice.SpiceE
           lock.LockError, blocking.BlockingError, leak.LeakError)
 # Errors of modules that the sweep and gate commands import when they run, because scikit-learn is slow to load
 LATER_ERRORS = (("sample", "SampleError"), ("sweep", "SweepError"), ("regress", "RegressError"),
+                ("rounds", "RoundsError"),
                 ("report", "ReportError"), ("gate", "GateError"), ("inversion", "InversionError"),
                 ("predict", "PredictError"))
 DEFAULTS = {"workers": None, "source": "extracted", "out": Path("build")}
@@ -233,17 +234,20 @@ def leak_command(context, cells, named, at, process, prob, no_cache, workers, so
 @click.option("--seed", type=int, default=7, show_default=True, help="seed of the Latin hypercubes and folds")
 @click.option("--process", type=Process(), default="tt", show_default=True,
               help="process of the kit's shipped corners")
+@click.option("--rounds", type=int, default=4, show_default=True,
+              help="rounds of eight added points for a cell whose fold models disagree, 0 to 10")
 @click.option("--no-cache", is_flag=True, help="run every deck again, and store what it gives")
 @jobs_option
 @netlist_option
 @out_option
 @click.pass_context
-def sweep_command(context, cells, vdd, temp, samples, seed, process, no_cache, workers, source, out):
+def sweep_command(context, cells, vdd, temp, samples, seed, process, rounds, no_cache, workers, source, out):
     """Fit delay, slew and leakage of the CELLS list over supply and temperature, and gate the fits."""
-    from . import sample, sweep
+    from . import rounds as added, sample, sweep
     options = settings(context, workers=workers, source=source, out=out)
     box = sample.Box(sample.parse_range(vdd, "--vdd"), sample.parse_range(temp, "--temp"))
     design = sample.design(box, samples, seed)
+    limit = added.check_limit(rounds)
     names = kit.read_cell_list(cells)
     reference = sweep.centre_reference(design, process)
     click.echo(f"reference corner {reference} (header and index grids) for the box's centre")
@@ -253,7 +257,7 @@ def sweep_command(context, cells, vdd, temp, samples, seed, process, no_cache, w
     with lock.held(options["out"], command_line()):
         summary = sweep.run(names, design, process, options["source"], options["out"], options["workers"],
                             use_cache=not no_cache, plain=not sys.stderr.isatty(), command=command_line(),
-                            reference=reference)
+                            reference=reference, limit=limit)
     for line in summary.warnings:
         click.echo(f"avers: warning: {line}", err=True)
     for key, reason in summary.misses:

@@ -334,7 +334,8 @@ def direct_steps(cell: Cell, edge: sweep.ArcEdge, vdd: float, models: dict, proc
     """Six transients at one supply: each check temperature at three time steps, in one window.
 
     The window and step come from the fitted delay and slew at both temperatures, so the two temperatures
-    share them.
+    share them. models may hold fits that the held-out gate left out, because they only place the window,
+    and a window that leaves too few points on the edge fails the measurement.
     """
     arc = edge.arc
     index_1, index_2 = header.grid(shipped, arc.output, arc.related_pin)
@@ -375,7 +376,10 @@ def differences(steps: list[characterise.Step], figures: dict) -> Difference:
 def simulate(requests: list[Request], loaded: dict, paths: dict, models: dict, process: str, reference: str,
              root: Path, label: str, workers: int, use_cache: bool, plain: bool,
              summary: sweep.Summary, records: list) -> dict[tuple, Difference]:
-    """One ngspice job a cell for a round of requests; returns (cell, arc-edge, vdd) -> Difference."""
+    """One ngspice job a cell for a round of requests; returns (cell, arc-edge, vdd) -> Difference.
+
+    models are those that place the direct runs' windows.
+    """
     hdr = header.read(reference)
     deck_corner = kit.parse_corner_name(reference)
     by_cell = {}
@@ -465,8 +469,12 @@ def hand_span(entry: dict, check: dict, box: sample.Box) -> tuple[float, float]:
 
 def run(loaded: dict, paths: dict, models: dict, target_records: list[dict], box: sample.Box, held: list,
         process: str, reference: str, root: Path, workers: int, use_cache: bool, plain: bool,
-        summary: sweep.Summary, records: list) -> dict:
-    """Crossovers of every arc-edge from the written models, and the direct checks of each centre crossover."""
+        summary: sweep.Summary, records: list, windows: dict | None = None) -> dict:
+    """Crossovers of every arc-edge from the written models, and the direct checks of each centre crossover.
+
+    windows holds every fitted model, written or left out, to place the direct runs' windows.
+    """
+    windows = models if windows is None else windows
     document = {"scan_temp": SCAN_TEMP, "half_step": HALF_STEP, "scan_step": SCAN_STEP,
                 "check_temps": list(CHECK_TEMPS), "check_offset": CHECK_OFFSET, "bisections": BISECTIONS,
                 "spread_factor": SPREAD_FACTOR, "position": list(sweep.CENTRE)}
@@ -496,7 +504,7 @@ def run(loaded: dict, paths: dict, models: dict, target_records: list[dict], box
     while active:
         requests = {(entry["cell"], entry["arc_edge"], vdd): Request(entry["cell"], entry["edge"], vdd)
                     for entry, _, _, wanted in active for vdd in wanted}
-        found = simulate(list(requests.values()), loaded, paths, models, process, reference, root,
+        found = simulate(list(requests.values()), loaded, paths, windows, process, reference, root,
                          f"inversion-{number:02d}", workers, use_cache, plain, summary, records)
         number += 1
         still = []
@@ -521,7 +529,7 @@ def run(loaded: dict, paths: dict, models: dict, target_records: list[dict], box
         entry, check = first
         generator = hand_check(check["fitted_secant_vdd"], check["tolerance"], hand_span(entry, check, box))
         wanted = next(generator)
-        found = simulate([Request(entry["cell"], entry["edge"], vdd) for vdd in wanted], loaded, paths, models,
+        found = simulate([Request(entry["cell"], entry["edge"], vdd) for vdd in wanted], loaded, paths, windows,
                          process, reference, root, "inversion-hand", workers, use_cache, plain, summary, records)
         answers = {vdd: found[(entry["cell"], entry["arc_edge"], vdd)] for vdd in wanted}
         try:

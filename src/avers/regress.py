@@ -240,10 +240,14 @@ class Fitted:
     kind: str                                           # "timing" or "leakage"
     model: TimingModel | StateModel | None              # None for a miss
     choices: dict[str, Choice]                          # TIMING for a timing target, else one a rail
+    folds: list | None = None                           # the chosen candidate fitted on each fold's training part
 
     @property
     def miss(self) -> bool:
         return self.model is None
+
+    def without_folds(self) -> "Fitted":
+        return Fitted(self.kind, self.model, self.choices)
 
 
 # MODEL CHOICE
@@ -275,21 +279,27 @@ def _fit_one(candidate: Candidate, features, targets, seed: int, notes: list[str
 
 
 def _select(candidates: list[Candidate], features, targets, seed: int,
-            back: Callable, ratios: Callable) -> tuple[object, Choice]:
-    """Score each candidate out of fold, then fit the chosen one on every training point."""
+            back: Callable, ratios: Callable) -> tuple[object, Choice, list]:
+    """Score each candidate out of fold, then fit the chosen one on every training point.
+
+    Also returns the chosen candidate's fold estimators, which the placement of added points compares.
+    """
     if len({candidate.name for candidate in candidates}) != len(candidates):
         raise RegressError("two candidates share a name")
     folds = list(KFold(FOLDS, shuffle=True, random_state=seed).split(features))
     count = len(targets)
     choice = Choice(None, {}, {candidate.name: candidate.parameters(count) for candidate in candidates})
+    by_fold = {}
 
     for candidate in candidates:
         predicted = np.empty(count)
+        by_fold[candidate.name] = []
         for number, (train, test) in enumerate(folds, 1):
             estimator, failure = _fit_one(candidate, features[train], targets[train], seed, choice.warnings)
             if failure:
                 choice.failures[candidate.name] = f"fold {number}: {failure}"
                 break
+            by_fold[candidate.name].append(estimator)
             predicted[test] = estimator.predict(features[test])
         if candidate.name in choice.failures:
             choice.scores[candidate.name] = math.inf
@@ -305,10 +315,10 @@ def _select(candidates: list[Candidate], features, targets, seed: int,
         estimator, failure = _fit_one(candidate, features, targets, seed, choice.warnings)
         if not failure:
             choice.chosen = name
-            return estimator, choice
+            return estimator, choice, by_fold[name]
         choice.failures[name] = f"whole set: {failure}"
         scores[name] = math.inf
-    return None, choice
+    return None, choice, []
 
 
 # FITS
@@ -317,10 +327,12 @@ def fit_timing(points, values, seed: int, candidates: list[Candidate] | None = N
     """Fit one delay or slew (s) over (V, T), choosing its model by cross-validation."""
     points = _points(points, FOLDS)
     values = _values(values, len(points), "values")
-    estimator, choice = _select(candidates or timing_candidates(), timing_features(points), values, seed,
-                                lambda predicted: predicted, lambda predicted: ratio_timing(predicted, values))
-    model = TimingModel(estimator, choice.chosen) if estimator is not None else None
-    return Fitted("timing", model, {TIMING: choice})
+    estimator, choice, folds = _select(candidates or timing_candidates(), timing_features(points), values, seed,
+                                       lambda predicted: predicted, lambda predicted: ratio_timing(predicted, values))
+    if estimator is None:
+        return Fitted("timing", None, {TIMING: choice})
+    return Fitted("timing", TimingModel(estimator, choice.chosen), {TIMING: choice},
+                  [TimingModel(fold, choice.chosen) for fold in folds])
 
 
 def rail_space(values: np.ndarray) -> tuple[str, float]:
@@ -342,7 +354,7 @@ def fit_leakage(points, rails: dict, seed: int, candidates: list[Candidate] | No
     features = leakage_features(points)
     allowed = np.maximum(RELATIVE_LIMIT * np.abs(total), LEAKAGE_FLOOR)
 
-    choices, models = {}, {}
+    choices, models, by_fold = {}, {}, {}
     for name, values in rails.items():
         space, sign = rail_space(values)
         targets = np.log(np.maximum(np.abs(values), CURRENT_FLOOR)) if space == "log" else values
@@ -353,14 +365,39 @@ def fit_leakage(points, rails: dict, seed: int, candidates: list[Candidate] | No
         def ratios(predicted):
             return np.abs(predicted - values) / allowed
 
-        estimator, choice = _select(candidates or leakage_candidates(), features, targets, seed, back, ratios)
+        estimator, choice, folds = _select(candidates or leakage_candidates(), features, targets, seed, back, ratios)
         choice.space, choice.sign = space, sign
         choices[name] = choice
         if estimator is not None:
             models[name] = RailModel(estimator, choice.chosen, space, sign)
+            by_fold[name] = [RailModel(fold, choice.chosen, space, sign) for fold in folds]
 
-    model = StateModel(models) if len(models) == len(rails) else None
-    return Fitted("leakage", model, choices)
+    if len(models) != len(rails):
+        return Fitted("leakage", None, choices)
+
+    # Every rail is split by the same seeded folds, so fold k of the state is fold k of each rail
+    folds = [StateModel({name: by_fold[name][number] for name in rails}) for number in range(FOLDS)]
+    return Fitted("leakage", StateModel(models), choices, folds)
+
+
+# FOLD DISAGREEMENT
+
+def disagreement(fitted: Fitted, points) -> np.ndarray:
+    """Range of the fold models' predictions at each (V, T) point over the gate's bound there.
+
+    The bound takes the whole-set model's prediction as its value, because no direct value exists at a
+    candidate point.
+    """
+    if fitted.model is None or not fitted.folds:
+        raise RegressError(f"the {fitted.kind} target has no fold models to compare")
+    points = _points(points)
+    predicted = np.array([fold.predict(points) for fold in fitted.folds])
+    spread = predicted.max(axis=0) - predicted.min(axis=0)
+    value = np.abs(fitted.model.predict(points))
+    floor = TIMING_FLOOR if fitted.kind == "timing" else LEAKAGE_FLOOR
+    with np.errstate(over="ignore", invalid="ignore"):
+        ratios = spread / np.maximum(RELATIVE_LIMIT * value, floor)
+    return np.where(np.isfinite(ratios), ratios, np.inf)
 
 
 # HELD-OUT GATE

@@ -182,6 +182,8 @@ def sweep_markdown(document: dict) -> str:
               "An error is a ratio to the bound: 5% or 2 ps for timing, 5% or 0.5 pA for a state's total leakage, "
               "whichever is larger. Above 1 is a miss.", ""] + _table(rows)
 
+    lines += added_markdown(document["rounds"])
+
     # Models
     counts = {}
     for record in document["targets"]:
@@ -221,6 +223,37 @@ def sweep_markdown(document: dict) -> str:
         lines += [f"{quantity} ({len(ratios)} held-out points, error / bound):", "", "```",
                   histogram_text(ratios).rstrip("\n"), "```", ""]
     return "\n".join(lines).rstrip("\n") + "\n"
+
+
+def _where(found: dict) -> str:
+    if found["target"] is None:
+        return "no fitted target"
+    return (f"{found['disagreement']:.3f} ({found['target'].split('/', 1)[1]} at {found['vdd']:.3f} V, "
+            f"{found['temp']:.1f} C)")
+
+
+def added_markdown(part: dict) -> list[str]:
+    """Each cell's largest fold disagreement before and after each round, and the points each round added."""
+    lines = ["", "## Added points", "",
+             f"After each fit, the five fold models of every target are compared over {part['pool']['size']} "
+             f"candidate points (seed {part['pool']['seed']}). A cell whose largest range of fold predictions exceeds "
+             f"{part['threshold']:g} of the bound gets {part['points_per_round']} added training points, picked by "
+             f"that range and each at least {part['spacing']:g} of the box's diagonal from every training point, "
+             f"for at most {part['limit']} rounds. Held-out points take no part in the choice.", ""]
+    rows = [("cell", "first fits", "rounds", "points added", "last fits", "stopped by")]
+    for cell, record in part["cells"].items():
+        last = record["rounds"][-1]["after"] if record["rounds"] else record["first"]
+        rows.append((_short(cell), _where(record["first"]), len(record["rounds"]),
+                     sum(len(found["points"]) for found in record["rounds"]), _where(last), record["stopped"]))
+    lines += _table(rows)
+    for cell, record in part["cells"].items():
+        for found in record["rounds"]:
+            placed = ", ".join(f"({point['vdd']:.3f} V, {point['temp']:.1f} C)" for point in found["points"])
+            lines += ["", f"{_short(cell)} round {found['round']}: largest disagreement "
+                          f"{found['before']['disagreement']:.3f} before, {found['after']['disagreement']:.3f} after "
+                          f"({found['after']['flagged_targets']} targets still over {part['threshold']:g}). "
+                          f"Points: {placed}."]
+    return lines
 
 
 # INVERSION

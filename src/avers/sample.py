@@ -13,9 +13,12 @@ SAMPLES = 40                           # training points, --samples default
 SEED = 7
 MIN_SAMPLES = 16
 MAX_SAMPLES = 400
-HELD_OUT_LEAST = 10                    # points
-HELD_OUT_SHARE = 0.25                  # of the training points
+HELD_OUT_LEAST = 20                    # points
+HELD_OUT_SHARE = 0.5                   # of the training points
+HELD_OUT_ON_EACH_EDGE = 2
 HELD_OUT_SEED_OFFSET = 1000
+POOL_SIZE = 1000                       # candidates for added points
+POOL_SEED_OFFSET = 2000
 SUPPLY_DECIMALS = 3                    # 1 mV
 TEMPERATURE_DECIMALS = 1               # 0.1 C
 NAME_DIGITS = 3                        # enough for MAX_SAMPLES
@@ -116,7 +119,7 @@ def check_seed(seed) -> int:
 
 
 def held_out_count(samples: int) -> int:
-    return math.ceil(max(HELD_OUT_LEAST, samples * HELD_OUT_SHARE))
+    return max(HELD_OUT_LEAST, math.ceil(samples * HELD_OUT_SHARE))
 
 
 # DESIGN
@@ -135,6 +138,7 @@ class Design:
     seed: int
     training: np.ndarray              # (samples, 2), V and C
     held_out: np.ndarray              # (held_out_count(samples), 2), V and C
+    pool: np.ndarray                  # (POOL_SIZE, 2), V and C, candidates for added points
 
     def points(self) -> list[tuple[str, float, float]]:
         """Every point as (name, V, C), training first."""
@@ -175,20 +179,48 @@ def _hypercube(vdd: tuple[float, float], temp: tuple[float, float], count: int, 
     return _rounded(points)
 
 
-def _check_distinct(training: np.ndarray, held_out: np.ndarray):
+def _check_distinct(training: np.ndarray):
     seen = {}
-    for kind, points in (("train", training), ("held", held_out)):
-        for index, (v, t) in enumerate(points):
-            name = point_name(kind, index)
-            key = (float(v), float(t))
-            if key in seen:
-                raise SampleError(f"points {seen[key]} and {name} are both at {v:.3f} V, {t:.1f} C; "
-                                  f"choose another seed")
-            seen[key] = name
+    for index, (v, t) in enumerate(training):
+        name = point_name("train", index)
+        key = (float(v), float(t))
+        if key in seen:
+            raise SampleError(f"points {seen[key]} and {name} are both at {v:.3f} V, {t:.1f} C; "
+                              f"choose another seed")
+        seen[key] = name
+
+
+def _moved(point: np.ndarray, taken: set, vdd: tuple[float, float], temp: tuple[float, float]) -> np.ndarray:
+    """point, or the nearest free point one rounding step away; a point on a supply edge moves in temperature."""
+    v, t = float(point[0]), float(point[1])
+    if (v, t) not in taken:
+        return point
+    on_supply_edge = v in vdd
+    axis, step, (low, high) = ((1, 10.0 ** -TEMPERATURE_DECIMALS, temp) if on_supply_edge
+                               else (0, 10.0 ** -SUPPLY_DECIMALS, vdd))
+    for sign in (1, -1):
+        moved = point.copy()
+        moved[axis] = round(moved[axis] + sign * step, TEMPERATURE_DECIMALS if axis else SUPPLY_DECIMALS)
+        if low <= moved[axis] <= high and (float(moved[0]), float(moved[1])) not in taken:
+            return moved
+    raise SampleError(f"the box {vdd[0]:g} to {vdd[1]:g} V, {temp[0]:g} to {temp[1]:g} C is too small to hold "
+                      f"this many distinct points at 1 mV and 0.1 C; widen it or give fewer --samples")
+
+
+def _apart(points: np.ndarray, taken: set, vdd, temp, keep_taking: bool) -> np.ndarray:
+    """Points moved off every taken point; with keep_taking, each placed point is taken for those after it."""
+    taken = set(taken)
+    placed = []
+    for point in points:
+        point = _moved(point, taken, vdd, temp)
+        placed.append(point)
+        if keep_taking:
+            taken.add((float(point[0]), float(point[1])))
+    return np.array(placed).reshape(-1, 2)
 
 
 def design(box: Box, samples: int = SAMPLES, seed: int = SEED) -> Design:
-    """Training and held-out points of a sweep, rounded to 1 mV and 0.1 C."""
+    """Training, held-out and candidate points of a sweep, rounded to 1 mV and 0.1 C."""
     samples, seed = check_samples(samples), check_seed(seed)
     vdd = _edges(*box.vdd, SUPPLY_DECIMALS, "supply", "V")
     temp = _edges(*box.temp, TEMPERATURE_DECIMALS, "temperature", "C")
@@ -199,16 +231,23 @@ def design(box: Box, samples: int = SAMPLES, seed: int = SEED) -> Design:
     # Training
     fixed = _rounded(_corners_and_midpoints(vdd, temp))
     training = np.vstack([fixed, _hypercube(vdd, temp, samples - len(fixed), seed)])
+    _check_distinct(training)
+    taken = {(float(v), float(t)) for v, t in training}
 
-    # Held-out, one point moved onto each edge
+    # Held-out, two points moved onto each edge
     held_out = _hypercube(vdd, temp, held_out_count(samples), seed + HELD_OUT_SEED_OFFSET)
-    held_out[0, 0], held_out[1, 0] = vdd
-    held_out[2, 1], held_out[3, 1] = temp
+    each = HELD_OUT_ON_EACH_EDGE
+    for number, (axis, value) in enumerate(((0, vdd[0]), (0, vdd[1]), (1, temp[0]), (1, temp[1]))):
+        held_out[number * each:(number + 1) * each, axis] = value
+    held_out = _apart(held_out, taken, vdd, temp, keep_taking=True)
 
-    _check_distinct(training, held_out)
-    training.setflags(write=False)
-    held_out.setflags(write=False)
-    return Design(box, samples, seed, training, held_out)
+    # Candidates for added points, kept off the training and held-out points
+    pool = _hypercube(vdd, temp, POOL_SIZE, seed + POOL_SEED_OFFSET)
+    pool = _apart(pool, taken | {(float(v), float(t)) for v, t in held_out}, vdd, temp, keep_taking=False)
+
+    for array in (training, held_out, pool):
+        array.setflags(write=False)
+    return Design(box, samples, seed, training, held_out, pool)
 
 
 def point_extrapolation(box: Box, vdd: float, temp: float, supply_range: tuple[float, float],

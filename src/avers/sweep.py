@@ -12,7 +12,7 @@ import joblib
 import numpy as np
 import threadpoolctl
 
-from . import characterise, header, jobs, kit, measure, regress, report, sample, spice
+from . import characterise, header, jobs, kit, measure, regress, report, rounds, sample, spice
 from .discover import Cell
 
 SUBGRID = (1, 4, 7)              # kit index positions swept on each axis, counted from 1
@@ -79,12 +79,17 @@ class Leakage:
 # POINTS
 
 def points(design, reference: str) -> list[Point]:
-    """Training and held-out points by name, then the reference corner when the box holds it."""
+    """Training and held-out points by name, then the reference corner, inside the box or not."""
     found = [Point(name, name.split("-")[0], vdd, temp) for name, vdd, temp in design.points()]
     corner = kit.parse_corner_name(reference)
-    if sample.inside(design.box, corner.vdd, corner.temp):
-        found.append(Point(REFERENCE, REFERENCE, corner.vdd, float(corner.temp)))
+    found.append(Point(REFERENCE, REFERENCE, corner.vdd, float(corner.temp)))
     return found
+
+
+def added_points(points: np.ndarray, number: int) -> list[Point]:
+    """A round's added training points, named by round, as added-1-03."""
+    return [Point(f"added-{number}-{index:02d}", "added", float(vdd), float(temp))
+            for index, (vdd, temp) in enumerate(points)]
 
 
 # PLAN
@@ -120,7 +125,7 @@ def blocks(points: list[Point], per_point: int, limit: int) -> list[list[Point]]
 
 
 def plan(cell: Cell, netlist_path: Path, sweep_points: list[Point], process: str, reference: str,
-         root: Path) -> list[characterise.Job]:
+         root: Path, prefix: str = "") -> list[characterise.Job]:
     """Leakage jobs and one job for each input pin and block of points; each loads the models once."""
     hdr = header.read(reference)
     shipped = header.cell(reference, cell.name)
@@ -135,7 +140,7 @@ def plan(cell: Cell, netlist_path: Path, sweep_points: list[Point], process: str
             for step in characterise.leakage_steps(cell, point.corner(process), hdr, len(steps)):
                 step.keys["point"] = point
                 steps.append(step)
-        jobs.append(_job(cell, f"leakage-{block:02d}", deck_corner, netlist_path, root, steps, reference))
+        jobs.append(_job(cell, f"{prefix}leakage-{block:02d}", deck_corner, netlist_path, root, steps, reference))
 
     # Arcs, by input pin
     for pin in dict.fromkeys(edge.arc.related_pin for edge in edges):
@@ -146,7 +151,7 @@ def plan(cell: Cell, netlist_path: Path, sweep_points: list[Point], process: str
             for point in block_points:
                 for edge in pin_edges:
                     steps += edge_steps(cell, point, process, hdr, shipped, edge, len(steps))
-            jobs.append(_job(cell, f"{pin}-{block:02d}", deck_corner, netlist_path, root, steps, reference))
+            jobs.append(_job(cell, f"{prefix}{pin}-{block:02d}", deck_corner, netlist_path, root, steps, reference))
     return jobs
 
 
@@ -312,12 +317,16 @@ def temperature_check(loop_job: characterise.Job, deck_job: characterise.Job, lo
 
 # FITS AND GATE
 
-def _fit(kind: str, points: np.ndarray, values, seed: int):
+def _fit(kind: str, points: np.ndarray, values, seed: int, pool: np.ndarray):
+    """The fitted target without its fold models, and its fold disagreement over the pool (None for a miss)."""
     # One BLAS thread a worker, because the pool already fills the cores
     with threadpoolctl.threadpool_limits(1):
         if kind == "leakage":
-            return regress.fit_leakage(points, values, seed)
-        return regress.fit_timing(points, values, seed)
+            fitted = regress.fit_leakage(points, values, seed)
+        else:
+            fitted = regress.fit_timing(points, values, seed)
+        spread = None if fitted.miss else regress.disagreement(fitted, pool)
+    return fitted.without_folds(), spread
 
 
 def _arrays(target, names: list[str]):
@@ -369,6 +378,7 @@ class Summary:
     targets: int = 0
     written: int = 0
     misses: list[tuple[str, str]] = field(default_factory=list)
+    added_points: int = 0
     simulated_jobs: int = 0
     cached_jobs: int = 0
     steps: int = 0
@@ -380,27 +390,33 @@ class Summary:
 
     def line(self) -> str:
         text = (f"simulated {self.simulated_jobs} ngspice jobs, took {self.cached_jobs} from the cache "
-                f"({self.steps} steps); {self.written} of {self.targets} targets written; fits {self.fit_seconds:.1f} s; "
+                f"({self.steps} steps); {self.added_points} points added; {self.written} of {self.targets} targets "
+                f"written; fits {self.fit_seconds:.1f} s; "
                 f"{self.wall_seconds:.1f} s in all")
         if self.simulated_jobs:
             text += f", ngspice analysis {self.analysis_seconds:.1f} s summed over jobs"
         return text
 
 
-def folder_name(design, process: str) -> str:
+def folder_name(design, process: str, limit: int = rounds.LIMIT) -> str:
     (v_low, v_high), (t_low, t_high) = design.box.vdd, design.box.temp
-    return f"{process}_{v_low:g}-{v_high:g}V_{t_low:g}-{t_high:g}C_{design.samples}s_seed{design.seed}"
+    name = f"{process}_{v_low:g}-{v_high:g}V_{t_low:g}-{t_high:g}C_{design.samples}s_seed{design.seed}"
+    return name if limit == rounds.LIMIT else f"{name}_{limit}rounds"
 
 
 def run(cells: list[str], design, process: str, source: str, out: Path, workers: int, use_cache: bool = True,
-        plain: bool = False, command: str = "avers sweep", reference: str | None = None) -> Summary:
+        plain: bool = False, command: str = "avers sweep", reference: str | None = None,
+        limit: int = rounds.LIMIT) -> Summary:
     started = time.monotonic()
     out = Path(out)
+    limit = rounds.check_limit(limit)
     reference = reference or centre_reference(design, process)
     spice.ngspice_version()
     sweep_points = points(design, reference)
-    summary = Summary(out / "sweep" / folder_name(design, process))
+    summary = Summary(out / "sweep" / folder_name(design, process, limit))
+    records = []
 
+    # First design
     loaded, plans, paths = {}, {}, {}
     for name in cells:
         cell, path = characterise.load_cell(name, source, out)
@@ -409,63 +425,62 @@ def run(cells: list[str], design, process: str, source: str, out: Path, workers:
         if len(plans) == 1:
             checks = temperature_jobs(cell, path, sweep_points, process, reference, out)
     every_job = {job.name: job for job in list(checks) + [job for cell_jobs in plans.values() for job in cell_jobs]}
+    figures = _run_jobs(every_job, loaded, process, out, workers, use_cache, plain, "ngspice sweep", summary, records)
+    temperature = temperature_check(checks[0], checks[1], figures[checks[0].name], figures[checks[1].name])
 
-    # Longest jobs first, so that no core is left with a long job at the end
-    def cost(job):
-        return sum(1.0 if step.kind == "arc" else 0.1 for step in job.steps) * len(loaded[job.cell].devices)
-    order = sorted(every_job.values(), key=cost, reverse=True)
-    tasks = [(job.name, run_job, (job, loaded[job.cell], process, out, use_cache)) for job in order]
-    results = jobs.run_all(tasks, workers, "ngspice sweep", plain=plain, cached=lambda value: value[1].cached)
-
-    failed = [f"{name}: {value}" for name, value in results.items() if isinstance(value, Exception)]
-    if failed:
-        raise SweepError(f"{len(failed)} of {len(tasks)} jobs failed, and nothing was written; first: "
-                         f"{sorted(failed)[0]}")
-    records = []
-    for name, (figures, result, windows) in results.items():
-        records.append(result.record(name, windows))
-        summary.warnings += result.set_aside
-        summary.steps += len(every_job[name].steps)
-        if result.cached:
-            summary.cached_jobs += 1
-        else:
-            summary.simulated_jobs += 1
-            summary.analysis_seconds += result.analysis_seconds or 0.0
-    temperature = temperature_check(checks[0], checks[1], results[checks[0].name][0], results[checks[1].name][0])
-
-    # Fits, on the training points alone
-    training = [point for point in sweep_points if point.role == "train"]
+    # First fits, on the training points alone
+    training = {name: [point for point in sweep_points if point.role == "train"] for name in cells}
     held = [point for point in sweep_points if point.role == "held"]
-    train_array = np.array([[point.vdd, point.temp] for point in training])
     targets = {}
     for name, cell_jobs in plans.items():
-        timings, leakages = collect(loaded[name], cell_jobs, {job.name: results[job.name][0] for job in cell_jobs})
+        timings, leakages = collect(loaded[name], cell_jobs, {job.name: figures[job.name] for job in cell_jobs})
         for target in timings + leakages:
             targets[target.key] = target
-    fit_tasks = [(key, _fit, ("timing" if isinstance(target, Timing) else "leakage", train_array,
-                              _arrays(target, [point.name for point in training]), design.seed))
-                 for key, target in targets.items()]
-    fit_started = time.monotonic()
-    fitted = jobs.run_all(fit_tasks, workers, "fits", plain=plain, lines=False)
-    summary.fit_seconds = time.monotonic() - fit_started
-    broken = [f"{key}: {value}" for key, value in fitted.items() if isinstance(value, Exception)]
-    if broken:
-        raise SweepError(f"{len(broken)} fits raised, and nothing was written; first: {sorted(broken)[0]}")
+    fitted = _fit_targets(targets, training, design, workers, plain, "fits", summary)
 
+    def disagreements(names) -> dict[str, dict[str, np.ndarray]]:
+        return {name: {key: spread for key, (_, spread) in fitted.items()
+                       if targets[key].cell == name and spread is not None} for name in names}
+
+    # Added points, one ngspice job a cell and input pin and one leakage job a cell each round
+    def add(picked: dict[str, np.ndarray], number: int) -> dict[str, dict[str, np.ndarray]]:
+        round_jobs, new = {}, {}
+        for name, array in picked.items():
+            new[name] = added_points(array, number)
+            for job in plan(loaded[name], paths[name], new[name], process, reference, out, f"round{number}-"):
+                round_jobs[job.name] = job
+        found = _run_jobs(round_jobs, loaded, process, out, workers, use_cache, plain, f"ngspice round {number}",
+                          summary, records)
+        for name in picked:
+            cell_jobs = [job for job in round_jobs.values() if job.cell == name]
+            merge(targets, *collect(loaded[name], cell_jobs, {job.name: found[job.name] for job in cell_jobs}))
+            training[name] += new[name]
+            summary.added_points += len(new[name])
+        refit = {key: target for key, target in targets.items() if target.cell in picked}
+        fitted.update(_fit_targets(refit, training, design, workers, plain, f"fits of round {number}", summary))
+        return disagreements(picked)
+
+    placement = rounds.run(disagreements(cells), {name: [[point.vdd, point.temp] for point in training[name]]
+                                                  for name in cells},
+                           design.pool, design.box, limit, add, say=lambda text: print(f"avers sweep: {text}",
+                                                                                        flush=True))
+
+    # Held-out gate of the last fits
     target_records, models = [], {}
     for key, target in targets.items():
-        record = judge(target, fitted[key], held)
+        record = judge(target, fitted[key][0], held)
         target_records.append(record)
         if record["written"]:
-            models[key] = fitted[key]
+            models[key] = fitted[key][0]
         else:
             summary.misses.append((key, record["miss"]))
     summary.targets, summary.written = len(targets), len(models)
 
     # Imported here, because it takes this module's own parts
     from . import inversion
+    windows = {key: value for key, (value, _) in fitted.items() if not value.miss}
     crossovers = inversion.run(loaded, paths, models, target_records, design.box, held, process, reference, out,
-                               workers, use_cache, plain, summary, records)
+                               workers, use_cache, plain, summary, records, windows)
     summary.inversion_problems = inversion.problems(crossovers)
 
     document = {
@@ -475,6 +490,10 @@ def run(cells: list[str], design, process: str, source: str, out: Path, workers:
         "extrapolation": box_extrapolation(design.box) or None,
         "points": [{"name": point.name, "role": point.role, "vdd": point.vdd, "temp": point.temp}
                    for point in sweep_points],
+        "rounds": {"limit": limit, "threshold": rounds.THRESHOLD, "points_per_round": rounds.POINTS,
+                   "spacing": rounds.SPACING, "pool": {"size": len(design.pool),
+                                                       "seed": design.seed + sample.POOL_SEED_OFFSET},
+                   "cells": placement},
         "cross_checks": {"temperature": temperature},
         "targets": target_records,
         "inversion": crossovers,
@@ -482,6 +501,68 @@ def run(cells: list[str], design, process: str, source: str, out: Path, workers:
     write(summary.folder, document, models, records, design.box)
     summary.wall_seconds = time.monotonic() - started
     return summary
+
+
+def _run_jobs(planned: dict[str, characterise.Job], loaded: dict, process: str, out: Path, workers: int,
+              use_cache: bool, plain: bool, label: str, summary: Summary, records: list) -> dict[str, dict]:
+    """Every job's figures by job name; any failed job fails the sweep."""
+
+    # Longest jobs first, so that no core is left with a long job at the end
+    def cost(job):
+        return sum(1.0 if step.kind == "arc" else 0.1 for step in job.steps) * len(loaded[job.cell].devices)
+    order = sorted(planned.values(), key=cost, reverse=True)
+    tasks = [(job.name, run_job, (job, loaded[job.cell], process, out, use_cache)) for job in order]
+    results = jobs.run_all(tasks, workers, label, plain=plain, cached=lambda value: value[1].cached)
+
+    failed = [f"{name}: {value}" for name, value in results.items() if isinstance(value, Exception)]
+    if failed:
+        raise SweepError(f"{len(failed)} of {len(tasks)} jobs failed, and nothing was written; first: "
+                         f"{sorted(failed)[0]}")
+    for name, (_, result, windows) in results.items():
+        records.append(result.record(name, windows))
+        summary.warnings += result.set_aside
+        summary.steps += len(planned[name].steps)
+        if result.cached:
+            summary.cached_jobs += 1
+        else:
+            summary.simulated_jobs += 1
+            summary.analysis_seconds += result.analysis_seconds or 0.0
+    return {name: value[0] for name, value in results.items()}
+
+
+def _fit_targets(targets: dict, training: dict[str, list[Point]], design, workers: int, plain: bool, label: str,
+                 summary: Summary) -> dict:
+    """(fitted, disagreement over the pool) by target key, each fitted on its cell's training points."""
+    tasks = []
+    for key, target in targets.items():
+        names = [point.name for point in training[target.cell]]
+        array = np.array([[point.vdd, point.temp] for point in training[target.cell]])
+        kind = "timing" if isinstance(target, Timing) else "leakage"
+        tasks.append((key, _fit, (kind, array, _arrays(target, names), design.seed, design.pool)))
+    started = time.monotonic()
+    fitted = jobs.run_all(tasks, workers, label, plain=plain, lines=False)
+    summary.fit_seconds += time.monotonic() - started
+    broken = [f"{key}: {value}" for key, value in fitted.items() if isinstance(value, Exception)]
+    if broken:
+        raise SweepError(f"{len(broken)} fits raised, and nothing was written; first: {sorted(broken)[0]}")
+    return fitted
+
+
+def merge(targets: dict, timings: list[Timing], leakages: list[Leakage]):
+    """Values at added points put into the targets of the first design."""
+    for new in timings + leakages:
+        old = targets.get(new.key)
+        if old is None:
+            raise SweepError(f"{new.key} is measured at added points, but not at the first design")
+        if isinstance(new, Timing):
+            for name, value in new.values.items():
+                _put(old.values, name, value, old.key)
+            continue
+        if set(new.rails) != set(old.rails):
+            raise SweepError(f"{new.key} has rails {sorted(new.rails)} at added points and {sorted(old.rails)} before")
+        for rail, values in new.rails.items():
+            for name, value in values.items():
+                _put(old.rails[rail], name, value, old.key)
 
 
 def centre_reference(design, process: str) -> str:

@@ -153,13 +153,17 @@ does not match its template's axes and points.
 ## Sweep
 
 `avers sweep` samples a box of supply and temperature at one process (`--process`, default `tt`).
-The training set holds the box's four corners, its four edge midpoints and Latin hypercube points
-seeded by `--seed`, `--samples` in all (16 to 400). The held-out set is max(10, samples/4) points of
-a second hypercube seeded by seed + 1000, four of them moved onto the box's edges. Points are rounded
-to 1 mV and 0.1 C, and two equal points are an error. The reference corner is found by `avers lib`'s
-rule at the box's centre (tt_025C_1v80 for the defaults) and gives the header and the grids. When the
-box holds it, it is run as one more point that neither fits nor gates anything. A box that reaches
-outside 1.28 to 1.95 V or -40 to 125 C is swept and flagged as extrapolated.
+The first design holds the box's four corners, its four edge midpoints and Latin hypercube points
+seeded by `--seed`, `--samples` in all (16 to 400). The held-out set is max(20, samples/2) points of
+a second hypercube seeded by seed + 1000, eight of them moved onto the box's edges, two to an edge.
+Ten held-out points proved too few: a target written at one seed missed at another seed's points.
+Points are rounded to 1 mV and 0.1 C. A held-out point that falls on a training point, or a candidate
+point (below) that falls on either, is moved by 1 mV, or by 0.1 C when it lies on a supply edge, and
+two equal training points are an error. The reference corner is found by `avers lib`'s rule at the
+box's centre (tt_025C_1v80 for the defaults) and gives the header and the grids. It is run as one
+more point, inside the box or not, that neither fits nor gates anything, so the cross-check against
+`avers lib` can run for every box. A box that reaches outside 1.28 to 1.95 V or -40 to 125 C is swept
+and flagged as extrapolated.
 
 The targets are:
 
@@ -194,6 +198,25 @@ Each target is fitted on its own over (V, T), on the training points alone:
   fails only when the optimizer run that it keeps reports failure or its log-likelihood is not finite,
   and a failed candidate is out of the choice. ConvergenceWarnings are recorded with the target.
 
+The first design is not the last. After each fit, the chosen candidate's five fold models of every
+target are evaluated at 1000 candidate points (a hypercube seeded by seed + 2000), and a target's
+disagreement at a point is the range of its five predictions over the gate's bound there, taken at the
+whole-set model's value. A cell whose largest disagreement exceeds 0.5 gets a round of eight added
+training points, at most `--rounds` rounds (default 4, 0 to 10):
+
+- The points are picked by falling disagreement (the largest over the cell's targets), each at least
+  1/20 of the box's diagonal (in units where each side of the box is 1) from every training point the
+  cell has, earlier rounds included, and from the others of its round. Without the earlier rounds in
+  that rule, a point added in one round sits in one fold's test set, that fold still disagrees there,
+  and the same point wins again.
+- A round runs one ngspice job for each input pin of the cell and one leakage job, so a round placed
+  by a leakage target gets leakage values at its points. Then every target of the cell is fitted
+  again and the disagreement taken again.
+- Rounds stop when the cell's largest disagreement is 0.5 or less, or at the limit, and a target
+  still disagreeing then is gated as it stands. The cross-validation score chooses the model only,
+  because it rises as hard points join the folds and so cannot tell when to stop.
+- Held-out points take no part in the choice of points.
+
 The gate compares each fitted target with the direct run at every held-out point. Timing must be
 within 5% or 2 ps and a state's total leakage within 5% or 0.5 pA, whichever is larger, the
 specification's bound for points that a fit never saw. A target that misses is left out of
@@ -211,14 +234,17 @@ the next section again on its recorded runs, and fails where either differs from
 failing check must stand on `signoff/pending` as `brief:inversion:CELL/ARC/EDGE` (the finer direct
 sweep as `brief:inversion:finer-sweep`) with its figures.
 
-The sweep writes `sweep.json` (box, seed, every point, the reference corner, and for every target
+The sweep writes `sweep.json` (box, seed, every point of the first design, the reference corner, each
+cell's rounds with their points and the largest disagreement before and after, and for every target
 its values, model, cross-validation scores, failures, warnings and held-out worst, median and worst
-point), `models.joblib`, `report.md` with a text histogram of held-out errors per quantity,
+point), `models.joblib`, `report.md` with the rounds and a text histogram of held-out errors per quantity,
 `histograms.png` with the same, `inversion/` with a plot of d(delay)/dT against supply for each
 arc-edge, and `jobs.json` for `make bench`. All are written in a side folder
-that then takes the output folder's place. `make sweep` sweeps `cells.txt` over the default box with 40 samples and
-seed 7, then runs `avers gate`, and `make sweep-report` copies the report and the gate's lines to
-`reports/sweep.md`.
+that then takes the output folder's place. A `--rounds` other than 4 adds `_Nrounds` to the folder's
+name. `make sweep` sweeps the three cells of `cells-ci.txt` (clkinvkapwr_2, isobufsrc_4 and
+inputisolatch_1, the hardest to fit) over the default box with 40 samples and seed 7, then runs
+`avers gate`. `make sweep-all` does the same for the six cells of `cells.txt` under `build/all`, and
+`make sweep-report` copies its report and the gate's lines to `reports/sweep.md`.
 
 ## Temperature inversion
 
