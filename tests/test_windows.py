@@ -1,11 +1,17 @@
 import json
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from avers import bench, characterise, header, kit, spice
+from avers import bench, characterise, header, kit, measure, spice, sweep
 
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
+ISOLATOR = "sky130_fd_sc_hd__lpflow_isobufsrc_4"
+SS_REFERENCE = "ss_100C_1v60"
+RECORDED = Path(__file__).parent / "cases" / "isobufsrc_4_ss_fallback.json"
+IMPOSSIBLE_SAMPLES = 1_000_000
+SAMPLES_ECHO = "window-test samples"
 GRID = (np.array([0.02, 0.2, 0.6]), np.array([0.002, 0.02, 0.06]))
 # Both runs step at a sixtieth of the edge width or finer, so they agree far inside this
 SECOND_RUN_TOLERANCE = 0.005
@@ -206,7 +212,7 @@ def plant(text: str, lower: str, upper: str) -> str:
     """A prediction replaced by a window that is far off."""
     lines = text.splitlines()
     for index, line in enumerate(lines):
-        if line.startswith("let avers_lo = "):
+        if line.startswith("let avers_lo = ") and "avers_lo_" in line:
             lines[index] = f"let avers_lo = {lower}"
         elif line.startswith("let avers_hi = ") and "avers_hi_" in line:
             lines[index] = f"let avers_hi = {upper}"
@@ -215,6 +221,17 @@ def plant(text: str, lower: str, upper: str) -> str:
 
 def window_of(result, step):
     return next(line["window"] for line in result.lines if line.get("step") == str(step.number))
+
+
+def step_output(output: list[str], step) -> list[str]:
+    """ngspice's lines after the previous step's result line, up to this step's."""
+    end = next(index for index, line in enumerate(output) if line.startswith(f"AVERS kind=arc step={step.number} "))
+    start = max((index for index, line in enumerate(output[:end]) if line.startswith("AVERS ")), default=-1)
+    return output[start + 1:end]
+
+
+def marks(output: list[str], step) -> list[str]:
+    return [line.split()[1] for line in step_output(output, step) if line.startswith(spice.TIMING_MARK)]
 
 
 def test_only_the_first_points_of_each_sweep_run_coarse(windows):
@@ -232,14 +249,11 @@ def test_predicted_windows_match_coarse_runs(windows):
         assert one.transition == pytest.approx(two.transition, rel=SECOND_RUN_TOLERANCE)
 
 
-def test_a_coarse_window_with_too_few_points_runs_once_more_from_its_own_edge(windows):
+def test_a_coarse_window_with_too_few_points_runs_again_from_its_own_edge(windows):
     predicted, coarse, planted, result, figures = windows
     step, output = planted[2], planted[3]
     assert window_of(result, step) == "coarse"
-    end = next(index for index, line in enumerate(output) if line.startswith(f"AVERS kind=arc step={step.number} "))
-    start = max(index for index, line in enumerate(output[:end]) if line.startswith("AVERS "))
-    assert [line for line in output[start:end] if line.startswith(spice.TIMING_MARK)] == [
-        f"{spice.TIMING_MARK} coarse", f"{spice.TIMING_MARK} thrown-away"]
+    assert marks(output, step) == ["coarse", "thrown-away"]
     same = next(other for other in coarse if (other.keys["row"], other.keys["column"], other.keys["input_edge"])
                 == (2, 2, "rise"))
     assert figures[step.number].delay == pytest.approx(figures[same.number].delay, rel=SECOND_RUN_TOLERANCE)
@@ -256,3 +270,108 @@ def test_a_bad_prediction_falls_back_to_the_coarse_run(windows, which):
                 == (step.keys["row"], step.keys["column"], step.keys["input_edge"]))
     assert figures[step.number].delay == pytest.approx(figures[same.number].delay, rel=1e-9)
     assert figures[step.number].transition == pytest.approx(figures[same.number].transition, rel=1e-9)
+
+
+# RECORDED SS FALLBACK AND A STEP THAT NEVER MEETS ITS POINTS
+
+@pytest.fixture(scope="module")
+def recorded(tmp_path_factory):
+    """isobufsrc_4's A fall at the last sweep position at ss, 1.76 V, 30 C: planted, unplanted, impossible."""
+    root = tmp_path_factory.mktemp("recorded")
+    record = json.loads(RECORDED.read_text())
+    cell, path = characterise.load_cell(ISOLATOR, "kit")
+    hdr = header.read(SS_REFERENCE)
+    shipped = header.cell(SS_REFERENCE, ISOLATOR)
+    point = sweep.Point("recorded", "train", 1.76, 30.0)
+    edge = next(edge for edge in sweep.arc_edges(cell) if edge.label == "A-X/fall")
+
+    # Failed prediction, then the recorded step for the fallback's first measured run
+    planted = sweep.edge_steps(cell, point, "ss", hdr, shipped, edge, 0)[-1]
+    planted.text = plant_width(plant(planted.text, "1e-15", "2e-15"), "set avers_window = fallback",
+                               record["time_step_ps"] * 1e-12 * sweep.EDGE_POINTS)
+    planted.text = echo_samples(planted.text)
+    unplanted = sweep.edge_steps(cell, point, "ss", hdr, shipped, edge, planted.number + 1, positions={(7, 7)})[0]
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(sweep, "EDGE_SAMPLES", IMPOSSIBLE_SAMPLES)
+        impossible = sweep.edge_steps(cell, point, "ss", hdr, shipped, edge, unplanted.number + 1,
+                                      positions={(1, 1)})[0]
+
+    # Each test measures only its own steps, because the impossible step fails its measurement
+    steps = [planted, unplanted, impossible]
+    deck = characterise.bench(cell, kit.parse_corner_name(SS_REFERENCE), path, root / "runs" / "recorded",
+                              "window test", steps, SS_REFERENCE)
+    job = characterise.Job("recorded", ISOLATOR, deck, steps, SS_REFERENCE)
+    result, _ = spice.run(job.deck, job.name, job.waveforms, lambda result: None, root=root, use_cache=False)
+    output = (root / "runs" / "recorded" / "ngspice.out").read_text().splitlines()
+    return record, cell, hdr, (planted, unplanted, impossible), result, output
+
+
+def plant_width(text: str, after: str, width: float) -> str:
+    """The first window after a given line set to a fixed width (s) in place of its edge times' own."""
+    head, line, tail = text.partition(after)
+    found = "let avers_width = abs(avers_hi - avers_lo)"
+    assert line and found in tail, f"no '{found}' after '{after}'"
+    return head + line + tail.replace(found, f"let avers_width = {spice.number(width)}", 1)
+
+
+def echo_samples(text: str) -> str:
+    """Every measured run made to print its points on the edge."""
+    lines = []
+    for line in text.splitlines():
+        lines.append(line)
+        if line.startswith("let avers_ok = (avers_mlo gt 0)"):
+            lines.append(f'echo "{SAMPLES_ECHO} $&avers_samples"')
+    return "\n".join(lines)
+
+
+def edge_times(step, data, hdr, vdd: float) -> tuple[float, float]:
+    edge = step.keys["output_edge"]
+    levels = [hdr.threshold(f"slew_{side}_threshold_pct_{edge}") * vdd for side in ("lower", "upper")]
+    first, last = sorted(measure.crossing(data[:, 0], data[:, 2], level, edge) for level in levels)
+    return first, last
+
+
+def test_the_recorded_ss_fallback_reaches_its_points_on_a_rerun(recorded):
+    record, cell, hdr, (planted, unplanted, _), result, output = recorded
+    assert record["points_on_edge"] < sweep.EDGE_SAMPLES
+    assert round(record["edge_ns"] * 1e3 / record["time_step_ps"]) == record["points_on_edge"]
+    keys = planted.keys
+    assert (keys["position"], keys["slew"], keys["load"], keys["input_edge"], keys["output_edge"]) == \
+        ((7, 7), 5.0, pytest.approx(0.534068), "fall", "fall")
+    assert keys["point"].corner("ss") == kit.Corner("ss", 1.76, 30.0)
+
+    # The prediction is given up unrun, and the planted fallback run holds the recorded points
+    assert window_of(result, planted) == "fallback"
+    assert marks(output, planted)[:2] == ["coarse", "thrown-away"]
+    assert len(marks(output, planted)) <= 3
+    samples = [float(line.split()[-1]) for line in step_output(output, planted) if line.startswith(SAMPLES_ECHO)]
+    assert samples[0] == record["points_on_edge"] and samples[-1] >= sweep.EDGE_SAMPLES
+
+    job = characterise.Job("recorded", ISOLATOR, "", [planted, unplanted], SS_REFERENCE)
+    figures = sweep.measure_job(job, cell, "ss", result)
+    data = result.waveforms[planted.waveform]
+    first, last = edge_times(planted, data, hdr, 1.76)
+    assert np.count_nonzero((data[:, 0] >= first) & (data[:, 0] <= last)) >= sweep.EDGE_SAMPLES
+    for one, two in zip(figures[planted.number], figures[unplanted.number]):
+        assert one == pytest.approx(two, rel=SECOND_RUN_TOLERANCE)
+
+
+def test_a_step_that_never_meets_its_points_runs_three_times_then_fails(recorded):
+    _, cell, hdr, (_, _, step), result, output = recorded
+    assert f"(avers_samples gt {IMPOSSIBLE_SAMPLES} - 0.5)" in step.text
+    assert step.keys["edge_samples"] == IMPOSSIBLE_SAMPLES
+    assert marks(output, step) == ["coarse", "thrown-away", "thrown-away"]
+
+    # Two readings bracket each run: the coarse one and three measured ones
+    readings = [line for line in step_output(output, step) if line.startswith("Transient analysis time")]
+    assert len(readings) == 2 * 4
+
+    # The kept run is the second rerun, at half a thirtieth of the edge; 1% covers the edge moving between runs
+    data = result.waveforms[step.waveform]
+    first, last = edge_times(step, data, hdr, 1.76)
+    assert np.diff(data[:, 0]).max() <= (last - first) / (2 * sweep.EDGE_POINTS) * 1.01
+
+    job = characterise.Job("recorded", ISOLATOR, "", [step], SS_REFERENCE)
+    with pytest.raises(sweep.SweepError, match=rf"recorded step {step.number} \(A fall -> X fall, slew 0\.\d+, "
+                                               rf"load .*fewer than {IMPOSSIBLE_SAMPLES}$"):
+        sweep.measure_job(job, cell, "ss", result)

@@ -11,14 +11,23 @@ meas tran avers_hi when v(${output_node})=${upper_level} ${output_edge}=last
 ${window_stop}
 ${measured}
 
-* A run with too few points on its edge, or too short a tail, runs once more from its own edge times
-if (avers_ok eq 0) and (avers_mlo gt 0) and (avers_mhi gt 0)
+* A run with too few points on its edge, or too short a tail, runs again from its own edge times, at
+* most twice. The second rerun steps at half of what its edge times give.
+set avers_reruns = 0
+repeat 2
+if (avers_ok gt 0) or (avers_mlo le 0) or (avers_mhi le 0)
+break
+end
 echo "${timing_mark} thrown-away"
 set avers_rerun_lo = "$$&avers_mlo"
 set avers_rerun_hi = "$$&avers_mhi"
+let avers_rerun = $$avers_reruns + 1
+set avers_reruns = "$$&avers_rerun"
 destroy all
 let avers_lo = $$avers_rerun_lo
 let avers_hi = $$avers_rerun_hi
 ${window_stop}
+let avers_max = avers_max / $$avers_reruns
+set avers_run_max = "$$&avers_max"
 ${measured}
 end

@@ -342,10 +342,12 @@ reason, and `extrapolated` with its `extrapolation` in the JSON.
   three points of each sweep run a coarse transient to find them). Where the measured run leaves fewer
   than 20 points on the edge, or a tail shorter than twice the edge, the step falls back to a coarse
   transient and runs again, and the fallback is counted. A run placed by a coarse transient that still
-  falls short runs once more, placed by its own edge times. `make bench` counts every run given up in
-  this way as thrown away. Every step ends with `destroy all`, because
-  ngspice slows with every plot it holds. Delay and slew are measured in numpy at the header's
-  thresholds, with the input edge taken from the header's `normalized_driver_waveform`.
+  falls short runs again, placed by its own edge times, at most twice. The second rerun steps at half
+  of what its edge times give. The last run is measured as it is, so a step still short of points on
+  its edge fails in the measurement. `make bench` counts every run given up in this way as thrown
+  away. Every step ends with `destroy all`, because ngspice slows with every plot it holds. Delay and
+  slew are measured in numpy at the header's thresholds, with the input edge taken from the header's
+  `normalized_driver_waveform`.
 - The table of each arc is simulated on the kit's grid with every midpoint added. A midpoint is kept
   as a table point where bilinear interpolation misses it by more than 2% or 0.5 ps, whichever is
   larger, at most three a axis. `avers.json` gives the worst miss left between points.
