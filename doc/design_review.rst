@@ -426,8 +426,12 @@ ngspice runs of the kit's inv_1 and buf_1.
      - medium
      - A sweep run, the crossover checks' direct runs included, is accepted only with at least 25 points
        on its output edge, which kept every case the reviewer tried within 0.061%. A predicted run with
-       fewer runs again from a coarse run.
+       fewer runs again from a coarse run, and a run placed by a coarse run that still has fewer runs
+       again from its own edge times, at most twice, the second time at half the step, before it fails.
      - ``tests/test_measure.py``: 24 and 25 points against the limit of 25, 19 and 24 against 20.
+       ``tests/test_windows.py``: the ss fallback of isobufsrc_4 recorded at 61047c2 (18 points at a
+       40.1 ps step) is measured with 30 points after one rerun, and a step that can never meet its
+       count runs three times and then fails naming itself.
        ``tests/test_sweep.py``: the sweep's steps ask for 25 points. ``avers gate`` in ``make sweep``: the
        cross-check at kit index (4, 4) of all 20 arc-edges.
    * - W4
@@ -564,3 +568,64 @@ that rings about zero the two differ by a factor of two, so clkinvkapwr_2 at tt_
 0.282311 ns, 0.0005 pF) stopped in the deck and failed in the measurement, and the cell was left out.
 The deck now takes each part as a difference of one running integral at the same points, and that
 step is resumed once and written.
+
+Review of the sweep's added points
+----------------------------------
+
+One reviewer worked the rewritten sweep design offline on three finished sweeps of the landed code
+(seeds 7, 20261221 and 20261222). The fold models were refitted with each target's chosen candidate,
+and values at added points came from a stand-in fit on the direct points of the three seeds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - Y1
+     - The spacing rule held only within a round. An added point sits in one fold's test set, that
+       fold still disagrees there, and the same candidate wins again. At seed 7 round 2 re-picked
+       (1.402 V, 123.3 C) and (1.942 V, -36.6 C) of round 1, so the sweep would stop on two equal
+       points and write nothing.
+     - high
+     - Every pick keeps 1/20 of the box's diagonal from every training point of its cell, earlier
+       rounds included, and from the others of its round.
+     - ``tests/test_rounds.py``: with a disagreement that never changes, the second round shares no
+       point with the first and keeps the spacing from every earlier point, and a candidate just
+       inside the spacing is refused while one just outside is taken. The CI sweep at seed 7.
+   * - Y2
+     - Rounds stopped on the cross-validation score never stop. The score rises as hard points join
+       the folds (isobufsrc_4 !A&!SLEEP from 1.55 to 8.96 after round 2 while its held-out error
+       fell), and the first fits flag all six cells at every seed.
+     - medium
+     - A cell's rounds are flagged and stopped by its largest fold disagreement over the candidate
+       pool against half the bound. The score chooses the model only.
+     - ``tests/test_rounds.py``: a cell whose disagreement falls from 0.8 to 0.4 after one round gets
+       no second, a cell still at 2 stops at the limit of four rounds, and a planted bump gets points
+       near it while a smooth cell gets none.
+   * - Y3
+     - 9.3 to 13 s a point on two cores, 61 first-pass points plus rounds and refits, so a six-cell
+       sweep in CI would take 26 to 32 min and CI 54 to 67 min against its 60.
+     - medium
+     - CI sweeps the three cells of ``cells-ci.txt`` (clkinvkapwr_2, isobufsrc_4, inputisolatch_1).
+       ``make sweep-all`` sweeps the six cells, and its report is the one committed under reports/.
+     - The CI stage times on two cores, in the closing note of the issue that built the rounds.
+   * - Y4
+     - Rounds ran one job a cell and input pin, and leakage has no pin. At seed 20261221 every
+       round-1 point of isobufsrc_4 and of the latch was placed by a leakage target, which would get
+       no value there.
+     - medium
+     - Every round runs one leakage job a cell beside its pin jobs.
+     - ``tests/test_rounds.py``: a round's plan holds a leakage job, and its values reach every
+       state's rails at the added points.
+   * - Y5
+     - The larger held-out set falls on training points more often. Over seeds 0 to 1999 the refused
+       seeds rise from 15 to 24 at 40 samples and from 79 to 203 at 400.
+     - low
+     - A held-out or candidate point on a training point is moved by one rounding step, 1 mV, or
+       0.1 C on a supply edge so that it stays on its edge.
+     - ``tests/test_sample.py``: seed 70, whose held-003 fell on the V hi midpoint, and seed 44, whose
+       candidate 461 fell on train-014.

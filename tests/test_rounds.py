@@ -247,11 +247,13 @@ def test_held_out_values_never_change_the_disagreement(design):
         target.values = {point.name: float(delay([[point.vdd, point.temp]])[0]) for point in training}
         target.values.update({point.name: factor * float(delay([[point.vdd, point.temp]])[0]) for point in held})
         targets[name] = target
-    summary = sweep.Summary(Path("unused"))
-    fitted = sweep._fit_targets(targets, {"one": training, "other": training}, design, 2, True, "fits",
-                                summary)
-    assert np.array_equal(fitted["one"][1], fitted["other"][1])
-    assert fitted["one"][0].folds is None and summary.fit_seconds > 0
+    found = {}
+    for name in targets:
+        (task, function, arguments), = sweep.fit_tasks(targets, name, training, design, 0)
+        assert task == f"fit 0 {name}"
+        found[name] = function(*arguments)
+    assert np.array_equal(found["one"][1], found["other"][1])
+    assert found["one"][0].folds is None and found["one"][2] > 0
 
 
 # REFERENCE POINT OUTSIDE THE BOX
@@ -272,3 +274,61 @@ def test_a_box_without_the_reference_corner_runs_its_library_cross_check(tmp_pat
     outcome = gate.library(document, tmp_path / "avers.lib")
     assert outcome.problems == [] and len(outcome.lines) == 1
     assert math.isclose(points[-1].vdd, 1.8) and points[-1].temp == 25.0
+
+
+# ONE POOL FOR JOBS, FITS AND ROUNDS
+
+class FakeResult:
+    cached, analysis_seconds, set_aside = False, 1.0, []
+
+    def record(self, name, windows):
+        return {"job": name}
+
+
+def fake_run_job(job, cell, process, root, use_cache):
+    """Figures that follow the point smoothly, with a bump in every timing target near (1.85 V, 90 C)."""
+    if "fail" in job.name:
+        raise sweep.SweepError(f"{job.name}: planted failure")
+    figures = {}
+    for step in job.steps:
+        point = step.keys["point"]
+        if step.kind == "arc":
+            figures[step.number] = (float(delay([[point.vdd, point.temp]], 30e-12)[0]), 5e-11)
+        else:
+            figures[step.number] = {"VPWR": 1e-12 * point.vdd, "VGND": -1e-13}
+    return figures, FakeResult(), {}
+
+
+def _flow(cell, design, limit, monkeypatch, plant_failure=False):
+    loaded, path = cell
+    monkeypatch.setattr(sweep, "run_job", fake_run_job)
+    points = [point for point in sweep.points(design, REFERENCE) if point.role == "train"]
+    plans = {CELL: sweep.plan(loaded, path, points, "tt", REFERENCE, Path("build"))}
+    if plant_failure:
+        plans[CELL][0].name += "-fail"
+    summary = sweep.Summary(Path("unused"))
+    flow = sweep.Flow({CELL: loaded}, {CELL: path}, plans, points, design, "tt", REFERENCE, Path("build"), False,
+                      limit, summary, [])
+    from avers import jobs
+    jobs.run_all(flow.first_tasks([]), 4, "test", plain=True, lines=False, more=flow.more)
+    return flow, summary
+
+
+def test_the_pool_runs_rounds_until_the_limit_and_every_target_gets_every_point(cell, design, monkeypatch):
+    flow, summary = _flow(cell, design, 1, monkeypatch)
+    flow.finish()
+    record = flow.placements[CELL].record
+    assert len(record["rounds"]) == 1 and record["rounds"][0]["after"] is not None
+    assert summary.added_points == rounds.POINTS and len(flow.training[CELL]) == 40 + rounds.POINTS
+    names = {point.name for point in flow.training[CELL]}
+    for target in flow.targets.values():
+        found = set(target.values) if isinstance(target, sweep.Timing) else set(target.rails["VPWR"])
+        assert found == names
+    assert set(flow.fitted) == set(flow.targets) and summary.fit_seconds > 0
+
+
+def test_a_failed_job_stops_the_pool_and_fails_the_sweep(cell, design, monkeypatch):
+    flow, _ = _flow(cell, design, 1, monkeypatch, plant_failure=True)
+    assert flow.fitted == {}
+    with pytest.raises(sweep.SweepError, match="1 jobs or fits failed, and nothing was written; first: .*planted failure"):
+        flow.finish()

@@ -3,7 +3,7 @@ import functools
 import multiprocessing
 import os
 import signal
-from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 
 from rich.progress import BarColumn, MofNCompleteColumn, Progress, TextColumn, TimeElapsedColumn
 
@@ -58,10 +58,12 @@ def _stop_workers(pool: ProcessPoolExecutor):
 
 
 def run_all(tasks: list[tuple[str, object, tuple]], workers: int, label: str, plain: bool = False,
-            cached=lambda value: False, lines: bool = True) -> dict:
+            cached=lambda value: False, lines=True, more=None) -> dict:
     """Run (name, function, args) tasks in a process pool; returns name -> value or the exception raised.
 
-    Without a terminal a line is printed as each task ends, unless lines is false.
+    Without a terminal a line is printed as each task ends, unless lines is false, or a predicate of the
+    task's name that is false for it. more(name, value), when given, is called as each task ends and
+    returns further tasks, which join the same pool.
 
     An interrupt kills the workers, and with them their ngspice runs, and raises Interrupted.
     """
@@ -71,31 +73,41 @@ def run_all(tasks: list[tuple[str, object, tuple]], workers: int, label: str, pl
     context = multiprocessing.get_context("fork")
     progress = Progress(TextColumn("{task.description}"), BarColumn(), MofNCompleteColumn(),
                         TextColumn("{task.fields[note]}"), TimeElapsedColumn(), disable=plain)
-    workers = max(1, min(workers, len(tasks)))
+    workers = max(1, workers if more else min(workers, len(tasks)))
     pool = ProcessPoolExecutor(max_workers=workers, mp_context=context, initializer=_worker_start,
                                initargs=(os.getpid(),))
-    done = 0
+    done, total = 0, len(tasks)
     try:
         with progress:
-            bar = progress.add_task(label, total=len(tasks), note="")
-            futures = {pool.submit(function, *args): name for name, function, args in tasks}
+            bar = progress.add_task(label, total=total, note="")
+            waiting = {pool.submit(function, *args): name for name, function, args in tasks}
             hits = 0
-            for future in as_completed(futures):
-                name = futures[future]
-                try:
-                    results[name] = future.result()
-                    hits += bool(cached(results[name]))
-                except Exception as error:
-                    results[name] = error
-                done += 1
-                note = f"{len(tasks) - done} left, {hits} from cache"
-                progress.update(bar, advance=1, note=note)
-                if plain and lines:
-                    # No terminal, so a plain line a job keeps a CI log readable
-                    print(f"{label}: {name} {'failed' if isinstance(results[name], Exception) else 'done'}, {note}",
-                          flush=True)
+            while waiting:
+                finished, _ = wait(waiting, return_when=FIRST_COMPLETED)
+                for future in finished:
+                    name = waiting.pop(future)
+                    try:
+                        results[name] = future.result()
+                        hits += bool(cached(results[name]))
+                    except Exception as error:
+                        results[name] = error
+                    done += 1
+                    for extra, function, args in (more(name, results[name]) if more else []):
+                        if extra in results or extra in waiting.values():
+                            raise ValueError(f"task {extra} is given twice")
+                        waiting[pool.submit(function, *args)] = extra
+                        total += 1
+                    note = f"{total - done} left, {hits} from cache"
+                    progress.update(bar, advance=1, total=total, note=note)
+                    if plain and (lines(name) if callable(lines) else lines):
+                        # No terminal, so a plain line a job keeps a CI log readable
+                        print(f"{label}: {name} {'failed' if isinstance(results[name], Exception) else 'done'}, "
+                              f"{note}", flush=True)
     except KeyboardInterrupt:
         _stop_workers(pool)
-        raise Interrupted(done, len(tasks)) from None
+        raise Interrupted(done, total) from None
+    except BaseException:
+        _stop_workers(pool)
+        raise
     pool.shutdown(wait=True)
     return results

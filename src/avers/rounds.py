@@ -85,52 +85,65 @@ def largest(by_target: dict[str, np.ndarray], pool) -> dict:
             "flagged_targets": sum(float(np.max(values)) > THRESHOLD for values in by_target.values())}
 
 
+class Placement:
+    """One cell's rounds: each fit's disagreement in, the next round's points out."""
+
+    def __init__(self, cell: str, training, pool, box, limit: int):
+        self.cell = cell
+        self.pool = np.asarray(pool, dtype=float)
+        self.box = box
+        self.limit = check_limit(limit)
+        self.taken = np.asarray(training, dtype=float).reshape(-1, 2)
+        self.current = None
+        self.record = {"first": None, "rounds": [], "stopped": None}
+
+    @property
+    def number(self) -> int:
+        return len(self.record["rounds"])
+
+    def fitted(self, disagreements: dict[str, np.ndarray]) -> np.ndarray | None:
+        """Takes the disagreements of the cell's latest fits; returns the next round's points, or None when done."""
+        found = largest(disagreements, self.pool)
+        if self.current is None:
+            self.record["first"] = found
+        else:
+            self.record["rounds"][-1]["after"] = found
+        self.current = disagreements
+        if found["disagreement"] <= THRESHOLD:
+            self.record["stopped"] = "within half of the bound"
+            return None
+        if self.number == self.limit:
+            self.record["stopped"] = (f"the limit of {self.limit} rounds, still at {found['disagreement']:.3g} "
+                                      "times the bound")
+            return None
+        scores = np.max(np.array(list(disagreements.values())), axis=0)
+        indices = pick(self.pool, scores, self.taken, self.box)
+        if not indices:
+            self.record["stopped"] = "no candidate point lies far enough from the training points"
+            return None
+        points = self.pool[indices]
+        self.record["rounds"].append({
+            "round": self.number + 1,
+            "points": [{"vdd": float(vdd), "temp": float(temp), "disagreement": float(scores[index])}
+                       for index, (vdd, temp) in zip(indices, points)],
+            "before": found, "after": None})
+        self.taken = np.vstack([self.taken, points])
+        return points
+
+
 def run(disagreements: dict[str, dict[str, np.ndarray]], training: dict[str, np.ndarray], pool, box, limit: int,
-        add: Callable[[dict[str, np.ndarray], int], dict[str, dict[str, np.ndarray]]],
-        say: Callable[[str], None] = lambda text: None) -> dict[str, dict]:
-    """Rounds of added points for each cell whose fold models disagree by more than THRESHOLD of the bound.
+        add: Callable[[dict[str, np.ndarray], int], dict[str, dict[str, np.ndarray]]]) -> dict[str, dict]:
+    """Rounds of added points for every cell in step, each round's points simulated and fitted by add.
 
     disagreements maps cell -> target -> disagreement at each pool point, from the first fits. training maps
     cell -> the (V, T) points already simulated for it. add(points by cell, round number) simulates the points,
     refits those cells and returns their new disagreements.
     """
-    limit = check_limit(limit)
-    pool = np.asarray(pool, dtype=float)
-    current = dict(disagreements)
-    taken = {cell: np.asarray(points, dtype=float).reshape(-1, 2) for cell, points in training.items()}
-    records = {cell: {"first": largest(current[cell], pool), "rounds": [], "stopped": None} for cell in current}
-
-    for number in range(1, limit + 1):
-        wanted = {}
-        for cell in current:
-            if records[cell]["stopped"]:
-                continue
-            if largest(current[cell], pool)["disagreement"] <= THRESHOLD:
-                records[cell]["stopped"] = "within half of the bound"
-                continue
-            scores = np.max(np.array(list(current[cell].values())), axis=0)
-            indices = pick(pool, scores, taken[cell], box)
-            if not indices:
-                records[cell]["stopped"] = "no candidate point lies far enough from the training points"
-                continue
-            wanted[cell] = (indices, scores)
-        if not wanted:
-            break
-        say(f"round {number}: {POINTS} points for {len(wanted)} cells ({', '.join(wanted)})")
-        after = add({cell: pool[indices] for cell, (indices, _) in wanted.items()}, number)
-        for cell, (indices, scores) in wanted.items():
-            records[cell]["rounds"].append({
-                "round": number,
-                "points": [{"vdd": float(pool[index][0]), "temp": float(pool[index][1]),
-                            "disagreement": float(scores[index])} for index in indices],
-                "before": largest(current[cell], pool),
-                "after": largest(after[cell], pool)})
-            taken[cell] = np.vstack([taken[cell], pool[indices]])
-            current[cell] = after[cell]
-
-    for cell, record in records.items():
-        if record["stopped"] is None:
-            left = largest(current[cell], pool)["disagreement"]
-            record["stopped"] = ("within half of the bound" if left <= THRESHOLD
-                                 else f"the limit of {limit} rounds, still at {left:.3g} times the bound")
-    return records
+    placements = {cell: Placement(cell, training[cell], pool, box, limit) for cell in disagreements}
+    wanted = {cell: placements[cell].fitted(found) for cell, found in disagreements.items()}
+    number = 1
+    while wanted := {cell: points for cell, points in wanted.items() if points is not None}:
+        after = add(wanted, number)
+        wanted = {cell: placements[cell].fitted(after[cell]) for cell in wanted}
+        number += 1
+    return {cell: placement.record for cell, placement in placements.items()}

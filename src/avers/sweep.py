@@ -318,7 +318,10 @@ def temperature_check(loop_job: characterise.Job, deck_job: characterise.Job, lo
 # FITS AND GATE
 
 def _fit(kind: str, points: np.ndarray, values, seed: int, pool: np.ndarray):
-    """The fitted target without its fold models, and its fold disagreement over the pool (None for a miss)."""
+    """The fitted target without its fold models, its fold disagreement over the pool (None for a miss), and the
+    seconds the fit took."""
+    started = time.monotonic()
+
     # One BLAS thread a worker, because the pool already fills the cores
     with threadpoolctl.threadpool_limits(1):
         if kind == "leakage":
@@ -326,7 +329,7 @@ def _fit(kind: str, points: np.ndarray, values, seed: int, pool: np.ndarray):
         else:
             fitted = regress.fit_timing(points, values, seed)
         spread = None if fitted.miss else regress.disagreement(fitted, pool)
-    return fitted.without_folds(), spread
+    return fitted.without_folds(), spread, time.monotonic() - started
 
 
 def _arrays(target, names: list[str]):
@@ -391,11 +394,114 @@ class Summary:
     def line(self) -> str:
         text = (f"simulated {self.simulated_jobs} ngspice jobs, took {self.cached_jobs} from the cache "
                 f"({self.steps} steps); {self.added_points} points added; {self.written} of {self.targets} targets "
-                f"written; fits {self.fit_seconds:.1f} s; "
+                f"written; fits {self.fit_seconds:.1f} s summed over targets; "
                 f"{self.wall_seconds:.1f} s in all")
         if self.simulated_jobs:
             text += f", ngspice analysis {self.analysis_seconds:.1f} s summed over jobs"
         return text
+
+
+class Flow:
+    """The sweep's ngspice jobs and fits in one pool: a cell's fits follow its own jobs, and its next round its fits."""
+
+    def __init__(self, loaded: dict, paths: dict, plans: dict, sweep_points: list[Point], design, process: str,
+                 reference: str, out: Path, use_cache: bool, limit: int, summary: Summary, records: list):
+        self.loaded, self.paths, self.design = loaded, paths, design
+        self.process, self.reference, self.out, self.use_cache = process, reference, out, use_cache
+        self.summary, self.records = summary, records
+        self.training = {name: [point for point in sweep_points if point.role == "train"] for name in loaded}
+        self.placements = {name: rounds.Placement(name, [[point.vdd, point.temp] for point in self.training[name]],
+                                                  design.pool, design.box, limit) for name in loaded}
+        self.phase = dict(plans)                    # cell -> jobs of its running phase
+        self.new = {}                               # cell -> points of its running round
+        self.waiting = {name: set() for name in loaded}
+        self.jobs, self.figures, self.targets, self.fitted = {}, {}, {}, {}
+        self.failed = []
+
+    def _job_task(self, job: characterise.Job, cell: str | None):
+        name = f"job {job.name}"
+        self.jobs[name] = job
+        if cell is not None:
+            self.waiting[cell].add(name)
+        return name, run_job, (job, self.loaded[job.cell], self.process, self.out, self.use_cache)
+
+    def first_tasks(self, checks) -> list:
+        # Longest jobs first, so that no core is left with a long job at the end
+        def cost(job):
+            return sum(1.0 if step.kind == "arc" else 0.1 for step in job.steps) * len(self.loaded[job.cell].devices)
+        every = [(job, None) for job in checks] + [(job, name) for name, cell_jobs in self.phase.items()
+                                                   for job in cell_jobs]
+        return [self._job_task(job, cell) for job, cell in sorted(every, key=lambda item: cost(item[0]), reverse=True)]
+
+    def more(self, name: str, value) -> list:
+        """Tasks that the end of one task lets start; none once anything has failed."""
+        if isinstance(value, Exception):
+            self.failed.append(f"{name.split(' ')[-1]}: {value}")
+            return []
+        if name.startswith("job "):
+            job = self.jobs[name]
+            figures, result, windows = value
+            self.records.append(result.record(job.name, windows))
+            self.summary.warnings += result.set_aside
+            self.summary.steps += len(job.steps)
+            if result.cached:
+                self.summary.cached_jobs += 1
+            else:
+                self.summary.simulated_jobs += 1
+                self.summary.analysis_seconds += result.analysis_seconds or 0.0
+            self.figures[job.name] = figures
+            cell = job.cell if name in self.waiting.get(job.cell, ()) else None
+        else:
+            key = name.split(" ", 2)[2]
+            fitted, spread, seconds = value
+            self.fitted[key] = (fitted, spread)
+            self.summary.fit_seconds += seconds
+            cell = self.targets[key].cell
+        if cell is None or self.failed:
+            return []
+        self.waiting[cell].discard(name)
+        if self.waiting[cell]:
+            return []
+        return self._fits(cell) if name.startswith("job ") else self._round(cell)
+
+    def _fits(self, cell: str) -> list:
+        cell_jobs = self.phase[cell]
+        timings, leakages = collect(self.loaded[cell], cell_jobs, {job.name: self.figures[job.name] for job in cell_jobs})
+        if cell in self.new:
+            merge(self.targets, timings, leakages)
+            added = self.new.pop(cell)
+            self.training[cell] += added
+            self.summary.added_points += len(added)
+        else:
+            for target in timings + leakages:
+                self.targets[target.key] = target
+        tasks = fit_tasks(self.targets, cell, self.training[cell], self.design, self.placements[cell].number)
+        self.waiting[cell].update(name for name, _, _ in tasks)
+        return tasks
+
+    def _round(self, cell: str) -> list:
+        found = {key: spread for key, (_, spread) in self.fitted.items()
+                 if self.targets[key].cell == cell and spread is not None}
+        placement = self.placements[cell]
+        points = placement.fitted(found)
+        if points is None:
+            return []
+        self.new[cell] = added_points(points, placement.number)
+        before = placement.record["rounds"][-1]["before"]["disagreement"]
+        print(f"avers sweep: {cell} round {placement.number}: {len(points)} points, largest disagreement "
+              f"{before:.3g} times the bound", flush=True)
+        self.phase[cell] = plan(self.loaded[cell], self.paths[cell], self.new[cell], self.process, self.reference,
+                                self.out, f"round{placement.number}-")
+        return [self._job_task(job, cell) for job in self.phase[cell]]
+
+    def finish(self):
+        """Fails the sweep on a failed job or fit, or on a cell whose rounds never ended."""
+        if self.failed:
+            raise SweepError(f"{len(self.failed)} jobs or fits failed, and nothing was written; first: "
+                             f"{sorted(self.failed)[0]}")
+        open_cells = [name for name, placement in self.placements.items() if placement.record["stopped"] is None]
+        if open_cells:
+            raise SweepError(f"the rounds of {', '.join(open_cells)} never ended")
 
 
 def folder_name(design, process: str, limit: int = rounds.LIMIT) -> str:
@@ -416,7 +522,7 @@ def run(cells: list[str], design, process: str, source: str, out: Path, workers:
     summary = Summary(out / "sweep" / folder_name(design, process, limit))
     records = []
 
-    # First design
+    # First design, first fits and rounds, each cell going on as soon as its own work ends
     loaded, plans, paths = {}, {}, {}
     for name in cells:
         cell, path = characterise.load_cell(name, source, out)
@@ -424,46 +530,16 @@ def run(cells: list[str], design, process: str, source: str, out: Path, workers:
         plans[name] = plan(cell, path, sweep_points, process, reference, out)
         if len(plans) == 1:
             checks = temperature_jobs(cell, path, sweep_points, process, reference, out)
-    every_job = {job.name: job for job in list(checks) + [job for cell_jobs in plans.values() for job in cell_jobs]}
-    figures = _run_jobs(every_job, loaded, process, out, workers, use_cache, plain, "ngspice sweep", summary, records)
-    temperature = temperature_check(checks[0], checks[1], figures[checks[0].name], figures[checks[1].name])
-
-    # First fits, on the training points alone
-    training = {name: [point for point in sweep_points if point.role == "train"] for name in cells}
-    held = [point for point in sweep_points if point.role == "held"]
-    targets = {}
-    for name, cell_jobs in plans.items():
-        timings, leakages = collect(loaded[name], cell_jobs, {job.name: figures[job.name] for job in cell_jobs})
-        for target in timings + leakages:
-            targets[target.key] = target
-    fitted = _fit_targets(targets, training, design, workers, plain, "fits", summary)
-
-    def disagreements(names) -> dict[str, dict[str, np.ndarray]]:
-        return {name: {key: spread for key, (_, spread) in fitted.items()
-                       if targets[key].cell == name and spread is not None} for name in names}
-
-    # Added points, one ngspice job a cell and input pin and one leakage job a cell each round
-    def add(picked: dict[str, np.ndarray], number: int) -> dict[str, dict[str, np.ndarray]]:
-        round_jobs, new = {}, {}
-        for name, array in picked.items():
-            new[name] = added_points(array, number)
-            for job in plan(loaded[name], paths[name], new[name], process, reference, out, f"round{number}-"):
-                round_jobs[job.name] = job
-        found = _run_jobs(round_jobs, loaded, process, out, workers, use_cache, plain, f"ngspice round {number}",
-                          summary, records)
-        for name in picked:
-            cell_jobs = [job for job in round_jobs.values() if job.cell == name]
-            merge(targets, *collect(loaded[name], cell_jobs, {job.name: found[job.name] for job in cell_jobs}))
-            training[name] += new[name]
-            summary.added_points += len(new[name])
-        refit = {key: target for key, target in targets.items() if target.cell in picked}
-        fitted.update(_fit_targets(refit, training, design, workers, plain, f"fits of round {number}", summary))
-        return disagreements(picked)
-
-    placement = rounds.run(disagreements(cells), {name: [[point.vdd, point.temp] for point in training[name]]
-                                                  for name in cells},
-                           design.pool, design.box, limit, add, say=lambda text: print(f"avers sweep: {text}",
-                                                                                        flush=True))
+    flow = Flow(loaded, paths, plans, sweep_points, design, process, reference, out, use_cache, limit, summary,
+                records)
+    jobs.run_all(flow.first_tasks(checks), workers, "ngspice sweep and fits", plain=plain,
+                 cached=lambda value: isinstance(value, tuple) and len(value) == 3 and
+                 isinstance(value[1], spice.Result) and value[1].cached,
+                 lines=lambda name: name.startswith("job "), more=flow.more)
+    flow.finish()
+    temperature = temperature_check(checks[0], checks[1], flow.figures[checks[0].name], flow.figures[checks[1].name])
+    targets, fitted, held = flow.targets, flow.fitted, [point for point in sweep_points if point.role == "held"]
+    placement = {name: flow.placements[name].record for name in cells}
 
     # Held-out gate of the last fits
     target_records, models = [], {}
@@ -503,49 +579,17 @@ def run(cells: list[str], design, process: str, source: str, out: Path, workers:
     return summary
 
 
-def _run_jobs(planned: dict[str, characterise.Job], loaded: dict, process: str, out: Path, workers: int,
-              use_cache: bool, plain: bool, label: str, summary: Summary, records: list) -> dict[str, dict]:
-    """Every job's figures by job name; any failed job fails the sweep."""
-
-    # Longest jobs first, so that no core is left with a long job at the end
-    def cost(job):
-        return sum(1.0 if step.kind == "arc" else 0.1 for step in job.steps) * len(loaded[job.cell].devices)
-    order = sorted(planned.values(), key=cost, reverse=True)
-    tasks = [(job.name, run_job, (job, loaded[job.cell], process, out, use_cache)) for job in order]
-    results = jobs.run_all(tasks, workers, label, plain=plain, cached=lambda value: value[1].cached)
-
-    failed = [f"{name}: {value}" for name, value in results.items() if isinstance(value, Exception)]
-    if failed:
-        raise SweepError(f"{len(failed)} of {len(tasks)} jobs failed, and nothing was written; first: "
-                         f"{sorted(failed)[0]}")
-    for name, (_, result, windows) in results.items():
-        records.append(result.record(name, windows))
-        summary.warnings += result.set_aside
-        summary.steps += len(planned[name].steps)
-        if result.cached:
-            summary.cached_jobs += 1
-        else:
-            summary.simulated_jobs += 1
-            summary.analysis_seconds += result.analysis_seconds or 0.0
-    return {name: value[0] for name, value in results.items()}
-
-
-def _fit_targets(targets: dict, training: dict[str, list[Point]], design, workers: int, plain: bool, label: str,
-                 summary: Summary) -> dict:
-    """(fitted, disagreement over the pool) by target key, each fitted on its cell's training points."""
+def fit_tasks(targets: dict, cell: str, training: list[Point], design, number: int) -> list:
+    """One fit task for each of the cell's targets, on its training points alone."""
+    names = [point.name for point in training]
+    array = np.array([[point.vdd, point.temp] for point in training])
     tasks = []
     for key, target in targets.items():
-        names = [point.name for point in training[target.cell]]
-        array = np.array([[point.vdd, point.temp] for point in training[target.cell]])
+        if target.cell != cell:
+            continue
         kind = "timing" if isinstance(target, Timing) else "leakage"
-        tasks.append((key, _fit, (kind, array, _arrays(target, names), design.seed, design.pool)))
-    started = time.monotonic()
-    fitted = jobs.run_all(tasks, workers, label, plain=plain, lines=False)
-    summary.fit_seconds += time.monotonic() - started
-    broken = [f"{key}: {value}" for key, value in fitted.items() if isinstance(value, Exception)]
-    if broken:
-        raise SweepError(f"{len(broken)} fits raised, and nothing was written; first: {sorted(broken)[0]}")
-    return fitted
+        tasks.append((f"fit {number} {key}", _fit, (kind, array, _arrays(target, names), design.seed, design.pool)))
+    return tasks
 
 
 def merge(targets: dict, timings: list[Timing], leakages: list[Leakage]):

@@ -216,6 +216,9 @@ training points, at most `--rounds` rounds (default 4, 0 to 10):
   still disagreeing then is gated as it stands. The cross-validation score chooses the model only,
   because it rises as hard points join the folds and so cannot tell when to stop.
 - Held-out points take no part in the choice of points.
+- Every ngspice job and fit of the sweep shares one pool of workers. A cell's fits start as soon as its
+  own jobs have ended, and its next round as soon as its fits have, so no core waits for another
+  cell's round.
 
 The gate compares each fitted target with the direct run at every held-out point. Timing must be
 within 5% or 2 ps and a state's total leakage within 5% or 0.5 pA, whichever is larger, the
