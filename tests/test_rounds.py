@@ -212,8 +212,8 @@ def test_a_round_placed_by_leakage_gives_leakage_at_its_points(cell):
     loaded, path = cell
     first = sweep.plan(loaded, path, [sweep.Point("train-000", "train", 1.4, -40.0)], "tt", REFERENCE, Path("build"))
     added = sweep.added_points(np.array([[1.5, 10.0], [1.9, 110.0]]), 1)
-    later = sweep.plan(loaded, path, added, "tt", REFERENCE, Path("build"), "round1-")
-    assert sorted(job.name.removeprefix(f"{CELL}-sweep-") for job in later) == ["round1-A-00", "round1-leakage-00"]
+    later = sweep.plan(loaded, path, added, "tt", REFERENCE, Path("build"), "round1-", one_job=True)
+    assert [job.name.removeprefix(f"{CELL}-sweep-") for job in later] == ["round1-all-00"]
 
     targets = {}
     for target in sum(sweep.collect(loaded, first, _figures(first)), []):
@@ -332,3 +332,18 @@ def test_a_failed_job_stops_the_pool_and_fails_the_sweep(cell, design, monkeypat
     assert flow.fitted == {}
     with pytest.raises(sweep.SweepError, match="1 jobs or fits failed, and nothing was written; first: .*planted failure"):
         flow.finish()
+
+
+@pytest.mark.parametrize("name", ["sky130_fd_sc_hd__lpflow_isobufsrc_4", "sky130_fd_sc_hd__lpflow_inputisolatch_1"])
+def test_a_round_is_one_job_numbered_through(name):
+    loaded, path = characterise.load_cell(name, "kit")
+    added = sweep.added_points(np.array([[1.5, 10.0], [1.9, 110.0]]), 2)
+    separate = sweep.plan(loaded, path, added, "tt", REFERENCE, Path("build"), "round2-")
+    (job,) = sweep.plan(loaded, path, added, "tt", REFERENCE, Path("build"), "round2-", one_job=True)
+    assert job.name == f"{name}-sweep-round2-all-00"
+    assert [step.number for step in job.steps] == list(range(len(job.steps)))
+    assert len(job.steps) == sum(len(other.steps) for other in separate)
+    kinds = {step.kind for step in job.steps}
+    assert kinds == {"arc", "leakage"}
+    for step in job.steps:
+        assert f"step={step.number} " in step.text or f"step {step.number}" in step.text

@@ -125,34 +125,46 @@ def blocks(points: list[Point], per_point: int, limit: int) -> list[list[Point]]
 
 
 def plan(cell: Cell, netlist_path: Path, sweep_points: list[Point], process: str, reference: str,
-         root: Path, prefix: str = "") -> list[characterise.Job]:
-    """Leakage jobs and one job for each input pin and block of points; each loads the models once."""
+         root: Path, prefix: str = "", one_job: bool = False) -> list[characterise.Job]:
+    """Leakage jobs and one job for each input pin and block of points; each loads the models once.
+
+    With one_job, the leakage and every pin's arcs go in a single job, as for a round's few added points,
+    where a job's model load would otherwise outweigh its transients.
+    """
     hdr = header.read(reference)
     shipped = header.cell(reference, cell.name)
     deck_corner = kit.parse_corner_name(reference)
     edges = arc_edges(cell)
-    jobs = []
+    parts = []
+
+    # Steps are numbered within their job, and with one_job every part goes on from the last
+    def first() -> int:
+        return sum(len(steps) for _, steps in parts) if one_job else 0
 
     # Leakage
     for block, block_points in enumerate(blocks(sweep_points, len(cell.states), LEAKAGE_STEPS_PER_JOB)):
-        steps = []
+        steps, start = [], first()
         for point in block_points:
-            for step in characterise.leakage_steps(cell, point.corner(process), hdr, len(steps)):
+            for step in characterise.leakage_steps(cell, point.corner(process), hdr, start + len(steps)):
                 step.keys["point"] = point
                 steps.append(step)
-        jobs.append(_job(cell, f"{prefix}leakage-{block:02d}", deck_corner, netlist_path, root, steps, reference))
+        parts.append((f"leakage-{block:02d}", steps))
 
     # Arcs, by input pin
     for pin in dict.fromkeys(edge.arc.related_pin for edge in edges):
         pin_edges = [edge for edge in edges if edge.arc.related_pin == pin]
         per_point = len(pin_edges) * len(SUBGRID) ** 2
         for block, block_points in enumerate(blocks(sweep_points, per_point, ARC_STEPS_PER_JOB)):
-            steps = []
+            steps, start = [], first()
             for point in block_points:
                 for edge in pin_edges:
-                    steps += edge_steps(cell, point, process, hdr, shipped, edge, len(steps))
-            jobs.append(_job(cell, f"{prefix}{pin}-{block:02d}", deck_corner, netlist_path, root, steps, reference))
-    return jobs
+                    steps += edge_steps(cell, point, process, hdr, shipped, edge, start + len(steps))
+            parts.append((f"{pin}-{block:02d}", steps))
+
+    if one_job:
+        parts = [("all-00", [step for _, steps in parts for step in steps])]
+    return [_job(cell, f"{prefix}{suffix}", deck_corner, netlist_path, root, steps, reference)
+            for suffix, steps in parts]
 
 
 def edge_steps(cell: Cell, point: Point, process: str, hdr, shipped, edge: ArcEdge, first: int,
@@ -491,7 +503,7 @@ class Flow:
         print(f"avers sweep: {cell} round {placement.number}: {len(points)} points, largest disagreement "
               f"{before:.3g} times the bound", flush=True)
         self.phase[cell] = plan(self.loaded[cell], self.paths[cell], self.new[cell], self.process, self.reference,
-                                self.out, f"round{placement.number}-")
+                                self.out, f"round{placement.number}-", one_job=True)
         return [self._job_task(job, cell) for job in self.phase[cell]]
 
     def finish(self):
