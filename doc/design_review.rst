@@ -618,9 +618,9 @@ and values at added points came from a stand-in fit on the direct points of the 
        round-1 point of isobufsrc_4 and of the latch was placed by a leakage target, which would get
        no value there.
      - medium
-     - Every round runs one leakage job a cell beside its pin jobs.
-     - ``tests/test_rounds.py``: a round's plan holds a leakage job, and its values reach every
-       state's rails at the added points.
+     - Every round runs the cell's leakage states with its arcs, in one job a cell.
+     - ``tests/test_rounds.py``: a round's one job holds leakage and arc steps numbered through, and
+       its values reach every state's rails at the added points.
    * - Y5
      - The larger held-out set falls on training points more often. Over seeds 0 to 1999 the refused
        seeds rise from 15 to 24 at 40 samples and from 79 to 203 at 400.
@@ -629,3 +629,10 @@ and values at added points came from a stand-in fit on the direct points of the 
        0.1 C on a supply edge so that it stays on its edge.
      - ``tests/test_sample.py``: seed 70, whose held-003 fell on the V hi midpoint, and seed 44, whose
        candidate 461 fell on train-014.
+
+The design put a round's points in one job a cell and input pin and one leakage job a cell. In a
+trial of the three cells of ``cells-ci.txt`` at seed 7 on four cores, the 32 round jobs spent 293 s
+loading models against 236 s of transients, and the sweep took 17.7 min on two cores, past its 16.
+A round is now one job a cell, with the leakage and every pin together, as ``avers lib`` puts the
+leakage with the first pin's arcs. Jobs and fits also share one pool, so a cell's fits and next round
+start as soon as its own work ends.

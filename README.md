@@ -209,9 +209,10 @@ training points, at most `--rounds` rounds (default 4, 0 to 10):
   cell has, earlier rounds included, and from the others of its round. Without the earlier rounds in
   that rule, a point added in one round sits in one fold's test set, that fold still disagrees there,
   and the same point wins again.
-- A round runs one ngspice job for each input pin of the cell and one leakage job, so a round placed
-  by a leakage target gets leakage values at its points. Then every target of the cell is fitted
-  again and the disagreement taken again.
+- A round runs one ngspice job for the cell, holding its leakage states and every input pin's arcs at
+  the eight points, so a round placed by a leakage target gets leakage values there. At eight points a
+  job per pin would spend more on model loads than on transients. Then every target of the cell is
+  fitted again and the disagreement taken again.
 - Rounds stop when the cell's largest disagreement is 0.5 or less, or at the limit, and a target
   still disagreeing then is gated as it stands. The cross-validation score chooses the model only,
   because it rises as hard points join the folds and so cannot tell when to stop.
