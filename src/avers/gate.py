@@ -67,6 +67,13 @@ def read_pending(path: Path) -> dict[str, str]:
 
 # HELD-OUT GATE
 
+def direct_values(record: dict, names: list[str]):
+    """A target record's direct values at the named points: an array in s, or rail currents in A by rail."""
+    if record["kind"] == "leakage":
+        return {rail: np.array([values[name] for name in names]) for rail, values in record["rails"].items()}
+    return np.array([record["values"][name] for name in names])
+
+
 def held_out(document: dict, models: dict) -> Outcome:
     """Every written model gated again at the held-out points; a written target that misses is a problem."""
     outcome = Outcome()
@@ -83,11 +90,7 @@ def held_out(document: dict, models: dict) -> Outcome:
             outcome.problems.append(f"{key}: written in sweep.json, but no model is stored")
             continue
         try:
-            if record["kind"] == "leakage":
-                direct = {rail: np.array([values[name] for name in names]) for rail, values in record["rails"].items()}
-            else:
-                direct = np.array([record["values"][name] for name in names])
-            gate = regress.held_out(models[key], array, direct)
+            gate = regress.held_out(models[key], array, direct_values(record, names))
         except (KeyError, regress.RegressError) as error:
             outcome.problems.append(f"{key}: cannot be gated: {error}")
             continue

@@ -39,13 +39,8 @@ def cross(models_of: dict, document_of: dict, direct_of: dict, where_of: str, wh
             raise SeedsError(f"{where_of}: {key} is written, but no model is stored")
         if key not in values:
             raise SeedsError(f"{where_at} has no target {key}")
-        other = values[key]
         try:
-            if record["kind"] == "leakage":
-                direct = {rail: np.array([found[name] for name in names]) for rail, found in other["rails"].items()}
-            else:
-                direct = np.array([other["values"][name] for name in names])
-            judged = regress.held_out(models_of[key], points, direct)
+            judged = regress.held_out(models_of[key], points, gate.direct_values(values[key], names))
         except (KeyError, regress.RegressError) as error:
             raise SeedsError(f"{where_at}: {key} has no direct value to compare at a held-out point: {error}") from None
         index = int(np.argmax(judged.ratios))
