@@ -545,8 +545,7 @@ def run(cells: list[str], design, process: str, source: str, out: Path, workers:
     flow = Flow(loaded, paths, plans, sweep_points, design, process, reference, out, use_cache, limit, summary,
                 records)
     jobs.run_all(flow.first_tasks(checks), workers, "ngspice sweep and fits", plain=plain,
-                 cached=lambda value: isinstance(value, tuple) and len(value) == 3 and
-                 isinstance(value[1], spice.Result) and value[1].cached,
+                 cached=lambda value: getattr(value[1], "cached", False),
                  lines=lambda name: name.startswith("job "), more=flow.more)
     flow.finish()
     temperature = temperature_check(checks[0], checks[1], flow.figures[checks[0].name], flow.figures[checks[1].name])
