@@ -258,6 +258,7 @@ def test_sweep_report_gives_each_round_before_and_after():
     assert ("lpflow_clkinvkapwr_2 round 1: largest disagreement 1.300 before, 0.610 after (1 targets still over "
             "0.5). Points: (1.942 V, -36.6 C), (1.402 V, 123.3 C).") in text
     assert "lpflow_clkinvkapwr_2 round 2: largest disagreement 0.610 before, 0.200 after" in text
+    assert "The first design holds 40 training points (seed 7), and the rounds below added 3 more in all." in text
 
 
 def test_sweep_report_without_its_cross_check_fails():

@@ -151,12 +151,14 @@ def sweep_markdown(document: dict) -> str:
     box = document["box"]
     points = document["points"]
     held = sum(point["role"] == "held" for point in points)
+    added = sum(len(found["points"]) for record in document["rounds"]["cells"].values() for found in record["rounds"])
     lines = [f"# Sweep over supply and temperature", "",
              f"Made by `{document['command']}` at commit {document['commit']}.", "",
              f"The box is {box['vdd'][0]:g} to {box['vdd'][1]:g} V and {box['temp'][0]:g} to {box['temp'][1]:g} C at "
-             f"process {document['process']}. The fits saw {document['samples']} training points (seed "
-             f"{document['seed']}); {held} held-out points of an independent hypercube gate them. The reference "
-             f"corner is {document['reference_corner']}."]
+             f"process {document['process']}. The first design holds {document['samples']} training points (seed "
+             f"{document['seed']}), and the rounds below added {added} more in all. {held} held-out points of an "
+             f"independent hypercube gate the fits, which never see them. The reference corner is "
+             f"{document['reference_corner']}."]
     if document.get("extrapolation"):
         lines += ["", f"The box is extrapolated: {document['extrapolation']}."]
 
