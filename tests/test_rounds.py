@@ -314,6 +314,11 @@ def _flow(cell, design, limit, monkeypatch, plant_failure=False):
     return flow, summary
 
 
+@pytest.fixture(scope="module")
+def small():
+    return sample.design(BOX, 16, 7)
+
+
 def test_the_pool_runs_rounds_until_the_limit_and_every_target_gets_every_point(cell, design, monkeypatch):
     flow, summary = _flow(cell, design, 1, monkeypatch)
     flow.finish()
@@ -327,8 +332,8 @@ def test_the_pool_runs_rounds_until_the_limit_and_every_target_gets_every_point(
     assert set(flow.fitted) == set(flow.targets) and summary.fit_seconds > 0
 
 
-def test_a_failed_job_stops_the_pool_and_fails_the_sweep(cell, design, monkeypatch):
-    flow, _ = _flow(cell, design, 1, monkeypatch, plant_failure=True)
+def test_a_failed_job_stops_the_pool_and_fails_the_sweep(cell, small, monkeypatch):
+    flow, _ = _flow(cell, small, 1, monkeypatch, plant_failure=True)
     assert flow.fitted == {}
     with pytest.raises(sweep.SweepError, match="1 jobs or fits failed, and nothing was written; first: .*planted failure"):
         flow.finish()
