@@ -635,4 +635,9 @@ trial of the three cells of ``cells-ci.txt`` at seed 7 on four cores, the 32 rou
 loading models against 236 s of transients, and the sweep took 17.7 min on two cores, past its 16.
 A round is now one job a cell, with the leakage and every pin together, as ``avers lib`` puts the
 leakage with the first pin's arcs. Jobs and fits also share one pool, so a cell's fits and next round
-start as soon as its own work ends.
+start as soon as its own work ends. With both, the sweep still took 18.2 min on two cores with nothing
+else running, because every job spent 6 to 9 s reading the kit's models. A ``.lib FILE SECTION``
+line makes ngspice read every section's files, so every deck now takes the lines of its own section,
+with their includes named by absolute path, and reads the same models in about a second. The GP
+kernel's hyperparameters are also read and set directly, which cut the fits by about a fifth and
+leaves every fitted number the same.

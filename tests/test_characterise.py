@@ -149,7 +149,7 @@ def test_plan_of_isobufsrc(tmp_path):
     assert sum(step.kind == "leakage" for step in jobs[0].steps) == 4
     assert sum(step.kind == "leakage" for step in jobs[1].steps) == 0
     assert all(sum(step.kind == "arc" for step in job.steps) == 2 * 13 * 13 for job in jobs)
-    assert all(job.deck.count(".lib ") == 1 for job in jobs)
+    assert all(job.deck.count(".lib ") == 0 and job.deck.count("sky130.lib.spice section tt,") == 1 for job in jobs)
     numbers = [step.number for job in jobs for step in job.steps]
     assert len(numbers) == len(set(numbers))
 

@@ -111,3 +111,58 @@ def test_missing_constraint_table_is_named():
     with pytest.raises(header.HeaderError, match="sky130_fd_sc_hd__lpflow_inputisolatch_1 has no setup_rising "
                                                  "table for SLEEP_B -> D"):
         header.constraint_grid(cell, "D", "SLEEP_B", "setup_rising")
+
+
+# MODEL SECTIONS
+
+def _library(tmp_path, text):
+    (tmp_path / "continuous").mkdir()
+    (tmp_path / "continuous" / "fets.spice").write_text("* fets\n")
+    path = tmp_path / "sky130.lib.spice"
+    path.write_text(text)
+    return path
+
+
+def test_a_model_section_names_its_includes_by_absolute_path(tmp_path, monkeypatch):
+    path = _library(tmp_path, ".lib ff\n.include continuous/fets.spice\n.endl ff\n"
+                              ".lib tt\n.param corner_factor=1\n.include continuous/fets.spice\n.endl tt\n")
+    monkeypatch.setattr(kit, "models", lambda: path)
+    kit.model_section.cache_clear()
+    try:
+        lines = kit.model_section("tt").splitlines()
+    finally:
+        kit.model_section.cache_clear()
+    assert lines[1:] == [".param corner_factor=1", f'.include "{tmp_path / "continuous" / "fets.spice"}"']
+
+
+@pytest.mark.parametrize("text, message", [
+    (".lib ff\n.endl ff\n", "has no section tt"),
+    (".lib tt\n.param corner_factor=1\n", "section tt never ends"),
+    (".lib tt\n.lib sky130.lib.spice ff\n.endl tt\n", "holds '.lib sky130.lib.spice ff', which this reader"),
+    (".lib tt\n.include continuous/missing.spice\n.endl tt\n", "missing.spice does not exist"),
+    (".lib tt\n.include a.spice b.spice\n.endl tt\n", "is not .include FILE"),
+])
+def test_a_model_section_that_cannot_be_read_fails(tmp_path, monkeypatch, text, message):
+    path = _library(tmp_path, text)
+    monkeypatch.setattr(kit, "models", lambda: path)
+    kit.model_section.cache_clear()
+    try:
+        with pytest.raises(kit.KitError, match=message):
+            kit.model_section("tt")
+    finally:
+        kit.model_section.cache_clear()
+
+
+def test_the_section_loads_the_same_models_as_the_library_line(tmp_path):
+    # A second simulation: one transistor at one operating point, its models read both ways
+    import subprocess
+    from avers import spice
+    circuit = ("XM1 d g 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\nVD d 0 1.8\nVG g 0 0.9\n"
+               ".control\nop\nprint i(VD)\n.endc\n.end\n")
+    currents = []
+    for models in (f'.lib "{kit.models()}" tt', kit.model_section("tt")):
+        (tmp_path / ".spiceinit").write_text(spice.SPICEINIT)
+        (tmp_path / "deck.sp").write_text(f"* models read two ways\n{models}\n{circuit}")
+        run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, check=True)
+        currents.append(next(line for line in run.stdout.splitlines() if line.strip().startswith("i(vd)")))
+    assert currents[0] == currents[1] and "e-" in currents[0]

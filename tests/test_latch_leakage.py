@@ -251,7 +251,7 @@ def test_nodesets_only_in_a_deck_with_a_hold_step(tmp_path):
     transparent = [step for step in steps if not step.keys["hold"]]
     deck = characterise.bench(cell, CORNER, tmp_path / "x.spice", tmp_path / "runs" / "x", "leakage", transparent,
                               REFERENCE)
-    assert ".nodeset" not in deck and ".param" not in deck
+    assert ".nodeset" not in deck and "avers_store" not in deck
 
 
 STATIC = ["clkinvkapwr_2", "isobufsrc_4"]
@@ -263,7 +263,7 @@ def static_leakage_deck(short: str, folder: Path) -> str:
     steps = characterise.leakage_steps(cell, CORNER, header.read(REFERENCE), 0)
     deck = characterise.bench(cell, CORNER, folder / "extracted" / f"{name}.spice", folder / "runs" / "leakage",
                               "leakage", steps, REFERENCE)
-    return deck.replace(str(kit.models()), "MODELS")
+    return deck.replace(str(kit.models().parent), "MODELS")
 
 
 @pytest.mark.parametrize("short", STATIC)

@@ -414,3 +414,33 @@ def test_u3_chosen_candidate_failing_on_the_whole_set_leaves_the_next():
     assert choice.scores["flaky"] == choice.scores["ridge4"]
     assert choice.chosen == "ridge4" and not fitted.miss
     assert choice.failures == {"flaky": "whole set: forced failure"}
+
+
+# GP KERNEL
+
+def test_the_kernel_reads_and_sets_theta_as_the_composed_kernels_do():
+    from sklearn.gaussian_process.kernels import RBF, ConstantKernel, WhiteKernel
+    for width in (2, 4):
+        ours = regress._kernel(width)
+        composed = (ConstantKernel(1.0, regress.SCALE_BOUNDS) * RBF(np.ones(width), regress.LENGTH_BOUNDS)
+                    + WhiteKernel(1e-5, regress.NOISE_BOUNDS))
+        theta = np.linspace(-1.3, 0.7, width + 2)
+        ours.theta, composed.theta = theta, theta
+        assert np.array_equal(ours.theta, composed.theta) and np.array_equal(ours.bounds, composed.bounds)
+        points = np.random.default_rng(3).normal(size=(9, width))
+        mine, theirs = ours(points, eval_gradient=True), composed(points, eval_gradient=True)
+        assert np.array_equal(mine[0], theirs[0]) and np.array_equal(mine[1], theirs[1])
+
+
+def test_a_gp_fit_with_the_kernel_matches_the_composed_kernels_exactly(monkeypatch):
+    from sklearn.gaussian_process.kernels import RBF, ConstantKernel, WhiteKernel
+    rng = np.random.default_rng(5)
+    points = np.column_stack([rng.uniform(1.4, 1.95, 30), rng.uniform(-40, 125, 30)])
+    values = 1e-10 * (1 - 0.5 * (points[:, 0] - 1.6)) * (1 + 0.002 * points[:, 1]) + 1e-12 * np.sin(points[:, 1] / 20)
+    ours = regress.fit_timing(points, values, 7, [regress.gaussian_process(2)])
+    monkeypatch.setattr(regress, "_kernel", lambda width: (
+        ConstantKernel(1.0, regress.SCALE_BOUNDS) * RBF(np.ones(width), regress.LENGTH_BOUNDS)
+        + WhiteKernel(1e-5, regress.NOISE_BOUNDS)))
+    theirs = regress.fit_timing(points, values, 7, [regress.gaussian_process(2)])
+    assert ours.choices[regress.TIMING].scores == theirs.choices[regress.TIMING].scores
+    assert np.array_equal(ours.model.predict(points), theirs.model.predict(points))

@@ -1,3 +1,4 @@
+import functools
 import os
 import re
 from dataclasses import dataclass
@@ -76,6 +77,39 @@ def supply_range() -> tuple[float, float]:
 
 def models() -> Path:
     return _existing(pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice")
+
+
+@functools.cache
+def model_section(process: str) -> str:
+    """The lines of the kit's model library section for process, its includes named by absolute path.
+
+    ngspice reads every section's files for a .lib FILE SECTION line, which took 6 to 9 s a deck, while the
+    one section's own lines take about half a second and load the same models.
+    """
+    path = models()
+    lines, inside = [], False
+    for number, text in enumerate(path.read_text().splitlines(), 1):
+        words = text.split()
+        if words[:2] == [".lib", process]:
+            if inside or lines:
+                raise KitError(f"{path} line {number}: section {process} opens twice")
+            inside = True
+            lines.append(f"* {path.name} section {process}, its includes named by absolute path")
+            continue
+        if not inside:
+            continue
+        if words[:2] == [".endl", process]:
+            return "\n".join(lines)
+        if words and words[0].lower() in (".lib", ".endl"):
+            raise KitError(f"{path} line {number}: section {process} holds '{text.strip()}', which this reader "
+                           "does not follow")
+        if words and words[0].lower() in (".include", ".inc"):
+            if len(words) != 2:
+                raise KitError(f"{path} line {number}: '{text.strip()}' is not .include FILE")
+            lines.append(f'.include "{_existing(path.parent / words[1].strip(chr(34) + chr(39)))}"')
+            continue
+        lines.append(text)
+    raise KitError(f"{path} has no section {process}" if not inside else f"{path}: section {process} never ends")
 
 
 def magic_rc() -> Path:

@@ -7,7 +7,7 @@ import numpy as np
 from scipy.optimize import minimize
 from sklearn.compose import TransformedTargetRegressor
 from sklearn.gaussian_process import GaussianProcessRegressor
-from sklearn.gaussian_process.kernels import RBF, ConstantKernel, WhiteKernel
+from sklearn.gaussian_process.kernels import RBF, ConstantKernel, Product, Sum, WhiteKernel
 from sklearn.linear_model import RidgeCV
 from sklearn.model_selection import KFold
 from sklearn.pipeline import Pipeline
@@ -142,9 +142,29 @@ def ridge(degree: int, width: int) -> Candidate:
     return Candidate(f"ridge{degree}", build, lambda count: terms)
 
 
+class ScaledRbfPlusNoise(Sum):
+    """ConstantKernel * RBF + WhiteKernel, whose theta is read and set without scikit-learn's parameter search.
+
+    The optimizer sets theta at every step, and scikit-learn finds each nested kernel's parameters by
+    inspecting its signature, which took over half of a fit. The values set and the kernel's arithmetic are
+    those of the composed kernels, so a fit gives the same numbers.
+    """
+
+    @property
+    def theta(self):
+        return np.log(np.hstack([self.k1.k1.constant_value, self.k1.k2.length_scale, self.k2.noise_level]))
+
+    @theta.setter
+    def theta(self, theta):
+        width = np.size(self.k1.k2.length_scale)
+        self.k1.k1.constant_value = np.exp(theta[0])
+        self.k1.k2.length_scale = np.exp(theta[1:1 + width]) if width > 1 else np.exp(theta[1])
+        self.k2.noise_level = np.exp(theta[1 + width])
+
+
 def _kernel(width: int):
-    return (ConstantKernel(1.0, SCALE_BOUNDS) * RBF(np.ones(width), LENGTH_BOUNDS)
-            + WhiteKernel(1e-5, NOISE_BOUNDS))
+    return ScaledRbfPlusNoise(Product(ConstantKernel(1.0, SCALE_BOUNDS), RBF(np.ones(width), LENGTH_BOUNDS)),
+                              WhiteKernel(1e-5, NOISE_BOUNDS))
 
 
 def _gp_failure(estimator) -> str | None:

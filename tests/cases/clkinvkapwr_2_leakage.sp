@@ -1,5 +1,28 @@
 * AVERS leakage: sky130_fd_sc_hd__lpflow_clkinvkapwr_2 at tt_025C_1v80
-.lib "MODELS" tt
+* sky130.lib.spice section tt, its includes named by absolute path
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.param corner_factor=1
+.param process_mc_factor=1
+.param mismatch_factor=1
+
+.include "MODELS/continuous/parameters_fet_tt.spice"
+.include "MODELS/continuous/parameters_res_nom.spice"
+.include "MODELS/continuous/parameters_cap_nom.spice"
+
+* Include the model files
+.include "MODELS/continuous/models_global.spice"
+.include "MODELS/continuous/models_fet.spice"
+.include "MODELS/continuous/models_bjt.spice"
+.include "MODELS/continuous/models_diodes.spice"
+.include "MODELS/continuous/models_resistors.spice"
+.include "MODELS/continuous/models_capacitors.spice"
+
+* Legacy discrete models (RF, vpp caps, SONOS, and SRAM)
+.include "MODELS/corners/tt.spice"
+.include "MODELS/corners/tt/specialized_cells.spice"
+.include "MODELS/rescap/res_typical__cap_typical.spice"
+.include "MODELS/rescap/res_typical__cap_typical__lin.spice"
 .include "../../extracted/sky130_fd_sc_hd__lpflow_clkinvkapwr_2.spice"
 .option gmin=1e-15 
 .temp 25

@@ -1,5 +1,5 @@
 * AVERS ${purpose}: ${cell} at ${corner}
-.lib "${models}" ${process}
+${models}
 .include "${netlist}"
 .option gmin=1e-15 ${options}
 .temp ${temp}

@@ -288,21 +288,26 @@ which d(delay)/dT changes sign, and checks it against direct runs.
 - The direct runs go in rounds, one ngspice job for each cell a round, and are cached as every other
   run is. A box that does not hold 0 to 50 C reports no crossover and fails `avers gate`.
 
-In CI at commit 8a1ddc3 (`make sweep`, which runs `avers sweep cells.txt --vdd 1.4:1.95 --temp
--40:125 --samples 40 --seed 7`), three of the 20 arc-edges had a crossover at the centre, and the
-other 17 kept one sign over the box. Every direct check passed. The largest spread of the 69 direct
-differences was 0.023 ps, and the smallest difference at a sign check was 0.41 ps.
+In the six-cell sweep at commit aca2d44 (`avers sweep cells.txt --vdd 1.4:1.95 --temp -40:125
+--samples 40 --seed 7`, the sweep that `make sweep-all` runs), three of the 20 arc-edges had a
+crossover at the centre, and the other 17 kept one sign over the box. Every direct check passed. The
+largest spread of the 67 direct differences was 0.028 ps.
 
 | arc-edge at kit index (4, 4) | d(delay)/dT root | fit's 0 to 50 C crossing | direct at the lower check | direct at the upper check | direct crossover | tolerance |
 |---|---|---|---|---|---|---|
-| clkbufkapwr_8 A-X/rise | 1.7741 V | 1.7738 V | -0.459 ps at 1.7241 V | +0.412 ps at 1.8241 V | 1.7723 V | 4.9 mV |
-| inputisolatch_1 D-Q/rise | 1.7704 V | 1.7702 V | -0.966 ps at 1.7204 V | +0.829 ps at 1.8204 V | 1.7679 V | 6.5 mV |
-| inputisolatch_1 SLEEP_B-Q/rise | 1.7990 V | 1.8036 V | -2.590 ps at 1.749 V | +0.436 ps at 1.849 V | 1.8315 V | 116.0 mV |
+| clkbufkapwr_8 A-X/rise | 1.7471 V | 1.7505 V | -0.760 ps at 1.6971 V | +0.206 ps at 1.7971 V | 1.7734 V | 101.0 mV |
+| inputisolatch_1 D-Q/rise | 1.7337 V | 1.7382 V | -1.901 ps at 1.6837 V | +0.274 ps at 1.7837 V | 1.7679 V | 105.2 mV |
+| inputisolatch_1 SLEEP_B-Q/rise | 1.8325 V | 1.8324 V | -1.418 ps at 1.7825 V | +1.183 ps at 1.8825 V | 1.8315 V | 7.4 mV |
 
-The finer direct sweep of clkbufkapwr_8 A-X/rise (21 supplies from 1.6738 to 1.8738 V) put its sign
+The finer direct sweep of clkbufkapwr_8 A-X/rise (21 supplies from 1.6505 to 1.8505 V) put its sign
 change at 1.7723 V. The full table, with the crossovers at the other sub-grid points, is in
-`reports/sweep.md`. The tolerance of SLEEP_B-Q/rise is wider than the sign checks, which then bound
-its direct crossover (row Z2 of the design review).
+`reports/sweep.md`. Against the sweep of ten held-out points and no rounds (CI at commit 8a1ddc3),
+two tolerances grew twentyfold (4.9 to 101.0 mV and 6.5 to 105.2 mV), and the fitted crossings of
+those two arc-edges moved 22 and 30 mV from the direct ones, where they had been within 2.3 mV. The
+tolerance is twice the delay fit's worst held-out error over the box divided by the slope. Both
+delays at the centre now take a degree-4 ridge, whose worst held-out errors (0.47 and 1.14 ps, at
+inner points) set their tolerances. SLEEP_B-Q/rise went the other way, from 116.0 to 7.4 mV, with a
+Gaussian process.
 
 `avers predict` evaluates the written models at one point. A point outside the sweep's box, outside
 -40 to 125 C or outside the kit's supplies (1.28 to 1.95 V) is flagged: one warning line naming each
@@ -378,6 +383,12 @@ reason, and `extrapolated` with its `extrapolation` in the JSON.
   away. Every step ends with `destroy all`, because ngspice slows with every plot it holds. Delay and
   slew are measured in numpy at the header's thresholds, with the input edge taken from the header's
   `normalized_driver_waveform`.
+- Every deck reads the kit's models from the lines of one section of `libs.tech/combined/sky130.lib.spice`
+  (the process's, such as `tt`), with that section's includes named by absolute path. A `.lib FILE
+  SECTION` line makes ngspice read every section's files, which took 6 to 9 s a deck, and the one
+  section's lines load the same models in about a second. Both give the same drain current to the last
+  printed digit (`tests/test_kit.py`), and clkinvkapwr_2 written by `avers lib` at tt_025C_1v80 came out
+  identical to the committed sample.
 - The table of each arc is simulated on the kit's grid with every midpoint added. A midpoint is kept
   as a table point where bilinear interpolation misses it by more than 2% or 0.5 ps, whichever is
   larger, at most three a axis. `avers.json` gives the worst miss left between points.
