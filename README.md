@@ -18,10 +18,13 @@ Two commands do all of it on a machine that has the tools below:
 The set-up needs the package registry (PyPI), because `make setup` builds `.venv` and installs AVERS
 and its packages into it with pip. `make demo` then characterises the six cells of `cells.txt` from
 their Magic extractions. On a terminal a progress bar counts the ngspice jobs, and elsewhere a line
-is printed as each job ends. In CI on two cores (`.ci/run` in a fresh clone at commit 38b5c37,
-2026-12-20), `make lib` took 507 s for the extractions and 31 ngspice jobs, `make leak` 31 s, pytest
-306 s, `avers sweep` 869 s for 33 ngspice jobs (15 of them the direct runs of the crossover checks)
-and 382 fits (125 s of fits), `make map` 3 s, `signoff run` 96 s, and the whole run 31 min 38 s.
+is printed as each job ends. In CI on two cores (`.ci/run` in a fresh clone at commit e4139e5,
+2026-12-21), `make lib` took 383 s for the extractions and 31 ngspice jobs, `make leak` 4 s, pytest
+316 s, `avers sweep` of the three cells of `cells-ci.txt` 982 s for 35 ngspice jobs (13 of the first
+design, 2 of the temperature cross-check, 12 of four rounds of added points and 8 of the crossover
+checks) and 192 targets fitted five times each (683 s of fits summed over targets, against 1041 s of
+ngspice analysis), `make map` 3 s, `signoff run` 121 s, and the whole run 31 min 37 s. The sweep's
+budget on two cores is 16 min, and this run took 16.4 min.
 Most of the `make lib` time goes to internal power, whose runs must last until the supply current
 has settled (see Method). A second `make demo` in the same folder took 16 s, with every job served
 from the cache.
