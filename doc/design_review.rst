@@ -640,4 +640,5 @@ else running, because every job spent 6 to 9 s reading the kit's models. A ``.li
 line makes ngspice read every section's files, so every deck now takes the lines of its own section,
 with their includes named by absolute path, and reads the same models in about a second. The GP
 kernel's hyperparameters are also read and set directly, which cut the fits by about a fifth and
-leaves every fitted number the same.
+leaves every fitted number the same. In CI at commit e4139e5 the sweep then took 16.4 min, still
+past its 16, with 683 s of fits summed over targets against 1041 s of ngspice analysis.

@@ -146,8 +146,8 @@ class ScaledRbfPlusNoise(Sum):
     """ConstantKernel * RBF + WhiteKernel, whose theta is read and set without scikit-learn's parameter search.
 
     The optimizer sets theta at every step, and scikit-learn finds each nested kernel's parameters by
-    inspecting its signature, which took over half of a fit. The values set and the kernel's arithmetic are
-    those of the composed kernels, so a fit gives the same numbers.
+    inspecting its signature. Setting them directly made a sweep's fits about a fifth faster. The values set
+    and the kernel's arithmetic are those of the composed kernels, so a fit gives the same numbers.
     """
 
     @property
