@@ -213,16 +213,16 @@ training points, at most `--rounds` rounds (default 4, 0 to 10):
   that rule, a point added in one round sits in one fold's test set, that fold still disagrees there,
   and the same point wins again.
 - A round runs one ngspice job for the cell, holding its leakage states and every input pin's arcs at
-  the eight points, so a round placed by a leakage target gets leakage values there. At eight points a
-  job per pin would spend more on model loads than on transients. Then every target of the cell is
-  fitted again and the disagreement taken again.
+  the eight points, so a round placed by a leakage target gets leakage values there. When every deck
+  still read the whole model library, 32 round jobs of one a pin spent 293 s loading models against
+  236 s of transients. Then every target of the cell is fitted again and the disagreement taken again.
 - Rounds stop when the cell's largest disagreement is 0.5 or less, or at the limit, and a target
   still disagreeing then is gated as it stands. The cross-validation score chooses the model only,
   because it rises as hard points join the folds and so cannot tell when to stop.
 - Held-out points take no part in the choice of points.
 - Every ngspice job and fit of the sweep shares one pool of workers. A cell's fits start as soon as its
-  own jobs have ended, and its next round as soon as its fits have, so no core waits for another
-  cell's round.
+  own jobs have ended, and its next round as soon as its fits have, so one cell's work never waits for
+  another cell's round. The crossover checks run after every cell's rounds.
 
 The gate compares each fitted target with the direct run at every held-out point. Timing must be
 within 5% or 2 ps and a state's total leakage within 5% or 0.5 pA, whichever is larger, the
