@@ -24,7 +24,9 @@ is printed as each job ends. In CI on two cores (`.ci/run` in a fresh clone at c
 design, 2 of the temperature cross-check, 12 of four rounds of added points and 8 of the crossover
 checks) and 192 targets fitted five times each (683 s of fits summed over targets, against 1041 s of
 ngspice analysis), `make map` 3 s, `signoff run` 121 s, and the whole run 31 min 37 s. The sweep's
-budget on two cores is 16 min, and this run took 16.4 min.
+budget on two cores is 16 min, and this run took 16.4 min. A second clean-clone run at commit 3a51174,
+with the same code, took 19.3 min for the sweep (1156 s, 793 s of fits, 1238 s of analysis) and
+36 min 23 s in all, because run times on this machine vary by about a fifth from one hour to the next.
 Most of the `make lib` time goes to internal power, whose runs must last until the supply current
 has settled (see Method). A second `make demo` in the same folder took 16 s, with every job served
 from the cache.
