@@ -636,9 +636,10 @@ loading models against 236 s of transients, and the sweep took 17.7 min on two c
 A round is now one job a cell, with the leakage and every pin together, as ``avers lib`` puts the
 leakage with the first pin's arcs. Jobs and fits also share one pool, so a cell's fits and next round
 start as soon as its own work ends. With both, the sweep still took 18.2 min on two cores with nothing
-else running, because every job spent 6 to 9 s reading the kit's models. A ``.lib FILE SECTION``
-line makes ngspice read every section's files, so every deck now takes the lines of its own section,
-with their includes named by absolute path, and reads the same models in about a second. The GP
+else running, because every job spent 6 to 9 s reading the kit's models through a ``.lib FILE
+SECTION`` line. The lines of that one section, with their includes named by absolute path, load the
+same models in about a second (8.1 s against 0.5 s on a deck of one resistor), so every deck now
+takes those lines. The GP
 kernel's hyperparameters are also read and set directly, which cut the fits by about a fifth and
 leaves every fitted number the same. In CI at commit e4139e5 the sweep then took 16.4 min, still
 past its 16, with 683 s of fits summed over targets against 1041 s of ngspice analysis.

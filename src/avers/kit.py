@@ -83,8 +83,8 @@ def models() -> Path:
 def model_section(process: str) -> str:
     """The lines of the kit's model library section for process, its includes named by absolute path.
 
-    ngspice reads every section's files for a .lib FILE SECTION line, which took 6 to 9 s a deck, while the
-    one section's own lines take about half a second and load the same models.
+    A .lib FILE SECTION line took 6 to 9 s a deck to load (8.1 s on a deck of one resistor), while the one
+    section's own lines took 0.5 s on that deck and load the same models.
     """
     path = models()
     lines, inside = [], False

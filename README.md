@@ -390,8 +390,8 @@ reason, and `extrapolated` with its `extrapolation` in the JSON.
   `normalized_driver_waveform`.
 - Every deck reads the kit's models from the lines of one section of `libs.tech/combined/sky130.lib.spice`
   (the process's, such as `tt`), with that section's includes named by absolute path. A `.lib FILE
-  SECTION` line makes ngspice read every section's files, which took 6 to 9 s a deck, and the one
-  section's lines load the same models in about a second. Both give the same drain current to the last
+  SECTION` line took 6 to 9 s a deck to load (8.1 s on a deck of one resistor), and the one section's
+  lines load the same models in about a second (0.5 s on that deck). Both give the same drain current to the last
   printed digit (`tests/test_kit.py`), and clkinvkapwr_2 written by `avers lib` at tt_025C_1v80 came out
   identical to the committed sample.
 - The table of each arc is simulated on the kit's grid with every midpoint added. A midpoint is kept
