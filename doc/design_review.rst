@@ -195,8 +195,8 @@ command and the inversion scan.
        current, and a window that closes at the output edge misses a fifth of C*V^2.
      - high
      - Internal energy is the supply energy less leakage less C*V^2/2 on every output edge, as the kit
-       defines it. Arc steps write every source current, the window stays open until the supply current
-       is back near leakage, and input-pin power gets its own window.
+       defines it. Arc steps write every source current, the window stays open until one of the settling
+       rules of the method holds, and input-pin power gets its own window.
      - ``tests/test_internal_power.py``: clkinvkapwr_2's rise and fall energy at 0.122474 ns and
        0.0427662 pF against a hand integral of every supply current of a second run (within 2%), the
        KAPWR current alone (rise within 2%, and fall a listed miss at 2.1%, because the output PMOS's nwell

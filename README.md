@@ -420,10 +420,12 @@ reason, and `extrapolated` with its `extrapolation` in the JSON.
   of C*V^2 of the load on every output edge. `fall_power` therefore sits near minus C*V^2/2 at large
   loads. `rise_power` and `fall_power` follow the output edge, on the grid of the arc's timing tables,
   and take the worst side state.
-- Every arc step writes the current of every rail and input source. Its run ends only once the supply
-  current is back near leakage. The power at the end is taken as the mean over the last 10% of the run,
-  because the trapezoidal method rings in source currents, and the run has settled when one of these
-  holds:
+- Every arc step writes the current of every rail and input source. Its run ends at the first of the
+  rules below. These can hold while an inner node still settles by subthreshold current, and the
+  energy of that tail is not counted, so `fall_power` of isobufsrc_4 related to SLEEP at the smallest
+  slews and loads is lower than the event's whole energy. The power at the end is taken as the mean
+  over the last 10% of the run, because the trapezoidal method rings in source currents, and the run
+  has settled when one of these holds:
   - that power, held for as long again as the run has lasted, would add at most 0.5% of the energy
     moved (the integral of the absolute supply power);
   - the second half of the run past the input edge's start added at most 0.5% of it;
