@@ -343,6 +343,7 @@ worked cases with small ngspice runs of the kit's netlists. W1 and W2 were found
 of ``cells.txt`` over the default box with 40 samples and seed 7. W3 and W4 come from a second
 reviewer, who had the requirements and the changed design of W1 and W2 and worked cases with small
 ngspice runs of the kit's inv_1 and buf_1.
+W5 was found by pytest in CI on an AMD EPYC host at commit fe38eda.
 
 .. list-table::
    :header-rows: 1
@@ -441,6 +442,19 @@ ngspice runs of the kit's inv_1 and buf_1.
      - low
      - The key also holds the ``.spiceinit`` text.
      - ``tests/test_spice.py``: a changed ``.spiceinit`` gives another key.
+   * - W5
+     - OpenBLAS's Haswell kernels end the Gaussian process fit of the U3 test in an L-BFGS-B line-search
+       stall ("ABNORMAL") at the theta where its Sandybridge kernels report convergence, the objective
+       equal within 1e-10 of its value. The fit is then a failure on one host and kept on another, and a
+       sweep's model choice depends on the host.
+     - medium
+     - A stall is probed with the objective alone. Each hyperparameter is stepped by 0.001 either way
+       within its bounds, and the run counts as converged only where no step lowers the objective by more
+       than L-BFGS-B's relative tolerance of 2.2e-9. A stall taken as converged is recorded as a warning.
+     - ``tests/test_regress.py``: a step just inside and just past the tolerance on either side, a step past
+       a bound, an objective that is not finite, another failure left unprobed, a converged run reported
+       as a stall kept with its warning, and a stall at the starting theta a miss. The U3 tests pass under
+       the Haswell, Zen, Prescott and Sandybridge kernels (``OPENBLAS_CORETYPE``) on that host.
 
 Review of the inversion check
 -----------------------------

@@ -242,6 +242,103 @@ def test_u3_failed_rail_makes_its_state_a_miss():
     assert all(choice.chosen is None for choice in fitted.choices.values())
 
 
+
+# LINE-SEARCH STALLS
+
+def linear_along_first(slope):
+    """Objective of 100 that falls by slope per unit of hyperparameter 0 and rises with hyperparameter 1."""
+    def objective(theta):
+        value = 100.0 - slope * theta[0] + theta[1] ** 2
+        return value, np.array([-slope, 2 * theta[1]])
+    return objective
+
+
+def stall_report(monkeypatch, theta, message="ABNORMAL: "):
+    from scipy.optimize import OptimizeResult
+
+    def reported(objective, start, **options):
+        return OptimizeResult(x=np.array(theta, dtype=float), fun=float(objective(np.array(theta, dtype=float))[0]),
+                              success=False, message=message)
+    monkeypatch.setattr(regress, "minimize", reported)
+
+
+WIDE = [(-5.0, 5.0), (-5.0, 5.0)]
+
+
+@pytest.mark.parametrize("share, lowered", [(0.99, False), (1.01, True)])
+@pytest.mark.parametrize("side", [1.0, -1.0])
+def test_a_stall_step_just_either_side_of_the_tolerance(share, lowered, side):
+    slope = side * share * regress.LBFGS_FTOL * 100.0 / regress.STALL_STEP
+    found = regress.stall_lowered(linear_along_first(slope), [0.0, 0.0], 100.0, WIDE)
+    if lowered:
+        assert found.startswith(f"hyperparameter 0 {side * regress.STALL_STEP:+g} lowers the objective")
+    else:
+        assert found is None
+
+
+def test_a_step_that_leaves_the_bounds_is_not_taken():
+    steep = linear_along_first(-1.0)
+    assert regress.stall_lowered(steep, [0.0, 0.0], 100.0, [(0.0, 5.0), (-5.0, 5.0)]) is None
+    assert regress.stall_lowered(steep, [0.0, 0.0], 100.0, WIDE).startswith("hyperparameter 0 -0.001")
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf])
+def test_a_stall_with_an_objective_that_is_not_finite_stays_a_failure(bad):
+    def objective(theta):
+        return (bad if theta[0] > 0 else 100.0), np.zeros(2)
+    assert regress.stall_lowered(objective, [0.0, 0.0], 100.0, WIDE) == f"the objective is {bad} at hyperparameter 0 +0.001"
+    assert regress.stall_lowered(linear_along_first(0.0), [0.0, 0.0], bad, WIDE) == f"the objective at the stall is {bad}"
+
+
+def test_a_stall_at_a_minimum_is_converged_and_warns(monkeypatch):
+    stall_report(monkeypatch, [0.0, 0.0])
+    optimizer = regress.Lbfgs()
+    with pytest.warns(regress.StallWarning):
+        optimizer(linear_along_first(0.0), np.array([1.0, 1.0]), WIDE)
+    assert optimizer.failure() is None
+
+
+def test_a_stall_off_the_minimum_stays_a_failure(monkeypatch):
+    stall_report(monkeypatch, [0.0, 0.0])
+    optimizer = regress.Lbfgs()
+    optimizer(linear_along_first(1.0), np.array([1.0, 1.0]), WIDE)
+    assert "ABNORMAL" in optimizer.failure() and "lowers the objective" in optimizer.failure()
+
+
+def test_another_failure_is_not_probed(monkeypatch):
+    stall_report(monkeypatch, [0.0, 0.0], "STOP: TOTAL NO. OF ITERATIONS REACHED LIMIT")
+    optimizer = regress.Lbfgs()
+    optimizer(linear_along_first(0.0), np.array([1.0, 1.0]), WIDE)
+    assert optimizer.failure().endswith("reported failure: STOP: TOTAL NO. OF ITERATIONS REACHED LIMIT")
+
+
+def test_a_gp_whose_converged_run_is_reported_as_a_stall_is_kept_with_a_warning(monkeypatch):
+    from scipy.optimize import minimize
+
+    def stalled(objective, start, **options):
+        result = minimize(objective, start, **options)
+        result.success, result.message = False, "ABNORMAL: "
+        return result
+    monkeypatch.setattr(regress, "minimize", stalled)
+    train = box(40, 41)
+    fitted = regress.fit_timing(train, crossing_delay(train), 0, [regress.gaussian_process(2)])
+    choice = fitted.choices[regress.TIMING]
+    assert fitted.model is not None and choice.chosen == "gp" and not choice.failures
+    assert any("taken as converged" in text for text in choice.warnings)
+
+
+def test_a_gp_stalled_at_its_starting_theta_is_a_miss(monkeypatch):
+    from scipy.optimize import OptimizeResult
+
+    def stalled(objective, start, **options):
+        return OptimizeResult(x=start, fun=float(objective(start)[0]), success=False, message="ABNORMAL: ")
+    monkeypatch.setattr(regress, "minimize", stalled)
+    train = box(40, 41)
+    fitted = regress.fit_timing(train, crossing_delay(train), 0, [regress.gaussian_process(2)])
+    assert fitted.miss
+    assert "lowers the objective" in fitted.choices[regress.TIMING].failures["gp"]
+
+
 # GATE LIMITS
 
 @pytest.mark.parametrize("direct, error, passes", [

@@ -26,6 +26,8 @@ LEAKAGE_DEGREES = (1, 2)
 RESTARTS = 0                         # GP optimizer runs from random hyperparameters, after the first
 NOISE_FLOOR = 1e-10                  # lower bound of the GP white-noise level (of normalised values)
 JITTER = 1e-6                        # added to the GP kernel diagonal (of normalised values)
+LBFGS_FTOL = 2.220446049250313e-09   # L-BFGS-B relative reduction of the objective that ends a run (its default)
+STALL_STEP = 1e-3                    # step along a log hyperparameter that probes a line-search stall
 LENGTH_BOUNDS = (1e-2, 1e3)          # GP length scales, in standardised inputs
 SCALE_BOUNDS = (1e-3, 1e3)           # GP signal variance, of normalised values
 NOISE_BOUNDS = (NOISE_FLOOR, 1e-1)
@@ -98,6 +100,35 @@ def ratio_leakage(predicted_total, direct_total) -> np.ndarray:
 
 # OPTIMIZER
 
+class StallWarning(UserWarning):
+    """A line-search stall of L-BFGS-B taken as converged."""
+
+
+def stall_lowered(objective, theta, value: float, bounds) -> str | None:
+    """The first step of STALL_STEP from theta that lowers the objective by more than LBFGS_FTOL, or None.
+
+    Each hyperparameter is stepped either way on its own, and a step that leaves its bounds is not taken.
+    The test is L-BFGS-B's own relative reduction, max(|f|, |f'|, 1) as its scale.
+    """
+    theta = np.asarray(theta, dtype=float)
+    bounds = np.asarray(bounds, dtype=float)
+    if not np.isfinite(value):
+        return f"the objective at the stall is {value}"
+
+    for index in range(len(theta)):
+        for sign in (1.0, -1.0):
+            probe = theta.copy()
+            probe[index] += sign * STALL_STEP
+            if not bounds[index, 0] <= probe[index] <= bounds[index, 1]:
+                continue
+            probed = objective(probe)[0]
+            if not np.isfinite(probed):
+                return f"the objective is {probed} at hyperparameter {index} {sign * STALL_STEP:+g}"
+            if value - probed > LBFGS_FTOL * max(abs(value), abs(probed), 1.0):
+                return f"hyperparameter {index} {sign * STALL_STEP:+g} lowers the objective by {value - probed:.3g}"
+    return None
+
+
 class Lbfgs:
     """L-BFGS-B as scikit-learn runs it for a GP, keeping the outcome of every run."""
 
@@ -105,8 +136,24 @@ class Lbfgs:
         self.runs: list[tuple[float, bool, str]] = []
 
     def __call__(self, objective, theta, bounds):
-        result = minimize(objective, theta, method="L-BFGS-B", jac=True, bounds=bounds)
-        self.runs.append((float(result.fun), bool(result.success), str(result.message)))
+        result = minimize(objective, theta, method="L-BFGS-B", jac=True, bounds=bounds,
+                          options={"ftol": LBFGS_FTOL})
+        success, message = bool(result.success), str(result.message)
+
+        # The line search can stall on roundoff at the minimum, and whether it does depends on the host's BLAS
+        # kernels (Haswell and Sandybridge kernels ended one fit differently at the same theta). A stall is
+        # probed with the objective alone and kept only where no step along a hyperparameter lowers it.
+        if not success and message.startswith("ABNORMAL"):
+            lowered = stall_lowered(objective, result.x, float(result.fun), bounds)
+            if lowered is None:
+                success = True
+                warnings.warn(f"L-BFGS-B stopped in its line search where no step of {STALL_STEP:g} along a "
+                              f"hyperparameter lowers the objective, and the run is taken as converged",
+                              StallWarning)
+            else:
+                message = f"{message} ({lowered})"
+
+        self.runs.append((float(result.fun), success, message))
         return result.x, result.fun
 
     def failure(self) -> str | None:
