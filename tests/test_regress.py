@@ -253,12 +253,13 @@ def linear_along_first(slope):
     return objective
 
 
-def stall_report(monkeypatch, theta, message="ABNORMAL: "):
+def stall_report(monkeypatch, theta, message="ABNORMAL: ", above=0.0):
+    """minimize stubbed to end at theta with message and a value above the objective's there by above."""
     from scipy.optimize import OptimizeResult
 
     def reported(objective, start, **options):
-        return OptimizeResult(x=np.array(theta, dtype=float), fun=float(objective(np.array(theta, dtype=float))[0]),
-                              success=False, message=message)
+        point = np.array(theta, dtype=float)
+        return OptimizeResult(x=point, fun=float(objective(point)[0]) + above, success=False, message=message)
     monkeypatch.setattr(regress, "minimize", reported)
 
 
@@ -296,6 +297,15 @@ def test_a_stall_at_a_minimum_is_converged_and_warns(monkeypatch):
     with pytest.warns(regress.StallWarning):
         optimizer(linear_along_first(0.0), np.array([1.0, 1.0]), WIDE)
     assert optimizer.failure() is None
+
+
+def test_a_stall_is_probed_from_the_value_at_its_theta_and_not_the_reported_one(monkeypatch):
+    stall_report(monkeypatch, [0.0, 0.0], above=1e-6)
+    optimizer = regress.Lbfgs()
+    with pytest.warns(regress.StallWarning):
+        theta, value = optimizer(linear_along_first(0.0), np.array([1.0, 1.0]), WIDE)
+    assert optimizer.failure() is None
+    assert value == 100.0 and optimizer.runs == [(100.0, True, "ABNORMAL: ")]
 
 
 def test_a_stall_off_the_minimum_stays_a_failure(monkeypatch):

@@ -138,13 +138,16 @@ class Lbfgs:
     def __call__(self, objective, theta, bounds):
         result = minimize(objective, theta, method="L-BFGS-B", jac=True, bounds=bounds,
                           options={"ftol": LBFGS_FTOL})
-        success, message = bool(result.success), str(result.message)
+        success, message, value = bool(result.success), str(result.message), float(result.fun)
 
         # The line search can stall on roundoff at the minimum, and whether it does depends on the host's BLAS
         # kernels (Haswell and Sandybridge kernels ended one fit differently at the same theta). A stall is
         # probed with the objective alone and kept only where no step along a hyperparameter lowers it.
+        # After a stall scipy returns the last accepted theta with the value of the search's last trial, so
+        # the value is taken again at that theta.
         if not success and message.startswith("ABNORMAL"):
-            lowered = stall_lowered(objective, result.x, float(result.fun), bounds)
+            value = float(objective(result.x)[0])
+            lowered = stall_lowered(objective, result.x, value, bounds)
             if lowered is None:
                 success = True
                 warnings.warn(f"L-BFGS-B stopped in its line search where no step of {STALL_STEP:g} along a "
@@ -153,8 +156,8 @@ class Lbfgs:
             else:
                 message = f"{message} ({lowered})"
 
-        self.runs.append((float(result.fun), success, message))
-        return result.x, result.fun
+        self.runs.append((value, success, message))
+        return result.x, value
 
     def failure(self) -> str | None:
         # The fit fails when the run whose theta the GP kept (least objective, the first of equals as its argmin
