@@ -343,7 +343,9 @@ worked cases with small ngspice runs of the kit's netlists. W1 and W2 were found
 of ``cells.txt`` over the default box with 40 samples and seed 7. W3 and W4 come from a second
 reviewer, who had the requirements and the changed design of W1 and W2 and worked cases with small
 ngspice runs of the kit's inv_1 and buf_1.
-W5 was found by pytest in CI on an AMD EPYC host at commit fe38eda.
+W5 was found by pytest in CI on an AMD EPYC host at commit fe38eda. Its first fix was then reviewed
+by a reviewer who had the requirement and the change and ran Gaussian process fits under four
+OpenBLAS kernels.
 
 .. list-table::
    :header-rows: 1
@@ -450,11 +452,17 @@ W5 was found by pytest in CI on an AMD EPYC host at commit fe38eda.
      - medium
      - A stall is probed with the objective alone. Each hyperparameter is stepped by 0.001 either way
        within its bounds, and the run counts as converged only where no step lowers the objective by more
-       than L-BFGS-B's relative tolerance of 2.2e-9. A stall taken as converged is recorded as a warning.
+       than L-BFGS-B's relative tolerance of 2.2e-9. The base is the objective taken again at the returned
+       theta, because scipy returns the last line-search trial's value with it, and the first fix, which
+       took that value, rejected true minima. A stall taken as converged is recorded as a warning. At
+       commit c855fb1, over 10,908 fits a kernel of three test targets, 5 still end differently between
+       the Haswell, Sandybridge, Prescott and Nehalem kernels, where the noise level stalls just above its
+       floor and a step towards it lowers the objective by 1.7e-7 to 6.8e-7.
      - ``tests/test_regress.py``: a step just inside and just past the tolerance on either side, a step past
-       a bound, an objective that is not finite, another failure left unprobed, a converged run reported
-       as a stall kept with its warning, and a stall at the starting theta a miss. The U3 tests pass under
-       the Haswell, Zen, Prescott and Sandybridge kernels (``OPENBLAS_CORETYPE``) on that host.
+       a bound, an objective that is not finite, a stall reported above its value at theta, another
+       failure left unprobed, a converged run reported as a stall kept with its warning, and a stall at
+       the starting theta a miss. The file passes under the Haswell, Prescott, Sandybridge and Nehalem
+       kernels (``OPENBLAS_CORETYPE``) on that host.
 
 Review of the inversion check
 -----------------------------
