@@ -204,9 +204,9 @@ Each target is fitted on its own over (V, T), on the training points alone:
   and a failed candidate is out of the choice. A run that L-BFGS-B ends in a line-search stall is
   probed first. Each hyperparameter is stepped by 0.001 (in log units) either way within its bounds,
   and the run counts as converged when no step lowers the objective, taken again at the returned
-  theta, by more than L-BFGS-B's own relative tolerance (2.2e-9). Such a stall comes from roundoff,
-  and whether a fit stalls depends on the host's BLAS kernels. ConvergenceWarnings and the stalls
-  taken as converged are recorded with the target.
+  theta, by more than L-BFGS-B's own relative tolerance (2.2e-9). A stall at a minimum comes from
+  roundoff, and whether it happens depends on the host's BLAS kernels. ConvergenceWarnings and the
+  stalls taken as converged are recorded with the target.
 
 The first design is not the last. After each fit, the chosen candidate's five fold models of every
 target are evaluated at 1000 candidate points (a hypercube seeded by seed + 2000), and a target's
