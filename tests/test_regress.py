@@ -242,7 +242,6 @@ def test_u3_failed_rail_makes_its_state_a_miss():
     assert all(choice.chosen is None for choice in fitted.choices.values())
 
 
-
 # LINE-SEARCH STALLS
 
 def linear_along_first(slope):
